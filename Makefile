@@ -1,0 +1,48 @@
+CELLS := bias_gen ref_buffer pfd charge_pump loop_filter ring_core replica_bias \
+         cml_to_cmos iq_detector prescaler program_counter
+CORNERS := tt ss_hot ff_cold
+CORNER ?= tt
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists corners cells loop check test clean
+
+all: netlists loop
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME, and an in-memory undo to run many at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(@D) -N $(@F) $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# model header of each corner for the cell characterisation decks
+corners: $(CORNERS:%=build/corner/%.spice)
+
+build/corner/%.spice: bench/corners.py
+	@mkdir -p $(@D)
+	$(PYTHON) bench/corners.py $* > $@
+
+cells: netlists corners
+	$(PYTHON) bench/cells.py --corner $(CORNER) $(CELLS)
+
+LOOP_RUN := build/signoff/qpll.sim.loop/spec/loop/tt
+
+loop: netlists
+	signoff sim signoff/qpll.toml loop --corner tt
+	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/loop.dat $$(cat $(LOOP_RUN)/step_time.txt) doc/lock_transient.png \
+	    --vctrl 'v(xqpll.vctrl)'
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	signoff run signoff/qpll.toml
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+"""Loop filter sizing for a closed-loop bandwidth from a measured oscillator gain.
+
+The filter is R in series with C1, with C2 across both. With C1 = 16 C2 the zero
+sits a factor of four below crossover and the pole a factor of four above, which
+gives about 60 degrees of phase margin.
+"""
+
+import argparse
+
+import numpy as np
+
+RATIO = 16
+
+
+def open_loop(f, icp, kvco, n, r, c1, c2):
+    """Open-loop gain (icp / 2 pi) Z(s) (2 pi Kvco) / (N s), Kvco in Hz/V."""
+    s = 2j * np.pi * f
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return icp * z * kvco / (n * s)
+
+
+def loop_figures(icp, kvco, n, r, c1, c2):
+    """Closed-loop -3 dB bandwidth and phase margin."""
+    f = np.logspace(4, 9, 4000)
+    gain = open_loop(f, icp, kvco, n, r, c1, c2)
+    closed = np.abs(gain / (1 + gain))
+    bandwidth = f[np.argmax(closed < 1 / np.sqrt(2))]
+    crossover = np.argmax(np.abs(gain) < 1)
+    margin = 180 + np.degrees(np.angle(gain[crossover]))
+    return bandwidth, margin
+
+
+def size(icp, kvco, n, bandwidth):
+    """R, C1, C2 for the bandwidth, holding C1 = 16 C2 and the zero at a quarter of crossover."""
+    best = None
+    for r in np.geomspace(1e3, 100e3, 600):
+        crossover = icp * r * kvco / n * RATIO / (RATIO + 1)
+        c1 = 4 / (crossover * r)
+        c2 = c1 / RATIO
+        got, margin = loop_figures(icp, kvco, n, r, c1, c2)
+        if best is None or abs(got - bandwidth) < abs(best[3] - bandwidth):
+            best = (r, c1, c2, got, margin)
+    return best
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
+    parser.add_argument("--icp", type=float, required=True, help="A")
+    parser.add_argument("--n", type=int, default=16)
+    parser.add_argument("--bandwidth", type=float, default=2.0e6)
+    args = parser.parse_args()
+    r, c1, c2, got, margin = size(args.icp, args.kvco, args.n, args.bandwidth)
+    print(f"r_kohm = {r / 1e3:.2f}")
+    print(f"c1_pf = {c1 * 1e12:.2f}")
+    print(f"c2_pf = {c2 * 1e12:.3f}")
+    print(f"bandwidth_mhz = {got / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.1f}")
+
+
+if __name__ == "__main__":
+    main()

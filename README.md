@@ -1,0 +1,40 @@
+# qpll
+
+qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers I and Q clocks at 600 to 800 MHz, each driving 200 fF, for the half-rate samplers of 1.6 Gb/s lanes. The oscillator is a two-stage differential RC ring whose stages are loaded by cross-coupled latches and switched triode resistors, so the quadrature phases come from the ring itself. Coarse bands switch the triode resistors, fine tuning steers the latch tail current, and a replica bias holds the ring's common mode and swing. A tri-state PFD, a current-steering charge pump and a passive second-order filter close the loop through a TSPC 2/3 prescaler and a static program counter, and CML-to-CMOS buffers with a 6-bit load trim carry the phases out.
+
+```
+ ref_in ─► ref_buffer ─ref_clk─► pfd ─up/dn─► charge_pump ─vctrl─┬─► ring_core ═I═► cml_to_cmos ─► clk_i ─► prescaler
+                                  ▲                               │      ║  ▲         trim_i            │
+                                  │                          loop_filter ╚Q═► cml_to_cmos ─► clk_q      │ pre_out
+                                  │                                     replica_bias  trim_q    │       │
+                                  └──────────fb_clk─── program_counter ◄────────────────────────┼───────┘
+                                                                          iq_detector ◄─────────┘ (clk_i, clk_q)
+ bias_gen: unit currents and vmid        qpll_ctrl (not built yet): sequencer, band search, lock, trim
+```
+
+## Results
+
+@RESULTS@
+
+## Building and checking
+
+The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | netlists every leaf cell from its xschem schematic and runs the closed loop at tt with `signoff sim`, then draws `doc/lock_transient.png` |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` |
+
+`make netlists` alone writes the SPICE netlists to `build/netlist/`, and `make cells CORNER=tt` runs the characterisation deck of each leaf cell.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells, one schematic each |
+| netlist/ | qpll_analog, the hand-written top level with its wire estimates |
+| bench/ | the loop bench, the cell characterisation decks and the behavioural stand-ins |
+| model/ | measurement code for the loop figures |
+| tests/ | unit tests of the measurement code |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| doc/ | datasheet, design review, design notes and plots |
