@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core",
          "replica_bias", "cml_to_cmos", "iq_detector", "prescaler", "program_counter"]
@@ -32,14 +32,14 @@ STAND_INS = {
 FREF = 50e6
 N = 16
 SWALLOW = N - 12
-ICP_CODE = 3
+ICP_CODE = 0
 TARGET = N * FREF
-STEP_CYCLE = 10
+STEP_CYCLE = 4
 CYCLES_AFTER_STEP = 82
 STEP_PS = 1000
 
 # bias nets between replica_bias and ring_core, and the filter's C1 node
-RING_BIAS = "vtail vlatch vtop"
+RING_BIAS = "vtail vsteer vhead vmid"
 FILTER_NODE = "xqpll.xlf.mid"
 
 
@@ -59,14 +59,14 @@ def cell_library(netlist_path, stand_ins):
     cells = subckts(Path(netlist_path).read_text())
     behavioural = ROOT / "bench" / "behavioural"
     for cell in stand_ins:
-        model = subckts((behavioural / STAND_INS[cell]).read_text().replace("@RINGBIAS@", RING_BIAS))
+        ties = "\n".join(f"rtie_{net} {net} vss 1meg" for net in RING_BIAS.split())
+        text = (behavioural / STAND_INS[cell]).read_text()
+        model = subckts(text.replace("@RINGBIAS@", RING_BIAS).replace("@RINGBIASTIES@", ties))
         cells[cell] = model[cell]
     missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise BenchError(f"no netlist for {', '.join(missing)}")
     top = (ROOT / "netlist" / "qpll_analog.spice").read_text()
-    wires = "\n".join(f"cw_{net} {net} vss 10f" for net in RING_BIAS.split())
-    top = top.replace("@RINGBIAS@", RING_BIAS).replace("@RINGBIASWIRES@", wires)
     return "\n".join(cells[cell] for cell in CELLS) + "\n" + top
 
 
@@ -76,6 +76,7 @@ class Bench:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "cells.spice").write_text(library)
+        self.library = library
         self.vdd = vdd
 
     def run(self, name, body, analysis, outputs):
@@ -97,7 +98,7 @@ class Bench:
             "set numdgt=14",
             analysis,
             f"wrdata {wave.name} {' '.join(outputs)}",
-            "rusage cputime",
+            "rusage tranpoints trantime",
             ".endc",
             ".end",
         ]) + "\n")
@@ -111,7 +112,39 @@ class Bench:
             raise BenchError(f"ngspice failed on {name}; see {log}")
         if re.search(r"^\s*(Error|doAnalyses:)", result.stdout + result.stderr, re.M):
             raise BenchError(f"ngspice reported an error on {name}; see {log}")
+        self.last_log = result.stdout
         return measure.read_wrdata(wave)
+
+    def run_cost(self):
+        """Timepoints and transient CPU seconds of the last run."""
+        points = re.search(r"Transient timepoints = (\d+)", self.last_log)
+        seconds = re.search(r"Transient analysis time = (\S+)", self.last_log)
+        if not (points and seconds):
+            raise BenchError("ngspice printed no transient statistics")
+        return int(points.group(1)), float(seconds.group(1))
+
+
+def device_count(library, top):
+    """Devices under one instance of top, a kit transistor or a passive counting one."""
+    cells = {name: body.splitlines()[1:-1] for name, body in subckts(library).items()}
+    counts = {}
+
+    def count(name):
+        if name not in counts:
+            total = 0
+            for line in cells[name]:
+                fields = line.split()
+                if not fields or fields[0][0] in "*.+":
+                    continue
+                if fields[0][0] in "xX":
+                    model = next((f for f in reversed(fields[1:]) if "=" not in f), "").lower()
+                    total += count(model) if model in cells else 1
+                elif fields[0][0].lower() in "mrcdqlbvia":
+                    total += 1
+            counts[name] = total
+        return counts[name]
+
+    return count(top)
 
 
 def resource_cpu():
@@ -120,13 +153,33 @@ def resource_cpu():
 
 
 def code_drivers(codes, vdd_node="vstim"):
-    """Static controller outputs, each through a kit inverter."""
+    """Static controller outputs through kit inverters, one inverter for each bus level."""
     lines = []
+    groups = {}
     for net, value in codes.items():
+        bus = re.sub(r"\d+$", "", net)
+        groups.setdefault((bus, value), []).append(net)
+    for (bus, value), nets in groups.items():
+        driver = f"{bus}_{value}"
         level = "0" if value else "{vdd}"
-        lines.append(f"vset_{net} set_{net} 0 {level}")
-        lines.append(f"xinv_{net} set_{net} 0 0 {vdd_node} {vdd_node} {net} sky130_fd_sc_hd__inv_1")
+        lines.append(f"vset_{driver} set_{driver} 0 {level}")
+        lines.append(f"xinv_{driver} set_{driver} 0 0 {vdd_node} {vdd_node} {nets[0]} sky130_fd_sc_hd__inv_1")
+        lines += [f"rtie_{net} {nets[0]} {net} 1" for net in nets[1:]]
     return "\n".join(lines)
+
+
+# the wire estimates of qpll_analog on the nets that set the ring's frequency
+RING_WIRES = "\n".join([
+    "cw_i_p i_p 0 5f", "cw_i_n i_n 0 5f", "cw_q_p q_p 0 5f", "cw_q_n q_n 0 5f",
+    "cw_vtail vtail 0 10f", "cw_vsteer vsteer 0 10f", "cw_vhead vhead 0 10f",
+    "cw_vmid vmid 0 20f", "cw_ib_rep ib_rep 0 20f", "cw_vctrl vctrl 0 20f",
+])
+
+
+def replica_seed(path):
+    """Starting guesses for the replica's loops, which also admit a false DC solution."""
+    return (f".nodeset v({path}xrep.rep_rail)=1.3 v({path}xrep.rep_out)=0.8 "
+            f"v({path}vtail)=0.7 v({path}vhead)=1.45")
 
 
 def band_bits(band):
@@ -151,11 +204,13 @@ def ring_frequency(bench, band, vctrl, tag):
         "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
         "cload_i clk_i 0 215f",
         "cload_q clk_q 0 215f",
+        RING_WIRES,
         ".ic v(i_p)=1.1 v(i_n)=0.9",
+        replica_seed(""),
     ])
-    data = bench.run(f"ring_{tag}", body, "tran 10p 60n 0 10p", ["v(clk_i)"])
+    data = bench.run(f"ring_{tag}", body, "tran 10p 35n 0 10p", ["v(clk_i)"])
     edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
-    return measure.mean_frequency(edges, 30e-9, 60e-9)
+    return measure.mean_frequency(edges, 15e-9, 35e-9)
 
 
 def band_search(bench, vmid):
@@ -177,38 +232,42 @@ def band_search(bench, vmid):
     return code, found[code]
 
 
-def pump_figures(bench, vctrl):
-    """Pump current each way and the net charge with aligned inputs, vctrl held."""
+def pump_figures(bench, vctrl, skew=1e-9):
+    """Pump gain each way and its offset, from the net charge per cycle at three feedback skews."""
     period = 1 / FREF
-    segment = 8 * period
-    ref_edges = [k * period + 1e-9 for k in range(8)] + [segment + k * period + 1e-9 for k in range(8)]
-    fb_edges = [k * period + 1e-9 for k in range(8)] + [2 * segment + k * period + 1e-9 for k in range(8)]
+    cycles = 8
+    skews = [0.0, skew, -skew]
+    stop = (len(skews) * cycles + 0.5) * period
+    ref_edges = [k * period + 2e-9 for k in range(len(skews) * cycles)]
+    fb_edges = [edge + skews[k // cycles] for k, edge in enumerate(ref_edges)]
     codes = {"cp_en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1}
     body = "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
         code_drivers(codes),
-        clock_source("ref", ref_edges, 3 * segment, bench.vdd),
-        clock_source("fb", fb_edges, 3 * segment, bench.vdd),
+        clock_source("ref", ref_edges, stop, bench.vdd),
+        clock_source("fb", fb_edges, stop, bench.vdd),
         "xiref ref_src 0 0 vstim vstim ref_b sky130_fd_sc_hd__inv_1",
         "xiref2 ref_b 0 0 vstim vstim ref_clk sky130_fd_sc_hd__inv_1",
         "xifb fb_src 0 0 vstim vstim fb_b sky130_fd_sc_hd__inv_1",
         "xifb2 fb_b 0 0 vstim vstim fb_clk sky130_fd_sc_hd__inv_1",
         "xbias vstim ib_cp ib_rep vmid vdd 0 bias_gen",
-        "xpfd ref_clk fb_clk up up_b dn dn_b vdd 0 pfd",
+        "xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd 0 pfd",
         "xcp up up_b dn dn_b cp_en icp0 icp1 ib_cp vctrl vdd 0 charge_pump",
         "rrep vdd ib_rep 60k",
         f"vhold vctrl 0 {vctrl:.4f}",
     ])
-    data = bench.run("pump", body, f"tran 10p {3 * segment:.4e}", ["i(vhold)"])
+    data = bench.run("pump", body, f"tran 10p {stop:.4e}", ["i(vhold)"])
     t, into = data["time"], data["i(vhold)"]
-    # aligned edges: mean current over the last five cycles
-    aligned = measure.average_power(t, into, 1.0, 3 * period, segment)
-    up = measure.average_power(t, into, 1.0, segment + 4 * period, segment + 7.5 * period)
-    down = -measure.average_power(t, into, 1.0, 2 * segment + 4 * period, 2 * segment + 7.5 * period)
-    icp = 0.5 * (up + down)
-    # a net current into vctrl is cancelled in lock by feedback arriving that much late
-    offset = aligned * period / icp
+
+    # mean current into vctrl over the last five cycles of each skew
+    mean = [measure.average_power(t, into, 1.0, (index + 1) * cycles * period - 5 * period,
+                                  (index + 1) * cycles * period)
+            for index in range(len(skews))]
+    up = (mean[1] - mean[0]) * period / skew
+    down = (mean[0] - mean[2]) * period / skew
+    # a net current out of vctrl is made up in lock by feedback arriving that much late
+    offset = -mean[0] * period / (0.5 * (up + down))
     return up, down, offset
 
 
@@ -223,9 +282,10 @@ def clock_source(name, edges, stop, vdd, width=10e-9, edge=100e-12):
 
 def loop_run(bench, band, vlock):
     period = 1 / FREF
-    stop = (STEP_CYCLE + CYCLES_AFTER_STEP + 1) * period
-    step_time = STEP_CYCLE * period + 0.5 * period
-    edges = [k * period + 2e-9 + (STEP_PS * 1e-12 if k > STEP_CYCLE else 0.0)
+    stop = (STEP_CYCLE + CYCLES_AFTER_STEP + 2) * period
+    step_time = (STEP_CYCLE + 1.5) * period
+    # the reference waits one period, so the divider sits in its start state before cp_en rises
+    edges = [(k + 1) * period + 2e-9 + (STEP_PS * 1e-12 if k > STEP_CYCLE else 0.0)
              for k in range(STEP_CYCLE + CYCLES_AFTER_STEP + 1)]
     codes = {"en_bias": 1, "en_vco": 1, "lf_preset": 0, "iq_chop": 0,
              **band_bits(band), "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1}
@@ -237,7 +297,7 @@ def loop_run(bench, band, vlock):
              *[f"trim_i{b}" for b in range(6)], *[f"trim_q{b}" for b in range(6)],
              "ref_clk", "fb_clk", "iq_late", "clk_i", "clk_q", "vdd", "0"]
     # cp_en is launched by the controller's flip-flop just after the first reference edge
-    en_time = 2e-9 + 0.4e-9
+    en_time = edges[0] + 0.4e-9
     ref_points = ["0 0"]
     for start in edges:
         ref_points += [f"{start:.6e} 0", f"{start + 0.2e-9:.6e} {{vdd}}",
@@ -256,10 +316,14 @@ def loop_run(bench, band, vlock):
         "cload_q clk_q 0 200f",
         "riq iq_late 0 1meg",
         f".ic v(xqpll.vctrl)={vlock:.4f} v({FILTER_NODE})={vlock:.4f} v(xqpll.i_p)=1.1 v(xqpll.i_n)=0.9",
+        replica_seed("xqpll."),
     ])
     outputs = ["v(ref_clk)", "v(fb_clk)", "v(clk_i)", "v(xqpll.vctrl)", "i(vsup)"]
-    data = bench.run("loop", body, f"tran 20p {stop:.4e} 0 20p", outputs)
+    data = bench.run("loop", body, f"tran 25p {stop:.4e} 0 25p", outputs)
     (bench.folder / "step_time.txt").write_text(f"{step_time:.6e}\n")
+    start = data["v(xqpll.vctrl)"][0]
+    if abs(start - vlock) > 0.02:
+        raise BenchError(f"vctrl starts at {start:.3f} V, not at its preset {vlock:.3f} V")
     return data, step_time
 
 
@@ -308,11 +372,16 @@ def main():
         band, vlock = args.band, args.vlock
 
     data, step_time = loop_run(bench, band, vlock)
+    points, seconds = bench.run_cost()
+    devices = device_count(bench.library, "qpll_analog")
     result = measure.analyse_loop(data, step_time, N, FREF, vdd, supply="i(vsup)")
     print(f"locked = {result['locked']}")
     print(f"phase_error_ps = {result['phase_error_ps']:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"ring_mhz = {result['ring_mhz']:.3f}")
+    print(f"loop_devices = {devices}")
+    print(f"loop_timepoints = {points}")
+    print(f"device_step_us = {seconds / (devices * points) * 1e6:.4f}")
     print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
 
 

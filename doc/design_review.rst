@@ -64,12 +64,12 @@ First review
      - The plan's CI time did not add up: repeated measurements, faults and the quad bench's searches could exceed the CI budget several times over.
      - medium
      - The cost of one device-step is measured once and each bench's time derived from it; the loop bench measures only the band in use.
-     - Exists: the loop bench prints its CPU minutes and doc/cpu_time.rst records the cost per device-step and the CI run.
+     - Exists: the loop bench prints its device count, timepoints, cost per device-step and CPU minutes, and the datasheet's section on simulation cost records them with the CPU minutes of the CI run.
    * - DR-11
      - The model was compared with transistors only inside the linear range, while cold start begins with the pump off, any phase and up to 4% frequency error.
      - medium
      - The divider is re-phased on the ref_clk edge where cp_en rises, and the model carries pump compliance and the whole f(vctrl).
-     - Applied now in program_counter. To come: a recorded make target with a 4% frequency step on transistors against the model.
+     - Applied now in program_counter, whose characterisation deck prints the re-phase error. At ss_hot and N = 16 its late end reaches 1.28 ns against one input period (1.25 ns), which stands in the pending list. To come: a recorded make target with a 4% frequency step on transistors against the model.
    * - DR-12
      - With the ring's common mode at 1.3 V the NMOS half of each band switch is off at ss_hot, so each band is a lone PMOS whose resistance follows the swing.
      - medium

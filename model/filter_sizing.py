@@ -1,8 +1,8 @@
 """Loop filter sizing for a closed-loop bandwidth from a measured oscillator gain.
 
-The filter is R in series with C1, with C2 across both. With C1 = 16 C2 the zero
-sits a factor of four below crossover and the pole a factor of four above, which
-gives about 60 degrees of phase margin.
+The filter is R in series with C1, with C2 across both, and C1 = 16 C2. The zero
+sits at 0.4 of the crossover: further down the phase margin gains little while the
+step response keeps a slow tail that outlasts the lock test's 80 cycles.
 """
 
 import argparse
@@ -10,6 +10,7 @@ import argparse
 import numpy as np
 
 RATIO = 16
+ZERO = 2.5
 
 
 def open_loop(f, icp, kvco, n, r, c1, c2):
@@ -31,11 +32,11 @@ def loop_figures(icp, kvco, n, r, c1, c2):
 
 
 def size(icp, kvco, n, bandwidth):
-    """R, C1, C2 for the bandwidth, holding C1 = 16 C2 and the zero at a quarter of crossover."""
+    """R, C1, C2 for the bandwidth, holding C1 = 16 C2 and the zero at crossover / ZERO."""
     best = None
     for r in np.geomspace(1e3, 100e3, 600):
         crossover = icp * r * kvco / n * RATIO / (RATIO + 1)
-        c1 = 4 / (crossover * r)
+        c1 = ZERO / (crossover * r)
         c2 = c1 / RATIO
         got, margin = loop_figures(icp, kvco, n, r, c1, c2)
         if best is None or abs(got - bandwidth) < abs(best[3] - bandwidth):

@@ -12,13 +12,16 @@ xbias en_bias ib_cp ib_rep vmid vdd vss bias_gen
 xref ref_in ref_clk vdd vss ref_buffer
 
 * detector, pump and filter
-xpfd ref_clk fb_clk up up_b dn dn_b vdd vss pfd
-xcp up up_b dn dn_b cp_en icp0 icp1 ib_cp vctrl vdd vss charge_pump
+* the pump stays biased with en_bias, and cp_en holds the pfd cleared instead.
+* a pump enabled by cp_en starts with its dummy node far from vctrl, and the
+* first pulses then dump that difference into the filter
+xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd vss pfd
+xcp up up_b dn dn_b en_bias icp0 icp1 ib_cp vctrl vdd vss charge_pump
 xlf vctrl vmid lf_preset vdd vss loop_filter
 
 * oscillator
-xrep en_vco ib_rep vctrl band0 band1 band2 band3 band4 @RINGBIAS@ vdd vss replica_bias
-xring i_p i_n q_p q_n vctrl band0 band1 band2 band3 band4 @RINGBIAS@ vdd vss ring_core
+xrep en_vco ib_rep vctrl band0 band1 band2 band3 band4 vtail vsteer vhead vmid vdd vss replica_bias
+xring i_p i_n q_p q_n vctrl band0 band1 band2 band3 band4 vtail vsteer vhead vmid vdd vss ring_core
 
 * output buffers
 xbuf_i i_p i_n trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 clk_i vdd vss cml_to_cmos
@@ -52,5 +55,7 @@ cw_clk_q clk_q vss 10f
 cw_pre_out pre_out vss 5f
 cw_mc mc vss 5f
 cw_pre_dummy pre_dummy vss 5f
-@RINGBIASWIRES@
+cw_vtail vtail vss 10f
+cw_vsteer vsteer vss 10f
+cw_vhead vhead vss 10f
 .ends qpll_analog

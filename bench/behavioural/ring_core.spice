@@ -16,4 +16,5 @@ bq_n q_n vss v = 1.0 - 0.2*sin(v(phase, vss))
 
 .subckt replica_bias en_vco ib vctrl band0 band1 band2 band3 band4 @RINGBIAS@ vdd vss
 rib vdd ib 50k
+@RINGBIASTIES@
 .ends replica_bias
