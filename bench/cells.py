@@ -34,7 +34,7 @@ def run(deck, corner):
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         print(f"{deck} {corner}: ngspice failed, see {folder / 'run.log'}")
         return False
-    figures = re.findall(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", result.stdout, re.M)
+    figures = re.findall(r"^\s*([a-z][a-z0-9_.]*)\s*=\s*(\S+)\s*$", result.stdout, re.M)
     for name, value in figures:
         print(f"{deck} {corner}: {name} = {value}")
     return True

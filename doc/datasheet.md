@@ -36,7 +36,39 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 
 The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner with `make cells CORNER=...` (schematic netlists, kit models of that corner). These decks are not part of CI.
 
-@BLOCKS@
+The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump deck figures are from its runs after the PFD's reset gained the cp_en hold.
+
+| cell | figure | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bias_gen | unit current ib_cp, ib_rep (µA) | 10.10 | 10.09 | 10.50 |
+| bias_gen | vmid (V) | 0.849 | 0.807 | 0.892 |
+| bias_gen | settling after en, to 1% (ns) | 69 | 92 | 52 |
+| bias_gen | power with both unit currents (µW) | 184 | 154 | 225 |
+| ref_buffer | delay rising / falling (ps) | 263 / 294 | 304 / 318 | 228 / 265 |
+| ref_buffer | hysteresis (V) | 0.380 | 0.325 | 0.401 |
+| pfd | reset pulse width (ps) | 302 | 398 | 238 |
+| charge_pump | up / down current at icp = 0 (µA) | 25.06 / 25.06 | 25.10 / 25.11 | 25.05 / 25.04 |
+| charge_pump | up/down match at 0.6, 0.85, 1.1 V, icp = 0 (%) | +0.67, 0.00, −0.71 | +0.62, −0.02, −0.81 | +0.85, +0.01, −0.80 |
+| charge_pump | current change over 0.45 to 1.25 V, icp = 0 (%) | 1.03 | 1.49 | 1.21 |
+| pfd with charge_pump | zero-charge offset at 0.85 V, icp = 3 (ps) | 17.0 | 7.9 | 20.0 |
+| cml_to_cmos | duty cycle at 800 / 600 MHz, code 0 (%) | 49.88 / 49.87 | 51.35 / 51.17 | 49.52 / 49.59 |
+| cml_to_cmos | largest trim step at 800 MHz (ps, degrees) | 0.81, 0.23 | 1.24, 0.36 | 0.58, 0.17 |
+| cml_to_cmos | trim full scale (ps) | 44.3 | 65.6 | 27.3 |
+| cml_to_cmos | input capacitance (fF) | 5.6 | 5.7 | 5.4 |
+| cml_to_cmos | power at 800 MHz into 200 fF (mW) | 1.19 | 1.11 | 1.33 |
+| iq_detector | threshold after chopping at 800 / 600 MHz (degrees) | −0.077 / −0.040 | −0.21 / −0.057 | −0.098 / −0.036 |
+| iq_detector | settling after a phase / chop step (reference cycles) | 7 / 7 | 8 / 9 | 5 / 6 |
+| iq_detector | power at 800 MHz (µW) | 297 | 268 | 324 |
+| prescaler | highest input frequency, ÷2 and ÷3 (GHz) | 4.0 | 3.2 | 4.5 |
+| program_counter | re-phase error at N = 16, four clock phases (ns) | −0.13 to +0.80 | +0.34 to +1.28 | not run |
+| prescaler and program_counter | power at 800 MHz (µW) | 87 | 80 | not run |
+| ring_core | band 0 at vctrl 0.45 V (MHz) | 370 | 345 | 370 |
+| ring_core | band 31 at vctrl 1.25 V (MHz) | 1559 | 1130 | 2229 |
+| ring_core | oscillator gain near vmid, band 10 (MHz/V) | 439 | 297 | 669 |
+| ring_core | common mode (V) | 0.97 to 0.98 | 0.92 to 0.94 | 1.01 to 1.03 |
+| ring_core | swing per side, band 0 and band 31 (V) | 0.47, 0.33 | 0.41, 0.29 | 0.53, 0.34 |
+| ring_core, replica_bias | power at band 8, vctrl 0.85 V (mW) | 0.89, 0.22 | not run | not run |
+
 
 ## Simulation cost
 
