@@ -324,7 +324,10 @@ def loop_run(bench, band, vlock):
     start = data["v(xqpll.vctrl)"][0]
     if abs(start - vlock) > 0.02:
         raise BenchError(f"vctrl starts at {start:.3f} V, not at its preset {vlock:.3f} V")
-    return data, step_time
+
+    # the pfd and the divider are held until cp_en rises, so edges before it are no pfd events
+    closed = data["time"] >= en_time
+    return {name: values[closed] for name, values in data.items()}, step_time
 
 
 def main():
@@ -373,7 +376,7 @@ def main():
 
     data, step_time = loop_run(bench, band, vlock)
     points, seconds = bench.run_cost()
-    devices = device_count(bench.library, "qpll_analog")
+    devices = device_count(bench.library + Path(STDCELLS).read_text(), "qpll_analog")
     result = measure.analyse_loop(data, step_time, N, FREF, vdd, supply="i(vsup)")
     print(f"locked = {result['locked']}")
     print(f"phase_error_ps = {result['phase_error_ps']:.2f}")

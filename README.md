@@ -14,7 +14,34 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Results
 
-@RESULTS@
+Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py) as `signoff run` ran it on a fresh clone at each corner, @RUNDATE@. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| range_low | ≤ 600 MHz at every corner | | ring bench, not built | pending |
+| range_high | ≥ 800 MHz at every corner | | ring bench, not built | pending |
+| band_overlap | ≥ 5% | | ring bench, not built | pending |
+| quad_error | within ±2°, 10 mismatch samples | | quad bench, not built | pending |
+| quad_error_corners | within ±2° at every corner | | quad bench, not built | pending |
+| trim_step | ≤ 0.5° | | quad bench, not built | pending |
+| duty | 47.5 to 52.5%, 3σ of 20 samples | | buffer bench, not built | pending |
+| duty_corners | 47.5 to 52.5% at every corner | | buffer bench, not built | pending |
+| lock_tt | locked at tt | @LOCK_TT@ | loop, tt, schematic | @LOCK_TT_STATUS@ |
+| lock | locked at every corner | @LOCK@ | loop, tt, ss_hot, ff_cold, schematic | @LOCK_STATUS@ |
+| phase_error | within ±100 ps at every corner | @PE@ | loop, tt, ss_hot, ff_cold, schematic | @PE_STATUS@ |
+| power | ≤ 20 mW at tt | @POWER@ | loop, tt, schematic | @POWER_STATUS@ |
+| model_agreement | ≤ 20% | | model not built | pending |
+| spur | ≤ −33 dBc | | pump bench, not built | pending |
+| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | | model not built | pending |
+| lock_time | ≤ 25 µs | | model not built | pending |
+| logic_bench | 0 failures | | controller not built | pending |
+| reset_unknowns | 0 | | controller not built | pending |
+| slack_setup | ≥ 0 ns | | controller not built | pending |
+| slack_hold | ≥ 0 ns | | controller not built | pending |
+| route_violations | 0 | | controller not built | pending |
+| bandwidth (stretch) | 1.6 to 2.4 MHz | | model not built | printed only |
+| phase_margin (stretch) | ≥ 50° | | model not built | printed only |
+| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | | model not built | printed only |
 
 ## Building and checking
 
