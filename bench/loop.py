@@ -321,6 +321,7 @@ def loop_run(bench, band, vlock):
     outputs = ["v(ref_clk)", "v(fb_clk)", "v(clk_i)", "v(xqpll.vctrl)", "i(vsup)"]
     data = bench.run("loop", body, f"tran 25p {stop:.4e} 0 25p", outputs)
     (bench.folder / "step_time.txt").write_text(f"{step_time:.6e}\n")
+    (bench.folder / "closed_time.txt").write_text(f"{en_time:.6e}\n")
     start = data["v(xqpll.vctrl)"][0]
     if abs(start - vlock) > 0.02:
         raise BenchError(f"vctrl starts at {start:.3f} V, not at its preset {vlock:.3f} V")

@@ -38,10 +38,14 @@ def main(argv=None):
     parser.add_argument("--fref", type=float, default=50e6, help="reference frequency (Hz)")
     parser.add_argument("--vdd", type=float, default=1.8, help="supply (V)")
     parser.add_argument("--vctrl", default="v(vctrl)", help="name of the control voltage vector")
+    parser.add_argument("--start", type=float, default=0.0, help="time the loop closes (s); earlier points are left out")
     args = parser.parse_args(argv)
 
     try:
-        plot(read_wrdata(args.wavefile), args.step_time, args.out, args.fref, args.vdd, args.vctrl)
+        data = read_wrdata(args.wavefile)
+        closed = data["time"] >= args.start
+        data = {name: values[closed] for name, values in data.items()}
+        plot(data, args.step_time, args.out, args.fref, args.vdd, args.vctrl)
     except MeasureError as error:
         print(f"plot_lock: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Results
 
-Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py) as `signoff run` ran it on a fresh clone at each corner, @RUNDATE@. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
+Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py) as `signoff run` ran it on a fresh clone at each corner, on 2026-12-22. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -26,10 +26,10 @@ Figures come from schematics with estimated wire loads; no block is drawn yet. "
 | trim_step | ≤ 0.5° | | quad bench, not built | pending |
 | duty | 47.5 to 52.5%, 3σ of 20 samples | | buffer bench, not built | pending |
 | duty_corners | 47.5 to 52.5% at every corner | | buffer bench, not built | pending |
-| lock_tt | locked at tt | @LOCK_TT@ | loop, tt, schematic | @LOCK_TT_STATUS@ |
-| lock | locked at every corner | @LOCK@ | loop, tt, ss_hot, ff_cold, schematic | @LOCK_STATUS@ |
+| lock_tt | locked at tt | locked, 799.994 MHz | loop, tt, schematic | met |
+| lock | locked at every corner | @LOCK@ | loop, tt, ss_hot, ff_cold, schematic | pending (ss_hot not settled) |
 | phase_error | within ±100 ps at every corner | @PE@ | loop, tt, ss_hot, ff_cold, schematic | @PE_STATUS@ |
-| power | ≤ 20 mW at tt | @POWER@ | loop, tt, schematic | @POWER_STATUS@ |
+| power | ≤ 20 mW at tt | 4.28 mW | loop, tt, schematic | met |
 | model_agreement | ≤ 20% | | model not built | pending |
 | spur | ≤ −33 dBc | | pump bench, not built | pending |
 | jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | | model not built | pending |
@@ -42,6 +42,8 @@ Figures come from schematics with estimated wire loads; no block is drawn yet. "
 | bandwidth (stretch) | 1.6 to 2.4 MHz | | model not built | printed only |
 | phase_margin (stretch) | ≥ 50° | | model not built | printed only |
 | ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | | model not built | printed only |
+
+The datasheet (doc/datasheet.md) gives the loop's figures at every corner, each cell's characterisation figures and the simulation cost, and doc/design_review.rst keeps the review of the plan with the test that covers each finding. Design failures met on the way are kept in doc/notes.
 
 ## Building and checking
 

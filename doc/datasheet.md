@@ -30,7 +30,27 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 
 ## Loop
 
-@LOOP@
+The loop bench (bench/loop.py) first repeats the controller's band search on the ring with its replica, both buffers and the top level's wire estimates, at vmid, then measures the oscillator gain of the chosen band from vmid ± 0.1 V, and the pump gain each way and its offset from the net charge per reference cycle at feedback skews of 0 and ±1 ns with vctrl held. It then runs qpll_analog whole on transistors at N = 16 and icp = 0 (25 µA), with vctrl and the filter preset to the value that the measured gain predicts for 800 MHz. The reference drives ref_in through 50 Ω with 0.2 ns edges and 200 fF at the pin, waits one period while cp_en is low, and cp_en rises 0.4 ns after its first edge. The reference is delayed by 1 ns after four cycles, and the run lasts 82.5 cycles past that step. Static codes reach the blocks through kit inverters, and clk_i and clk_q each drive 200 fF.
+
+The loop is locked when, over the last ten reference cycles, every PFD phase error is within ±250 ps, the mean of those ten is within 2 ps of the mean of the ten before, and the ring's mean frequency is 800 MHz within 0.1%. The static phase error is the mean of the ten cycles that start 60 cycles after the step (positive when the feedback edge is late). Power is the mean supply power of qpll_analog over the last ten cycles, without the controller.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band chosen at vmid | 10 | 16 | @FF_BAND@ |
+| ring at vmid (MHz) | 804.2 | 789.8 | @FF_FMID@ |
+| oscillator gain near vmid (MHz/V) | 508 | 370 | @FF_KV@ |
+| pump gain up / down, icp = 0 (µA) | 22.41 / 22.52 | 22.93 / 23.07 | @FF_ICP@ |
+| pump offset, predicted static phase error (ps) | 3.2 | 5.6 | @FF_OFF@ |
+| locked | yes | no: the last two ten-cycle means differ by 3.0 ps | @FF_LOCK@ |
+| static phase error (ps) | −11.8 | −22.4 | @FF_PE@ |
+| ring mean frequency, last ten cycles (MHz) | 799.994 | 800.011 | @FF_RING@ |
+| power (mW) | 4.28 | 3.91 | @FF_POWER@ |
+
+These figures come from the schematic loop run of the first CI run on a fresh clone (`signoff run signoff/qpll.toml`, bench loop). That run's bench stopped at tt on a feedback pulse that the held divider gives once at power-up, before cp_en rises. The bench now leaves out edges before cp_en rises, because the PFD and the divider are held until then, and the tt figures above were taken from that run's own waveforms with that rule; the second CI run repeats them. The filter is R = 11.9 kΩ, C1 = 26 pF and C2 = 1.6 pF at tt, sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from the 456 MHz/V that an earlier tt run of the bench measured, with the zero at 0.4 of the crossover.
+
+![lock transient at tt](lock_transient.png)
+
+The plot shows the PFD phase error per reference cycle and vctrl at tt, drawn by model/plot_lock.py from the same run. vctrl carries a spike of about 3 mV at each reference edge in lock, which the spur row will have to judge with the ring's gain.
 
 ## Blocks
 
@@ -72,4 +92,13 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 
 ## Simulation cost
 
-@COST@
+One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The whole loop deck at tt holds 876 devices in qpll_analog and took 2295 s of transient analysis for 80,657 timepoints, which is 32.5 µs a device-step with three loop runs sharing the machine.
+
+| run | CPU minutes |
+|---|---|
+| loop bench at tt (band search, gain and pump runs, whole loop) | @CPU_TT@ |
+| loop bench at ss_hot | 37.8 |
+| loop bench at ff_cold | @CPU_FF@ |
+| whole CI run (`.ci/run`), wall clock on 8 cores | @CI_WALL@ |
+
+The loop bench exceeds the plan's 30 CPU minutes a corner at every corner. The three corners run in parallel, so CI stays within its time, but the two-run scheme (a behavioural settling run and ten cycles on transistors) will be needed once more benches and the faults join CI. The program counter's 220 transistors of kit cells are the largest single share of the deck.
