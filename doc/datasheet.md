@@ -36,17 +36,17 @@ The loop is locked when, over the last ten reference cycles, every PFD phase err
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band chosen at vmid | 10 | 16 | @FF_BAND@ |
-| ring at vmid (MHz) | 804.2 | 789.8 | @FF_FMID@ |
-| oscillator gain near vmid (MHz/V) | 508 | 370 | @FF_KV@ |
-| pump gain up / down, icp = 0 (µA) | 22.41 / 22.52 | 22.93 / 23.07 | @FF_ICP@ |
-| pump offset, predicted static phase error (ps) | 3.2 | 5.6 | @FF_OFF@ |
-| locked | yes | no: the last two ten-cycle means differ by 3.0 ps | @FF_LOCK@ |
-| static phase error (ps) | −11.8 | −22.4 | @FF_PE@ |
-| ring mean frequency, last ten cycles (MHz) | 799.994 | 800.011 | @FF_RING@ |
-| power (mW) | 4.28 | 3.91 | @FF_POWER@ |
+| band chosen at vmid | 10 | 16 | 6 |
+| ring at vmid (MHz) | 804.2 | 789.8 | 810.2 |
+| oscillator gain near vmid (MHz/V) | 508 | 370 | 762 |
+| pump gain up / down, icp = 0 (µA) | 22.41 / 22.52 | 22.93 / 23.07 | 22.64 / 22.82 |
+| pump offset, predicted static phase error (ps) | 3.2 | 5.6 | −22.5 |
+| locked | yes | no: the last two ten-cycle means differ by 3.0 ps | yes |
+| static phase error (ps) | −11.8 | −22.4 | −8.2 |
+| ring mean frequency, last ten cycles (MHz) | 799.994 | 800.011 | 800.005 |
+| power (mW) | 4.28 | 3.91 | 4.83 |
 
-These figures come from the schematic loop run of the first CI run on a fresh clone (`signoff run signoff/qpll.toml`, bench loop). That run's bench stopped at tt on a feedback pulse that the held divider gives once at power-up, before cp_en rises. The bench now leaves out edges before cp_en rises, because the PFD and the divider are held until then, and the tt figures above were taken from that run's own waveforms with that rule; the second CI run repeats them. The filter is R = 11.9 kΩ, C1 = 26 pF and C2 = 1.6 pF at tt, sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from the 456 MHz/V that an earlier tt run of the bench measured, with the zero at 0.4 of the crossover.
+These figures come from the schematic loop run of the first CI run on a fresh clone (`signoff run signoff/qpll.toml`, bench loop). That run's bench stopped at tt and at ff_cold on a feedback pulse that the held divider gives once at power-up, before cp_en rises. The bench now leaves out edges before cp_en rises, because the PFD and the divider are held until then, and the tt and ff_cold figures above were taken from that run's own waveforms with that rule by model/measure.py. The filter is R = 11.9 kΩ, C1 = 26 pF and C2 = 1.6 pF at tt, sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from the 456 MHz/V that an earlier tt run of the bench measured, with the zero at 0.4 of the crossover.
 
 ![lock transient at tt](lock_transient.png)
 
@@ -92,13 +92,17 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 
 ## Simulation cost
 
-One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The whole loop deck at tt holds 876 devices in qpll_analog and took 2295 s of transient analysis for 80,657 timepoints, which is 32.5 µs a device-step with three loop runs sharing the machine.
+One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The whole loop deck at tt holds 876 devices in qpll_analog and took 2295 s of transient analysis for 80,657 timepoints, which is 32.5 µs a device-step with three loop runs sharing the machine. The bench of that run counted only 577 devices, because it counted each kit cell as one; it now counts their transistors.
 
 | run | CPU minutes |
 |---|---|
-| loop bench at tt (band search, gain and pump runs, whole loop) | @CPU_TT@ |
-| loop bench at ss_hot | 37.8 |
-| loop bench at ff_cold | @CPU_FF@ |
-| whole CI run (`.ci/run`), wall clock on 8 cores | @CI_WALL@ |
+| loop bench at ss_hot, all its runs | 37.8 |
+| whole-loop transient at tt | 38.2 |
+| whole-loop transient at ss_hot | 33.6 |
+| whole-loop transient at ff_cold (103,526 timepoints) | 73.3 |
+| first CI run (`.ci/run` on a fresh clone), user CPU | 158.6 |
+| first CI run, wall clock on 8 cores | 78.0 |
 
-The loop bench exceeds the plan's 30 CPU minutes a corner at every corner. The three corners run in parallel, so CI stays within its time, but the two-run scheme (a behavioural settling run and ten cycles on transistors) will be needed once more benches and the faults join CI. The program counter's 220 transistors of kit cells are the largest single share of the deck.
+The bench printed its total CPU time only at ss_hot, because it stopped at the measurement at tt and ff_cold in that run; its band search, gain and pump runs took about 4 minutes there.
+
+The loop bench exceeds the plan's 30 CPU minutes a corner at every corner, and more than doubles it at ff_cold. The three corners run in parallel, so CI stays within its time, but the two-run scheme (a behavioural settling run and ten cycles on transistors) will be needed once more benches and the faults join CI. The program counter's 220 transistors of kit cells are the largest single share of the deck.
