@@ -15,8 +15,8 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 | port | direction | function |
 |---|---|---|
 | ref_in | in | 50 MHz reference |
-| en_bias, en_vco | in | enable the bias generator, and the ring with its replica |
-| cp_en | in | enables the pump and releases the divider from its start state |
+| en_bias, en_vco | in | enable the bias generator and the charge pump, and the ring with its replica |
+| cp_en | in | closes the loop: releases the PFD and the divider, which are held cleared while it is low |
 | lf_preset | in | presets vctrl to vmid |
 | band[4:0] | in | ring band code |
 | swallow[2:0] | in | S = N − 12 |
@@ -54,7 +54,7 @@ The plot shows the PFD phase error per reference cycle and vctrl at tt, drawn by
 
 ## Blocks
 
-The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner with `make cells CORNER=...` (schematic netlists, kit models of that corner). These decks are not part of CI.
+The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
 
 The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump deck figures are from its runs after the PFD's reset gained the cp_en hold.
 
