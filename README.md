@@ -14,7 +14,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Results
 
-Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py) in the first CI run on a fresh clone (`signoff run`, 2026-12-22). At tt and ff_cold that run's bench stopped on a feedback pulse given before cp_en rose, so those figures were taken from its waveforms by model/measure.py with the rule the bench now applies (edges before cp_en rises are left out). Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
+Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py) in the first CI run on a fresh clone (`signoff run`, 2026-12-22). At tt and ff_cold that run's bench stopped on a feedback pulse given before cp_en rose, so those figures were taken from its waveforms by model/measure.py with the rule the bench now applies (edges before cp_en rises are left out); a second CI run of the fixed bench printed the same tt figures. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|

@@ -46,7 +46,7 @@ The loop is locked when, over the last ten reference cycles, every PFD phase err
 | ring mean frequency, last ten cycles (MHz) | 799.994 | 800.011 | 800.005 |
 | power (mW) | 4.28 | 3.91 | 4.83 |
 
-These figures come from the schematic loop run of the first CI run on a fresh clone (`signoff run signoff/qpll.toml`, bench loop). That run's bench stopped at tt and at ff_cold on a feedback pulse that the held divider gives once at power-up, before cp_en rises. The bench now leaves out edges before cp_en rises, because the PFD and the divider are held until then, and the tt and ff_cold figures above were taken from that run's own waveforms with that rule by model/measure.py. The filter is R = 11.9 kΩ, C1 = 26 pF and C2 = 1.6 pF at tt, sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from the 456 MHz/V that an earlier tt run of the bench measured, with the zero at 0.4 of the crossover.
+These figures come from the schematic loop run of the first CI run on a fresh clone (`signoff run signoff/qpll.toml`, bench loop). That run's bench stopped at tt and at ff_cold on a feedback pulse that the held divider gives once at power-up, before cp_en rises. The bench now leaves out edges before cp_en rises, because the PFD and the divider are held until then, and the tt and ff_cold figures above were taken from that run's own waveforms with that rule by model/measure.py. A second CI run on a fresh clone of the fixed bench printed the same tt and ss_hot figures (locked, −11.85 ps, 4.282 mW at tt); its ff_cold run had not finished when this edition was written. The filter is R = 11.9 kΩ, C1 = 26 pF and C2 = 1.6 pF at tt, sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from the 456 MHz/V that an earlier tt run of the bench measured, with the zero at 0.4 of the crossover.
 
 ![lock transient at tt](lock_transient.png)
 
@@ -96,7 +96,8 @@ One device-step is one device (transistor, resistor or capacitor, kit cells coun
 
 | run | CPU minutes |
 |---|---|
-| loop bench at ss_hot, all its runs | 37.8 |
+| loop bench at tt, all its runs (second CI run) | 45.3 |
+| loop bench at ss_hot, all its runs | 37.8 (38.2 in the second CI run) |
 | whole-loop transient at tt | 38.2 |
 | whole-loop transient at ss_hot | 33.6 |
 | whole-loop transient at ff_cold (103,526 timepoints) | 73.3 |
