@@ -168,12 +168,18 @@ def code_drivers(codes, vdd_node="vstim"):
     return "\n".join(lines)
 
 
-# the wire estimates of qpll_analog on the nets that set the ring's frequency
-RING_WIRES = "\n".join([
-    "cw_i_p i_p 0 5f", "cw_i_n i_n 0 5f", "cw_q_p q_p 0 5f", "cw_q_n q_n 0 5f",
-    "cw_vtail vtail 0 10f", "cw_vsteer vsteer 0 10f", "cw_vhead vhead 0 10f",
-    "cw_vmid vmid 0 20f", "cw_ib_rep ib_rep 0 20f", "cw_vctrl vctrl 0 20f",
-])
+def ring_wires():
+    """The wire estimates of qpll_analog on the nets that set the ring's frequency."""
+    nets = ["i_p", "i_n", "q_p", "q_n", "vtail", "vsteer", "vhead", "vmid", "ib_rep", "vctrl"]
+    estimates = {}
+    for line in (ROOT / "netlist" / "qpll_analog.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("cw_") and fields[1] in nets:
+            estimates[fields[1]] = f"{fields[0]} {fields[1]} 0 {fields[3]}"
+    missing = [net for net in nets if net not in estimates]
+    if missing:
+        raise BenchError(f"qpll_analog has no wire estimate on {', '.join(missing)}")
+    return "\n".join(estimates[net] for net in nets)
 
 
 def replica_seed(path):
@@ -204,7 +210,7 @@ def ring_frequency(bench, band, vctrl, tag):
         "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
         "cload_i clk_i 0 215f",
         "cload_q clk_q 0 215f",
-        RING_WIRES,
+        ring_wires(),
         ".ic v(i_p)=1.1 v(i_n)=0.9",
         replica_seed(""),
     ])
