@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = ROOT / "tests" / "logic"
+BUILD = ROOT / "build" / "logic"
+RTL = ROOT / "rtl" / "qpll_ctrl.sv"
+
+
+class BenchError(Exception):
+    pass
+
+
+def require_tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"missing tool: {tool}")
+    try:
+        import cocotb  # noqa: F401
+        from cocotb_tools.runner import get_runner  # noqa: F401
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed ({error})") from None
+
+
+def run_cases(names):
+    from cocotb_tools.runner import get_runner
+
+    sys.path.insert(0, str(HERE))
+    import plant
+
+    cases = [case["name"] for case in plant.load_cases()]
+    unknown = sorted(set(names or []) - set(cases))
+    if unknown:
+        raise BenchError(f"no such case: {', '.join(unknown)}")
+    selected = names or cases
+
+    build = BUILD / "cocotb"
+    results = BUILD / "results.xml"
+    figures = BUILD / "figures.json"
+    log = BUILD / "cocotb.log"
+    for stale in (results, figures):
+        stale.unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    runner.build(sources=[RTL], hdl_toplevel="qpll_ctrl", build_dir=build, always=True, timescale=("1ns", "1ps"),
+                 log_file=BUILD / "build.log")
+    try:
+        runner.test(test_module="ctrl_cases", hdl_toplevel="qpll_ctrl", build_dir=build, test_dir=BUILD,
+                    testcase=selected, results_xml=str(results), log_file=log,
+                    extra_env={"PYTHONPATH": str(HERE), "LOGIC_FIGURES": str(figures)})
+    except SystemExit:
+        pass
+    if not results.exists():
+        raise BenchError(f"the simulation left no results (see {log.relative_to(ROOT)})")
+
+    outcome = {}
+    for testcase in ElementTree.parse(results).getroot().iter("testcase"):
+        failure = testcase.find("failure")
+        if failure is None:
+            failure = testcase.find("error")
+        message = None if failure is None else (failure.get("message") or failure.text or "failed").strip()
+        outcome[testcase.get("name")] = message
+    saved = json.loads(figures.read_text()) if figures.exists() else {}
+
+    failures = 0
+    for name in selected:
+        if name not in outcome:
+            raise BenchError(f"case {name} left no result (see {log.relative_to(ROOT)})")
+        message = outcome[name]
+        extra = ", ".join(f"{key} {value}" for key, value in saved.get(name, {}).items())
+        if message is None:
+            print(f"{name}: pass" + (f" ({extra})" if extra else ""))
+        else:
+            failures += 1
+            print(f"{name}: FAIL, {message.splitlines()[0]}" + (f" ({extra})" if extra else ""))
+    return failures
+
+
+def run_reset_test():
+    image = BUILD / "reset.vvp"
+    source = HERE / "reset_test" / "tb_reset.sv"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(source)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("reset test does not compile:\n" + compiled.stderr)
+    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    found = re.search(r"^reset_unknowns = (\d+)$", simulated.stdout, re.MULTILINE)
+    if simulated.returncode != 0 or not found:
+        raise BenchError("reset test gave no result:\n" + simulated.stdout + simulated.stderr)
+    return int(found.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="qpll_ctrl bench around the sampled loop model, and its reset test")
+    parser.add_argument("cases", nargs="*", help="run only these cases")
+    arguments = parser.parse_args()
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    try:
+        require_tools()
+        unknowns = run_reset_test()
+        failures = run_cases(arguments.cases)
+    except BenchError as error:
+        print(f"logic bench can't run: {error}", file=sys.stderr)
+        return 1
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    seconds = sum(item.ru_utime + item.ru_stime for item in usage)
+    print(f"reset_unknowns = {unknowns}")
+    print(f"failures = {failures}")
+    print(f"CPU time {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
