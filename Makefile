@@ -34,7 +34,7 @@ LOOP_RUN := build/signoff/qpll.sim.loop/spec/loop/tt
 
 loop: netlists
 	signoff sim signoff/qpll.toml loop --corner tt
-	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/loop.dat $$(cat $(LOOP_RUN)/step_time.txt) doc/lock_transient.png \
+	$(PYTHON) bench/plot_lock.py $(LOOP_RUN)/loop.dat $$(cat $(LOOP_RUN)/step_time.txt) doc/lock_transient.png \
 	    --vctrl 'v(xqpll.vctrl)' --start $$(cat $(LOOP_RUN)/closed_time.txt)
 
 test:

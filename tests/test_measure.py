@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-MODEL = Path(__file__).resolve().parent.parent / "model"
-sys.path.insert(0, str(MODEL))
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+sys.path.insert(0, str(BENCH))
 
-import loop_step
+import synthetic
 from measure import (MeasureError, analyse_loop, average_power, crossings, lock_verdict, mean_frequency,
                      pfd_errors, read_wrdata, static_phase_error)
 
@@ -257,7 +257,7 @@ def test_static_phase_error_needs_cycles():
 
 @functools.lru_cache(maxsize=None)
 def response(step, offset=0.0):
-    return loop_step.step_response(step, offset=offset, before=5, after=85)
+    return synthetic.step_response(step, offset=offset, before=5, after=85)
 
 
 def model_errors(step, offset=0.0):
@@ -268,7 +268,9 @@ def model_errors(step, offset=0.0):
 @pytest.mark.parametrize("step", [1e-9, -1e-9])
 def test_model_step_settles_to_zero(step):
     errors = model_errors(step)
-    assert errors[5] == pytest.approx(step)
+    assert abs(errors[4]) < 1e-15
+    # the pump starts with the earlier edge, so the later one has already moved a little
+    assert errors[5] == pytest.approx(step, rel=0.01)
     assert abs(static_phase_error(errors, 5)) < 5e-12
 
 
@@ -288,13 +290,13 @@ def test_model_recovers_offset(step, offset):
 
 def run_file(tmp_path, step=1e-9, offset=0.0, n=16, end=None):
     refs, fbs, vctrl = response(step, offset)
-    columns = loop_step.waveforms(refs, fbs, vctrl, n=n)
+    columns = synthetic.waveforms(refs, fbs, vctrl, n=n)
     step_time = float(refs[4] + refs[5]) / 2
     if end is not None:
         keep = columns["time"] <= end(step_time, refs)
         columns = {name: values[keep] for name, values in columns.items()}
     path = tmp_path / "loop.txt"
-    loop_step.write_wrdata(path, columns)
+    synthetic.write_wrdata(path, columns)
     return path, step_time
 
 
@@ -307,7 +309,8 @@ def test_analyse_loop(tmp_path, step, offset):
     assert figures["phase_error_ps"] == pytest.approx(offset * 1e12, abs=2 if offset else 5)
     assert figures["ring_mhz"] == pytest.approx(800, rel=1e-4)
     assert figures["power_mw"] == pytest.approx(9.0, rel=1e-3)
-    assert figures["errors_ps"][5] == pytest.approx((step + offset) * 1e12, abs=0.1)
+    assert figures["errors_ps"][5] == pytest.approx(model_errors(step, offset)[5] * 1e12, abs=0.1)
+    assert figures["errors_ps"][5] == pytest.approx((step + offset) * 1e12, rel=0.01)
     assert figures["step_index"] == 5
     assert figures["cycle_times_us"][5] > step_time * 1e6 > figures["cycle_times_us"][4]
     assert len(figures["errors_ps"]) == len(figures["cycle_times_us"]) >= 85
@@ -348,7 +351,7 @@ def test_analyse_loop_rejects_bad_data(tmp_path):
 
 def test_command_line(tmp_path):
     path, step_time = run_file(tmp_path, offset=40e-12)
-    result = subprocess.run([sys.executable, str(MODEL / "measure.py"), str(path), "--step-time", repr(step_time),
+    result = subprocess.run([sys.executable, str(BENCH / "measure.py"), str(path), "--step-time", repr(step_time),
                              "--n", "16", "--fref", "50e6", "--vdd", "1.8"], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = [line.split(" = ") for line in result.stdout.splitlines()]
@@ -360,7 +363,7 @@ def test_command_line(tmp_path):
 
 def test_command_line_fails_on_garbled(tmp_path):
     path = write(tmp_path, GARBLED["short_row"])
-    result = subprocess.run([sys.executable, str(MODEL / "measure.py"), str(path), "--step-time", "0",
+    result = subprocess.run([sys.executable, str(BENCH / "measure.py"), str(path), "--step-time", "0",
                              "--n", "16", "--fref", "50e6", "--vdd", "1.8"], capture_output=True, text=True)
     assert result.returncode == 1 and result.stdout == "" and "values for" in result.stderr
 
@@ -370,7 +373,7 @@ def test_command_line_fails_on_garbled(tmp_path):
 def test_plot_lock(tmp_path):
     path, step_time = run_file(tmp_path)
     out = tmp_path / "lock.png"
-    result = subprocess.run([sys.executable, str(MODEL / "plot_lock.py"), str(path), repr(step_time), str(out)],
+    result = subprocess.run([sys.executable, str(BENCH / "plot_lock.py"), str(path), repr(step_time), str(out)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     header = out.read_bytes()[:24]
@@ -380,6 +383,6 @@ def test_plot_lock(tmp_path):
 
 def test_plot_lock_fails_on_garbled(tmp_path):
     path = write(tmp_path, GARBLED["time_backwards"])
-    result = subprocess.run([sys.executable, str(MODEL / "plot_lock.py"), str(path), "0", str(tmp_path / "x.png")],
+    result = subprocess.run([sys.executable, str(BENCH / "plot_lock.py"), str(path), "0", str(tmp_path / "x.png")],
                             capture_output=True, text=True)
     assert result.returncode == 1 and not (tmp_path / "x.png").exists()

@@ -63,7 +63,7 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 wi
 | xschem/ | leaf cells, one schematic each |
 | netlist/ | qpll_analog, the hand-written top level with its wire estimates |
 | bench/ | the loop bench, the cell characterisation decks and the behavioural stand-ins |
-| model/ | measurement code for the loop figures |
+| model/ | the sampled loop model and the filter sizing |
 | tests/ | unit tests of the measurement code |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
