@@ -59,6 +59,7 @@ class Plant:
         self.pending = []
         self.late = 0
         self.cp_en = 0
+        self.closed_at = None
         self.status = 0
         self.outputs = {}
         self.watch = None
@@ -80,6 +81,7 @@ class Plant:
             values[name] = int(value)
         if int(dut.reg_addr.value) == ADDR_STATUS:
             self.status = int(dut.reg_rdata.value)
+        values["last_count"] = int(dut.last_count.value)
         return values
 
     def _apply(self, out):
@@ -96,6 +98,8 @@ class Plant:
         loop.closed = bool(out["cp_en"])
         if out["cp_en"] and not self.cp_en:
             loop.rephase()
+            if self.closed_at is None:
+                self.closed_at = self.cycle
         self.cp_en = out["cp_en"]
 
     async def run(self):
@@ -135,7 +139,7 @@ class Plant:
             code = self.detector.code(out["trim_i"], out["trim_q"])
             self.late = int(self.detector.step(code, out["iq_chop"]))
         self.cycle += 1
-        self.history.append((out["lock"], self.status))
+        self.history.append((out["lock"], self.status, out["last_count"]))
         if self.watch is not None:
             predicate, event = self.watch
             if predicate(self):
@@ -264,8 +268,14 @@ async def end_band_fail(bench):
     await bench.start()
     failed = await bench.wait_status(BAND_FAIL, 60.0)
     check(failed, "band_fail not set within 60 us")
+    bench.record("band_fail_us", round(bench.plant.now_us(), 2))
+    closed = bench.plant.closed_at is not None
+    if bench.case["band_fail_rule"] == "count":
+        check(not closed, "the loop was closed, so the fine-range judgment did not catch the band")
+    else:
+        check(closed, "band_fail before the loop closed, so the lock-window rule was not reached")
     await bench.plant.cycles(8 * WINDOW)
-    check(not any(lock for lock, _ in bench.plant.history), "lock asserted on a band that can't reach the target")
+    check(not any(lock for lock, *_ in bench.plant.history), "lock asserted on a band that can't reach the target")
     status = await bench.read(ADDR_STATUS)
     check(status & BAND_FAIL, "band_fail cleared again")
     band = await bench.read(ADDR_BAND)
@@ -277,7 +287,7 @@ async def band_fail(bench):
     await bench.start()
     failed = await bench.wait_status(BAND_FAIL, 60.0)
     check(failed, "band_fail not set within 60 us")
-    check(not any(lock for lock, _ in bench.plant.history), "lock asserted")
+    check(not any(lock for lock, *_ in bench.plant.history), "lock asserted")
     band = await bench.read(ADDR_BAND)
     await bench.plant.cycles(4 * WINDOW)
     check(await bench.read(ADDR_BAND) == band, "band code moved after band_fail")
@@ -303,10 +313,24 @@ async def divide_short(bench):
 async def drift(bench):
     await bench.start()
     check(await bench.wait_lock(40.0), "no lock within 40 us")
-    locked_at = len(bench.plant.history)
+    locked_at = len(bench.plant.history) - 1
     lost = await bench.wait_status(LOST_LOCK, 40.0)
     check(lost, "lock held for 40 us on a loop 0.5% short")
     bench.record("loss_after_lock_us", round((len(bench.plant.history) - locked_at) * PERIOD_PS * 1e-6, 2))
+
+    # windows end every 64 cycles from the edge that asserted lock
+    history = bench.plant.history
+    counts = []
+    for index in range(locked_at + WINDOW, len(history), WINDOW):
+        counts.append(history[index][2])
+        if not history[index][0]:
+            break
+    bench.record("counts", " ".join(str(count) for count in counts))
+    check(counts and not history[locked_at + WINDOW * len(counts)][0], "no window end found at the loss")
+    misses = [count != WINDOW for count in counts]
+    check(not any(first and second for first, second in zip(misses, misses[1:])),
+          "two windows in a row missed 64, so the loss was not by the accumulated rule")
+    check(sum(count - WINDOW for count in counts) in (-2, 2), "the accumulated error at the loss is not 2")
 
 
 async def hold(bench):
@@ -316,7 +340,7 @@ async def hold(bench):
     windows = bench.case["windows"]
     await bench.plant.cycles(windows * WINDOW)
     held = bench.plant.history[start:]
-    dropped = sum(1 for lock, _ in held if not lock)
+    dropped = sum(1 for lock, *_ in held if not lock)
     status = await bench.read(ADDR_STATUS)
     check(dropped == 0, f"lock low for {dropped} cycles in {windows} windows")
     check(not status & LOST_LOCK, "lost_lock set")
@@ -341,8 +365,10 @@ async def trim(bench):
     status = await bench.read(ADDR_STATUS)
     detector = bench.plant.detector
     error = detector.error(code)
+    expected, _ = plant.settled_trim(detector)
     bench.record("trim_code", code)
     bench.record("error_deg", round(error, 3))
+    check(code == expected, f"trim code {code}, the search on settled decisions gives {expected}")
     check(not status & TRIM_FAIL, "trim_fail set")
     check(abs(error) <= detector.lsb_deg + 1e-9, f"error {error:.3f} deg after trim, LSB {detector.lsb_deg:.3f}")
 
@@ -353,12 +379,14 @@ async def trim_fail(bench):
     check(await trim_done(bench, 12.0), "trim search not finished 12 us after lock")
     status = await bench.read(ADDR_STATUS)
     code = signed8(await bench.read(ADDR_TRIM))
+    expected, finals = plant.settled_trim(bench.plant.detector)
+    check(63 in finals or -63 in finals, "the case does not reach the end of the trim range")
     check(status & TRIM_FAIL, "trim_fail not set")
-    check(code == 63, f"trim code {code}, expected 63 left in place")
+    check(code == expected, f"trim code {code}, expected {expected} left in place")
     await bench.plant.cycles(2 * WINDOW)
     check(signed8(await bench.read(ADDR_TRIM)) == code, "trim code moved after trim_fail")
     out = bench.plant.outputs
-    check(out["trim_i"] == 63 and out["trim_q"] == 0, f"trim_i {out['trim_i']}, trim_q {out['trim_q']}")
+    check(out["trim_i"] - out["trim_q"] == code, f"trim_i {out['trim_i']} and trim_q {out['trim_q']} for code {code}")
 
 
 async def bad_write(bench):

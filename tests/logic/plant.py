@@ -118,3 +118,15 @@ def new_loop(case, params):
     loop.jitter = case.get("jitter_ps", 0.0) * 1e-12
     loop.seed = case.get("seed", 1)
     return loop
+
+
+def settled_trim(detector):
+    """Final code of the trim search with every decision taken on a settled detector."""
+    finals = []
+    for chop in (0, 1):
+        code = 0
+        for step in (32, 16, 8, 4, 2, 1, 1):
+            code += step if detector.settled(code, chop) else -step
+            code = max(-63, min(63, code))
+        finals.append(code)
+    return (finals[0] + finals[1]) >> 1, finals
