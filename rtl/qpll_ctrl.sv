@@ -47,7 +47,7 @@ module qpll_ctrl #(
     localparam logic [1:0] GAIN_HI = 2'd1;
     localparam logic [1:0] GAIN_PARK = 2'd2;
 
-    // registers
+    // register addresses
     localparam logic [2:0] ADDR_CONTROL = 3'd0;
     localparam logic [2:0] ADDR_DIVIDE = 3'd1;
     localparam logic [2:0] ADDR_BAND = 3'd2;
@@ -114,8 +114,8 @@ module qpll_ctrl #(
         end
     end
 
-    // The Gray count is taken on the falling edge of clk_ref, half a period away from feedback edges
-    // that a locked loop aligns with the rising edge, so a locked loop never samples a changing bit.
+    // the gray count is taken on the falling edge of clk_ref, half a period away from the feedback
+    // edges that a locked loop aligns with the rising edge, so a locked loop never samples a moving bit
     logic [8:0] fb_sample;
     logic [8:0] fb_count;
 
@@ -164,7 +164,8 @@ module qpll_ctrl #(
         end
     end
 
-    // fine range check
+    // the vctrl window (0.45 to 1.25 V) is four gain-preset steps wide, so the fine range reaches
+    // about 2 D counts either side of the count at vmid
     logic signed [11:0] mid_error;
     logic signed [11:0] mid_reach;
     logic               out_of_reach;
@@ -244,6 +245,7 @@ module qpll_ctrl #(
             bad_write <= 1'b0;
         end else if (reg_write) begin
             case (reg_addr)
+                // the written pump code applies only while icp_manual is set, else the measured one
                 ADDR_CONTROL: begin
                     run <= reg_wdata[0];
                     band_manual <= reg_wdata[1];

@@ -243,6 +243,11 @@ async def cold_start(bench):
     check(locked, "no lock within 40 us of reset release")
     lock_us = bench.plant.now_us()
     bench.record("lock_us", round(lock_us, 2))
+    errors = bench.plant.loop.errors
+    if errors:
+        bench.record("peak_error_ns", round(max(abs(error) for error in errors) * 1e9, 2))
+    bench.record("band", bench.plant.outputs["band"])
+    bench.record("icp", bench.plant.outputs["icp"])
     status = await bench.read(ADDR_STATUS)
     check(not status & BAND_FAIL, "band_fail set")
     check(lock_us <= LOCK_LIMIT_US, f"lock at {lock_us:.2f} us, over {LOCK_LIMIT_US} us")
@@ -370,7 +375,9 @@ async def trim(bench):
     bench.record("error_deg", round(error, 3))
     check(code == expected, f"trim code {code}, the search on settled decisions gives {expected}")
     check(not status & TRIM_FAIL, "trim_fail set")
-    check(abs(error) <= detector.lsb_deg + 1e-9, f"error {error:.3f} deg after trim, LSB {detector.lsb_deg:.3f}")
+    centre = sum(detector.thresholds_deg) / 2
+    check(abs(error - centre) <= detector.lsb_deg + 1e-9,
+          f"error {error:.3f} deg after trim, {centre:.3f} deg expected within one LSB ({detector.lsb_deg:.3f} deg)")
 
 
 async def trim_fail(bench):
