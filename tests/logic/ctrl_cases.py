@@ -424,7 +424,29 @@ async def divide_relock(bench):
     check(bench.plant.outputs["swallow"] == bench.case["n_written"] - 12, "swallow not updated")
 
 
+async def manual(bench):
+    case = bench.case
+    await bench.start()
+    control = 0x01 | 0x02 | 0x04 | 0x08 | 0x10 | case["icp"] << 5
+    await bench.write(ADDR_BAND, case["band"])
+    await bench.write(ADDR_TRIM, case["trim"] & 0xFF)
+    await bench.write(ADDR_CONTROL, control)
+    check(await bench.wait_lock(40.0), "no lock within 40 us on the written band")
+    await bench.plant.cycles(8 * WINDOW)
+    history = bench.plant.history
+    check(not any(status >> 5 == STATE_SEARCH for _, status, _ in history), "band search ran with band_manual set")
+    check(not any(status >> 5 == STATE_TRIM for _, status, _ in history), "trim search ran with trim_manual set")
+    out = bench.plant.outputs
+    check(out["band"] == case["band"], f"band output {out['band']}")
+    check(out["icp"] == case["icp"], f"icp output {out['icp']}")
+    check(out["trim_i"] - out["trim_q"] == case["trim"], f"trim_i {out['trim_i']}, trim_q {out['trim_q']}")
+    check(await bench.read(ADDR_CONTROL) == control, "control reads back another value")
+    check(await bench.read(ADDR_BAND) == case["band"], "band reads back another value")
+    check(signed8(await bench.read(ADDR_TRIM)) == case["trim"], "trim reads back another value")
+
+
 KINDS = {
+    "manual": manual,
     "cold_start": cold_start,
     "end_band_lock": end_band_lock,
     "end_band_fail": end_band_fail,
