@@ -56,6 +56,7 @@ class Plant:
         self.detector = plant.build_detector(case)
         self.cycle = 0
         self.release_ps = None
+        self.loop_start = None
         self.pending = []
         self.late = 0
         self.cp_en = 0
@@ -110,7 +111,6 @@ class Plant:
         base = get_sim_time("ps")
         base += PERIOD_PS - base % PERIOD_PS
         rise = base
-        self.loop_start = None
         while True:
             await self._events_before(rise)
             delay = rise - get_sim_time("ps")
