@@ -72,6 +72,7 @@ foreach n 16 12
   let worst_late = -1
   let worst_early = 1
   let worst_delay = 0
+  let worst = 0
   let missing = 0
 
   * first fb_clk edge after each start, against that ref_clk edge plus n input periods
@@ -96,6 +97,9 @@ foreach n 16 12
       if error < worst_early
         let worst_early = error
       end
+      if abs(error) > abs(worst)
+        let worst = error
+      end
       if delay > worst_delay
         let worst_delay = delay
       end
@@ -104,8 +108,10 @@ foreach n 16 12
   let late_ns = worst_late*1e9
   let early_ns = worst_early*1e9
   let delay_ns = worst_delay*1e9
+  let worst_ns = worst*1e9
   echo rephase_n{$n}_late_ns = $&late_ns
   echo rephase_n{$n}_early_ns = $&early_ns
+  echo rephase_n{$n}_worst_ns = $&worst_ns
   echo cp_en_delay_n{$n}_ns = $&delay_ns
   echo rephase_n{$n}_missing = $&missing
 
