@@ -85,7 +85,10 @@ C {devices/lab_pin.sym} 1360 400 0 1 {name=l29 lab=fb_d}
 C {sky130_stdcells/dfxtp_1.sym} 1600 400 0 0 {name=xretime VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1510 390 0 0 {name=l30 lab=pre_out}
 C {devices/lab_pin.sym} 1510 410 0 0 {name=l31 lab=fb_d}
-C {devices/lab_pin.sym} 1690 390 0 1 {name=l32 lab=fb_clk}
+C {devices/lab_pin.sym} 1690 390 0 1 {name=l32 lab=fb_q}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 1900 400 0 0 {name=xfb_delay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1860 400 0 0 {name=l69 lab=fb_q}
+C {devices/lab_pin.sym} 1940 400 0 1 {name=l70 lab=fb_clk}
 C {sky130_stdcells/a21o_1.sym} 120 800 0 0 {name=xswallow_high VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 40 760 0 0 {name=l33 lab=swallow1}
 C {devices/lab_pin.sym} 40 800 0 0 {name=l34 lab=swallow0}
