@@ -14,7 +14,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -28,8 +28,8 @@ def read_wrdata(path):
     names = lines[0][1]
     if any(_is_number(name) for name in names):
         raise MeasureError(f"{path} has no header line of vector names")
-    if names[0] != "time":
-        raise MeasureError(f"{path} has {names[0]} as its scale, not time")
+    if names[0] != scale:
+        raise MeasureError(f"{path} has {names[0]} as its scale, not {scale}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path} names a vector twice")
 
@@ -50,7 +50,7 @@ def read_wrdata(path):
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
         number = lines[1 + int(np.argmax(steps <= 0)) + 1][0]
-        raise MeasureError(f"{path}:{number} does not advance in time (set a larger numdgt before wrdata)")
+        raise MeasureError(f"{path}:{number} does not advance in {scale} (set a larger numdgt before wrdata)")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
@@ -184,6 +184,68 @@ def static_phase_error(errors, first_after_step, start=60, count=10):
         raise MeasureError(f"static phase error needs cycles {start} to {start + count - 1} after the step, "
                            f"the run has {len(errors) - first_after_step}")
     return float(errors[begin:begin + count].mean())
+
+
+def first_lock(errors, first_after_step, ring_hz, target_hz, least=RUN_CYCLES):
+    """First cycle after the step at which the lock rule holds, with its verdict details.
+
+    ring_hz[k] is the ring's mean frequency over the ten cycles that end at error k. The
+    rule is judged only once least cycles have run after the step. Returns (None, details
+    of the last cycle) when it never holds.
+    """
+    errors = np.asarray(errors, dtype=float)
+    ring_hz = np.asarray(ring_hz, dtype=float)
+    if ring_hz.shape != errors.shape:
+        raise MeasureError("one ring frequency is needed for every phase error")
+    if first_after_step < 0 or least < 1:
+        raise MeasureError("first lock needs a step index and a least cycle count")
+    start = first_after_step + least - 1
+    if start >= len(errors):
+        raise MeasureError(f"lock is judged {least} cycles after the step, the run has "
+                           f"{len(errors) - first_after_step}")
+    detail = None
+    for last in range(start, len(errors)):
+        locked, detail = lock_verdict(errors[:last + 1], ring_hz[last], target_hz)
+        if locked:
+            return last - first_after_step + 1, detail
+    return None, detail
+
+
+def counts_between(ring_edges, fb_edges):
+    """Ring edges after each feedback edge up to and including the next one."""
+    ring_edges = _edges(ring_edges, "ring")
+    fb_edges = _edges(fb_edges, "feedback")
+    if len(fb_edges) < 2:
+        raise MeasureError("counting needs two feedback edges")
+    if ring_edges[0] > fb_edges[0] or ring_edges[-1] < fb_edges[-1]:
+        raise MeasureError("ring edges do not span the feedback edges")
+    return np.diff(np.searchsorted(ring_edges, fb_edges, side="right"))
+
+
+def pump_steps(t, vctrl, ref_edges, errors, reset, settle=0.5e-9, span=2.5e-9):
+    """Change of vctrl across each PFD event, against a line fitted just before it.
+
+    Before the earlier edge of each pair the filter's own relaxation is fitted over span
+    and extrapolated, so the returned step is the pump's charge alone seen on vctrl,
+    averaged over span after the pulses end (reset later than the later edge).
+    """
+    t, vctrl = _series(t, vctrl)
+    ref_edges = _edges(ref_edges, "reference")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != ref_edges.shape:
+        raise MeasureError("one phase error is needed for every reference edge")
+    steps = []
+    for edge, error in zip(ref_edges, errors):
+        first = edge + min(error, 0.0)
+        last = edge + max(error, 0.0) + reset + settle
+        before = (t >= first - settle - span) & (t <= first - settle)
+        after = (t >= last) & (t <= last + span)
+        if before.sum() < 3 or after.sum() < 3:
+            raise MeasureError(f"too few samples around the reference edge at {edge:.6e} s")
+        slope, offset = np.polyfit(t[before], vctrl[before], 1)
+        expected = slope * t[after] + offset
+        steps.append(float(np.mean(vctrl[after] - expected)))
+    return np.array(steps)
 
 
 def pfd_trace(data, fref, vdd, ref="v(ref_clk)", fb="v(fb_clk)"):

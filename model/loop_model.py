@@ -69,10 +69,13 @@ class Loop:
     """Charge-pump loop with a tri-state PFD, driven one reference period at a time.
 
     Each advance() runs from the current reference edge to the next one, which is
-    placed with the step and jitter in force when advance() is called. The divider runs
-    whether or not the loop is closed, and rephase() restarts its count on the next
-    reference edge. offset is the static phase error (s) that the
-    pump's leakage gives, beyond what the up/down mismatch over the reset pulse gives.
+    placed with the step and jitter in force when advance() is called. closed is cp_en:
+    the divider gives feedback edges only while it is high, and rephase() restarts its
+    count on the next reference edge (where cp_en rises), so that its first edge follows
+    that reference edge by N ring periods plus divider_delay (which may be negative) and
+    the next ones by N ring periods each. The PFD is held cleared while cp_en is low or a
+    preset holds the filter. offset is the static phase error (s) that the pump's leakage
+    gives, beyond what the up/down mismatch over the reset pulse gives.
     """
 
     def __init__(self, params, n, band, icp_code):
@@ -99,7 +102,6 @@ class Loop:
         self._up = False
         self._down = False
         self._reset_at = None
-        self._pending = []
         self._rephase = False
         self._generator = None
         self._next_ref = None
@@ -182,7 +184,7 @@ class Loop:
     # pfd
 
     def _edge(self, t, which):
-        if not self.closed or self._reset_at is not None:
+        if not self.closed or self.preset is not None or self._reset_at is not None:
             return
         if which == "ref":
             self._up = True
@@ -207,11 +209,10 @@ class Loop:
         self.time = start
 
         # cp_en rises just after the edge that re-phases the divider, so the pfd misses it
-        if not self.closed:
+        if not self.closed or self.preset is not None:
             self._clear()
         if self._rephase:
-            self.phase = 0.0
-            self._pending = []
+            self.phase = -self.p.divider_delay * self.frequency()
             self._rephase = False
         else:
             self._edge(start, "ref")
@@ -219,24 +220,19 @@ class Loop:
         edges = []
         t = start
         while t < stop:
-            events = [stop] + self._pending + ([self._reset_at] if self._reset_at is not None else [])
-            target = min(events)
+            target = stop if self._reset_at is None else min(stop, self._reset_at)
             elapsed, counted = self._integrate(target - t, self.n - self.phase)
             t = target if elapsed == target - t and not counted else t + elapsed
             if counted:
                 self.phase -= self.n
-                self._pending.append(t + self.p.divider_delay)
-                continue
+                if self.closed:
+                    edges.append(t)
+                    self.fb_edges.append(t)
+                    self._edge(t, "fb")
             if self._reset_at is not None and t >= self._reset_at:
                 self._clear()
-            due = [edge for edge in self._pending if edge <= t]
-            for edge in due:
-                self._pending.remove(edge)
-                edges.append(edge)
-                self.fb_edges.append(edge)
-                self._edge(edge, "fb")
 
-        if self.closed:
+        if self.closed and self.preset is None:
             self._compare(start)
         return edges
 

@@ -26,9 +26,15 @@ def test_divider_period_follows_ring():
     params = synthetic.params()
     params.ring = loop_model.Ring(vctrl, {0: [812.5e6, 812.5e6]})
     loop = loop_model.Loop(params, 16, 0, 0)
+    assert [edge for _ in range(3) for edge in loop.advance()] == []
+
+    # cp_en high with the filter preset: the divider counts and the pfd stays cleared
+    loop.closed = True
     edges = [edge for _ in range(12) for edge in loop.advance()]
+    assert len(edges) >= 11
     assert np.diff(edges) == pytest.approx(16 / 812.5e6, rel=1e-9)
     assert loop.errors == []
+    assert loop.vctrl == params.vmid
 
 
 def test_leakage_sets_static_error():

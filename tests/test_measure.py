@@ -11,7 +11,8 @@ BENCH = Path(__file__).resolve().parent.parent / "bench"
 sys.path.insert(0, str(BENCH))
 
 import synthetic
-from measure import (MeasureError, analyse_loop, average_power, crossings, lock_verdict, mean_frequency,
+from measure import (MeasureError, analyse_loop, average_power, counts_between, crossings, first_lock, lock_verdict,
+                     mean_frequency, pump_steps,
                      pfd_errors, read_wrdata, static_phase_error)
 
 PERIOD = 20e-9
@@ -386,3 +387,52 @@ def test_plot_lock_fails_on_garbled(tmp_path):
     result = subprocess.run([sys.executable, str(BENCH / "plot_lock.py"), str(path), "0", str(tmp_path / "x.png")],
                             capture_output=True, text=True)
     assert result.returncode == 1 and not (tmp_path / "x.png").exists()
+
+
+# settling and short-run measurements
+
+def test_first_lock_finds_the_settling_cycle():
+    errors = np.concatenate([np.full(5, 1e-9), 300e-12 * np.exp(-np.arange(150) / 12)])
+    ring = np.full(len(errors), 800e6)
+    settled, detail = first_lock(errors, 5, ring, 800e6)
+    drift = 300e-12 * np.exp(-(np.arange(150) + 1) / 12)
+    # the first window whose mean moves less than 2 ps from the one before
+    means = [np.mean(drift[k - 9:k + 1]) - np.mean(drift[k - 19:k - 9]) for k in range(19, 150)]
+    expected = max(80, 19 + 1 + int(np.argmax(np.abs(means) < 2e-12)))
+    assert settled == expected
+    assert detail["settled"]
+
+
+def test_first_lock_waits_eighty_cycles_and_checks_frequency():
+    errors = np.zeros(120)
+    assert first_lock(errors, 10, np.full(120, 800e6), 800e6)[0] == 80
+    never, detail = first_lock(errors, 10, np.full(120, 801e6), 800e6)
+    assert never is None and not detail["frequency_ok"]
+    with pytest.raises(MeasureError):
+        first_lock(errors, 50, np.full(120, 800e6), 800e6)
+    with pytest.raises(MeasureError):
+        first_lock(errors, 10, np.full(119, 800e6), 800e6)
+
+
+def test_counts_between():
+    ring = np.arange(100) * 1.25e-9
+    fb = np.array([0.5e-9, 0.5e-9 + 16 * 1.25e-9, 0.5e-9 + 31 * 1.25e-9])
+    assert list(counts_between(ring, fb)) == [16, 15]
+    with pytest.raises(MeasureError):
+        counts_between(ring, fb[:1])
+    with pytest.raises(MeasureError):
+        counts_between(ring[10:], fb)
+    with pytest.raises(MeasureError):
+        counts_between(ring[::-1], fb)
+
+
+def test_pump_steps_sign_and_size():
+    t = np.linspace(0, 100e-9, 20001)
+    # relaxation slope plus a 5 mV up step at 30 ns and a 2 mV down step at 70 ns
+    vctrl = 0.85 + 1e5 * t + 5e-3 * (t > 30.3e-9) - 2e-3 * (t > 70.4e-9)
+    steps = pump_steps(t, vctrl, np.array([30e-9, 70.6e-9]), np.array([300e-12, -200e-12]), 300e-12)
+    assert steps == pytest.approx([5e-3, -2e-3], abs=0.1e-3)
+    with pytest.raises(MeasureError):
+        pump_steps(t, vctrl, np.array([30e-9]), np.array([300e-12, 1e-12]), 300e-12)
+    with pytest.raises(MeasureError):
+        pump_steps(t, vctrl, np.array([99.5e-9]), np.array([300e-12]), 300e-12)
