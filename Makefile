@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop check test clean
+.PHONY: all netlists corners cells loop settle check test clean
 
 all: netlists loop
 
@@ -34,8 +34,11 @@ LOOP_RUN := build/signoff/qpll.sim.loop/spec/loop/tt
 
 loop: netlists
 	signoff sim signoff/qpll.toml loop --corner tt
-	$(PYTHON) bench/plot_lock.py $(LOOP_RUN)/loop.dat $$(cat $(LOOP_RUN)/step_time.txt) doc/lock_transient.png \
-	    --vctrl 'v(xqpll.vctrl)' --start $$(cat $(LOOP_RUN)/closed_time.txt)
+	cd $(LOOP_RUN) && $(PYTHON) $(CURDIR)/bench/plot_lock.py $$(cat settle_plot.txt) $(CURDIR)/doc/lock_transient.png
+
+# whole-transistor settle, over 30 minutes a corner, so kept out of CI
+settle: netlists corners
+	$(PYTHON) bench/loop.py --whole --corner $(CORNER) | tee build/settle_$(CORNER).txt
 
 test:
 	$(PYTHON) -m pytest -q tests

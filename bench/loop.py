@@ -1,8 +1,9 @@
-"""Closed-loop bench of qpll on transistors.
+"""Closed-loop bench of qpll.
 
 Runs as a signoff command bench (it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR), or by hand with --corner, which takes the header from
-build/corner and the cells from build/netlist.
+build/corner and the cells from build/netlist. --whole runs the whole-transistor
+settle instead of the settling run and the two short runs.
 """
 
 import argparse
@@ -12,9 +13,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import loop_model  # noqa: E402
 import measure  # noqa: E402
 
 PDK_ROOT = os.environ["PDK_ROOT"]
@@ -28,15 +33,29 @@ STAND_INS = {
     "cml_to_cmos": "cml_to_cmos.spice", "iq_detector": "iq_detector.spice",
     "prescaler": "divider.spice", "program_counter": "divider.spice",
 }
+SETTLE_CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter"]
 
 FREF = 50e6
+PERIOD = 1 / FREF
 N = 16
 SWALLOW = N - 12
 ICP_CODE = 0
 TARGET = N * FREF
+
+# settling run: 1 ns step after four cycles, run lengths doubled up to the cap
 STEP_CYCLE = 4
-CYCLES_AFTER_STEP = 82
-STEP_PS = 1000
+STEP = 1e-9
+SETTLE_CYCLES = [100, 200, 400]
+
+# short runs: ten cycles after the aligned edge, each way
+SHORT_STEP = 300e-12
+SHORT_CYCLES = 10
+SIGN_SHARE = 1 / 3
+SIGN_LEAST = 3
+
+# ring table of the band in use, and the window the pump holds its current over
+RING_POINTS = [0.45, 0.65, -0.1, 0.0, 0.1, 1.05, 1.25]
+WINDOW = (0.45, 1.25)
 
 # bias nets between replica_bias and ring_core, and the filter's C1 node
 RING_BIAS = "vtail vsteer vhead vmid"
@@ -55,6 +74,49 @@ def subckts(text):
     return found
 
 
+def joined_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def top_level():
+    return (ROOT / "netlist" / "qpll_analog.spice").read_text()
+
+
+def top_ports():
+    header = next(line for line in joined_lines(top_level()) if line.lower().startswith(".subckt qpll_analog"))
+    return header.split()[2:]
+
+
+def top_instances(cells, ground="0", leave=()):
+    """Instance lines and wire estimates of qpll_analog for the given cells, at top level.
+
+    Wire estimates are kept on the nets that those instances use, and vss becomes ground.
+    Instances named in leave are left out.
+    """
+    lines = joined_lines(top_level())
+    inside = lines[next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt qpll_analog")) + 1:]
+    inside = inside[:next(i for i, line in enumerate(inside) if line.lower().startswith(".ends"))]
+    kept, nets = [], set()
+    for line in inside:
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and fields[-1] in cells and fields[0] not in leave:
+            kept.append(line)
+            nets.update(fields[1:-1])
+    found = {line.split()[-1] for line in kept}
+    if found != set(cells):
+        raise BenchError(f"qpll_analog has no instance of {', '.join(sorted(set(cells) - found))}")
+    wires = [line for line in inside if line.startswith("cw_") and line.split()[1] in nets]
+    return "\n".join(" ".join(ground if field == "vss" else field for field in line.split())
+                     for line in kept + wires)
+
+
 def cell_library(netlist_path, stand_ins):
     cells = subckts(Path(netlist_path).read_text())
     behavioural = ROOT / "bench" / "behavioural"
@@ -63,11 +125,14 @@ def cell_library(netlist_path, stand_ins):
         text = (behavioural / STAND_INS[cell]).read_text()
         model = subckts(text.replace("@RINGBIAS@", RING_BIAS).replace("@RINGBIASTIES@", ties))
         cells[cell] = model[cell]
-    missing = [cell for cell in CELLS if cell not in cells]
+    return cells
+
+
+def library_text(cells, names):
+    missing = [cell for cell in names if cell not in cells]
     if missing:
         raise BenchError(f"no netlist for {', '.join(missing)}")
-    top = (ROOT / "netlist" / "qpll_analog.spice").read_text()
-    return "\n".join(cells[cell] for cell in CELLS) + "\n" + top
+    return "\n".join(cells[cell] for cell in names)
 
 
 class Bench:
@@ -78,9 +143,9 @@ class Bench:
         (self.folder / "cells.spice").write_text(library)
         self.library = library
         self.vdd = vdd
+        self.logs = {}
 
-    def run(self, name, body, analysis, outputs):
-        """Run one deck and return its waveforms."""
+    def deck(self, name, body, analysis, outputs, extra=""):
         wave = self.folder / f"{name}.dat"
         deck = self.folder / f"{name}.spice"
         deck.write_text("\n".join([
@@ -88,6 +153,7 @@ class Bench:
             f".include {self.header}",
             f".include {STDCELLS}",
             ".include cells.spice",
+            extra,
             f".param vdd={self.vdd}",
             ".option method=trap",
             body,
@@ -98,29 +164,45 @@ class Bench:
             "set numdgt=14",
             analysis,
             f"wrdata {wave.name} {' '.join(outputs)}",
-            "rusage tranpoints trantime",
+            "rusage tranpoints trantime" if analysis.startswith("tran") else "",
             ".endc",
             ".end",
         ]) + "\n")
         if wave.exists():
             wave.unlink()
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        log = self.folder / f"{name}.log"
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not wave.exists():
-            raise BenchError(f"ngspice failed on {name}; see {log}")
-        if re.search(r"^\s*(Error|doAnalyses:)", result.stdout + result.stderr, re.M):
-            raise BenchError(f"ngspice reported an error on {name}; see {log}")
-        self.last_log = result.stdout
-        return measure.read_wrdata(wave)
+        return deck, wave
 
-    def run_cost(self):
-        """Timepoints and transient CPU seconds of the last run."""
-        points = re.search(r"Transient timepoints = (\d+)", self.last_log)
-        seconds = re.search(r"Transient analysis time = (\S+)", self.last_log)
+    def run_many(self, jobs, scale="time"):
+        """Run decks side by side, one ngspice each, and return their waveforms by name."""
+        started = []
+        for name, body, analysis, outputs, *extra in jobs:
+            deck, wave = self.deck(name, body, analysis, outputs, *extra)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            started.append((name, process, wave))
+        results = {}
+        for name, process, wave in started:
+            output, _ = process.communicate()
+            log = self.folder / f"{name}.log"
+            log.write_text(output)
+            self.logs[name] = output
+            if process.returncode != 0 or not wave.exists():
+                raise BenchError(f"ngspice failed on {name}; see {log}")
+            if re.search(r"^\s*(Error|doAnalyses:)", output, re.M):
+                raise BenchError(f"ngspice reported an error on {name}; see {log}")
+            results[name] = measure.read_wrdata(wave, scale)
+        return results
+
+    def run(self, name, body, analysis, outputs, extra="", scale="time"):
+        return self.run_many([(name, body, analysis, outputs, extra)], scale)[name]
+
+    def run_cost(self, name):
+        """Timepoints and transient CPU seconds of a run."""
+        log = self.logs[name]
+        points = re.search(r"Transient timepoints = (\d+)", log)
+        seconds = re.search(r"Transient analysis time = (\S+)", log)
         if not (points and seconds):
-            raise BenchError("ngspice printed no transient statistics")
+            raise BenchError(f"ngspice printed no transient statistics for {name}")
         return int(points.group(1)), float(seconds.group(1))
 
 
@@ -168,18 +250,14 @@ def code_drivers(codes, vdd_node="vstim"):
     return "\n".join(lines)
 
 
-def ring_wires():
-    """The wire estimates of qpll_analog on the nets that set the ring's frequency."""
-    nets = ["i_p", "i_n", "q_p", "q_n", "vtail", "vsteer", "vhead", "vmid", "ib_rep", "vctrl"]
-    estimates = {}
-    for line in (ROOT / "netlist" / "qpll_analog.spice").read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].startswith("cw_") and fields[1] in nets:
-            estimates[fields[1]] = f"{fields[0]} {fields[1]} 0 {fields[3]}"
-    missing = [net for net in nets if net not in estimates]
-    if missing:
-        raise BenchError(f"qpll_analog has no wire estimate on {', '.join(missing)}")
-    return "\n".join(estimates[net] for net in nets)
+def controller_codes(band, ports):
+    """Every controller input of qpll_analog held at its value in lock; cp_en is driven apart."""
+    values = {"en_bias": 1, "en_vco": 1, **band_bits(band),
+              **{f"swallow{bit}": (SWALLOW >> bit) & 1 for bit in range(3)},
+              **{f"icp{bit}": (ICP_CODE >> bit) & 1 for bit in range(3)}}
+    inputs = [port for port in ports if port not in
+              ("ref_in", "cp_en", "ref_clk", "fb_clk", "iq_late", "clk_i", "clk_q", "vdd", "vss")]
+    return {port: values.get(port, 0) for port in inputs}
 
 
 def replica_seed(path):
@@ -192,25 +270,34 @@ def band_bits(band):
     return {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
 
 
+def clock_source(name, edges, stop, vdd, width=10e-9, edge=100e-12):
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)]
+    points.append((stop, 0.0))
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({text})"
+
+
+# ring, divider, filter and pump measurements
+
+RING_CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler"]
+
+
 def ring_frequency(bench, band, vctrl, tag):
-    """Free-running ring with its replica and both buffers, vctrl held."""
-    codes = {"en_vco": 1, **band_bits(band)}
-    codes.update({f"trim{bit}": 0 for bit in range(6)})
+    """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held."""
+    codes = {port: 0 for port in controller_codes(band, top_ports())}
+    codes.update({"en_bias": 1, "en_vco": 1, **band_bits(band)})
     body = "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
-        code_drivers(codes),
-        "vctl ctl 0 " + f"{vctrl:.4f}",
+        code_drivers({**codes, "mc": 0}),
+        f"vctl ctl 0 {vctrl:.4f}",
         "rctl ctl vctrl 1k",
-        "xbias vstim ib_cp ib_rep vmid vdd 0 bias_gen",
+        top_instances(RING_CELLS),
         "rcp vdd ib_cp 60k",
-        f"xrep en_vco ib_rep vctrl {' '.join(f'band{b}' for b in range(5))} {RING_BIAS} vdd 0 replica_bias",
-        f"xring i_p i_n q_p q_n vctrl {' '.join(f'band{b}' for b in range(5))} {RING_BIAS} vdd 0 ring_core",
-        "xbuf_i i_p i_n trim0 trim1 trim2 trim3 trim4 trim5 clk_i vdd 0 cml_to_cmos",
-        "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
-        "cload_i clk_i 0 215f",
-        "cload_q clk_q 0 215f",
-        ring_wires(),
+        "cload_i clk_i 0 200f",
+        "cload_q clk_q 0 200f",
         ".ic v(i_p)=1.1 v(i_n)=0.9",
         replica_seed(""),
     ])
@@ -238,103 +325,403 @@ def band_search(bench, vmid):
     return code, found[code]
 
 
-def pump_figures(bench, vctrl, skew=1e-9):
-    """Pump gain each way and its offset, from the net charge per cycle at three feedback skews."""
-    period = 1 / FREF
-    cycles = 8
-    skews = [0.0, skew, -skew]
-    stop = (len(skews) * cycles + 0.5) * period
-    ref_edges = [k * period + 2e-9 for k in range(len(skews) * cycles)]
-    fb_edges = [edge + skews[k // cycles] for k, edge in enumerate(ref_edges)]
-    codes = {"cp_en": 1, "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1}
+def ring_table(bench, band, vmid, f_mid):
+    """The band's frequency over the vctrl window, with points either side of vmid."""
+    points = sorted(vmid + offset if abs(offset) < 0.3 else offset for offset in RING_POINTS)
+    freq = [f_mid if abs(v - vmid) < 1e-9 else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
+    if np.any(np.diff(freq) <= 0):
+        raise BenchError(f"band {band} does not rise with vctrl: "
+                         + ", ".join(f"{f / 1e6:.1f}" for f in freq) + " MHz")
+    return np.array(points), np.array(freq)
+
+
+def divider_delay(bench, f_ring):
+    """Delay of the transistor divider from cp_en rising to its first edge, less N input periods.
+
+    The clock runs for eight periods before cp_en rises, so the held counter reaches its
+    start state from whatever state the operating point left it in.
+    """
+    period = 1 / f_ring
+    start = 1e-9 + 8 * period
+    stop = start + 2 * N * period + 4e-9
+    codes = {f"swallow{bit}": (SWALLOW >> bit) & 1 for bit in range(3)}
     body = "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
-        code_drivers(codes),
-        clock_source("ref", ref_edges, stop, bench.vdd),
+        code_drivers({**codes, "ref_clk": 0}),
+        f"vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})",
+        "xclk clk_src 0 0 vstim vstim clk_b sky130_fd_sc_hd__inv_4",
+        "xclk2 clk_b 0 0 vstim vstim clk_i sky130_fd_sc_hd__inv_4",
+        f"vcpen set_cp_en 0 pwl(0 {{vdd}} {start:.4e} {{vdd}} {start + 50e-12:.4e} 0)",
+        "xinv_cp_en set_cp_en 0 0 vstim vstim cp_en sky130_fd_sc_hd__inv_1",
+        top_instances(["prescaler", "program_counter"], leave=["xpre_dummy"]),
+        "cload_i clk_i 0 200f",
+    ])
+    data = bench.run("divider", body, f"tran 10p {stop:.4e} 0 10p", ["v(cp_en)", "v(clk_i)", "v(fb_clk)"])
+    t = data["time"]
+    enable = measure.crossings(t, data["v(cp_en)"], bench.vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb_clk)"], bench.vdd / 2, "rise")
+    clock = measure.crossings(t, data["v(clk_i)"], bench.vdd / 2, "rise")
+    if len(enable) != 1 or len(fb) < 2:
+        raise BenchError(f"the divider gave {len(fb)} feedback edges after cp_en, two are needed")
+    counts = measure.counts_between(clock, fb[:2])
+    if counts[0] != N:
+        raise BenchError(f"the divider counted {counts[0]} input edges, not {N}")
+    return float(fb[0] - enable[0] - N * period)
+
+
+def filter_values(bench):
+    """R, C1 and C2 of the loop filter, fitted to its impedance from 10 kHz to 1 GHz."""
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        top_instances(["bias_gen", "loop_filter"]),
+        code_drivers({port: 1 if port == "en_bias" else 0 for port in top_ports()
+                      if port.startswith("lf_preset") or port == "en_bias"}),
+        "rcp vdd ib_cp 60k",
+        "rrep vdd ib_rep 60k",
+        "iin 0 vctrl dc 0 ac 1",
+        "rdc vctrl 0 1e12",
+    ])
+    data = bench.run("filter", body, "ac dec 20 10k 1g", ["vr(vctrl)", "vi(vctrl)"], scale="frequency")
+    f = data["frequency"]
+    z = data["vr(vctrl)"] + 1j * data["vi(vctrl)"]
+    s = 2j * np.pi * f
+    # C1 + C2 from the lowest frequency, C2 from the highest, then R from z = (1 + s R C1) / (s (C + s R C1 C2))
+    total = -1 / (2 * np.pi * f[0] * z[0].imag)
+    c2 = -1 / (2 * np.pi * f[-1] * z[-1].imag)
+    c1 = total - c2
+    middle = (f > 1e5) & (f < 1e8)
+    r = float(np.median(((1 - z * s * total) / (c1 * s * (z * s * c2 - 1)))[middle].real))
+    product = r * c1 * c2
+    model = (1 + s * r * c1) / (s * (total + s * product))
+    if not (r > 0 and c1 > 0 and c2 > 0) or np.max(np.abs(model / z - 1)) > 0.05:
+        raise BenchError("the loop filter's impedance does not fit R in series with C1, C2 across both")
+    return r, c1, c2
+
+
+def pump_figures(bench, vctrl, skew=300e-12):
+    """Pump gain each way, its offset and the PFD reset pulse, with vctrl held.
+
+    The reference reaches the PFD through ref_buffer and the feedback through the same
+    two kit inverters as in the settling run, at three feedback skews. The charge per
+    cycle against the skew measured at the PFD's inputs gives each gain, and the skew at
+    which it crosses zero is the offset that the loop settles to.
+    """
+    cycles = 8
+    skews = [0.0, skew, -skew]
+    stop = (len(skews) * cycles + 0.5) * PERIOD
+    ref_edges = [k * PERIOD + 2e-9 for k in range(len(skews) * cycles)]
+    # the receiver is slower than the two inverters, so the feedback source starts later
+    fb_edges = [edge + 0.2e-9 + skews[k // cycles] for k, edge in enumerate(ref_edges)]
+    codes = {port: value for port, value in controller_codes(0, top_ports()).items()
+             if port.startswith("icp") or port == "en_bias"}
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        code_drivers({**codes, "cp_en": 1}),
+        reference(ref_edges),
+        "rref ref_src ref_in 50",
+        "cpad ref_in 0 200f",
         clock_source("fb", fb_edges, stop, bench.vdd),
-        "xiref ref_src 0 0 vstim vstim ref_b sky130_fd_sc_hd__inv_1",
-        "xiref2 ref_b 0 0 vstim vstim ref_clk sky130_fd_sc_hd__inv_1",
         "xifb fb_src 0 0 vstim vstim fb_b sky130_fd_sc_hd__inv_1",
-        "xifb2 fb_b 0 0 vstim vstim fb_clk sky130_fd_sc_hd__inv_1",
-        "xbias vstim ib_cp ib_rep vmid vdd 0 bias_gen",
-        "xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd 0 pfd",
-        "xcp up up_b dn dn_b cp_en icp0 icp1 ib_cp vctrl vdd 0 charge_pump",
+        "xifb2 fb_b 0 0 vstim vstim fb_clk sky130_fd_sc_hd__inv_2",
+        top_instances(["bias_gen", "ref_buffer", "pfd", "charge_pump"]),
         "rrep vdd ib_rep 60k",
         f"vhold vctrl 0 {vctrl:.4f}",
     ])
-    data = bench.run("pump", body, f"tran 10p {stop:.4e}", ["i(vhold)"])
+    data = bench.run("pump", body, f"tran 10p {stop:.4e} 0 50p", ["i(vhold)", "v(up)", "v(ref_clk)", "v(fb_clk)"])
     t, into = data["time"], data["i(vhold)"]
+    ref = measure.crossings(t, data["v(ref_clk)"], bench.vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb_clk)"], bench.vdd / 2, "rise")
+    if len(ref) != len(ref_edges) or len(fb) != len(fb_edges):
+        raise BenchError("the pump run lost a reference or feedback edge")
 
-    # mean current into vctrl over the last five cycles of each skew
-    mean = [measure.average_power(t, into, 1.0, (index + 1) * cycles * period - 5 * period,
-                                  (index + 1) * cycles * period)
-            for index in range(len(skews))]
-    up = (mean[1] - mean[0]) * period / skew
-    down = (mean[0] - mean[2]) * period / skew
-    # a net current out of vctrl is made up in lock by feedback arriving that much late
-    offset = -mean[0] * period / (0.5 * (up + down))
-    return up, down, offset
+    # charge per cycle and skew at the pfd over the last five cycles of each skew
+    charge, measured = [], []
+    for index in range(len(skews)):
+        end = (index + 1) * cycles
+        charge.append(PERIOD * measure.average_power(t, into, 1.0, ref[end - 5] - 1e-9, ref[end - 1] + PERIOD - 1e-9))
+        measured.append(float(np.mean(fb[end - 5:end] - ref[end - 5:end])))
+    up = (charge[1] - charge[0]) / (measured[1] - measured[0])
+    down = (charge[0] - charge[2]) / (measured[0] - measured[2])
+    offset = measured[0] - charge[0] / (up if charge[0] < 0 else down)
+
+    rises = measure.crossings(t, data["v(up)"], bench.vdd / 2, "rise")
+    falls = measure.crossings(t, data["v(up)"], bench.vdd / 2, "fall")
+    widths = [fall - rise for rise in rises[(rises > 2 * PERIOD) & (rises < cycles * PERIOD)]
+              for fall in falls[falls > rise][:1]]
+    if not widths:
+        raise BenchError("the pfd gave no up pulse near zero skew")
+    return up, down, offset, float(np.median(widths))
 
 
-def clock_source(name, edges, stop, vdd, width=10e-9, edge=100e-12):
-    points = [(0.0, 0.0)]
+# settling run: transistor pfd, pump, filter, bias and reference buffer around a
+# behavioural ring and divider fitted at this corner
+
+def oscillator_divider(table, delay, vdd):
+    """Ring and divider as a count of feedback cycles, which runs while cp_en is high.
+
+    The first feedback edge rises N ring periods plus the divider's delay after cp_en, the
+    next ones a whole count apart, and two kit inverters give them a real edge.
+    """
+    vctrl, freq = table
+    pairs = ", ".join(f"{v:.5f}, {f / N:.6e}" for v, f in zip(vctrl, freq))
+    share = 1 + delay * FREF
+    return "\n".join([
+        ".subckt oscillator_divider vctrl cp_en fb_clk vdd vss",
+        f"bcount vss count i = 1e-12*(v(cp_en, vss) > {vdd / 2:.4f} ? 1 : 0)"
+        f"*pwl(min(max(v(vctrl, vss), {vctrl[0]:.5f}), {vctrl[-1]:.5f}), {pairs})",
+        "ccount count vss 1p",
+        "rcount count vss 1e15",
+        f"bfb fb_raw vss v = v(vdd, vss)*0.5*(1 + sin(6.283185307*(v(count, vss) - {share:.6f})))"
+        f"*(v(count, vss) > {share - 0.25:.6f} ? 1 : 0)",
+        "xfb1 fb_raw vss vss vdd vdd fb_b sky130_fd_sc_hd__inv_1",
+        "xfb2 fb_b vss vss vdd vdd fb_clk sky130_fd_sc_hd__inv_2",
+        ".ends oscillator_divider",
+    ])
+
+
+def reference(edges, vdd_text="{vdd}"):
+    points = ["0 0"]
     for start in edges:
-        points += [(start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)]
-    points.append((stop, 0.0))
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return f"v{name} {name}_src 0 pwl({text})"
+        points += [f"{start:.6e} 0", f"{start + 0.2e-9:.6e} {vdd_text}",
+                   f"{start + 0.5 * PERIOD:.6e} {vdd_text}", f"{start + 0.5 * PERIOD + 0.2e-9:.6e} 0"]
+    return f"vref ref_src 0 pwl({' '.join(points)})"
 
 
-def loop_run(bench, band, vlock):
-    period = 1 / FREF
-    stop = (STEP_CYCLE + CYCLES_AFTER_STEP + 2) * period
-    step_time = (STEP_CYCLE + 1.5) * period
-    # the reference waits one period, so the divider sits in its start state before cp_en rises
-    edges = [(k + 1) * period + 2e-9 + (STEP_PS * 1e-12 if k > STEP_CYCLE else 0.0)
-             for k in range(STEP_CYCLE + CYCLES_AFTER_STEP + 1)]
-    codes = {"en_bias": 1, "en_vco": 1, "lf_preset": 0, "iq_chop": 0,
-             **band_bits(band), "icp0": ICP_CODE & 1, "icp1": ICP_CODE >> 1}
-    codes.update({f"swallow{bit}": (SWALLOW >> bit) & 1 for bit in range(3)})
-    codes.update({f"trim_i{bit}": 0 for bit in range(6)})
-    codes.update({f"trim_q{bit}": 0 for bit in range(6)})
-    ports = ["ref_in", "en_bias", "en_vco", "cp_en", "lf_preset", "iq_chop",
-             *[f"band{b}" for b in range(5)], *[f"swallow{b}" for b in range(3)], "icp0", "icp1",
-             *[f"trim_i{b}" for b in range(6)], *[f"trim_q{b}" for b in range(6)],
-             "ref_clk", "fb_clk", "iq_late", "clk_i", "clk_q", "vdd", "0"]
-    # cp_en is launched by the controller's flip-flop just after the first reference edge
-    en_time = edges[0] + 0.4e-9
-    ref_points = ["0 0"]
-    for start in edges:
-        ref_points += [f"{start:.6e} 0", f"{start + 0.2e-9:.6e} {{vdd}}",
-                       f"{start + 0.5 * period:.6e} {{vdd}}", f"{start + 0.5 * period + 0.2e-9:.6e} 0"]
-    body = "\n".join([
+def step_edges(cycles):
+    """Reference edges with the step after STEP_CYCLE and cycles more after it.
+
+    The reference waits one period, so the divider sits in its start state before cp_en rises.
+    """
+    return [(k + 1) * PERIOD + 2e-9 + (STEP if k > STEP_CYCLE else 0.0) for k in range(STEP_CYCLE + cycles + 1)]
+
+
+def drive(band, edges, en_time):
+    """Supplies, held controller codes, cp_en rising at en_time, and the reference into ref_in."""
+    return [
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
-        code_drivers(codes),
+        code_drivers(controller_codes(band, top_ports())),
         f"vcpen set_cp_en 0 pwl(0 {{vdd}} {en_time:.4e} {{vdd}} {en_time + 50e-12:.4e} 0)",
         "xinv_cp_en set_cp_en 0 0 vstim vstim cp_en sky130_fd_sc_hd__inv_1",
-        f"vref ref_src 0 pwl({' '.join(ref_points)})",
+        reference(edges),
         "rref ref_src ref_in 50",
         "cpad ref_in 0 200f",
-        "xqpll " + " ".join(ports) + " qpll_analog",
+    ]
+
+
+def settle_deck(band, vpreset, table, delay, cycles, vdd):
+    """Deck body, stop time and cp_en time of a settling run with the step after STEP_CYCLE."""
+    edges = step_edges(cycles + 1)
+    stop = edges[-1] + 0.5 * PERIOD
+    en_time = edges[0] + 0.4e-9
+    body = "\n".join([
+        *drive(band, edges, en_time),
+        top_instances(SETTLE_CELLS),
+        "rrep vdd ib_rep 60k",
+        "xosc vctrl cp_en fb_clk vdd 0 oscillator_divider",
+        f".ic v(vctrl)={vpreset:.4f} v(xlf.mid)={vpreset:.4f} v(xosc.count)=0",
+    ])
+    return body, stop, en_time, edges
+
+
+def settling_run(bench, band, vpreset, table, delay):
+    """Settling runs of growing length until the lock rule holds; fails past the cap."""
+    for cycles in SETTLE_CYCLES:
+        body, stop, en_time, edges = settle_deck(band, vpreset, table, delay, cycles, bench.vdd)
+        data = bench.run(f"settle_{cycles}", body, f"tran 10p {stop:.4e} 0 50p",
+                         ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xlf.mid)", "v(xosc.count)"],
+                         oscillator_divider(table, delay, bench.vdd))
+        if abs(data["v(vctrl)"][0] - vpreset) > 0.02 or abs(data["v(xlf.mid)"][0] - vpreset) > 0.02:
+            raise BenchError(f"the settling run starts away from its preset {vpreset:.3f} V")
+        closed = data["time"] >= en_time
+        data = {name: values[closed] for name, values in data.items()}
+        cycle_times, errors = measure.pfd_trace(data, FREF, bench.vdd)
+        step_time = edges[STEP_CYCLE + 1] - 0.5 * PERIOD
+        first = int(np.flatnonzero(cycle_times > step_time)[0])
+
+        # ring frequency over the ten cycles that end at each edge, from the divider's count
+        count = np.interp(cycle_times, data["time"], data["v(xosc.count)"]) * N
+        window = measure.LOCK_WINDOW
+        ring = np.empty(len(errors))
+        ring[window:] = (count[window:] - count[:-window]) / (cycle_times[window:] - cycle_times[:-window])
+        ring[:window] = ring[window]
+        settled, detail = measure.first_lock(errors, first, ring, TARGET)
+        if settled is not None:
+            (bench.folder / "settle_plot.txt").write_text(
+                f"settle_{cycles}.dat {step_time:.6e} --start {en_time:.6e}\n")
+            last = first + settled - 1
+            phase_error = float(np.mean(errors[last - measure.LOCK_WINDOW + 1:last + 1]))
+            state = (float(np.interp(cycle_times[last], data["time"], data["v(vctrl)"])),
+                     float(np.interp(cycle_times[last], data["time"], data["v(xlf.mid)"])))
+            return {"locked": 1, "cycles": settled, "phase_error": phase_error, "state": state,
+                    "errors": errors, "first": first}
+    return {"locked": 0, "cycles": SETTLE_CYCLES[-1], "detail": detail, "errors": errors, "first": first}
+
+
+# short runs: qpll_analog whole on transistors from the settling run's state
+
+def whole_deck(band, state, edges, en_time):
+    """qpll_analog driven by the reference edges given, from vctrl and the C1 node preset."""
+    nets = ["0" if port == "vss" else port for port in top_ports()]
+    return "\n".join([
+        *drive(band, edges, en_time),
+        "xqpll " + " ".join(nets) + " qpll_analog",
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
         "riq iq_late 0 1meg",
-        f".ic v(xqpll.vctrl)={vlock:.4f} v({FILTER_NODE})={vlock:.4f} v(xqpll.i_p)=1.1 v(xqpll.i_n)=0.9",
+        f".ic v(xqpll.vctrl)={state[0]:.4f} v({FILTER_NODE})={state[1]:.4f} v(xqpll.i_p)=1.1 v(xqpll.i_n)=0.9",
         replica_seed("xqpll."),
     ])
-    outputs = ["v(ref_clk)", "v(fb_clk)", "v(clk_i)", "v(xqpll.vctrl)", "i(vsup)"]
-    data = bench.run("loop", body, f"tran 25p {stop:.4e} 0 25p", outputs)
+
+
+def check_preset(data, state, name):
+    for vector, level in (("v(xqpll.vctrl)", state[0]), (f"v({FILTER_NODE})", state[1])):
+        if abs(data[vector][0] - level) > 0.02:
+            raise BenchError(f"{name} starts with {vector} at {data[vector][0]:.3f} V, not {level:.3f} V")
+
+
+def short_runs(bench, band, state, reset):
+    """Ten reference cycles each way from one preset, after an edge aligned to the divider's.
+
+    A first run finds the divider's first edge after cp_en; the two runs then place the
+    next reference edge on it, so they start in lock, and step the ten edges after it.
+    """
+    edge0 = PERIOD + 2e-9
+    en_time = edge0 + 0.4e-9
+    outputs = ["v(ref_clk)", "v(fb_clk)", "v(cp_en)", "v(xqpll.vctrl)", f"v({FILTER_NODE})"]
+    data = bench.run("align", whole_deck(band, state, [edge0], en_time),
+                     f"tran 25p {edge0 + 1.25 * PERIOD:.4e} 0 25p", outputs)
+    check_preset(data, state, "the aligning run")
+    t = data["time"]
+    enable = measure.crossings(t, data["v(cp_en)"], bench.vdd / 2, "rise")[0]
+    feedback = measure.crossings(t, data["v(fb_clk)"], bench.vdd / 2, "rise")
+    feedback = feedback[feedback > enable]
+    if len(feedback) == 0:
+        raise BenchError("the divider gave no edge within 1.25 reference periods of cp_en")
+    buffer_delay = measure.crossings(t, data["v(ref_clk)"], bench.vdd / 2, "rise")[0] - edge0
+    aligned = float(feedback[0] - buffer_delay)
+
+    jobs = []
+    for sign, name in ((1, "short_plus"), (-1, "short_minus")):
+        edges = [edge0, aligned] + [aligned + k * PERIOD + sign * SHORT_STEP for k in range(1, SHORT_CYCLES + 1)]
+        stop = edges[-1] + 0.5 * PERIOD + 1e-9
+        jobs.append((name, whole_deck(band, state, edges, en_time), f"tran 25p {stop:.4e} 0 25p",
+                     outputs + ["v(clk_i)", "i(vsup)"]))
+    results = {}
+    for name, data in bench.run_many(jobs).items():
+        check_preset(data, state, name)
+        results[name] = judge_short(data, en_time, reset, bench.vdd)
+    return results
+
+
+def judge_short(data, en_time, reset, vdd):
+    """Count, correction sign and power of one short run."""
+    closed = data["time"] >= en_time
+    data = {name: values[closed] for name, values in data.items()}
+    t = data["time"]
+    cycle_times, errors = measure.pfd_trace(data, FREF, vdd)
+    if len(errors) != SHORT_CYCLES + 1:
+        raise BenchError(f"the short run compared {len(errors)} reference edges, not {SHORT_CYCLES + 1}")
+
+    feedback = measure.crossings(t, data["v(fb_clk)"], vdd / 2, "rise")
+    counts = measure.counts_between(measure.crossings(t, data["v(clk_i)"], vdd / 2, "rise"), feedback)
+    steps = measure.pump_steps(t, data["v(xqpll.vctrl)"], cycle_times[1:], errors[1:], reset)
+    judged = np.abs(errors[1:]) >= SIGN_SHARE * SHORT_STEP
+    right = np.sign(steps[judged]) == np.sign(errors[1:][judged])
+    power = measure.average_power(t, -data["i(vsup)"], vdd, cycle_times[1], cycle_times[-1])
+    return {
+        "errors": errors,
+        "count_ok": int(np.all(counts == N)),
+        "counts": counts,
+        "sign_ok": int(judged.sum() >= SIGN_LEAST and bool(np.all(right))),
+        "judged": int(judged.sum()),
+        "power": power,
+    }
+
+
+# model against the transistor runs
+
+def model_params(vdd, table, band, pump, filter_rc, delay):
+    up, down, offset, reset = pump
+    icp = 0.5 * (up + down)
+    ring = loop_model.Ring(table[0], {band: table[1]})
+    params = loop_model.Params(
+        fref=FREF, vdd=vdd, vmid=0.472 * vdd, vlo=0.472 * vdd - 0.1, vhi=0.472 * vdd + 0.1, ring=ring,
+        icp_unit=icp / (loop_model.DAC_BASE + ICP_CODE), up_ratio=up / icp, down_ratio=down / icp,
+        pump_low=WINDOW[0], pump_high=WINDOW[1], offset=0.0, reset=reset,
+        r=filter_rc[0], c1=filter_rc[1], c2=filter_rc[2], divider_delay=delay)
+    # the measured offset holds the mismatch over the reset pulse, which the model adds itself
+    ratio_up, ratio_down = params.up_ratio, params.down_ratio
+    mismatch = reset * (ratio_down - ratio_up) / (ratio_up if ratio_down > ratio_up else ratio_down)
+    params.offset = offset - mismatch
+    return params
+
+
+def model_run(params, band, state, delay, steps):
+    """Model errors of the reference edges after the re-phasing one; steps[k] moves edge k + 1."""
+    params.divider_delay = delay
+    loop = loop_model.Loop(params, N, band, ICP_CODE)
+    loop.preset = None
+    loop.vctrl, loop.vc1 = state
+    loop.rephase()
+    loop.closed = True
+    for step in steps:
+        loop.step = step
+        loop.advance()
+    return np.array(loop.errors)
+
+
+def settle_model_error(params, band, settle, vpreset):
+    """Largest model-settling difference over the 80 cycles after the step, as a share of it."""
+    errors, first = settle["errors"], settle["first"]
+    delay = errors[0] + PERIOD - N / params.ring.frequency(band, vpreset)
+    cycles = first + measure.RUN_CYCLES + 1
+    steps = [STEP if k >= STEP_CYCLE else 0.0 for k in range(cycles)]
+    model = model_run(params, band, (vpreset, vpreset), delay, steps)
+    span = slice(first, first + measure.RUN_CYCLES)
+    return float(np.max(np.abs(model[span] - errors[span])) / STEP)
+
+
+def short_model_error(params, band, state, short):
+    """Largest difference of the half-difference responses to the two steps, as a share of the step."""
+    delay = PERIOD - N / params.ring.frequency(band, state[0])
+    half = {}
+    for sign in (1, -1):
+        steps = [0.0] + [sign * SHORT_STEP] * (SHORT_CYCLES + 1)
+        half[sign] = model_run(params, band, state, delay, steps)[1:SHORT_CYCLES + 1]
+    model = 0.5 * (half[1] - half[-1])
+    transistors = 0.5 * (short["short_plus"]["errors"][1:] - short["short_minus"]["errors"][1:])
+    return float(np.max(np.abs(model - transistors)) / SHORT_STEP), model, transistors
+
+
+# whole-transistor settle, kept as a make target
+
+def whole_settle(bench, band, vlock, cycles=82):
+    edges = step_edges(cycles)
+    stop = (STEP_CYCLE + cycles + 2) * PERIOD
+    step_time = (STEP_CYCLE + 1.5) * PERIOD
+    en_time = edges[0] + 0.4e-9
+    outputs = ["v(ref_clk)", "v(fb_clk)", "v(clk_i)", "v(xqpll.vctrl)", f"v({FILTER_NODE})", "i(vsup)"]
+    data = bench.run("loop", whole_deck(band, (vlock, vlock), edges, en_time), f"tran 25p {stop:.4e} 0 25p", outputs)
+    check_preset(data, (vlock, vlock), "the whole-transistor settle")
     (bench.folder / "step_time.txt").write_text(f"{step_time:.6e}\n")
     (bench.folder / "closed_time.txt").write_text(f"{en_time:.6e}\n")
-    start = data["v(xqpll.vctrl)"][0]
-    if abs(start - vlock) > 0.02:
-        raise BenchError(f"vctrl starts at {start:.3f} V, not at its preset {vlock:.3f} V")
-
-    # the pfd and the divider are held until cp_en rises, so edges before it are no pfd events
     closed = data["time"] >= en_time
-    return {name: values[closed] for name, values in data.items()}, step_time
+    data = {name: values[closed] for name, values in data.items()}
+    return measure.analyse_loop(data, step_time, N, FREF, bench.vdd, supply="i(vsup)")
+
+
+def print_cost(bench, run, prefix):
+    """Devices and timepoints of a whole-transistor run, its cost per device-step, and the bench's CPU time."""
+    points, seconds = bench.run_cost(run)
+    devices = device_count(bench.library + Path(STDCELLS).read_text(), "qpll_analog")
+    print(f"{prefix}_devices = {devices}")
+    print(f"{prefix}_timepoints = {points}")
+    print(f"device_step_us = {seconds / (devices * points) * 1e6:.4f}")
+    print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
 
 
 def main():
@@ -342,13 +729,12 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner")
     parser.add_argument("--dir", help="run folder when run by hand")
     parser.add_argument("--stand-in", default="", help="cells replaced by behavioural models, or 'all'")
-    parser.add_argument("--vlock", type=float, help="skip the ring and pump runs; preset vctrl")
-    parser.add_argument("--band", type=int)
+    parser.add_argument("--whole", action="store_true", help="run the whole-transistor settle instead")
     args = parser.parse_args()
 
     if args.corner:
         header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        folder = args.dir or str(ROOT / "build" / "loop" / args.corner)
+        folder = args.dir or str(ROOT / "build" / ("settle" if args.whole else "loop") / args.corner)
         Path(folder).mkdir(parents=True, exist_ok=True)
         netlist = Path(folder) / "netlist_in.spice"
         netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
@@ -362,37 +748,78 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     stand_ins = CELLS if args.stand_in == "all" else [c for c in args.stand_in.split(",") if c]
 
-    bench = Bench(header, cell_library(netlist, stand_ins), folder, vdd)
+    cells = cell_library(netlist, stand_ins)
+    bench = Bench(header, library_text(cells, CELLS) + "\n" + top_level(), folder, vdd)
     vmid = 0.472 * vdd
-    if args.vlock is None:
-        band, f_mid = band_search(bench, vmid)
-        f_low = ring_frequency(bench, band, vmid - 0.1, "kv_low")
-        f_high = ring_frequency(bench, band, vmid + 0.1, "kv_high")
-        kvco = (f_high - f_low) / 0.2
-        vlock = vmid + (TARGET - f_mid) / kvco
-        up, down, offset = pump_figures(bench, vlock)
-        print(f"band = {band}")
-        print(f"ring_vmid_mhz = {f_mid / 1e6:.2f}")
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-        print(f"vctrl_preset = {vlock:.4f}")
-        print(f"icp_up_ua = {up * 1e6:.2f}")
-        print(f"icp_down_ua = {down * 1e6:.2f}")
-        print(f"pump_offset_ps = {offset * 1e12:.2f}")
-    else:
-        band, vlock = args.band, args.vlock
+    band, f_mid = band_search(bench, vmid)
+    table = ring_table(bench, band, vmid, f_mid)
+    vlock = float(np.interp(TARGET, table[1], table[0]))
+    kvco = (np.interp(vmid + 0.1, *table) - np.interp(vmid - 0.1, *table)) / 0.2
+    print(f"band = {band}")
+    print(f"ring_vmid_mhz = {f_mid / 1e6:.2f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"vctrl_preset = {vlock:.4f}")
 
-    data, step_time = loop_run(bench, band, vlock)
-    points, seconds = bench.run_cost()
-    devices = device_count(bench.library + Path(STDCELLS).read_text(), "qpll_analog")
-    result = measure.analyse_loop(data, step_time, N, FREF, vdd, supply="i(vsup)")
-    print(f"locked = {result['locked']}")
-    print(f"phase_error_ps = {result['phase_error_ps']:.2f}")
-    print(f"power_mw = {result['power_mw']:.3f}")
-    print(f"ring_mhz = {result['ring_mhz']:.3f}")
-    print(f"loop_devices = {devices}")
-    print(f"loop_timepoints = {points}")
-    print(f"device_step_us = {seconds / (devices * points) * 1e6:.4f}")
-    print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
+    if args.whole:
+        result = whole_settle(bench, band, vlock)
+        print(f"whole_locked = {result['locked']}")
+        print(f"whole_phase_error_ps = {result['phase_error_ps']:.2f}")
+        print(f"whole_drift_ps = {result['drift_ps']:.2f}")
+        print(f"whole_power_mw = {result['power_mw']:.3f}")
+        print(f"whole_ring_mhz = {result['ring_mhz']:.3f}")
+        print_cost(bench, "loop", "whole")
+        return
+
+    filter_rc = filter_values(bench)
+    pump = pump_figures(bench, vlock)
+    delay = divider_delay(bench, TARGET)
+    print(f"filter_r_kohm = {filter_rc[0] / 1e3:.2f}")
+    print(f"filter_c1_pf = {filter_rc[1] * 1e12:.2f}")
+    print(f"filter_c2_pf = {filter_rc[2] * 1e12:.3f}")
+    print(f"icp_up_ua = {pump[0] * 1e6:.2f}")
+    print(f"icp_down_ua = {pump[1] * 1e6:.2f}")
+    print(f"pump_offset_ps = {pump[2] * 1e12:.2f}")
+    print(f"pfd_reset_ps = {pump[3] * 1e12:.1f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+
+    settle = settling_run(bench, band, vlock, table, delay)
+    print(f"settle_locked = {settle['locked']}")
+    print(f"settle_cycles = {settle['cycles']}")
+    if not settle["locked"]:
+        detail = settle["detail"]
+        print(f"loop bench: the settling run did not lock within {SETTLE_CYCLES[-1]} cycles after the step "
+              f"(drift {detail['drift_ps']:.2f} ps, worst {detail['worst_error_ps']:.1f} ps, "
+              f"frequency {detail['frequency_error_pct']:+.4f}%)", file=sys.stderr)
+        state = (vlock, vlock)
+    else:
+        print(f"settle_phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
+        state = settle["state"]
+    print(f"settle_vctrl = {state[0]:.4f}")
+
+    short = short_runs(bench, band, state, pump[3])
+    for name, run in short.items():
+        print(f"{name}_count_ok = {run['count_ok']}")
+        print(f"{name}_sign_ok = {run['sign_ok']}")
+        print(f"{name}_sign_cycles = {run['judged']}")
+        print(f"{name}_power_mw = {run['power'] * 1e3:.3f}")
+    locked = settle["locked"] and all(run["count_ok"] and run["sign_ok"] for run in short.values())
+    print(f"locked = {int(locked)}")
+    if settle["locked"]:
+        print(f"phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
+    print(f"power_mw = {np.mean([run['power'] for run in short.values()]) * 1e3:.3f}")
+
+    params = model_params(vdd, table, band, pump, filter_rc, delay)
+    short_error, model_half, transistor_half = short_model_error(params, band, state, short)
+    print(f"model_error_short_pct = {short_error * 100:.2f}")
+    (bench.folder / "half_difference.txt").write_text(
+        "cycle model_ps transistors_ps\n" + "\n".join(
+            f"{k + 1} {m * 1e12:.2f} {t * 1e12:.2f}" for k, (m, t) in enumerate(zip(model_half, transistor_half))) + "\n")
+    if settle["locked"]:
+        settle_error = settle_model_error(params, band, settle, vlock)
+        print(f"model_error_settle_pct = {settle_error * 100:.2f}")
+        print(f"model_error_pct = {max(settle_error, short_error) * 100:.2f}")
+
+    print_cost(bench, "short_plus", "short")
 
 
 if __name__ == "__main__":

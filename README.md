@@ -14,7 +14,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Results
 
-Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py) in the first CI run on a fresh clone (`signoff run`, 2026-12-22). At tt and ff_cold that run's bench stopped on a feedback pulse given before cp_en rose, so those figures were taken from its waveforms by model/measure.py with the rule the bench now applies (edges before cp_en rises are left out); a second CI run of the fixed bench printed the same tt figures. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
+Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py), run with `signoff sim signoff/qpll.toml loop` at each corner on 2026-12-22. Its settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted at that corner, and its two short runs are ten reference cycles of qpll_analog whole on transistors. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -26,11 +26,11 @@ Figures come from schematics with estimated wire loads; no block is drawn yet. "
 | trim_step | ≤ 0.5° | | quad bench, not built | pending |
 | duty | 47.5 to 52.5%, 3σ of 20 samples | | buffer bench, not built | pending |
 | duty_corners | 47.5 to 52.5% at every corner | | buffer bench, not built | pending |
-| lock_tt | locked at tt | locked, 799.994 MHz | loop, tt, schematic | met |
-| lock | locked at every corner | tt and ff_cold locked; ss_hot not settled (3.0 ps drift) | loop, tt, ss_hot, ff_cold, schematic | pending |
-| phase_error | within ±100 ps at every corner | −11.8 ps (tt), −22.4 ps (ss_hot), −8.2 ps (ff_cold) | loop, tt, ss_hot, ff_cold, schematic | met |
-| power | ≤ 20 mW at tt | 4.28 mW | loop, tt, schematic | met |
-| model_agreement | ≤ 20% | | model not built | pending |
+| lock_tt | locked at tt | locked (settling run in 85 cycles, both short runs) | loop, tt, settling and short runs, schematic | met |
+| lock | locked at every corner | locked at tt, ss_hot (82 cycles) and ff_cold (80 cycles) | loop, every corner, settling and short runs, schematic | met |
+| phase_error | within ±100 ps at every corner | −21.1 ps (tt), −25.1 ps (ss_hot), −23.4 ps (ff_cold) | loop, settling run, schematic | met |
+| power | ≤ 20 mW at tt | 4.29 mW | loop, tt, short runs, schematic | met |
+| model_agreement | ≤ 20% | 7.3% (tt), 2.7% (ss_hot), 12.9% (ff_cold) | loop, model against the settling run and the short runs' half difference | met |
 | spur | ≤ −33 dBc | | pump bench, not built | pending |
 | jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | | model not built | pending |
 | lock_time | ≤ 25 µs | | model not built | pending |

@@ -30,27 +30,35 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 
 ## Loop
 
-The loop bench (bench/loop.py) first repeats the controller's band search on the ring with its replica, both buffers and the top level's wire estimates, at vmid, then measures the oscillator gain of the chosen band from vmid ± 0.1 V, and the pump gain each way and its offset from the net charge per reference cycle at feedback skews of 0 and ±1 ns with vctrl held. It then runs qpll_analog whole on transistors at N = 16 and icp = 0 (25 µA), with vctrl and the filter preset to the value that the measured gain predicts for 800 MHz. The reference drives ref_in through 50 Ω with 0.2 ns edges and 200 fF at the pin, waits one period while cp_en is low, and cp_en rises 0.4 ns after its first edge. The reference is delayed by 1 ns after four cycles, and the run lasts 82.5 cycles past that step. Static codes reach the blocks through kit inverters, and clk_i and clk_q each drive 200 fF.
+The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because the whole-transistor settle costs 42 to 77 CPU minutes a corner. It first measures the blocks at its corner: the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
 
-The loop is locked when, over the last ten reference cycles, every PFD phase error is within ±250 ps, the mean of those ten is within 2 ps of the mean of the ten before, and the ring's mean frequency is 800 MHz within 0.1%. The static phase error is the mean of the ten cycles that start 60 cycles after the step (positive when the feedback edge is late). Power is the mean supply power of qpll_analog over the last ten cycles, without the controller.
+The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started from the settling run's vctrl and C1 node. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next ten reference edges are moved by +300 ps in one run and by −300 ps in the other. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). locked is 1 only when the settling run and both short runs pass.
+
+The loop is locked when, over the last ten reference cycles, every PFD phase error is within ±250 ps, the mean of those ten is within 2 ps of the mean of the ten before, and the ring's mean frequency is 800 MHz within 0.1%, at least 80 cycles after the step. The static phase error is the mean of those last ten cycles (positive when the feedback edge is late). Power is the mean supply power of qpll_analog over the ten stepped cycles of the short runs, without the controller. model_error compares the sampled loop model (model/loop_model.py), with the parameters measured in the same run, against the settling run's errors over the 80 cycles after the step (as a share of 1 ns) and against half the difference of the two short runs (as a share of 300 ps), and the larger is judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band chosen at vmid | 10 | 16 | 6 |
-| ring at vmid (MHz) | 804.2 | 789.8 | 810.2 |
+| ring at vmid (MHz) | 804.2 | 789.7 | 810.2 |
 | oscillator gain near vmid (MHz/V) | 508 | 370 | 762 |
-| pump gain up / down, icp = 0 (µA) | 22.41 / 22.52 | 22.93 / 23.07 | 22.64 / 22.82 |
-| pump offset, predicted static phase error (ps) | 3.2 | 5.6 | −22.5 |
-| locked | yes | no: the last two ten-cycle means differ by 3.0 ps | yes |
-| static phase error (ps) | −11.8 | −22.4 | −8.2 |
-| ring mean frequency, last ten cycles (MHz) | 799.994 | 800.011 | 800.005 |
-| power (mW) | 4.28 | 3.91 | 4.83 |
+| filter R, C1, C2 from its impedance (kΩ, pF, pF) | 11.88, 26.05, 1.653 | 14.09, 29.21, 1.852 | 10.01, 23.04, 1.463 |
+| pump gain up / down near zero skew, icp = 0 (µA) | 22.67 / 25.65 | 23.64 / 24.40 | 21.47 / 30.71 |
+| pump zero-charge offset (ps) | −13.3 | −21.4 | −43.3 |
+| PFD reset pulse (ps) | 384 | 480 | 326 |
+| settling run: cycles after the step to lock | 85 | 82 | 80 |
+| settling run: static phase error (ps) | −21.1 | −25.1 | −23.4 |
+| short runs: count, correction sign (cycles judged +, −) | N, right (6, 5) | N, right (9, 5) | N, right (5, 3) |
+| short runs: power (mW) | 4.29 | 3.92 | 4.84 |
+| model error against the settling run / short runs (%) | 7.3 / 1.7 | 2.5 / 2.7 | 12.9 / 6.4 |
+| loop bench CPU minutes | 12.4 | 11.1 | 19.6 |
 
-These figures come from the schematic loop run of the first CI run on a fresh clone (`signoff run signoff/qpll.toml`, bench loop). That run's bench stopped at tt and at ff_cold on a feedback pulse that the held divider gives once at power-up, before cp_en rises. The bench now leaves out edges before cp_en rises, because the PFD and the divider are held until then, and the tt and ff_cold figures above were taken from that run's own waveforms with that rule by model/measure.py. A second CI run on a fresh clone of the fixed bench printed the same tt and ss_hot figures (locked, −11.85 ps, 4.282 mW at tt); its ff_cold run had not finished when this edition was written. The filter is R = 11.9 kΩ, C1 = 26 pF and C2 = 1.6 pF at tt, sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from the 456 MHz/V that an earlier tt run of the bench measured, with the zero at 0.4 of the crossover.
+These figures are from the schematic, run with `signoff sim signoff/qpll.toml loop --corner CORNER` on 2026-12-22, with the pump and filter of the first loop (icp = 0) and the re-phasing program counter. The pump's up and down gains near zero skew differ by up to 35% at ff_cold, although its currents match within 1% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from 456 MHz/V, with the zero at 0.4 of the crossover.
+
+The whole-transistor settle of the first loop (qpll_analog whole for 82.5 cycles after the 1 ns step) stays as `make settle CORNER=...`. In the first CI run of the first loop it locked at tt (−11.8 ps, 4.28 mW) and ff_cold (−8.2 ps, 4.83 mW), and at ss_hot the last two ten-cycle means differed by 3.0 ps, so it did not meet the settling rule within its fixed length.
 
 ![lock transient at tt](lock_transient.png)
 
-The plot shows the PFD phase error per reference cycle and vctrl at tt, drawn by model/plot_lock.py from the same run. vctrl carries a spike of about 3 mV at each reference edge in lock, which the spur row will have to judge with the ring's gain.
+The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py (`make`).
 
 ## Blocks
 
