@@ -1,0 +1,811 @@
+"""Model bench of qpll: block measurements, loop dynamics over N and the noise estimate.
+
+Runs as a signoff command bench (it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR), or by hand with --corner, which takes the header from build/corner and
+the cells from build/netlist.
+
+Phase noise and jitter are estimates from simulated sensitivities and device noise:
+ngspice has no periodic noise analysis and its devices are silent in transient.
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
+
+import loop  # noqa: E402
+import loop_response  # noqa: E402
+import measure  # noqa: E402
+import noise  # noqa: E402
+
+FREF = loop.FREF
+DIVIDES = range(12, 17)
+JITTER_N = 16
+WINDOW = 64
+OFFSET = 1e6
+REFERENCE_CARRIER = 800e6
+SWEEP = "dec 10 1k 100meg"
+
+RING_NODES = ["i_p", "i_n", "q_p", "q_n"]
+RING_INSTANCES = ("xring", "xrep", "xbias")
+KICK_CHARGE = 0.4e-15
+KICK_WIDTH = 20e-12
+KICKS_PER_NODE = 10
+KICK_SPACING = 6
+BIAS_POINTS = 16
+ISF_ORDER = 4
+INJECTION = 1e-9
+
+BenchError = loop.BenchError
+
+
+def ports_of(library):
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)", library, re.M | re.I):
+        found[match.group(1).lower()] = match.group(2).split()
+    return found
+
+
+def instance(ports, name, cell, **nets):
+    """An instance line with every port of the cell's own list, each named or left as itself."""
+    nets.setdefault("vss", "0")
+    return f"{name} {' '.join(nets.get(port, port) for port in ports[cell])} {cell}"
+
+
+def drive(net, value):
+    """A static controller output through a kit inverter."""
+    level = "0" if value else "{vdd}"
+    return (f"vset_{net} set_{net} 0 {level}\n"
+            f"xinv_{net} set_{net} 0 0 vstim vstim {net} sky130_fd_sc_hd__inv_1")
+
+
+def gain_target():
+    """GAIN_TARGET of the controller RTL, or its documented default of 64 before the RTL lands."""
+    source = ROOT / "rtl" / "qpll_ctrl.sv"
+    if not source.exists():
+        print("model bench: no rtl/qpll_ctrl.sv, GAIN_TARGET taken as 64", file=sys.stderr)
+        return 64
+    match = re.search(r"parameter\s+int\s+GAIN_TARGET\s*=\s*(\d+)", source.read_text())
+    if not match:
+        raise BenchError("rtl/qpll_ctrl.sv has no GAIN_TARGET parameter")
+    return int(match.group(1))
+
+
+def stretch_window(row):
+    limits = tomllib.loads((ROOT / "signoff" / "qpll.limits.toml").read_text())
+    for spec in limits["spec"]:
+        if spec["name"] == row:
+            return spec.get("min"), spec.get("max")
+    raise BenchError(f"no row {row} in the limits")
+
+
+def wire(net):
+    for line in (ROOT / "netlist" / "qpll_analog.spice").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == f"cw_{net}":
+            return f"{fields[0]} {fields[1]} 0 {fields[3]}"
+    raise BenchError(f"qpll_analog has no wire estimate on {net}")
+
+
+# controller rules
+
+def count(frequency, n):
+    return int(np.floor(WINDOW * frequency / (n * FREF)))
+
+
+def controller_band(frequency_at, n):
+    """The band the controller's successive approximation keeps, from its window counts."""
+    band, bit = 16, 4
+    while True:
+        counted = count(frequency_at(band), n)
+        kept = band & ~(1 << bit) if counted > WINDOW else band
+        if bit > 0:
+            bit -= 1
+            band = kept | (1 << bit)
+            continue
+        if counted > WINDOW:
+            other = kept
+        elif band == 31:
+            return band
+        else:
+            other = band + 1
+        low, high = min(band, other), max(band, other)
+        low_error = abs(count(frequency_at(low), n) - WINDOW)
+        high_error = abs(count(frequency_at(high), n) - WINDOW)
+        return low if low_error <= high_error else high
+
+
+def pump_code(delta, target):
+    """round(target / D) - 5 clamped to 0..7, half rounding up, as the controller computes it."""
+    if delta <= 0:
+        return 7
+    return sum(1 for k in range(6, 13) if 2 * target >= (2 * k - 1) * delta)
+
+
+def worst_inside(values, low, high):
+    """The value with the least margin to a window; a missing end is no limit."""
+    def margin(value):
+        return min(value - low if low is not None else np.inf, high - value if high is not None else np.inf)
+    return min(values, key=margin)
+
+
+# decks
+
+class ModelBench(loop.Bench):
+    def __init__(self, header, library, folder, vdd):
+        super().__init__(header, library, folder, vdd)
+        self.ports = ports_of(library)
+
+    def simulate(self, name, body, control, library="cells.spice"):
+        deck = self.folder / f"{name}.spice"
+        deck.write_text("\n".join([
+            f"* qpll model bench: {name}",
+            f".include {self.header}",
+            f".include {loop.STDCELLS}",
+            f".include {library}",
+            f".param vdd={self.vdd}",
+            ".option method=trap",
+            body,
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set numdgt=14",
+            "set filetype=ascii",
+            *control,
+            ".endc",
+            ".end",
+        ]) + "\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        if result.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
+            raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
+        return result.stdout
+
+    def printed(self, text, names):
+        """Values of print lines, in order, for the names asked."""
+        found = re.findall(r"^(\S+) = (\S+)$", text, re.M)
+        values = [(name.lower(), float(value)) for name, value in found if name.lower() in names]
+        return values
+
+    def bias_gen(self, extra=""):
+        nets = {"en": "vstim", "ib_cp": "ib_cp", "ib_rep": "ib_rep"}
+        return "\n".join([instance(self.ports, "xbias", "bias_gen", **nets),
+                          "rcp vdd ib_cp 60k", "rrep vdd ib_rep 60k", extra])
+
+
+def bias_levels(bench):
+    """vmid, and vlo and vhi from bias_gen where it has them, else 0.1 V either side of vmid."""
+    levels = [port for port in ("vmid", "vlo", "vhi") if port in bench.ports["bias_gen"]]
+    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen()])
+    text = bench.simulate("bias", body, ["op", *[f"print v({level})" for level in levels]])
+    values = dict(bench.printed(text, {f"v({level})" for level in levels}))
+    if len(values) != len(levels):
+        raise BenchError("bias operating point printed no levels")
+    vmid = values["v(vmid)"]
+    return vmid, values.get("v(vlo)", vmid - 0.1), values.get("v(vhi)", vmid + 0.1)
+
+
+def ring_body(bench, band, vctrl, series=True, held=None):
+    codes = {"en_vco": 1, **loop.band_bits(band), **{f"trim{bit}": 0 for bit in range(6)}}
+    bands = " ".join(f"band{bit}" for bit in range(5))
+    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", loop.code_drivers(codes), bench.bias_gen()]
+    if series:
+        lines += [f"vctl ctl 0 {vctrl:.5f}", "rctl ctl vctrl 1k"]
+    else:
+        lines.append(f"vctl vctrl 0 {vctrl:.5f}")
+    lines += [
+        f"xrep en_vco ib_rep vctrl {bands} {loop.RING_BIAS} vdd 0 replica_bias",
+        f"xring i_p i_n q_p q_n vctrl {bands} {loop.RING_BIAS} vdd 0 ring_core",
+        "xbuf_i i_p i_n trim0 trim1 trim2 trim3 trim4 trim5 clk_i vdd 0 cml_to_cmos",
+        "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
+        "cload_i clk_i 0 215f",
+        "cload_q clk_q 0 215f",
+        loop.ring_wires(),
+        loop.replica_seed(""),
+    ]
+    if held is None:
+        lines.append(".ic v(i_p)=1.1 v(i_n)=0.9")
+    else:
+        lines += [f"vhold_{node} {node} 0 dc {held[node]:.6f}" for node in RING_NODES]
+    return "\n".join(lines)
+
+
+class Ring:
+    def __init__(self, bench):
+        self.bench = bench
+        self.found = {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in self.found:
+            tag = f"ring_b{band}_{len(self.found)}"
+            text = self.bench.simulate(tag, ring_body(self.bench, band, vctrl),
+                                       ["tran 10p 30n 0 10p", f"wrdata {tag}.dat v(clk_i)"])
+            del text
+            data = measure.read_wrdata(self.bench.folder / f"{tag}.dat")
+            edges = measure.crossings(data["time"], data["v(clk_i)"], self.bench.vdd / 2, "rise")
+            self.found[key] = measure.mean_frequency(edges, 12e-9, 30e-9)
+        return self.found[key]
+
+
+def pump_current(bench, code, vctrl):
+    """Up and down current of the pump at a code, vctrl held, from the operating point."""
+    bits = [port for port in bench.ports["charge_pump"] if re.fullmatch(r"icp\d", port)]
+    if code >= 1 << len(bits):
+        print(f"model bench: the pump has {len(bits)} code bits, code {code} clamped", file=sys.stderr)
+        code = (1 << len(bits)) - 1
+    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}"]
+    for side, up in (("u", 1), ("d", 0)):
+        nets = {"up": f"up_{side}", "up_b": f"upb_{side}", "dn": f"dn_{side}", "dn_b": f"dnb_{side}",
+                "cp_en": f"cpen_{side}", "ib": f"ib_{side}", "vctrl": f"ctl_{side}"}
+        nets.update({bit: f"{bit}_{side}" for bit in bits})
+        lines += [drive(f"up_{side}", up), drive(f"upb_{side}", 1 - up),
+                  drive(f"dn_{side}", 1 - up), drive(f"dnb_{side}", up), drive(f"cpen_{side}", 1)]
+        lines += [drive(f"{bit}_{side}", (code >> int(bit[3:])) & 1) for bit in bits]
+        lines.append(instance(bench.ports, f"xcp_{side}", "charge_pump", **nets))
+        lines.append(instance(bench.ports, f"xbias_{side}", "bias_gen", en="vstim", ib_cp=f"ib_{side}",
+                              ib_rep=f"rep_{side}", vmid=f"vmid_{side}", vlo=f"vlo_{side}", vhi=f"vhi_{side}"))
+        lines += [f"rrep_{side} vdd rep_{side} 60k", f"vhold_{side} ctl_{side} 0 {vctrl:.5f}"]
+    text = bench.simulate(f"pump_c{code}", "\n".join(lines), ["op", "print i(vhold_u)", "print i(vhold_d)"])
+    values = dict(bench.printed(text, {"i(vhold_u)", "i(vhold_d)"}))
+    if len(values) != 2:
+        raise BenchError("pump operating point printed no currents")
+    up, down = values["i(vhold_u)"], -values["i(vhold_d)"]
+    if not (up > 0 and down > 0):
+        raise BenchError(f"pump currents are {up:.3e} A up and {down:.3e} A down")
+    return up, down, bits, code
+
+
+def filter_nets(bench, held_low):
+    """Drivers of the filter's preset inputs, every one low."""
+    presets = [port for port in bench.ports["loop_filter"] if port.startswith("lf_preset")]
+    return presets, "\n".join(drive(port, 0) for port in presets) if held_low else ""
+
+
+def pump_off(bench, bits, code, vctrl="vctrl"):
+    nets = {"ib": "ib_cp", "vctrl": vctrl}
+    lines = [drive("up", 0), drive("up_b", 1), drive("dn", 0), drive("dn_b", 1), drive("cp_en", 1)]
+    lines += [drive(bit, (code >> int(bit[3:])) & 1) for bit in bits]
+    lines.append(instance(bench.ports, "xcp", "charge_pump", **nets))
+    return "\n".join(lines)
+
+
+def filter_impedance(bench, bits, code, vlock):
+    """Impedance at vctrl of the filter with the idle pump and the wire, from an AC run."""
+    _, presets = filter_nets(bench, True)
+    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(), presets,
+                      pump_off(bench, bits, code), instance(bench.ports, "xlf", "loop_filter"),
+                      wire("vctrl"), f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12",
+                      "iac 0 vctrl dc 0 ac 1"])
+    bench.simulate("filter", body, ["ac dec 20 1k 1g", "let zr = real(v(vctrl))",
+                                    "let zi = imag(v(vctrl))", "wrdata filter.dat zr zi"])
+    rows = np.loadtxt(bench.folder / "filter.dat", skiprows=1)
+    if rows.ndim != 2 or rows.shape[1] != 3:
+        raise BenchError("filter AC run wrote no impedance")
+    return loop_response.fit_filter(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+
+
+# ring noise
+
+def isf_run(bench, band, vctrl, period):
+    """One transient with small charge kicks on every ring node, and the phase each leaves."""
+    start = 20e-9
+    kicks = []
+    for index in range(KICKS_PER_NODE * len(RING_NODES)):
+        node = RING_NODES[index % len(RING_NODES)]
+        fraction = (index // len(RING_NODES) + (index % len(RING_NODES)) / len(RING_NODES)) / KICKS_PER_NODE
+        kicks.append((node, start + (index + 1) * KICK_SPACING * period + fraction * period))
+    stop = kicks[-1][1] + (KICK_SPACING + 1) * period
+    current = KICK_CHARGE / (0.75 * KICK_WIDTH)
+    sources = []
+    for node in RING_NODES:
+        points = ["0 0"]
+        for name, time in kicks:
+            if name == node:
+                edge = KICK_WIDTH / 4
+                points += [f"{time - 2 * edge:.6e} 0", f"{time - edge:.6e} {current:.6e}",
+                           f"{time + edge:.6e} {current:.6e}", f"{time + 2 * edge:.6e} 0"]
+        sources.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
+    body = ring_body(bench, band, vctrl) + "\n" + "\n".join(sources)
+    outputs = " ".join(f"v({node})" for node in RING_NODES)
+    bench.simulate("isf", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf.dat {outputs}"])
+    data = measure.read_wrdata(bench.folder / "isf.dat")
+    time = data["time"]
+    differential = data["v(i_p)"] - data["v(i_n)"]
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    centres = np.array([kick[1] for kick in kicks])
+    steps = noise.kick_phases(edges, centres, before=3, settle=3, after=2)
+    previous = edges[np.searchsorted(edges, centres) - 1]
+    following = edges[np.searchsorted(edges, centres)]
+    phases = 2 * np.pi * (centres - previous) / (following - previous)
+    return data, edges, kicks, phases, steps / KICK_CHARGE
+
+
+def stage_isf(kicks, phases, sensitivity):
+    """Fourier fits of h_i_p and h_q_p, pooling each n node half a cycle away."""
+    fits = {}
+    for positive, negative in (("i_p", "i_n"), ("q_p", "q_n")):
+        angles, values = [], []
+        for (node, _), phase, value in zip(kicks, phases, sensitivity):
+            if node == positive:
+                angles.append(phase)
+                values.append(value)
+            elif node == negative:
+                angles.append(phase + np.pi)
+                values.append(value)
+        fits[positive] = noise.fit_isf(np.array(angles), np.array(values), ISF_ORDER)
+    return fits
+
+
+def node_isf(fits, node, phase):
+    positive = node[0] + "_p"
+    shift = np.pi if node.endswith("_n") else 0.0
+    return noise.isf_value(fits[positive], np.asarray(phase) - shift)
+
+
+def probed_library(bench, cells):
+    """Copies of the cells with a zero current source on every inner net, for DC transfers."""
+    library = bench.library
+    found = loop.subckts(library)
+    injections = {}
+    for cell in cells:
+        text = found[cell]
+        ports = bench.ports[cell]
+        nets = set()
+        for line in logical_lines(text)[1:-1]:
+            device = parse_device(line, set())
+            if device:
+                nets.update(device[1])
+        inner = sorted(net for net in nets if net not in ports and net not in ("0",))
+        sources = "\n".join(f"iinj_{net} 0 {net} dc 0" for net in inner)
+        injections[cell] = inner
+        closing = text.rfind("\n.ends")
+        library = library.replace(text, text[:closing] + "\n" + sources + text[closing:])
+    (bench.folder / "cells_probed.spice").write_text(library)
+    return injections
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_device(line, known):
+    """Name, nodes, model and the rest of an element line, for kit devices and known subcircuits."""
+    fields = line.split()
+    if not fields or fields[0][0] in "*.":
+        return None
+    kind = fields[0][0].lower()
+    if kind == "x":
+        for index, field in enumerate(fields[1:], 1):
+            if field.lower() in known or field.lower().startswith(("sky130_fd_pr__", "sky130_fd_sc_")):
+                rest = line.split(None, index + 1)[index + 1] if len(fields) > index + 1 else ""
+                return fields[0], fields[1:index], field.lower(), rest
+        raise BenchError(f"cannot read the instance {fields[0]}")
+    if kind in "rcl":
+        return fields[0], fields[1:3], None, " ".join(fields[3:])
+    raise BenchError(f"cannot read the element {fields[0]}")
+
+
+def terminal_pairs(bench, cells):
+    """Channel or body terminals of every kit device in the cells, as (device, a, b) with local nets."""
+    found = loop.subckts(bench.library)
+    pairs = []
+    for cell, instance_name in cells.items():
+        for line in logical_lines(found[cell])[1:-1]:
+            device = parse_device(line, set())
+            if not device or device[2] is None:
+                continue
+            name, nodes, model, _ = device
+            if "fet" in model:
+                pairs.append((f"{instance_name}.{name.lower()}", cell, nodes[0], nodes[2]))
+            elif "__res_" in model:
+                pairs.append((f"{instance_name}.{name.lower()}", cell, nodes[0], nodes[1]))
+    return pairs
+
+
+def instance_nets(body, name):
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            return fields[1:-1]
+    raise BenchError(f"no instance {name} in the deck")
+
+
+def ring_point(bench, tag, body, gains, injections, cells, top_nets):
+    """Device noise on dphi/dt and the DC transfer of every unheld net, at one point of the cycle."""
+    chain = []
+    previous = "0"
+    for index, node in enumerate(RING_NODES):
+        chain.append(f"hphi{index} phi{index} {previous} vhold_{node} {gains[node]:.6e}")
+        previous = f"phi{index}"
+    body = "\n".join([body, *chain, "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
+                      *[f"iinj_top_{net} 0 {net} dc 0" for net in top_nets]])
+    control = [f"noise v({previous}) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
+               f"print v({previous})"]
+    sources = [(f"i.{cells[cell]}.iinj_{net}", (cell, net)) for cell, nets in injections.items() for net in nets]
+    sources += [(f"iinj_top_{net}", ("top", net)) for net in top_nets]
+    for source, _ in sources:
+        control += [f"alter {source} dc = {INJECTION:.3e}", "op", f"print v({previous})",
+                    f"alter {source} dc = 0"]
+    text = bench.simulate(tag, body, control, library="cells_probed.spice")
+    values = [value for _, value in bench.printed(text, {f"v({previous})"})]
+    if len(values) != len(sources) + 1:
+        raise BenchError(f"{tag} printed {len(values)} transfers for {len(sources) + 1} runs")
+    transfer = {key: (value - values[0]) / INJECTION for (_, key), value in zip(sources, values[1:])}
+    return noise.read_raw(bench.folder / f"{tag}.raw"), transfer
+
+
+def ring_noise(bench, band, vlock):
+    period = 1 / (JITTER_N * FREF)
+    data, edges, kicks, phases, sensitivity = isf_run(bench, band, vlock, period)
+    fits = stage_isf(kicks, phases, sensitivity)
+
+    # operating points along a clean cycle before the first kick
+    first = int(np.searchsorted(edges, kicks[0][1])) - 2
+    cycle_start, cycle_end = edges[first - 1], edges[first]
+    angles = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    times = cycle_start + angles / (2 * np.pi) * (cycle_end - cycle_start)
+
+    cells = {"ring_core": "xring", "replica_bias": "xrep", "bias_gen": "xbias"}
+    injections = probed_library(bench, cells)
+    pairs = terminal_pairs(bench, cells)
+    points = []
+    for index, (angle, time) in enumerate(zip(angles, times)):
+        held = {node: float(np.interp(time, data["time"], data[f"v({node})"])) for node in RING_NODES}
+        gains = {node: float(node_isf(fits, node, angle)) for node in RING_NODES}
+        body = ring_body(bench, band, vlock, series=False, held=held)
+        outer = {cell: dict(zip(bench.ports[cell], instance_nets(body, name))) for cell, name in cells.items()}
+        top_nets = sorted({net for nets in outer.values() for net in nets.values()}
+                          - set(RING_NODES) - {"vdd", "0", "vctrl", "vstim"})
+        vectors, transfer = ring_point(bench, f"ringnoise_{index}", body, gains, injections, cells, top_nets)
+
+        def through(cell, net):
+            if net in outer[cell]:
+                net = outer[cell][net]
+                return gains.get(net, transfer.get(("top", net), 0.0))
+            return transfer.get((cell, net), 0.0)
+
+        # channel noise leaves the first terminal and enters the second
+        signs = {device: np.sign(through(cell, b) - through(cell, a)) or 1.0 for device, cell, a, b in pairs}
+        points.append({device: (total, slow, signs.get(device, 1.0))
+                       for device, (total, slow) in noise.device_noise(vectors, RING_INSTANCES).items()})
+    frequency = vectors["frequency"]
+    white, flicker = noise.ring_noise(frequency, points)
+    return {"frequency": frequency, "white": white, "flicker": flicker,
+            "f_ring": 1 / (cycle_end - cycle_start), "kick_phases": phases, "sensitivity": sensitivity}
+
+
+# pump, filter and edge noise at the locked bias
+
+def white_and_flicker(vectors, instances):
+    spectra = noise.device_noise(vectors, instances)
+    total = sum(pair[0] for pair in spectra.values())
+    slow = sum(pair[1] for pair in spectra.values())
+    return np.clip(total - slow, 0, None), slow
+
+
+def pump_noise(bench, bits, code, vlock):
+    """Noise current into vctrl with up and dn both asserted, as during the reset pulse."""
+    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(),
+             drive("up", 1), drive("up_b", 0), drive("dn", 1), drive("dn_b", 0), drive("cp_en", 1)]
+    lines += [drive(bit, (code >> int(bit[3:])) & 1) for bit in bits]
+    lines += [instance(bench.ports, "xcp", "charge_pump", ib="ib_cp", vctrl="vctrl"),
+              f"vhold vctrl 0 {vlock:.5f}", "hout out 0 vhold 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    bench.simulate("pump_noise", "\n".join(lines),
+                   [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", "write pump_noise.raw"])
+    vectors = noise.read_raw(bench.folder / "pump_noise.raw")
+    return vectors["frequency"], white_and_flicker(vectors, ("xcp", "xbias"))
+
+
+def filter_noise(bench, bits, code, vlock):
+    """Open-circuit noise voltage of the filter on vctrl, with the pump idle."""
+    _, presets = filter_nets(bench, True)
+    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(), presets,
+                      pump_off(bench, bits, code), instance(bench.ports, "xlf", "loop_filter"),
+                      wire("vctrl"), f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12",
+                      "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
+    bench.simulate("filter_noise", body, [f"noise v(vctrl) vnin {SWEEP} 1", "setplot noise1",
+                                          "write filter_noise.raw"])
+    vectors = noise.read_raw(bench.folder / "filter_noise.raw")
+    white, slow = white_and_flicker(vectors, ("xlf",))
+    return vectors["frequency"], white + slow
+
+
+def opened_cell(bench, cell):
+    """A copy of the cell with every inner net brought out as a port, so a deck can hold it."""
+    text = loop.subckts(bench.library)[cell]
+    ports = bench.ports[cell]
+    nets = []
+    for line in logical_lines(text)[1:-1]:
+        device = parse_device(line, set())
+        if device:
+            nets += [net for net in device[1] if net not in ports and net not in nets and net != "0"]
+    header, _, rest = text.partition("\n")
+    opened = f".subckt {cell}_open {' '.join(ports + nets)}\n{rest}"
+    return opened, ports + nets
+
+
+def place_open(bench, name, cell, nets):
+    """An opened cell's instance, its inner nets named name_net at the top."""
+    text, ports = opened_cell(bench, cell)
+    top = [nets.get(port, f"{name}_{port}" if port not in bench.ports[cell] else port) for port in ports]
+    top = ["0" if net == "vss" else net for net in top]
+    return text, f"{name} {' '.join(top)} {cell}_open", [net for net in top if net not in ("vdd", "0")]
+
+
+def crossing(time, value, level, after, before):
+    """Crossings (either way) within (after, before], each with its slope."""
+    found = []
+    for edge in ("rise", "fall"):
+        for moment in measure.crossings(time, value, level, edge):
+            if after < moment <= before:
+                index = int(np.searchsorted(time, moment))
+                slope = (value[index] - value[index - 1]) / (time[index] - time[index - 1])
+                found.append((moment, abs(slope)))
+    return found
+
+
+def held_noise(bench, tag, body, nets, data, moment, target, instances):
+    """Noise current into one held net and the current that slews it, every net of the block held."""
+    sources = [f"vh_{index} {net} 0 dc {np.interp(moment, data['time'], data[f'v({net})']):.6f}"
+               for index, net in enumerate(nets)]
+    index = nets.index(target)
+    deck = "\n".join([body, *sources, f"hout out 0 vh_{index} 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
+    text = bench.simulate(tag, deck, [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw",
+                                      "op", f"print i(vh_{index})"])
+    current = bench.printed(text, {f"i(vh_{index})"})
+    if len(current) != 1:
+        raise BenchError(f"{tag} printed no slewing current")
+    vectors = noise.read_raw(bench.folder / f"{tag}.raw")
+    white, slow = white_and_flicker(vectors, instances)
+    return vectors["frequency"], white, slow, abs(current[0][1])
+
+
+def edge_noise(bench, name, body, nets, data, windows, instances):
+    """Timing noise (s^2/Hz) of a block's edge: every net that switches in its windows counts."""
+    total = None
+    count_nets = 0
+    for net in nets:
+        key = f"v({net})"
+        for after, before in windows:
+            for moment, slope in crossing(data["time"], data[key], bench.vdd / 2, after, before):
+                tag = f"{name}_{count_nets}"
+                frequency, white, slow, current = held_noise(bench, tag, body, nets, data, moment, net, instances)
+                window = (bench.vdd / 2) / slope
+                top = frequency >= frequency[-1] / 10
+                part = noise.edge_timing(frequency, float(np.mean(white[top])), slow, window, current, FREF)
+                total = part if total is None else total + part
+                count_nets += 1
+    if total is None:
+        raise BenchError(f"no net of {name} switches in its window")
+    return frequency, total, count_nets
+
+
+def reference_edges(bench, bits, code, vlock):
+    """ref_buffer and pfd in lock: the reset pulse and the timing noise of both."""
+    period = 1 / FREF
+    starts = [5e-9 + cycle * period for cycle in range(3)]
+    stop = starts[-1] + 0.6 * period
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.6e} 0", f"{start + 0.2e-9:.6e} {{vdd}}", f"{start + 0.5 * period:.6e} {{vdd}}",
+                   f"{start + 0.5 * period + 0.2e-9:.6e} 0"]
+    wave = " ".join(points)
+    buffer_text, buffer_line, buffer_nets = place_open(bench, "xrefbuf", "ref_buffer", {})
+    pfd_text, pfd_line, pfd_nets = place_open(bench, "xpfd", "pfd", {})
+    lines = [buffer_text, pfd_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(),
+             f"vref ref_src 0 pwl({wave})", "rref ref_src ref_in 50", "cpad ref_in 0 200f",
+             f"vfb fb_src 0 pwl({wave})", "rfb fb_src fb_in 50", "cfbpad fb_in 0 200f",
+             "xfbbuf fb_in fb_clk vdd 0 ref_buffer", buffer_line, pfd_line, wire("ref_clk"), wire("fb_clk"),
+             drive("cp_en", 1), *[drive(bit, (code >> int(bit[3:])) & 1) for bit in bits],
+             instance(bench.ports, "xcp", "charge_pump", ib="ib_cp", vctrl="vctrl"), f"vhold vctrl 0 {vlock:.5f}"]
+    for net in ("up", "up_b", "dn", "dn_b"):
+        lines.append(wire(net))
+    body = "\n".join(lines)
+    nets = list(dict.fromkeys(buffer_nets + pfd_nets))
+    bench.simulate("edges", body, [f"tran 5p {stop:.6e} 0 5p",
+                                   f"wrdata edges.dat {' '.join(f'v({net})' for net in nets)}"])
+    data = measure.read_wrdata(bench.folder / "edges.dat")
+    time = data["time"]
+    half = bench.vdd / 2
+
+    def last(net, edge, before=np.inf):
+        moments = measure.crossings(time, data[f"v({net})"], half, edge)
+        moments = moments[moments < before]
+        if len(moments) == 0:
+            raise BenchError(f"no {edge} edge of {net} in the edge run")
+        return moments[-1]
+
+    up_rise, dn_rise = last("up", "rise"), last("dn", "rise")
+    up_fall, dn_fall = last("up", "fall"), last("dn", "fall")
+    reset = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if not 0 < reset < 0.5 * period:
+        raise BenchError(f"up and dn overlap for {reset * 1e9:.3f} ns in lock")
+    ref_in, ref_clk, fb_clk = last("ref_in", "rise"), last("ref_clk", "rise"), last("fb_clk", "rise")
+
+    frequency, buffer_timing, _ = edge_noise(bench, "refbuf", body, buffer_nets, data,
+                                             [(ref_in, ref_clk)], ("xrefbuf",))
+    pfd_only = [net for net in pfd_nets if net not in ("ref_clk", "fb_clk")]
+    _, pfd_timing, _ = edge_noise(bench, "pfd", body, pfd_only, data,
+                                  [(ref_clk, up_rise), (fb_clk, dn_rise)], ("xpfd",))
+    return frequency, reset, buffer_timing, pfd_timing
+
+
+def divider_edges(bench, n):
+    """prescaler and program_counter at N: the timing noise of the fb_clk edge."""
+    f_out = n * FREF
+    period = 1 / f_out
+    stop = 4 / FREF
+    cycles = int(stop / period) + 1
+    points = ["0 0"]
+    for cycle in range(cycles):
+        start = cycle * period + 0.1e-9
+        points += [f"{start:.6e} 0", f"{start + 50e-12:.6e} {{vdd}}", f"{start + 0.5 * period:.6e} {{vdd}}",
+                   f"{start + 0.5 * period + 50e-12:.6e} 0"]
+    swallow = n - 12
+    pre_text, pre_line, pre_nets = place_open(bench, "xpre", "prescaler", {"clk": "clk_i"})
+    pc_text, pc_line, pc_nets = place_open(bench, "xpc", "program_counter", {})
+    lines = [pre_text, pc_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}",
+             f"vclk clk_src 0 pwl({' '.join(points)})",
+             "xclk1 clk_src 0 0 vstim vstim clk_b sky130_fd_sc_hd__inv_4",
+             "xclk2 clk_b 0 0 vstim vstim clk_i sky130_fd_sc_hd__inv_8",
+             "cload_i clk_i 0 200f", wire("clk_i"), wire("pre_out"), wire("mc"), wire("fb_clk"),
+             pre_line, pc_line, drive("cp_en", 1), drive("ref_clk", 0),
+             *[drive(f"swallow{bit}", (swallow >> bit) & 1) for bit in range(3)]]
+    body = "\n".join(lines)
+    nets = list(dict.fromkeys(pre_nets + pc_nets))
+    bench.simulate("divider", body, [f"tran 5p {stop:.6e} 0 5p",
+                                     f"wrdata divider.dat {' '.join(f'v({net})' for net in nets)}"])
+    data = measure.read_wrdata(bench.folder / "divider.dat")
+    time = data["time"]
+    half = bench.vdd / 2
+    fb_rises = measure.crossings(time, data["v(fb_clk)"], half, "rise")
+    if len(fb_rises) < 2:
+        raise BenchError("the divider gave fewer than two fb_clk edges")
+    measured = 1 / np.mean(np.diff(fb_rises[-2:]))
+    if abs(measured * n / f_out - 1) > 0.01:
+        raise BenchError(f"the divider runs at {measured / 1e6:.3f} MHz, not {f_out / n / 1e6:.3f} MHz")
+    t_out = fb_rises[-1]
+    pre_rises = measure.crossings(time, data["v(pre_out)"], half, "rise")
+    t_pre = pre_rises[pre_rises < t_out][-1]
+    clock = np.concatenate([measure.crossings(time, data["v(clk_i)"], half, edge) for edge in ("rise", "fall")])
+    t_clk = np.max(clock[clock < t_pre])
+    pre_only = [net for net in pre_nets if net != "clk_i"]
+    frequency, pre_timing, _ = edge_noise(bench, "prescaler", body, pre_only, data, [(t_clk, t_pre)], ("xpre",))
+    pc_only = [net for net in pc_nets if net not in ("pre_out", "ref_clk")]
+    _, pc_timing, _ = edge_noise(bench, "counter", body, pc_only, data, [(t_pre, t_out)], ("xpc",))
+    return frequency, pre_timing + pc_timing
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner")
+    parser.add_argument("--dir", help="run folder when run by hand")
+    args = parser.parse_args()
+
+    if args.corner:
+        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
+        folder = Path(args.dir or ROOT / "build" / "model" / args.corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / "netlist_in.spice"
+        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+                                     for cell in loop.CELLS))
+        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+    else:
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = ModelBench(header, loop.cell_library(netlist, []), folder, vdd)
+    target = gain_target()
+
+    # blocks at this corner
+    vmid, vlo, vhi = bias_levels(bench)
+    ring = Ring(bench)
+    loops = {}
+    for n in DIVIDES:
+        band = controller_band(lambda code: ring.frequency(code, vmid), n)
+        f_mid, f_low, f_high = (ring.frequency(band, level) for level in (vmid, vlo, vhi))
+        delta = count(f_high, n) - count(f_low, n)
+        code = pump_code(delta, target)
+        kvco = (f_high - f_low) / (vhi - vlo)
+        vlock = vmid + (n * FREF - f_mid) / kvco
+        up, down, bits, applied = pump_current(bench, code, vlock)
+        loops[n] = {"band": band, "delta": delta, "code": applied, "kvco": kvco, "vlock": vlock,
+                    "icp": 0.5 * (up + down), "bits": bits}
+    locked = loops[JITTER_N]
+    r, c1, c2 = filter_impedance(bench, locked["bits"], locked["code"], locked["vlock"])
+
+    # loop dynamics over N
+    for n, state in loops.items():
+        state["bandwidth"], state["margin"], state["crossover"] = loop_response.loop_figures(
+            state["icp"], state["kvco"], n, r, c1, c2, FREF)
+        print(f"n{n}_band = {state['band']}")
+        print(f"n{n}_gain_counts = {state['delta']}")
+        print(f"n{n}_icp_code = {state['code']}")
+        print(f"n{n}_icp_ua = {state['icp'] * 1e6:.2f}")
+        print(f"n{n}_kvco_mhz_per_v = {state['kvco'] / 1e6:.1f}")
+        print(f"n{n}_bandwidth_mhz = {state['bandwidth'] / 1e6:.3f}")
+        print(f"n{n}_phase_margin_deg = {state['margin']:.1f}")
+    low, high = stretch_window("bandwidth")
+    bandwidth = worst_inside([state["bandwidth"] / 1e6 for state in loops.values()], low, high)
+    margin = min(state["margin"] for state in loops.values())
+    print(f"filter_r_kohm = {r / 1e3:.2f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.2f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.3f}")
+    print(f"bandwidth_mhz = {bandwidth:.3f}")
+    print(f"phase_margin_deg = {margin:.1f}")
+
+    # noise at N = 16
+    ring_part = ring_noise(bench, locked["band"], locked["vlock"])
+    f = ring_part["frequency"]
+    carrier = (REFERENCE_CARRIER / ring_part["f_ring"]) ** 2
+    ring_free = (ring_part["white"] + ring_part["flicker"]) * carrier
+    at_offset = float(10 ** np.interp(np.log10(OFFSET), np.log10(f), np.log10(ring_free)))
+    print(f"ring_noise_dbc = {noise.dbc(at_offset):.2f}")
+    print(f"ring_flicker_share_pct = "
+          f"{100 * np.interp(np.log10(OFFSET), np.log10(f), ring_part['flicker'] / (ring_part['white'] + ring_part['flicker'])):.1f}")
+
+    f_out = JITTER_N * FREF
+    gain = loop_response.open_loop(f, locked["icp"], locked["kvco"], JITTER_N, r, c1, c2, FREF)
+    pump_f, (pump_white, pump_slow) = pump_noise(bench, locked["bits"], locked["code"], locked["vlock"])
+    filter_f, filter_voltage = filter_noise(bench, locked["bits"], locked["code"], locked["vlock"])
+    edge_f, reset, buffer_timing, pfd_timing = reference_edges(bench, locked["bits"], locked["code"],
+                                                               locked["vlock"])
+    divider_f, divider_timing = divider_edges(bench, JITTER_N)
+    for other in (pump_f, filter_f, edge_f, divider_f):
+        if len(other) != len(f) or not np.allclose(other, f):
+            raise BenchError("noise runs do not share one frequency grid")
+    duty = reset * FREF
+    pump_current_noise = duty * pump_white + duty ** 2 * pump_slow
+
+    # output phase noise L(f) of every source
+    sources = {
+        "ring": ring_free * loop_response.ring_transfer(gain),
+        "pump": 0.5 * pump_current_noise * loop_response.pump_transfer(f, gain, locked["kvco"], r, c1, c2),
+        "filter": 0.5 * filter_voltage * loop_response.control_transfer(f, gain, locked["kvco"]),
+        "pfd": 0.5 * pfd_timing * loop_response.timing_transfer(gain, f_out),
+        "dividers": 0.5 * divider_timing * loop_response.timing_transfer(gain, f_out),
+        "ref_buffer": 0.5 * buffer_timing * loop_response.timing_transfer(gain, f_out),
+    }
+    jitters = {name: noise.integrated_jitter(f, level, f_out) for name, level in sources.items()}
+    total = noise.integrated_jitter(f, sum(sources.values()), f_out)
+    print(f"reset_pulse_ns = {reset * 1e9:.3f}")
+    for name, value in jitters.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print(f"jitter_ps = {total * 1e12:.3f}")
+
+    with open(bench.folder / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "ring_free", *sources])
+        for index, frequency in enumerate(f):
+            writer.writerow([f"{frequency:.6e}", f"{ring_free[index]:.6e}",
+                             *[f"{level[index]:.6e}" for level in sources.values()]])
+
+    # lock_us comes from the cold start of the controller RTL under cocotb around the model
+    print(f"cpu_minutes = {loop.resource_cpu() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, noise.NoiseError, loop_response.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
