@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop check test clean
+.PHONY: all netlists corners cells loop phase-noise check test clean
 
 all: netlists loop
 
@@ -36,6 +36,14 @@ loop: netlists
 	signoff sim signoff/qpll.toml loop --corner tt
 	$(PYTHON) model/plot_lock.py $(LOOP_RUN)/loop.dat $$(cat $(LOOP_RUN)/step_time.txt) doc/lock_transient.png \
 	    --vctrl 'v(xqpll.vctrl)' --start $$(cat $(LOOP_RUN)/closed_time.txt)
+
+# phase noise by source, drawn from a hand run of the model bench
+NOISE_CORNER ?= tt
+
+phase-noise: netlists corners
+	$(PYTHON) bench/model.py --corner $(NOISE_CORNER)
+	$(PYTHON) model/plot_noise.py build/model/$(NOISE_CORNER)/phase_noise.csv doc/phase_noise.png \
+	    --title "qpll phase noise by source, model estimate, $(NOISE_CORNER), N = 16"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -33,7 +33,7 @@ JITTER_N = 16
 WINDOW = 64
 OFFSET = 1e6
 REFERENCE_CARRIER = 800e6
-SWEEP = "dec 10 1k 100meg"
+SWEEP = "dec 10 1k 1g"
 
 RING_NODES = ["i_p", "i_n", "q_p", "q_n"]
 RING_INSTANCES = ("xring", "xrep", "xbias")
@@ -178,10 +178,12 @@ class ModelBench(loop.Bench):
         values = [(name.lower(), float(value)) for name, value in found if name.lower() in names]
         return values
 
-    def bias_gen(self, extra=""):
-        nets = {"en": "vstim", "ib_cp": "ib_cp", "ib_rep": "ib_rep"}
-        return "\n".join([instance(self.ports, "xbias", "bias_gen", **nets),
-                          "rcp vdd ib_cp 60k", "rrep vdd ib_rep 60k", extra])
+    def bias_gen(self, pump=False):
+        """bias_gen with a resistor standing in for each current output that the deck leaves open."""
+        lines = [instance(self.ports, "xbias", "bias_gen", en="vstim"), "rrep vdd ib_rep 60k"]
+        if not pump:
+            lines.append("rcp vdd ib_cp 60k")
+        return "\n".join(lines)
 
 
 def bias_levels(bench):
@@ -284,7 +286,7 @@ def pump_off(bench, bits, code, vctrl="vctrl"):
 def filter_impedance(bench, bits, code, vlock):
     """Impedance at vctrl of the filter with the idle pump and the wire, from an AC run."""
     _, presets = filter_nets(bench, True)
-    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(), presets,
+    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True), presets,
                       pump_off(bench, bits, code), instance(bench.ports, "xlf", "loop_filter"),
                       wire("vctrl"), f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12",
                       "iac 0 vctrl dc 0 ac 1"])
@@ -298,7 +300,7 @@ def filter_impedance(bench, bits, code, vlock):
 
 # ring noise
 
-def isf_run(bench, band, vctrl, period):
+def isf_run(bench, band, vctrl, period, reuse=False):
     """One transient with small charge kicks on every ring node, and the phase each leaves."""
     start = 20e-9
     kicks = []
@@ -319,7 +321,8 @@ def isf_run(bench, band, vctrl, period):
         sources.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
     body = ring_body(bench, band, vctrl) + "\n" + "\n".join(sources)
     outputs = " ".join(f"v({node})" for node in RING_NODES)
-    bench.simulate("isf", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf.dat {outputs}"])
+    if not reuse:
+        bench.simulate("isf", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf.dat {outputs}"])
     data = measure.read_wrdata(bench.folder / "isf.dat")
     time = data["time"]
     differential = data["v(i_p)"] - data["v(i_n)"]
@@ -452,9 +455,9 @@ def ring_point(bench, tag, body, gains, injections, cells, top_nets):
     return noise.read_raw(bench.folder / f"{tag}.raw"), transfer
 
 
-def ring_noise(bench, band, vlock):
-    period = 1 / (JITTER_N * FREF)
-    data, edges, kicks, phases, sensitivity = isf_run(bench, band, vlock, period)
+def ring_noise(bench, ring, band, vlock, reuse=False):
+    period = 1 / ring.frequency(band, vlock)
+    data, edges, kicks, phases, sensitivity = isf_run(bench, band, vlock, period, reuse)
     fits = stage_isf(kicks, phases, sensitivity)
 
     # operating points along a clean cycle before the first kick
@@ -469,7 +472,7 @@ def ring_noise(bench, band, vlock):
     points = []
     for index, (angle, time) in enumerate(zip(angles, times)):
         held = {node: float(np.interp(time, data["time"], data[f"v({node})"])) for node in RING_NODES}
-        gains = {node: float(node_isf(fits, node, angle)) for node in RING_NODES}
+        gains = {node: float(node_isf(fits, node, angle)[0]) for node in RING_NODES}
         body = ring_body(bench, band, vlock, series=False, held=held)
         outer = {cell: dict(zip(bench.ports[cell], instance_nets(body, name))) for cell, name in cells.items()}
         top_nets = sorted({net for nets in outer.values() for net in nets.values()}
@@ -487,9 +490,10 @@ def ring_noise(bench, band, vlock):
         points.append({device: (total, slow, signs.get(device, 1.0))
                        for device, (total, slow) in noise.device_noise(vectors, RING_INSTANCES).items()})
     frequency = vectors["frequency"]
-    white, flicker = noise.ring_noise(frequency, points)
-    return {"frequency": frequency, "white": white, "flicker": flicker,
-            "f_ring": 1 / (cycle_end - cycle_start), "kick_phases": phases, "sensitivity": sensitivity}
+    f_ring = 1 / (cycle_end - cycle_start)
+    folded, close = noise.ring_noise(frequency, points, f_ring)
+    return {"frequency": frequency, "folded": folded, "close": close, "f_ring": f_ring,
+            "kick_phases": phases, "sensitivity": sensitivity}
 
 
 # pump, filter and edge noise at the locked bias
@@ -503,7 +507,7 @@ def white_and_flicker(vectors, instances):
 
 def pump_noise(bench, bits, code, vlock):
     """Noise current into vctrl with up and dn both asserted, as during the reset pulse."""
-    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(),
+    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True),
              drive("up", 1), drive("up_b", 0), drive("dn", 1), drive("dn_b", 0), drive("cp_en", 1)]
     lines += [drive(bit, (code >> int(bit[3:])) & 1) for bit in bits]
     lines += [instance(bench.ports, "xcp", "charge_pump", ib="ib_cp", vctrl="vctrl"),
@@ -517,7 +521,7 @@ def pump_noise(bench, bits, code, vlock):
 def filter_noise(bench, bits, code, vlock):
     """Open-circuit noise voltage of the filter on vctrl, with the pump idle."""
     _, presets = filter_nets(bench, True)
-    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(), presets,
+    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True), presets,
                       pump_off(bench, bits, code), instance(bench.ports, "xlf", "loop_filter"),
                       wire("vctrl"), f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12",
                       "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
@@ -589,8 +593,8 @@ def edge_noise(bench, name, body, nets, data, windows, instances):
                 tag = f"{name}_{count_nets}"
                 frequency, white, slow, current = held_noise(bench, tag, body, nets, data, moment, net, instances)
                 window = (bench.vdd / 2) / slope
-                top = frequency >= frequency[-1] / 10
-                part = noise.edge_timing(frequency, float(np.mean(white[top])), slow, window, current, FREF)
+                part = noise.edge_timing(frequency, float(np.interp(np.log10(1 / window), np.log10(frequency), white)),
+                                         slow, window, current, FREF)
                 total = part if total is None else total + part
                 count_nets += 1
     if total is None:
@@ -610,7 +614,7 @@ def reference_edges(bench, bits, code, vlock):
     wave = " ".join(points)
     buffer_text, buffer_line, buffer_nets = place_open(bench, "xrefbuf", "ref_buffer", {})
     pfd_text, pfd_line, pfd_nets = place_open(bench, "xpfd", "pfd", {})
-    lines = [buffer_text, pfd_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(),
+    lines = [buffer_text, pfd_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True),
              f"vref ref_src 0 pwl({wave})", "rref ref_src ref_in 50", "cpad ref_in 0 200f",
              f"vfb fb_src 0 pwl({wave})", "rfb fb_src fb_in 50", "cfbpad fb_in 0 200f",
              "xfbbuf fb_in fb_clk vdd 0 ref_buffer", buffer_line, pfd_line, wire("ref_clk"), wire("fb_clk"),
@@ -754,14 +758,14 @@ def main():
     print(f"phase_margin_deg = {margin:.1f}")
 
     # noise at N = 16
-    ring_part = ring_noise(bench, locked["band"], locked["vlock"])
+    ring_part = ring_noise(bench, ring, locked["band"], locked["vlock"])
     f = ring_part["frequency"]
     carrier = (REFERENCE_CARRIER / ring_part["f_ring"]) ** 2
-    ring_free = (ring_part["white"] + ring_part["flicker"]) * carrier
+    ring_free = (ring_part["folded"] + ring_part["close"]) * carrier
     at_offset = float(10 ** np.interp(np.log10(OFFSET), np.log10(f), np.log10(ring_free)))
     print(f"ring_noise_dbc = {noise.dbc(at_offset):.2f}")
-    print(f"ring_flicker_share_pct = "
-          f"{100 * np.interp(np.log10(OFFSET), np.log10(f), ring_part['flicker'] / (ring_part['white'] + ring_part['flicker'])):.1f}")
+    share = ring_part["close"] / (ring_part["folded"] + ring_part["close"])
+    print(f"ring_upconverted_share_pct = {100 * np.interp(np.log10(OFFSET), np.log10(f), share):.1f}")
 
     f_out = JITTER_N * FREF
     gain = loop_response.open_loop(f, locked["icp"], locked["kvco"], JITTER_N, r, c1, c2, FREF)

@@ -114,31 +114,40 @@ def kick_phases(edges, kicks, before=4, settle=4, after=3):
     return np.array(steps)
 
 
-def ring_noise(f, points):
-    """White and flicker parts of a free-running ring's L(f), in 1/Hz.
+def ring_noise(f, points, carrier):
+    """Upconverted and folded parts of a free-running ring's L(f), in 1/Hz.
 
     points holds, for every operating point along the cycle, {device: (total, flicker,
     sign)}: the power each device puts on dphi/dt (rad^2/s^2/Hz, one-sided) and the sign
-    of its DC transfer there. Thermal noise adds in power over the cycle. A device's
-    flicker is slow, so its transfers along the cycle add in amplitude first.
+    of its DC transfer there. Noise near the offset is slow against the cycle, so each
+    device's transfers add in amplitude over the cycle first (the ISF's DC term). White
+    noise near the harmonics folds down through the rest of the ISF, which is the power
+    over the cycle less that DC term, taken at the carrier where slow bias paths are shut.
     """
     f = np.asarray(f, dtype=float)
     if not points:
         raise NoiseError("ring noise needs operating points")
+    if not f[0] < carrier <= f[-1]:
+        raise NoiseError("the noise sweep must reach the carrier")
     devices = set(points[0])
     if any(set(point) != devices for point in points):
         raise NoiseError("operating points do not list the same devices")
-    white = np.zeros_like(f)
-    flicker = np.zeros_like(f)
+    close = np.zeros_like(f)
+    folded = 0.0
     for device in devices:
         amplitude = np.zeros_like(f)
+        power = 0.0
+        white_amplitude = 0.0
         for point in points:
             total, slow, sign = point[device]
-            white += np.clip(total - slow, 0, None) / len(points)
-            amplitude += sign * np.sqrt(slow) / len(points)
-        flicker += amplitude ** 2
+            amplitude += sign * np.sqrt(total) / len(points)
+            white = float(np.interp(np.log10(carrier), np.log10(f), np.clip(total - slow, 0, None)))
+            power += white / len(points)
+            white_amplitude += sign * np.sqrt(white) / len(points)
+        close += amplitude ** 2
+        folded += max(power - white_amplitude ** 2, 0.0)
     scale = 2 * (2 * np.pi * f) ** 2
-    return white / scale, flicker / scale
+    return folded / scale, close / scale
 
 
 def edge_timing(f, white, flicker, window, current, rate):

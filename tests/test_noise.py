@@ -29,22 +29,26 @@ def test_kick_phase_needs_edges_around_the_kick():
         noise.kick_phases(edges_with_step(1.5 * PERIOD, 1e-12), [1.5 * PERIOD], before=3, settle=3, after=2)
 
 
-def test_white_ring_noise_follows_the_isf_formula():
-    f = np.array([1e5, 1e6])
-    point = {"m1": (np.full(2, 4e10), np.zeros(2), 1.0)}
-    white, flicker = noise.ring_noise(f, [point, point])
-    assert white == pytest.approx(4e10 / (2 * (2 * np.pi * f) ** 2))
-    assert np.all(flicker == 0)
+def test_white_noise_at_a_node_of_alternating_isf_folds_down_whole():
+    f = np.array([1e5, 1e6, 1e9])
+    level = np.full(3, 4e10)
+    points = [{"m1": (level, np.zeros(3), 1.0)}, {"m1": (level, np.zeros(3), -1.0)}]
+    folded, close = noise.ring_noise(f, points, 8e8)
+    assert folded == pytest.approx(4e10 / (2 * (2 * np.pi * f) ** 2))
+    assert close == pytest.approx(np.zeros(3))
 
 
-def test_flicker_adds_in_amplitude_with_its_sign():
-    f = np.array([1e6])
-    same = [{"m1": (np.array([1.0]), np.array([1.0]), 1.0)}, {"m1": (np.array([1.0]), np.array([1.0]), 1.0)}]
-    opposite = [{"m1": (np.array([1.0]), np.array([1.0]), 1.0)}, {"m1": (np.array([1.0]), np.array([1.0]), -1.0)}]
-    assert noise.ring_noise(f, same)[1][0] == pytest.approx(1 / (2 * (2 * np.pi * 1e6) ** 2))
-    assert noise.ring_noise(f, opposite)[1][0] == pytest.approx(0.0)
+def test_slow_noise_adds_in_amplitude_with_its_sign():
+    f = np.array([1e6, 1e9])
+    one = np.array([1.0, 1.0])
+    same = [{"m1": (one, one, 1.0)}, {"m1": (one, one, 1.0)}]
+    opposite = [{"m1": (one, one, 1.0)}, {"m1": (one, one, -1.0)}]
+    assert noise.ring_noise(f, same, 8e8)[1][0] == pytest.approx(1 / (2 * (2 * np.pi * 1e6) ** 2))
+    assert noise.ring_noise(f, opposite, 8e8)[1][0] == pytest.approx(0.0)
     with pytest.raises(noise.NoiseError):
-        noise.ring_noise(f, [same[0], {"m2": same[0]["m1"]}])
+        noise.ring_noise(f, [same[0], {"m2": same[0]["m1"]}], 8e8)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_noise(f, same, 2e9)
 
 
 def test_edge_timing_of_white_charge_noise():
