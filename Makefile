@@ -38,7 +38,7 @@ loop: netlists
 	    --vctrl 'v(xqpll.vctrl)' --start $$(cat $(LOOP_RUN)/closed_time.txt)
 
 # phase noise by source, drawn from a hand run of the model bench
-NOISE_CORNER ?= tt
+NOISE_CORNER ?= ss_hot
 
 phase-noise: netlists corners
 	$(PYTHON) bench/model.py --corner $(NOISE_CORNER)
