@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle check test clean
+.PHONY: all netlists corners cells loop settle phase-noise check test clean
 
 all: netlists loop
 
@@ -39,6 +39,14 @@ loop: netlists
 # whole-transistor settle, over 30 minutes a corner, so kept out of CI
 settle: netlists corners
 	$(PYTHON) bench/loop.py --whole --corner $(CORNER) | tee build/settle_$(CORNER).txt
+
+# phase noise by source, drawn from a hand run of the model bench
+NOISE_CORNER ?= ss_hot
+
+phase-noise: netlists corners
+	$(PYTHON) bench/model.py --corner $(NOISE_CORNER)
+	$(PYTHON) model/plot_noise.py build/model/$(NOISE_CORNER)/phase_noise.csv doc/phase_noise.png \
+	    --title "qpll phase noise by source, model estimate, $(NOISE_CORNER), N = 16"
 
 test:
 	$(PYTHON) -m pytest -q tests
