@@ -1,14 +1,14 @@
 * qpll analog top level
 * wire loads are estimates at 0.1 fF/um of planned route length, 5 fF at least
 
-.subckt qpll_analog ref_in en_bias en_vco cp_en lf_preset iq_chop
-+ band0 band1 band2 band3 band4 swallow0 swallow1 swallow2 icp0 icp1
+.subckt qpll_analog ref_in en_bias en_vco cp_en lf_preset lf_preset_lo lf_preset_hi iq_chop
++ band0 band1 band2 band3 band4 swallow0 swallow1 swallow2 icp0 icp1 icp2
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5
 + trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + ref_clk fb_clk iq_late clk_i clk_q vdd vss
 
 * bias and reference
-xbias en_bias ib_cp ib_rep vmid vdd vss bias_gen
+xbias en_bias ib_cp ib_rep vmid vlo vhi vdd vss bias_gen
 xref ref_in ref_clk vdd vss ref_buffer
 
 * detector, pump and filter
@@ -16,8 +16,8 @@ xref ref_in ref_clk vdd vss ref_buffer
 * a pump enabled by cp_en starts with its dummy node far from vctrl, and the
 * first pulses then dump that difference into the filter
 xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd vss pfd
-xcp up up_b dn dn_b en_bias icp0 icp1 ib_cp vctrl vdd vss charge_pump
-xlf vctrl vmid lf_preset vdd vss loop_filter
+xcp up up_b dn dn_b en_bias icp0 icp1 icp2 ib_cp vctrl vdd vss charge_pump
+xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd vss loop_filter
 
 * oscillator
 xrep en_vco ib_rep vctrl band0 band1 band2 band3 band4 vtail vsteer vhead vmid vdd vss replica_bias
@@ -44,6 +44,8 @@ cw_dn dn vss 5f
 cw_dn_b dn_b vss 5f
 cw_vctrl vctrl vss 20f
 cw_vmid vmid vss 20f
+cw_vlo vlo vss 20f
+cw_vhi vhi vss 20f
 cw_ib_cp ib_cp vss 20f
 cw_ib_rep ib_rep vss 20f
 cw_i_p i_p vss 5f

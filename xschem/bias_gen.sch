@@ -9,6 +9,8 @@ C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -300 -870 0 0 {name=p2 lab=ib_cp}
 C {devices/opin.sym} -300 -840 0 0 {name=p3 lab=ib_rep}
 C {devices/opin.sym} -300 -810 0 0 {name=p4 lab=vmid}
+C {devices/opin.sym} -200 -810 0 0 {name=p7 lab=vlo}
+C {devices/opin.sym} -200 -780 0 0 {name=p8 lab=vhi}
 C {devices/iopin.sym} -300 -780 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 -750 0 0 {name=p6 lab=vss}
 T {enable inverter} -40 -700 0 0 0.3 0.3 {}
@@ -302,11 +304,11 @@ C {devices/lab_pin.sym} 1520 -420 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1520 -450 0 1 {name=l62 lab=vss}
 T {vmid divider} 1680 -700 0 0 0.3 0.3 {}
 T {ten over nine equal units give 0.4737, and the on-resistance of m15 pulls it to 0.472 of vdd.
-resize m15 only together with the units.} 1680 -800 0 0 0.2 0.2 {}
+resize m15 only together with the units. vlo and vhi are the taps one unit below and above vmid.} 1680 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=M15
 L=0.15
-W=32
-nf=8
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,158 +319,158 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {w: about 100 ohm, part of ratio} 1740 -580 0 0 0.2 0.2 {}
+T {w: about 33 ohm, part of ratio} 1740 -580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1720 -630 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l64 lab=en_b}
 C {devices/lab_pin.sym} 1720 -570 0 1 {name=l65 lab=divider_top}
 C {devices/lab_pin.sym} 1720 -600 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 -450 0 0 {name=R3
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 1800 -450 0 0 {name=R3
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -480 0 1 {name=l67 lab=divider_top}
 C {devices/lab_pin.sym} 1800 -420 0 1 {name=l68 lab=upper1}
 C {devices/lab_pin.sym} 1780 -450 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1880 -450 0 0 {name=R4
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 1880 -450 0 0 {name=R4
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1880 -480 0 1 {name=l70 lab=upper1}
 C {devices/lab_pin.sym} 1880 -420 0 1 {name=l71 lab=upper2}
 C {devices/lab_pin.sym} 1860 -450 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1960 -450 0 0 {name=R5
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 1960 -450 0 0 {name=R5
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1960 -480 0 1 {name=l73 lab=upper2}
 C {devices/lab_pin.sym} 1960 -420 0 1 {name=l74 lab=upper3}
 C {devices/lab_pin.sym} 1940 -450 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2040 -450 0 0 {name=R6
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2040 -450 0 0 {name=R6
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2040 -480 0 1 {name=l76 lab=upper3}
 C {devices/lab_pin.sym} 2040 -420 0 1 {name=l77 lab=upper4}
 C {devices/lab_pin.sym} 2020 -450 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2120 -450 0 0 {name=R7
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2120 -450 0 0 {name=R7
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2120 -480 0 1 {name=l79 lab=upper4}
 C {devices/lab_pin.sym} 2120 -420 0 1 {name=l80 lab=upper5}
 C {devices/lab_pin.sym} 2100 -450 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 -450 0 0 {name=R8
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2200 -450 0 0 {name=R8
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2200 -480 0 1 {name=l82 lab=upper5}
 C {devices/lab_pin.sym} 2200 -420 0 1 {name=l83 lab=upper6}
 C {devices/lab_pin.sym} 2180 -450 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2280 -450 0 0 {name=R9
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2280 -450 0 0 {name=R9
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2280 -480 0 1 {name=l85 lab=upper6}
 C {devices/lab_pin.sym} 2280 -420 0 1 {name=l86 lab=upper7}
 C {devices/lab_pin.sym} 2260 -450 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2360 -450 0 0 {name=R10
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2360 -450 0 0 {name=R10
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2360 -480 0 1 {name=l88 lab=upper7}
 C {devices/lab_pin.sym} 2360 -420 0 1 {name=l89 lab=upper8}
 C {devices/lab_pin.sym} 2340 -450 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2440 -450 0 0 {name=R11
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2440 -450 0 0 {name=R11
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2440 -480 0 1 {name=l91 lab=upper8}
-C {devices/lab_pin.sym} 2440 -420 0 1 {name=l92 lab=upper9}
+C {devices/lab_pin.sym} 2440 -420 0 1 {name=l92 lab=vhi}
 C {devices/lab_pin.sym} 2420 -450 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2520 -450 0 0 {name=R12
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2520 -450 0 0 {name=R12
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2520 -480 0 1 {name=l94 lab=upper9}
+C {devices/lab_pin.sym} 2520 -480 0 1 {name=l94 lab=vhi}
 C {devices/lab_pin.sym} 2520 -420 0 1 {name=l95 lab=vmid}
 C {devices/lab_pin.sym} 2500 -450 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2600 -450 0 0 {name=R13
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2600 -450 0 0 {name=R13
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2600 -480 0 1 {name=l97 lab=vmid}
-C {devices/lab_pin.sym} 2600 -420 0 1 {name=l98 lab=lower1}
+C {devices/lab_pin.sym} 2600 -420 0 1 {name=l98 lab=vlo}
 C {devices/lab_pin.sym} 2580 -450 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2680 -450 0 0 {name=R14
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2680 -450 0 0 {name=R14
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2680 -480 0 1 {name=l100 lab=lower1}
+C {devices/lab_pin.sym} 2680 -480 0 1 {name=l100 lab=vlo}
 C {devices/lab_pin.sym} 2680 -420 0 1 {name=l101 lab=lower2}
 C {devices/lab_pin.sym} 2660 -450 0 0 {name=l102 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2760 -450 0 0 {name=R15
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2760 -450 0 0 {name=R15
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2760 -480 0 1 {name=l103 lab=lower2}
 C {devices/lab_pin.sym} 2760 -420 0 1 {name=l104 lab=lower3}
 C {devices/lab_pin.sym} 2740 -450 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2840 -450 0 0 {name=R16
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2840 -450 0 0 {name=R16
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2840 -480 0 1 {name=l106 lab=lower3}
 C {devices/lab_pin.sym} 2840 -420 0 1 {name=l107 lab=lower4}
 C {devices/lab_pin.sym} 2820 -450 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2920 -450 0 0 {name=R17
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 2920 -450 0 0 {name=R17
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2920 -480 0 1 {name=l109 lab=lower4}
 C {devices/lab_pin.sym} 2920 -420 0 1 {name=l110 lab=lower5}
 C {devices/lab_pin.sym} 2900 -450 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3000 -450 0 0 {name=R18
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 3000 -450 0 0 {name=R18
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3000 -480 0 1 {name=l112 lab=lower5}
 C {devices/lab_pin.sym} 3000 -420 0 1 {name=l113 lab=lower6}
 C {devices/lab_pin.sym} 2980 -450 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3080 -450 0 0 {name=R19
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 3080 -450 0 0 {name=R19
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3080 -480 0 1 {name=l115 lab=lower6}
 C {devices/lab_pin.sym} 3080 -420 0 1 {name=l116 lab=lower7}
 C {devices/lab_pin.sym} 3060 -450 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3160 -450 0 0 {name=R20
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 3160 -450 0 0 {name=R20
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3160 -480 0 1 {name=l118 lab=lower7}
 C {devices/lab_pin.sym} 3160 -420 0 1 {name=l119 lab=lower8}
 C {devices/lab_pin.sym} 3140 -450 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3240 -450 0 0 {name=R21
-L=5.76
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 3240 -450 0 0 {name=R21
+L=7.68
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3240 -480 0 1 {name=l121 lab=lower8}

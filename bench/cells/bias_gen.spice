@@ -13,7 +13,7 @@ vload_rep load_rep 0 {vdd}
 ven enable_source 0 pulse(0 {vdd} 0.5u 100p 100p 10u 20u)
 ren enable_source en 1k
 
-xbias en ib_cp ib_rep vmid vdd 0 bias_gen
+xbias en ib_cp ib_rep vmid vlo vhi vdd 0 bias_gen
 
 * consumer diodes, lvt 4/1
 xdiode_cp ib_cp ib_cp load_cp load_cp sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,13 +21,15 @@ xdiode_rep ib_rep ib_rep load_rep load_rep sky130_fd_pr__pfet_01v8_lvt L=1 W=4 n
 
 * steering pair gate and wire
 cgate vmid 0 15f
+cw_vlo vlo 0 20f
+cw_vhi vhi 0 20f
 
-* filter preset through a transmission gate from 2.0 us
+* filter preset through both of its switches from 2.0 us
 vpreset preset 0 pulse(0 {vdd} 2u 100p 100p 5u 10u)
 vpreset_b preset_b 0 pulse({vdd} 0 2u 100p 100p 5u 10u)
-xgate_n vmid preset filter 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgate_p vmid preset_b filter vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-cfilter filter 0 16p
+xgate_n vmid preset filter 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgate_p vmid preset_b filter vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+cfilter filter 0 30p
 .ic v(filter)=0
 
 .control
@@ -45,6 +47,8 @@ let rep_current = @m.xdiode_rep.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran cp_final find cp_current at=1.9u
 meas tran rep_final find rep_current at=1.9u
 meas tran vmid_final find v(vmid) at=1.9u
+meas tran vlo_final find v(vlo) at=1.9u
+meas tran vhi_final find v(vhi) at=1.9u
 let vsg = v(load_cp) - v(ib_cp)
 meas tran vsg_cp find vsg at=1.9u
 meas tran icell_avg avg icell from=1.5u to=1.9u
@@ -58,7 +62,7 @@ let out_mid = abs(v(vmid) - vmid_final) gt 0.01 * vmid_final
 let late = window * time * ((out_cp + out_rep + out_mid) gt 0)
 let settle = vecmax(late) - en_rise
 
-* preset of 16 pF
+* preset of 30 pF
 meas tran preset_on when v(preset)=$&supply/2 rise=1
 meas tran vmid_loaded find v(vmid) at=3.4u
 meas tran filter_1us find v(filter) at=3.0u
@@ -80,6 +84,10 @@ let value = vmid_final
 echo "vmid_v = $&value"
 let value = vmid_final / supply
 echo "vmid_ratio = $&value"
+let value = vmid_final - vlo_final
+echo "vmid_minus_vlo_v = $&value"
+let value = vhi_final - vmid_final
+echo "vhi_minus_vmid_v = $&value"
 let value = settle * 1e9
 echo "settle_ns = $&value"
 let value = (preset_1pct - preset_on) * 1e9

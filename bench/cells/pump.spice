@@ -6,16 +6,23 @@ pfd, charge_pump and loop_filter characterisation
 .option method=trap trtol=1
 
 .param vmid_level={0.472*vdd}
+.param vlo_level={vmid_level - 0.1}
+.param vhi_level={vmid_level + 0.1}
 
 vsup vdd 0 {vdd}
 vsup_pump vdd_pump 0 {vdd}
 vmid vmid 0 {vmid_level}
+vlo vlo 0 {vlo_level}
+vhi vhi 0 {vhi_level}
 
 * static controls
 vcp_en cp_en 0 {vdd}
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
+vicp2 icp2 0 0
 vpreset lf_preset 0 0
+vpreset_lo lf_preset_lo 0 0
+vpreset_hi lf_preset_hi 0 0
 
 * pump held at a fixed vctrl, inputs set by the control script
 vup up_s 0 0
@@ -23,8 +30,8 @@ vup_b up_b_s 0 {vdd}
 vdn dn_s 0 0
 vdn_b dn_b_s 0 {vdd}
 iib_s ib_s 0 10u
-xcp_s up_s up_b_s dn_s dn_b_s cp_en icp0 icp1 ib_s vctrl_s vdd 0 charge_pump
-xlf_s vctrl_s vmid lf_preset vdd 0 loop_filter
+xcp_s up_s up_b_s dn_s dn_b_s cp_en icp0 icp1 icp2 ib_s vctrl_s vdd 0 charge_pump
+xlf_s vctrl_s vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd 0 loop_filter
 vhold_s vctrl_s 0 0.85
 
 * detector and pump driven by clocks, vctrl held
@@ -41,8 +48,8 @@ vfb fb_src 0 pwl(0 0 5.000n 0 5.080n {vdd} 15.000n {vdd} 15.080n 0 25.000n 0 25.
 rfb fb_src fb_clk 200
 iib ib 0 10u
 xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd_pump 0 pfd
-xcp up up_b dn dn_b cp_en icp0 icp1 ib vctrl vdd_pump 0 charge_pump
-xlf vctrl vmid lf_preset vdd_pump 0 loop_filter
+xcp up up_b dn dn_b cp_en icp0 icp1 icp2 ib vctrl vdd_pump 0 charge_pump
+xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd_pump 0 loop_filter
 cw_up up 0 5f
 cw_up_b up_b 0 5f
 cw_dn dn 0 5f
@@ -51,7 +58,7 @@ vhold vctrl 0 0.85
 
 * filter admittance
 vac vctrl_ac 0 dc 0.85 ac 1
-xlf_ac vctrl_ac vmid 0 vdd 0 loop_filter
+xlf_ac vctrl_ac vmid vlo vhi 0 0 0 vdd 0 loop_filter
 
 .control
 set num_threads=1
@@ -64,12 +71,15 @@ let level = v(vdd) - v(ib_s)
 echo "ib_vsg_v = $&level"
 
 * icp, match and window, every code
-foreach code 0 1 2 3
-  let msb = floor($code / 2)
-  let lsb = $code - 2 * msb
-  let level = msb * $vhi
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code / 4)
+  let bit1 = floor(($code - 4 * bit2) / 2)
+  let bit0 = $code - 4 * bit2 - 2 * bit1
+  let level = bit2 * $vhi
+  alter vicp2 dc = $&level
+  let level = bit1 * $vhi
   alter vicp1 dc = $&level
-  let level = lsb * $vhi
+  let level = bit0 * $vhi
   alter vicp0 dc = $&level
 
   alter vup dc = $vhi
@@ -105,11 +115,34 @@ foreach code 0 1 2 3
   let match = 200 * ($up_high - current[13]) / ($up_high + current[13])
   echo "match_pct_code{$code}_vctrl1.1 = $&match"
   echo "window_drift_pct_code$code = $&drift"
-end
-let icp = 0.5e-6 * ($up_mid + $dn_mid)
-set icp = $&icp
+  if $code = 3
+    let icp = 0.5e-6 * ($up_mid + $dn_mid)
+    set icp = $&icp
+  end
 
-* idle leakage and disabled pump, full code
+  * dummy node against vctrl with the pump idle
+  alter vup dc = 0
+  alter vup_b dc = $vhi
+  alter vdn dc = 0
+  alter vdn_b dc = $vhi
+  dc vhold_s 0.45 1.25 0.05
+  let lag = 1e3 * (v(xcp_s.vdum) - v(vctrl_s))
+  let value = lag[0]
+  echo "follower_mv_code{$code}_vctrl0.45 = $&value"
+  let value = lag[8]
+  echo "follower_mv_code{$code}_vctrl0.85 = $&value"
+  let value = lag[16]
+  echo "follower_mv_code{$code}_vctrl1.25 = $&value"
+  let worst = vecmax(abs(lag))
+  echo "follower_worst_mv_code$code = $&worst"
+end
+
+* code 3 from here on
+alter vicp2 dc = 0
+alter vicp1 dc = $vhi
+alter vicp0 dc = $vhi
+
+* idle leakage and disabled pump, code 3
 alter vup dc = 0
 alter vup_b dc = $vhi
 alter vdn dc = 0
@@ -157,7 +190,7 @@ echo "lf_c1_pf = $&c1_p"
 echo "lf_c2_pf = $&c2_p"
 
 * net charge per cycle against feedback offset
-foreach lv 0.6 0.85 1.1
+foreach lv 0.45 0.85 1.25
   alter vhold dc = $lv
   tran 10p 285n 0 50p
   let stop = vecmax(time)
