@@ -12,6 +12,38 @@ import numpy as np
 RATIO = 16
 ZERO = 2.5
 
+# design point: code 3 (24 uA) and the ring's 508 MHz/V near vmid at tt, presets 0.1887 V apart
+DESIGN_KVCO = 508e6
+DESIGN_CODE = 3
+DESIGN_SPAN = 0.1887
+FREF = 50e6
+COUNT_WINDOW = 64
+
+
+def pump_current(code):
+    """Pump DAC current, (5 + code) x 3 uA."""
+    if not 0 <= code <= 7:
+        raise ValueError(f"icp code {code} outside 0 to 7")
+    return (5 + code) * 3e-6
+
+
+def count_span(kvco, span, n, fref=FREF, window=COUNT_WINDOW):
+    """fb_clk count difference D between the vhi and vlo presets over one count window."""
+    return window * kvco * span / (n * fref)
+
+
+def gain_target(kvco=DESIGN_KVCO, code=DESIGN_CODE, span=DESIGN_SPAN, n=16):
+    """The controller's GAIN_TARGET that picks the design code at the design gain."""
+    return round((5 + code) * count_span(kvco, span, n))
+
+
+def icp_code(kvco, span, n, target):
+    """The controller's pump code, clamp(round(target / D) - 5, 0, 7)."""
+    counts = count_span(kvco, span, n)
+    if counts <= 0:
+        raise ValueError("the count rises with vctrl in a working loop")
+    return min(7, max(0, round(target / counts) - 5))
+
 
 def open_loop(f, icp, kvco, n, r, c1, c2):
     """Open-loop gain (icp / 2 pi) Z(s) (2 pi Kvco) / (N s), Kvco in Hz/V."""
@@ -47,11 +79,15 @@ def size(icp, kvco, n, bandwidth):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
-    parser.add_argument("--icp", type=float, required=True, help="A")
+    parser.add_argument("--icp", type=float, help="A")
+    parser.add_argument("--code", type=int, help="pump code in place of --icp")
     parser.add_argument("--n", type=int, default=16)
     parser.add_argument("--bandwidth", type=float, default=2.0e6)
     args = parser.parse_args()
-    r, c1, c2, got, margin = size(args.icp, args.kvco, args.n, args.bandwidth)
+    if (args.icp is None) == (args.code is None):
+        parser.error("give exactly one of --icp and --code")
+    icp = args.icp if args.icp is not None else pump_current(args.code)
+    r, c1, c2, got, margin = size(icp, args.kvco, args.n, args.bandwidth)
     print(f"r_kohm = {r / 1e3:.2f}")
     print(f"c1_pf = {c1 * 1e12:.2f}")
     print(f"c2_pf = {c2 * 1e12:.3f}")

@@ -34,3 +34,33 @@ def test_larger_gain_needs_smaller_resistor():
     small = filter_sizing.size(25e-6, 200e6, 16, 2.0e6)
     large = filter_sizing.size(25e-6, 400e6, 16, 2.0e6)
     assert large[0] < small[0]
+
+
+def test_pump_dac_current():
+    assert filter_sizing.pump_current(0) == pytest.approx(15e-6)
+    assert filter_sizing.pump_current(3) == pytest.approx(24e-6)
+    assert filter_sizing.pump_current(7) == pytest.approx(36e-6)
+    with pytest.raises(ValueError):
+        filter_sizing.pump_current(8)
+
+
+def test_gain_target_picks_code_three_at_the_design_gain():
+    target = filter_sizing.gain_target()
+    assert target == 61
+    assert filter_sizing.icp_code(508e6, 0.1887, 16, target) == 3
+
+
+def test_icp_code_follows_the_gain():
+    target = filter_sizing.gain_target()
+    low = filter_sizing.icp_code(370e6, 0.1887, 16, target)
+    high = filter_sizing.icp_code(762e6, 0.1887, 16, target)
+    assert high < 3 < low
+    assert filter_sizing.icp_code(100e6, 0.1887, 16, target) == 7
+    assert filter_sizing.icp_code(5e9, 0.1887, 16, target) == 0
+    with pytest.raises(ValueError):
+        filter_sizing.icp_code(-100e6, 0.1887, 16, target)
+
+
+def test_count_span_of_the_design_point():
+    # 508 MHz/V over 0.1887 V at N = 16 is 6 MHz of fb_clk, 7.67 counts in 64 cycles
+    assert filter_sizing.count_span(508e6, 0.1887, 16) == pytest.approx(7.669, rel=1e-3)

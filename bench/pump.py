@@ -1,0 +1,271 @@
+"""Pump bench of qpll: pfd, charge_pump and loop_filter at their locked offset, with the ring's gain.
+
+Runs as a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD),
+or by hand with --corner, which takes the header from build/corner and the cells from build/netlist.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import filter_sizing  # noqa: E402
+import measure  # noqa: E402
+import pump_measure  # noqa: E402
+from loop import (FREF, N, RING_BIAS, TARGET, Bench, BenchError, band_bits, code_drivers,  # noqa: E402
+                  replica_seed, resource_cpu, ring_wires, subckts)
+
+CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core", "replica_bias", "cml_to_cmos"]
+PERIOD = 1 / FREF
+WINDOW = (0.45, 1.25)
+LEVELS = {"045": 0.45, "085": 0.85, "125": 1.25}
+
+# the controller's pump-gain rule, with its target at the filter's design point
+PRESET_SPAN = 2 / 19
+GAIN_TARGET = filter_sizing.gain_target()
+
+SKEWS = [0.0, 300e-12, -300e-12]
+CYCLES_PER_SKEW = 4
+LOCKED_CYCLES = 10
+ANALYSED_CYCLES = 5
+HARMONICS = 5
+# fb source edges lead the reference pin by about the receiver delay less two inverters
+FB_LEAD = 0.2e-9
+
+
+def library(netlist_path):
+    cells = subckts(Path(netlist_path).read_text())
+    missing = [cell for cell in CELLS if cell not in cells]
+    if missing:
+        raise BenchError(f"no netlist for {', '.join(missing)}")
+    return "\n".join(cells[cell] for cell in CELLS) + "\n"
+
+
+def ring_frequency(bench, band, vctrl, tag):
+    """Free-running ring with its replica and both buffers, vctrl held through 1 kohm."""
+    codes = {"en_vco": 1, **band_bits(band)}
+    codes.update({f"trim{bit}": 0 for bit in range(6)})
+    bands = " ".join(f"band{b}" for b in range(5))
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        code_drivers(codes),
+        f"vctl ctl 0 {vctrl:.4f}",
+        "rctl ctl vctrl 1k",
+        "xbias vstim ib_cp ib_rep vmid vlo vhi vdd 0 bias_gen",
+        "rcp vdd ib_cp 60k",
+        f"xrep en_vco ib_rep vctrl {bands} {RING_BIAS} vdd 0 replica_bias",
+        f"xring i_p i_n q_p q_n vctrl {bands} {RING_BIAS} vdd 0 ring_core",
+        "xbuf_i i_p i_n trim0 trim1 trim2 trim3 trim4 trim5 clk_i vdd 0 cml_to_cmos",
+        "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
+        "cload_i clk_i 0 215f",
+        "cload_q clk_q 0 215f",
+        ring_wires(),
+        ".ic v(i_p)=1.1 v(i_n)=0.9",
+        replica_seed(""),
+    ])
+    data = bench.run(f"ring_{tag}", body, "tran 20p 26n 0 20p", ["v(clk_i)"])
+    edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
+    return measure.mean_frequency(edges, 11e-9, 26e-9)
+
+
+def band_search(bench, vmid):
+    """Successive approximation on the band code at vmid, then the nearer of the result and the next band."""
+    code = 0
+    found = {}
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
+        if found[trial] <= TARGET:
+            code = trial
+    if code not in found:
+        found[code] = ring_frequency(bench, code, vmid, f"b{code}")
+    if code < 31:
+        if code + 1 not in found:
+            found[code + 1] = ring_frequency(bench, code + 1, vmid, f"b{code + 1}")
+        if abs(found[code + 1] - TARGET) < abs(found[code] - TARGET):
+            code += 1
+    return code, found[code]
+
+
+def clock_pwl(name, edges, stop, vdd, width=0.5 * PERIOD, edge=200e-12):
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)]
+    points.append((stop, 0.0))
+    return f"v{name} {name} 0 pwl({' '.join(f'{t:.6e} {v:.4f}' for t, v in points)})"
+
+
+def detector_body(bench, code, ref_edges, fb_edges, stop, vctrl_line, extra=()):
+    """Reference through ref_buffer, feedback through two kit inverters, into pfd, pump and filter."""
+    codes = {"en_bias": 1, "icp0": code & 1, "icp1": (code >> 1) & 1, "icp2": code >> 2,
+             "lf_preset": 0, "lf_preset_lo": 0, "lf_preset_hi": 0}
+    enable = ref_edges[0] - 0.5 * PERIOD
+    return "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        code_drivers(codes),
+        f"vcp_en set_cp_en 0 pwl(0 {{vdd}} {enable:.4e} {{vdd}} {enable + 50e-12:.4e} 0)",
+        "xinv_cp_en set_cp_en 0 0 vstim vstim cp_en sky130_fd_sc_hd__inv_1",
+        clock_pwl("ref_src", ref_edges, stop, bench.vdd),
+        "rref ref_src ref_in 50",
+        "cpad ref_in 0 200f",
+        "xref ref_in ref_clk vdd 0 ref_buffer",
+        clock_pwl("fb_src", fb_edges, stop, bench.vdd),
+        "xifb fb_src 0 0 vstim vstim fb_b sky130_fd_sc_hd__inv_1",
+        "xifb2 fb_b 0 0 vstim vstim fb_clk sky130_fd_sc_hd__inv_1",
+        "xbias en_bias ib_cp ib_rep vmid vlo vhi vdd 0 bias_gen",
+        "rrep vdd ib_rep 60k",
+        "xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd 0 pfd",
+        "xcp up up_b dn dn_b en_bias icp0 icp1 icp2 ib_cp vctrl vdd 0 charge_pump",
+        "xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd 0 loop_filter",
+        "cw_ref_clk ref_clk 0 15f",
+        "cw_fb_clk fb_clk 0 10f",
+        "cw_up up 0 5f",
+        "cw_up_b up_b 0 5f",
+        "cw_dn dn 0 5f",
+        "cw_dn_b dn_b 0 5f",
+        "cw_vctrl vctrl 0 20f",
+        "cw_vmid vmid 0 20f",
+        "cw_vlo vlo 0 20f",
+        "cw_vhi vhi 0 20f",
+        "cw_ib_cp ib_cp 0 20f",
+        vctrl_line,
+        *extra,
+    ])
+
+
+def skews_at_pins(data, vdd, count):
+    ref = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rise")
+    fb = measure.crossings(data["time"], data["v(fb_clk)"], vdd / 2, "rise")
+    if len(ref) < count or len(fb) < count:
+        raise BenchError(f"expected {count} clock edges at the pfd, saw {len(ref)} and {len(fb)}")
+    return ref[:count], fb[:count] - ref[:count]
+
+
+def held_offset(bench, code, vctrl, tag, lead=FB_LEAD):
+    """Zero-charge skew at the pfd pins with vctrl held, from the net charge per cycle at three skews."""
+    count = len(SKEWS) * CYCLES_PER_SKEW
+    ref_edges = [PERIOD * (k + 1) for k in range(count)]
+    fb_edges = [edge - lead + SKEWS[k // CYCLES_PER_SKEW] for k, edge in enumerate(ref_edges)]
+    stop = PERIOD * (count + 1)
+    body = detector_body(bench, code, ref_edges, fb_edges, stop, f"vhold vctrl 0 {vctrl:.4f}",
+                         [f".ic v(xcp.vdum)={vctrl:.4f}"])
+    data = bench.run(f"held_{tag}", body, f"tran 10p {stop:.4e} 0 50p",
+                     ["v(ref_clk)", "v(fb_clk)", "i(vhold)"])
+    ref, skew = skews_at_pins(data, bench.vdd, count)
+
+    # the pump's current leaves vctrl through the holding source; the first cycle of each skew settles
+    skews, charges = [], []
+    for k in range(count):
+        if k % CYCLES_PER_SKEW == 0:
+            continue
+        start = ref[k] - 0.5 * PERIOD
+        charges.append(pump_measure.integrate(data["time"], data["i(vhold)"], start, start + PERIOD))
+        skews.append(skew[k])
+    offset, slope = pump_measure.zero_charge_offset(skews, charges)
+    lead_error = float(sum(s - p for s, p in zip(skew, (SKEWS[k // CYCLES_PER_SKEW] for k in range(count))))) / count
+    return offset, slope, lead_error
+
+
+def locked_run(bench, code, vlock, skew):
+    """Free filter preset to vlock, feedback at the zero-charge skew; vctrl ripple and reset pulses."""
+    ref_edges = [PERIOD * (k + 1) for k in range(LOCKED_CYCLES)]
+    fb_edges = [edge + skew for edge in ref_edges]
+    stop = PERIOD * (LOCKED_CYCLES + 0.5)
+    ic = f".ic v(vctrl)={vlock:.4f} v(xlf.mid)={vlock:.4f} v(xcp.vdum)={vlock:.4f}"
+    body = detector_body(bench, code, ref_edges, fb_edges, stop, "* vctrl free", [ic])
+    data = bench.run("locked", body, f"tran 10p {stop:.4e} 0 50p",
+                     ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xpfd.rst_b)"])
+    return data
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner")
+    parser.add_argument("--dir", help="run folder when run by hand")
+    args = parser.parse_args()
+
+    if args.corner:
+        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
+        folder = Path(args.dir or ROOT / "build" / "pump" / args.corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / "netlist_in.spice"
+        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
+        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+    else:
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = Bench(header, library(netlist), folder, vdd)
+
+    # ring gain on the band nearest 800 MHz
+    vmid = 0.472 * vdd
+    band, f_mid = band_search(bench, vmid)
+    f_low = ring_frequency(bench, band, vmid - 0.1, "kv_low")
+    f_high = ring_frequency(bench, band, vmid + 0.1, "kv_high")
+    kvco = (f_high - f_low) / 0.2
+    if kvco <= 0:
+        raise BenchError(f"ring gain is not positive ({kvco / 1e6:.1f} MHz/V)")
+    vlock = min(WINDOW[1], max(WINDOW[0], vmid + (TARGET - f_mid) / kvco))
+    code = filter_sizing.icp_code(kvco, PRESET_SPAN * vdd, N, GAIN_TARGET)
+
+    # zero-charge offset across the window and at the locked vctrl
+    offsets = {}
+    lead_errors = []
+    for name, level in LEVELS.items():
+        offsets[name], _, lead_error = held_offset(bench, code, level, name)
+        lead_errors.append(lead_error)
+    offset_lock, gain, lead_error = held_offset(bench, code, vlock, "lock")
+    lead_errors.append(lead_error)
+
+    # locked run, with the source skew corrected for the measured path difference
+    lead = FB_LEAD + sum(lead_errors) / len(lead_errors)
+    data = locked_run(bench, code, vlock, offset_lock - lead)
+    ref, skew = skews_at_pins(data, vdd, LOCKED_CYCLES)
+    first = LOCKED_CYCLES - ANALYSED_CYCLES - 1
+    t0 = ref[first] - 0.5 * PERIOD
+    amplitudes = pump_measure.harmonic_amplitudes(data["time"], data["v(vctrl)"], FREF, t0,
+                                                  ANALYSED_CYCLES, HARMONICS)
+    spur, harmonic = pump_measure.worst_spur(amplitudes, kvco, FREF)
+    window = (data["time"] >= t0) & (data["time"] <= t0 + ANALYSED_CYCLES * PERIOD)
+    ripple = data["v(vctrl)"][window]
+    drift = (pump_measure.integrate(data["time"], data["v(vctrl)"], t0 + (ANALYSED_CYCLES - 1) * PERIOD,
+                                    t0 + ANALYSED_CYCLES * PERIOD)
+             - pump_measure.integrate(data["time"], data["v(vctrl)"], t0, t0 + PERIOD)) * FREF
+    resets = pump_measure.low_pulse_widths(data["time"], data["v(xpfd.rst_b)"], vdd / 2)
+    if len(resets) < ANALYSED_CYCLES:
+        raise BenchError(f"saw {len(resets)} pfd reset pulses in {LOCKED_CYCLES} cycles")
+
+    print(f"band = {band}")
+    print(f"ring_vmid_mhz = {f_mid / 1e6:.2f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {gain * 1e6:.2f}")
+    print(f"vctrl_lock = {vlock:.4f}")
+    for name in LEVELS:
+        print(f"offset_{name}_ps = {offsets[name] * 1e12:.2f}")
+    print(f"offset_lock_ps = {offset_lock * 1e12:.2f}")
+    print(f"locked_skew_ps = {1e12 * sum(skew[first:]) / len(skew[first:]):.2f}")
+    print(f"vctrl_drift_uv_per_cycle = {drift / (ANALYSED_CYCLES - 1) * 1e6:.2f}")
+    print(f"ripple_pp_mv = {(ripple.max() - ripple.min()) * 1e3:.3f}")
+    for k, amplitude in enumerate(amplitudes, start=1):
+        print(f"ripple_h{k}_uv = {amplitude * 1e6:.2f}")
+    print(f"spur_harmonic = {harmonic}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"reset_ps = {resets[-ANALYSED_CYCLES:].mean() * 1e12:.1f}")
+    print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, pump_measure.PumpMeasureError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
