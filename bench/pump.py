@@ -29,13 +29,13 @@ LEVELS = {"045": 0.45, "085": 0.85, "125": 1.25}
 PRESET_SPAN = 2 / 19
 GAIN_TARGET = filter_sizing.gain_target()
 
-SKEWS = [0.0, 300e-12, -300e-12]
+SKEWS = [0.0, 100e-12, -100e-12, 200e-12, -200e-12]
 CYCLES_PER_SKEW = 4
 LOCKED_CYCLES = 10
 ANALYSED_CYCLES = 5
 HARMONICS = 5
-# fb source edges lead the reference pin by about the receiver delay less two inverters
-FB_LEAD = 0.2e-9
+# the receiver and two inverters differ by about 10 to 20 ps, corrected from the held runs
+FB_LEAD = 0.0
 
 
 def library(netlist_path):
@@ -162,12 +162,11 @@ def held_offset(bench, code, vctrl, tag, lead=FB_LEAD):
 
     # the pump's current leaves vctrl through the holding source; the first cycle of each skew settles
     skews, charges = [], []
-    for k in range(count):
-        if k % CYCLES_PER_SKEW == 0:
-            continue
-        start = ref[k] - 0.5 * PERIOD
-        charges.append(pump_measure.integrate(data["time"], data["i(vhold)"], start, start + PERIOD))
-        skews.append(skew[k])
+    for group in range(len(SKEWS)):
+        cycles = range(group * CYCLES_PER_SKEW + 1, (group + 1) * CYCLES_PER_SKEW)
+        windows = [(ref[k] - 0.5 * PERIOD, ref[k] + 0.5 * PERIOD) for k in cycles]
+        charges.append(sum(pump_measure.integrate(data["time"], data["i(vhold)"], *w) for w in windows) / len(windows))
+        skews.append(sum(skew[k] for k in cycles) / len(windows))
     offset, slope = pump_measure.zero_charge_offset(skews, charges)
     lead_error = float(sum(s - p for s, p in zip(skew, (SKEWS[k // CYCLES_PER_SKEW] for k in range(count))))) / count
     return offset, slope, lead_error

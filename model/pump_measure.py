@@ -33,7 +33,12 @@ def integrate(t, y, t0, t1):
 
 
 def zero_charge_offset(skews, charges):
-    """Skew (t_fb - t_ref) where the straight-line fit of charge against skew crosses zero, and its slope."""
+    """Skew (t_fb - t_ref) of zero net charge, and the slope of the straight-line fit.
+
+    The zero is interpolated between the two neighbouring skews whose charges straddle it, because
+    the charge is not a straight line over a few hundred picoseconds at every corner. A zero outside
+    the skews is extrapolated from the fit.
+    """
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if skews.shape != charges.shape or skews.size < 2 or np.ptp(skews) == 0:
@@ -45,6 +50,11 @@ def zero_charge_offset(skews, charges):
     # a late feedback edge must pump up; anything else is a broken detector or pump
     if slope <= 0:
         raise PumpMeasureError(f"charge falls as feedback gets later (slope {slope:.3e} A)")
+    order = np.argsort(skews)
+    x, y = skews[order], charges[order]
+    for k in range(len(x) - 1):
+        if y[k] <= 0 <= y[k + 1] and y[k + 1] > y[k]:
+            return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])), float(slope)
     return float(-intercept / slope), float(slope)
 
 

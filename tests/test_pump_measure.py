@@ -105,3 +105,20 @@ def test_worst_spur_in_both_orders():
     assert level == pytest.approx(fm_spur_dbc(5e-4, 500e6, 1, FREF))
     with pytest.raises(PumpMeasureError):
         worst_spur([], 500e6, FREF)
+
+
+def test_offset_of_a_bent_curve_is_its_own_zero():
+    skews = np.array([-200e-12, -100e-12, 0.0, 100e-12, 200e-12])
+    charges = np.array([-5e-15, -1e-15, 1e-15, 2e-15, 5e-15])
+    offset, slope = zero_charge_offset(skews, charges)
+    assert offset == pytest.approx(-50e-12)
+    assert slope > 0
+    # the same points in another order
+    offset, _ = zero_charge_offset(skews[::-1], charges[::-1])
+    assert offset == pytest.approx(-50e-12)
+
+
+def test_offset_beyond_the_skews_is_extrapolated():
+    skews = np.array([-100e-12, 0.0, 100e-12])
+    offset, _ = zero_charge_offset(skews, 20e-6 * (skews - 300e-12))
+    assert offset == pytest.approx(300e-12)
