@@ -1,8 +1,4 @@
-"""Pump bench of qpll: pfd, charge_pump and loop_filter at their locked offset, with the ring's gain.
-
-Runs as a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD),
-or by hand with --corner, which takes the header from build/corner and the cells from build/netlist.
-"""
+"""Pump bench of qpll, as a signoff command bench or by hand with --corner."""
 
 import argparse
 import os
@@ -149,7 +145,7 @@ def skews_at_pins(data, vdd, count):
 
 
 def held_offset(bench, code, vctrl, tag, lead=FB_LEAD):
-    """Zero-charge skew at the pfd pins with vctrl held, from the net charge per cycle at three skews."""
+    """Zero-charge skew at the pfd pins with vctrl held, from the net charge per cycle at each skew."""
     count = len(SKEWS) * CYCLES_PER_SKEW
     ref_edges = [PERIOD * (k + 1) for k in range(count)]
     fb_edges = [edge - lead + SKEWS[k // CYCLES_PER_SKEW] for k, edge in enumerate(ref_edges)]
@@ -168,8 +164,9 @@ def held_offset(bench, code, vctrl, tag, lead=FB_LEAD):
         charges.append(sum(pump_measure.integrate(data["time"], data["i(vhold)"], *w) for w in windows) / len(windows))
         skews.append(sum(skew[k] for k in cycles) / len(windows))
     offset, slope = pump_measure.zero_charge_offset(skews, charges)
-    lead_error = float(sum(s - p for s, p in zip(skew, (SKEWS[k // CYCLES_PER_SKEW] for k in range(count))))) / count
-    return offset, slope, lead_error
+    programmed = [SKEWS[k // CYCLES_PER_SKEW] for k in range(count)]
+    lead_error = sum(s - p for s, p in zip(skew, programmed)) / count
+    return offset, slope, float(lead_error)
 
 
 def locked_run(bench, code, vlock, skew):
@@ -194,6 +191,9 @@ def main():
         header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
         folder = Path(args.dir or ROOT / "build" / "pump" / args.corner)
         folder.mkdir(parents=True, exist_ok=True)
+
+        # signoff's runs read the kit in HSPICE compatibility; without it the ring runs about 10% fast
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
         netlist = folder / "netlist_in.spice"
         netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
         vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
