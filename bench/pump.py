@@ -246,7 +246,7 @@ def main():
     print(f"ring_vmid_mhz = {f_mid / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"icp_code = {code}")
-    print(f"icp_ua = {gain * 1e6:.2f}")
+    print(f"charge_gain_ua = {gain * 1e6:.2f}")
     print(f"vctrl_lock = {vlock:.4f}")
     for name in LEVELS:
         print(f"offset_{name}_ps = {offsets[name] * 1e12:.2f}")
