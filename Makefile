@@ -45,7 +45,7 @@ NOISE_CORNER ?= ss_hot
 
 phase-noise: netlists corners
 	$(PYTHON) bench/model.py --corner $(NOISE_CORNER)
-	$(PYTHON) model/plot_noise.py build/model/$(NOISE_CORNER)/phase_noise.csv doc/phase_noise.png \
+	$(PYTHON) bench/plot_noise.py build/model/$(NOISE_CORNER)/phase_noise.csv doc/phase_noise.png \
 	    --title "qpll phase noise by source, model estimate, $(NOISE_CORNER), N = 16"
 
 test:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 from pump_measure import (PumpMeasureError, fm_spur_dbc, harmonic_amplitudes, integrate,  # noqa: E402
                           low_pulse_widths, worst_spur, zero_charge_offset)

@@ -68,4 +68,4 @@ The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and
 | jitter_SOURCE_ps, jitter_ps | integrated jitter by source, and of their sum |
 | cpu_minutes | CPU time of the run's simulations |
 
-The run folder keeps phase_noise.csv, the output L(f) of every source. `model/plot_noise.py` draws doc/phase_noise.png from it.
+The run folder keeps phase_noise.csv, the output L(f) of every source. `bench/plot_noise.py` draws doc/phase_noise.png from it.
