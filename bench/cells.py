@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_SPINIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit"
 
 # cells each deck needs besides its own
 NEEDS = {
@@ -29,6 +30,8 @@ def run(deck, corner):
     (folder / "cells.spice").write_text(
         "\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in cells))
     shutil.copy(ROOT / "bench" / "cells" / f"{deck}.spice", folder)
+    # the kit's ngspice settings (HSPICE compatibility) move the ring by about 10%
+    shutil.copy(KIT_SPINIT, folder / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", f"{deck}.spice"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):

@@ -7,8 +7,10 @@ settle instead of the settling run and the two short runs.
 """
 
 import argparse
+import functools
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -33,14 +35,15 @@ STAND_INS = {
     "cml_to_cmos": "cml_to_cmos.spice", "iq_detector": "iq_detector.spice",
     "prescaler": "divider.spice", "program_counter": "divider.spice",
 }
-SETTLE_CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter"]
+PFD_GATES = ["sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__and2_1"]
+SETTLE_CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", *PFD_GATES]
 
 FREF = 50e6
 PERIOD = 1 / FREF
 N = 16
 SWALLOW = N - 12
-ICP_CODE = 0
 TARGET = N * FREF
+RTL = ROOT / "rtl" / "qpll_ctrl.sv"
 
 # settling run: 1 ns step after four cycles, run lengths doubled up to the cap
 STEP_CYCLE = 4
@@ -53,8 +56,8 @@ SHORT_CYCLES = 10
 SIGN_SHARE = 1 / 3
 SIGN_LEAST = 3
 
-# ring table of the band in use, and the window the pump holds its current over
-RING_POINTS = [0.45, 0.65, -0.1, 0.0, 0.1, 1.05, 1.25]
+# ring table of the band in use besides vlo, vmid and vhi, and the window the pump holds its current over
+RING_POINTS = [0.45, 0.65, 1.05, 1.25]
 WINDOW = (0.45, 1.25)
 
 # bias nets between replica_bias and ring_core, and the filter's C1 node
@@ -85,6 +88,7 @@ def joined_lines(text):
     return lines
 
 
+@functools.lru_cache(maxsize=None)
 def top_level():
     return (ROOT / "netlist" / "qpll_analog.spice").read_text()
 
@@ -250,11 +254,11 @@ def code_drivers(codes, vdd_node="vstim"):
     return "\n".join(lines)
 
 
-def controller_codes(band, ports):
+def controller_codes(band, icp, ports):
     """Every controller input of qpll_analog held at its value in lock; cp_en is driven apart."""
     values = {"en_bias": 1, "en_vco": 1, **band_bits(band),
               **{f"swallow{bit}": (SWALLOW >> bit) & 1 for bit in range(3)},
-              **{f"icp{bit}": (ICP_CODE >> bit) & 1 for bit in range(3)}}
+              **{f"icp{bit}": (icp >> bit) & 1 for bit in range(3)}}
     inputs = [port for port in ports if port not in
               ("ref_in", "cp_en", "ref_clk", "fb_clk", "iq_late", "clk_i", "clk_q", "vdd", "vss")]
     return {port: values.get(port, 0) for port in inputs}
@@ -286,7 +290,7 @@ RING_CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler
 
 def ring_frequency(bench, band, vctrl, tag):
     """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held."""
-    codes = {port: 0 for port in controller_codes(band, top_ports())}
+    codes = {port: 0 for port in controller_codes(band, 0, top_ports())}
     codes.update({"en_bias": 1, "en_vco": 1, **band_bits(band)})
     body = "\n".join([
         "vsup vdd 0 {vdd}",
@@ -325,14 +329,47 @@ def band_search(bench, vmid):
     return code, found[code]
 
 
-def ring_table(bench, band, vmid, f_mid):
-    """The band's frequency over the vctrl window, with points either side of vmid."""
-    points = sorted(vmid + offset if abs(offset) < 0.3 else offset for offset in RING_POINTS)
-    freq = [f_mid if abs(v - vmid) < 1e-9 else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
+def ring_table(bench, band, levels, f_mid):
+    """The band's frequency over the vctrl window, at the three preset levels and RING_POINTS."""
+    vmid = levels[0]
+    points = sorted([*levels, *RING_POINTS])
+    freq = [f_mid if v == vmid else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
     if np.any(np.diff(freq) <= 0):
         raise BenchError(f"band {band} does not rise with vctrl: "
                          + ", ".join(f"{f / 1e6:.1f}" for f in freq) + " MHz")
     return np.array(points), np.array(freq)
+
+
+def bias_levels(bench):
+    """vmid, vlo and vhi of bias_gen, loaded by the filter's preset inputs only."""
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        code_drivers({"en_bias": 1}),
+        top_instances(["bias_gen"]),
+        "rcp vdd ib_cp 60k",
+        "rrep vdd ib_rep 60k",
+    ])
+    data = bench.run("bias", body, "tran 1n 400n", ["v(vmid)", "v(vlo)", "v(vhi)"])
+    levels = tuple(float(data[f"v({net})"][-1]) for net in ("vmid", "vlo", "vhi"))
+    if not levels[1] < levels[0] < levels[2]:
+        raise BenchError("bias_gen's vlo, vmid and vhi are out of order: " + ", ".join(f"{v:.3f}" for v in levels))
+    return levels
+
+
+def gain_rule(f_low, f_high):
+    """Pump code from the controller's counts at vlo and vhi, as rtl/qpll_ctrl.sv sets it."""
+    text = RTL.read_text()
+    target = re.search(r"parameter\s+int\s+GAIN_TARGET\s*=\s*(\d+)", text)
+    window = re.search(r"parameter\s+int\s+GAIN_WINDOW\s*=\s*(\d+)", text)
+    if not target:
+        raise BenchError(f"no GAIN_TARGET parameter in {RTL}")
+    cycles = int(window.group(1)) if window else 64
+    counts = [round(cycles * f / TARGET) for f in (f_low, f_high)]
+    difference = counts[1] - counts[0]
+    if difference <= 0:
+        return 7, difference
+    return sum(1 for k in range(6, 13) if 2 * int(target.group(1)) >= (2 * k - 1) * difference), difference
 
 
 def divider_delay(bench, f_ring):
@@ -400,7 +437,7 @@ def filter_values(bench):
     return r, c1, c2
 
 
-def pump_figures(bench, vctrl, skew=300e-12):
+def pump_figures(bench, vctrl, icp, skew=300e-12):
     """Pump gain each way, its offset and the PFD reset pulse, with vctrl held.
 
     The reference reaches the PFD through ref_buffer and the feedback through the same
@@ -414,8 +451,8 @@ def pump_figures(bench, vctrl, skew=300e-12):
     ref_edges = [k * PERIOD + 2e-9 for k in range(len(skews) * cycles)]
     # the receiver is slower than the two inverters, so the feedback source starts later
     fb_edges = [edge + 0.2e-9 + skews[k // cycles] for k, edge in enumerate(ref_edges)]
-    codes = {port: value for port, value in controller_codes(0, top_ports()).items()
-             if port.startswith("icp") or port == "en_bias"}
+    codes = {port: value for port, value in controller_codes(0, icp, top_ports()).items()
+             if port.startswith(("icp", "lf_preset")) or port == "en_bias"}
     body = "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
@@ -426,7 +463,7 @@ def pump_figures(bench, vctrl, skew=300e-12):
         clock_source("fb", fb_edges, stop, bench.vdd),
         "xifb fb_src 0 0 vstim vstim fb_b sky130_fd_sc_hd__inv_1",
         "xifb2 fb_b 0 0 vstim vstim fb_clk sky130_fd_sc_hd__inv_2",
-        top_instances(["bias_gen", "ref_buffer", "pfd", "charge_pump"]),
+        top_instances(["bias_gen", "ref_buffer", "pfd", "charge_pump", *PFD_GATES]),
         "rrep vdd ib_rep 60k",
         f"vhold vctrl 0 {vctrl:.4f}",
     ])
@@ -498,12 +535,12 @@ def step_edges(cycles):
     return [(k + 1) * PERIOD + 2e-9 + (STEP if k > STEP_CYCLE else 0.0) for k in range(STEP_CYCLE + cycles + 1)]
 
 
-def drive(band, edges, en_time):
+def drive(setting, edges, en_time):
     """Supplies, held controller codes, cp_en rising at en_time, and the reference into ref_in."""
     return [
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
-        code_drivers(controller_codes(band, top_ports())),
+        code_drivers(controller_codes(*setting, top_ports())),
         f"vcpen set_cp_en 0 pwl(0 {{vdd}} {en_time:.4e} {{vdd}} {en_time + 50e-12:.4e} 0)",
         "xinv_cp_en set_cp_en 0 0 vstim vstim cp_en sky130_fd_sc_hd__inv_1",
         reference(edges),
@@ -512,13 +549,13 @@ def drive(band, edges, en_time):
     ]
 
 
-def settle_deck(band, vpreset, table, delay, cycles, vdd):
+def settle_deck(setting, vpreset, table, delay, cycles, vdd):
     """Deck body, stop time and cp_en time of a settling run with the step after STEP_CYCLE."""
     edges = step_edges(cycles + 1)
     stop = edges[-1] + 0.5 * PERIOD
     en_time = edges[0] + 0.4e-9
     body = "\n".join([
-        *drive(band, edges, en_time),
+        *drive(setting, edges, en_time),
         top_instances(SETTLE_CELLS),
         "rrep vdd ib_rep 60k",
         "xosc vctrl cp_en fb_clk vdd 0 oscillator_divider",
@@ -527,10 +564,10 @@ def settle_deck(band, vpreset, table, delay, cycles, vdd):
     return body, stop, en_time, edges
 
 
-def settling_run(bench, band, vpreset, table, delay):
+def settling_run(bench, setting, vpreset, table, delay):
     """Settling runs of growing length until the lock rule holds; fails past the cap."""
     for cycles in SETTLE_CYCLES:
-        body, stop, en_time, edges = settle_deck(band, vpreset, table, delay, cycles, bench.vdd)
+        body, stop, en_time, edges = settle_deck(setting, vpreset, table, delay, cycles, bench.vdd)
         data = bench.run(f"settle_{cycles}", body, f"tran 10p {stop:.4e} 0 50p",
                          ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xlf.mid)", "v(xosc.count)"],
                          oscillator_divider(table, delay, bench.vdd))
@@ -563,11 +600,11 @@ def settling_run(bench, band, vpreset, table, delay):
 
 # short runs: qpll_analog whole on transistors from the settling run's state
 
-def whole_deck(band, state, edges, en_time):
+def whole_deck(setting, state, edges, en_time):
     """qpll_analog driven by the reference edges given, from vctrl and the C1 node preset."""
     nets = ["0" if port == "vss" else port for port in top_ports()]
     return "\n".join([
-        *drive(band, edges, en_time),
+        *drive(setting, edges, en_time),
         "xqpll " + " ".join(nets) + " qpll_analog",
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
@@ -583,7 +620,7 @@ def check_preset(data, state, name):
             raise BenchError(f"{name} starts with {vector} at {data[vector][0]:.3f} V, not {level:.3f} V")
 
 
-def short_runs(bench, band, state, reset):
+def short_runs(bench, setting, state, reset):
     """Ten reference cycles each way from one preset, after an edge aligned to the divider's.
 
     A first run finds the divider's first edge after cp_en; the two runs then place the
@@ -592,7 +629,7 @@ def short_runs(bench, band, state, reset):
     edge0 = PERIOD + 2e-9
     en_time = edge0 + 0.4e-9
     outputs = ["v(ref_clk)", "v(fb_clk)", "v(cp_en)", "v(xqpll.vctrl)", f"v({FILTER_NODE})"]
-    data = bench.run("align", whole_deck(band, state, [edge0], en_time),
+    data = bench.run("align", whole_deck(setting, state, [edge0], en_time),
                      f"tran 25p {edge0 + 1.25 * PERIOD:.4e} 0 25p", outputs)
     check_preset(data, state, "the aligning run")
     t = data["time"]
@@ -608,7 +645,7 @@ def short_runs(bench, band, state, reset):
     for sign, name in ((1, "short_plus"), (-1, "short_minus")):
         edges = [edge0, aligned] + [aligned + k * PERIOD + sign * SHORT_STEP for k in range(1, SHORT_CYCLES + 1)]
         stop = edges[-1] + 0.5 * PERIOD + 1e-9
-        jobs.append((name, whole_deck(band, state, edges, en_time), f"tran 25p {stop:.4e} 0 25p",
+        jobs.append((name, whole_deck(setting, state, edges, en_time), f"tran 25p {stop:.4e} 0 25p",
                      outputs + ["v(clk_i)", "i(vsup)"]))
     results = {}
     for name, data in bench.run_many(jobs).items():
@@ -644,13 +681,14 @@ def judge_short(data, en_time, reset, vdd):
 
 # model against the transistor runs
 
-def model_params(vdd, table, band, pump, filter_rc, delay):
+def model_params(vdd, levels, table, setting, pump, filter_rc, delay):
     up, down, offset, reset = pump
     icp = 0.5 * (up + down)
+    band, code = setting
     ring = loop_model.Ring(table[0], {band: table[1]})
     params = loop_model.Params(
-        fref=FREF, vdd=vdd, vmid=0.472 * vdd, vlo=0.472 * vdd - 0.1, vhi=0.472 * vdd + 0.1, ring=ring,
-        icp_unit=icp / (loop_model.DAC_BASE + ICP_CODE), up_ratio=up / icp, down_ratio=down / icp,
+        fref=FREF, vdd=vdd, vmid=levels[0], vlo=levels[1], vhi=levels[2], ring=ring,
+        icp_unit=icp / (loop_model.DAC_BASE + code), up_ratio=up / icp, down_ratio=down / icp,
         pump_low=WINDOW[0], pump_high=WINDOW[1], offset=0.0, reset=reset,
         r=filter_rc[0], c1=filter_rc[1], c2=filter_rc[2], divider_delay=delay)
     # the measured offset holds the mismatch over the reset pulse, which the model adds itself
@@ -660,10 +698,10 @@ def model_params(vdd, table, band, pump, filter_rc, delay):
     return params
 
 
-def model_run(params, band, state, delay, steps):
+def model_run(params, setting, state, delay, steps):
     """Model errors of the reference edges after the re-phasing one; steps[k] moves edge k + 1."""
     params.divider_delay = delay
-    loop = loop_model.Loop(params, N, band, ICP_CODE)
+    loop = loop_model.Loop(params, N, *setting)
     loop.preset = None
     loop.vctrl, loop.vc1 = state
     loop.rephase()
@@ -674,24 +712,24 @@ def model_run(params, band, state, delay, steps):
     return np.array(loop.errors)
 
 
-def settle_model_error(params, band, settle, vpreset):
+def settle_model_error(params, setting, settle, vpreset):
     """Largest model-settling difference over the 80 cycles after the step, as a share of it."""
     errors, first = settle["errors"], settle["first"]
-    delay = errors[0] + PERIOD - N / params.ring.frequency(band, vpreset)
+    delay = errors[0] + PERIOD - N / params.ring.frequency(setting[0], vpreset)
     cycles = first + measure.RUN_CYCLES + 1
     steps = [STEP if k >= STEP_CYCLE else 0.0 for k in range(cycles)]
-    model = model_run(params, band, (vpreset, vpreset), delay, steps)
+    model = model_run(params, setting, (vpreset, vpreset), delay, steps)
     span = slice(first, first + measure.RUN_CYCLES)
     return float(np.max(np.abs(model[span] - errors[span])) / STEP)
 
 
-def short_model_error(params, band, state, short):
+def short_model_error(params, setting, state, short):
     """Largest difference of the half-difference responses to the two steps, as a share of the step."""
-    delay = PERIOD - N / params.ring.frequency(band, state[0])
+    delay = PERIOD - N / params.ring.frequency(setting[0], state[0])
     half = {}
     for sign in (1, -1):
         steps = [0.0] + [sign * SHORT_STEP] * (SHORT_CYCLES + 1)
-        half[sign] = model_run(params, band, state, delay, steps)[1:SHORT_CYCLES + 1]
+        half[sign] = model_run(params, setting, state, delay, steps)[1:SHORT_CYCLES + 1]
     model = 0.5 * (half[1] - half[-1])
     transistors = 0.5 * (short["short_plus"]["errors"][1:] - short["short_minus"]["errors"][1:])
     return float(np.max(np.abs(model - transistors)) / SHORT_STEP), model, transistors
@@ -699,13 +737,13 @@ def short_model_error(params, band, state, short):
 
 # whole-transistor settle, kept as a make target
 
-def whole_settle(bench, band, vlock, cycles=82):
+def whole_settle(bench, setting, vlock, cycles=82):
     edges = step_edges(cycles)
     stop = (STEP_CYCLE + cycles + 2) * PERIOD
     step_time = (STEP_CYCLE + 1.5) * PERIOD
     en_time = edges[0] + 0.4e-9
     outputs = ["v(ref_clk)", "v(fb_clk)", "v(clk_i)", "v(xqpll.vctrl)", f"v({FILTER_NODE})", "i(vsup)"]
-    data = bench.run("loop", whole_deck(band, (vlock, vlock), edges, en_time), f"tran 25p {stop:.4e} 0 25p", outputs)
+    data = bench.run("loop", whole_deck(setting, (vlock, vlock), edges, en_time), f"tran 25p {stop:.4e} 0 25p", outputs)
     check_preset(data, (vlock, vlock), "the whole-transistor settle")
     (bench.folder / "step_time.txt").write_text(f"{step_time:.6e}\n")
     (bench.folder / "closed_time.txt").write_text(f"{en_time:.6e}\n")
@@ -741,6 +779,8 @@ def main():
                                      for cell in CELLS
                                      if (ROOT / "build" / "netlist" / f"{cell}.spice").exists()))
         vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
+        shutil.copy(Path(PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", Path(folder) / ".spiceinit")
     else:
         header = os.environ["SIGNOFF_HEADER"]
         folder = os.environ["SIGNOFF_DIR"]
@@ -750,18 +790,27 @@ def main():
 
     cells = cell_library(netlist, stand_ins)
     bench = Bench(header, library_text(cells, CELLS) + "\n" + top_level(), folder, vdd)
-    vmid = 0.472 * vdd
+    levels = bias_levels(bench)
+    vmid, vlo, vhi = levels
     band, f_mid = band_search(bench, vmid)
-    table = ring_table(bench, band, vmid, f_mid)
+    table = ring_table(bench, band, levels, f_mid)
     vlock = float(np.interp(TARGET, table[1], table[0]))
-    kvco = (np.interp(vmid + 0.1, *table) - np.interp(vmid - 0.1, *table)) / 0.2
+    f_low, f_high = np.interp([vlo, vhi], *table)
+    kvco = (f_high - f_low) / (vhi - vlo)
+    icp, difference = gain_rule(f_low, f_high)
+    setting = (band, icp)
+    print(f"vmid = {vmid:.4f}")
+    print(f"vlo = {vlo:.4f}")
+    print(f"vhi = {vhi:.4f}")
     print(f"band = {band}")
     print(f"ring_vmid_mhz = {f_mid / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"gain_count_difference = {difference}")
+    print(f"icp_code = {icp}")
     print(f"vctrl_preset = {vlock:.4f}")
 
     if args.whole:
-        result = whole_settle(bench, band, vlock)
+        result = whole_settle(bench, setting, vlock)
         print(f"whole_locked = {result['locked']}")
         print(f"whole_phase_error_ps = {result['phase_error_ps']:.2f}")
         print(f"whole_drift_ps = {result['drift_ps']:.2f}")
@@ -771,7 +820,7 @@ def main():
         return
 
     filter_rc = filter_values(bench)
-    pump = pump_figures(bench, vlock)
+    pump = pump_figures(bench, vlock, icp)
     delay = divider_delay(bench, TARGET)
     print(f"filter_r_kohm = {filter_rc[0] / 1e3:.2f}")
     print(f"filter_c1_pf = {filter_rc[1] * 1e12:.2f}")
@@ -782,7 +831,7 @@ def main():
     print(f"pfd_reset_ps = {pump[3] * 1e12:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
 
-    settle = settling_run(bench, band, vlock, table, delay)
+    settle = settling_run(bench, setting, vlock, table, delay)
     print(f"settle_locked = {settle['locked']}")
     print(f"settle_cycles = {settle['cycles']}")
     if not settle["locked"]:
@@ -796,7 +845,7 @@ def main():
         state = settle["state"]
     print(f"settle_vctrl = {state[0]:.4f}")
 
-    short = short_runs(bench, band, state, pump[3])
+    short = short_runs(bench, setting, state, pump[3])
     for name, run in short.items():
         print(f"{name}_count_ok = {run['count_ok']}")
         print(f"{name}_sign_ok = {run['sign_ok']}")
@@ -808,14 +857,14 @@ def main():
         print(f"phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
     print(f"power_mw = {np.mean([run['power'] for run in short.values()]) * 1e3:.3f}")
 
-    params = model_params(vdd, table, band, pump, filter_rc, delay)
-    short_error, model_half, transistor_half = short_model_error(params, band, state, short)
+    params = model_params(vdd, levels, table, setting, pump, filter_rc, delay)
+    short_error, model_half, transistor_half = short_model_error(params, setting, state, short)
     print(f"model_error_short_pct = {short_error * 100:.2f}")
     (bench.folder / "half_difference.txt").write_text(
         "cycle model_ps transistors_ps\n" + "\n".join(
             f"{k + 1} {m * 1e12:.2f} {t * 1e12:.2f}" for k, (m, t) in enumerate(zip(model_half, transistor_half))) + "\n")
     if settle["locked"]:
-        settle_error = settle_model_error(params, band, settle, vlock)
+        settle_error = settle_model_error(params, setting, settle, vlock)
         print(f"model_error_settle_pct = {settle_error * 100:.2f}")
         print(f"model_error_pct = {max(settle_error, short_error) * 100:.2f}")
 

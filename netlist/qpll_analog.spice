@@ -12,10 +12,14 @@ xbias en_bias ib_cp ib_rep vmid vlo vhi vdd vss bias_gen
 xref ref_in ref_clk vdd vss ref_buffer
 
 * detector, pump and filter
-* the pump stays biased with en_bias, and cp_en holds the pfd cleared instead.
+* the pump stays biased with en_bias, and the pfd is held cleared instead.
 * a pump enabled by cp_en starts with its dummy node far from vctrl, and the
-* first pulses then dump that difference into the filter
-xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd vss pfd
+* first pulses then dump that difference into the filter.
+* the divider runs while cp_en is high, so band search counts with cp_en high
+* and a preset holding the filter, and the pfd waits for both to allow it
+xhold lf_preset lf_preset_lo lf_preset_hi vss vss vdd vdd released sky130_fd_sc_hd__nor3_1
+xpfd_en cp_en released vss vss vdd vdd pfd_en sky130_fd_sc_hd__and2_1
+xpfd ref_clk fb_clk pfd_en up up_b dn dn_b vdd vss pfd
 xcp up up_b dn dn_b en_bias icp0 icp1 icp2 ib_cp vctrl vdd vss charge_pump
 xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd vss loop_filter
 
@@ -38,6 +42,7 @@ xiq clk_i clk_q iq_chop ref_clk iq_late vdd vss iq_detector
 * wire estimates
 cw_ref_clk ref_clk vss 15f
 cw_fb_clk fb_clk vss 10f
+cw_pfd_en pfd_en vss 5f
 cw_up up vss 5f
 cw_up_b up_b vss 5f
 cw_dn dn vss 5f
