@@ -1,5 +1,5 @@
 module qpll_ctrl #(
-    parameter int GAIN_TARGET = 64
+    parameter int GAIN_TARGET = 128
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -31,6 +31,7 @@ module qpll_ctrl #(
     localparam int BIAS_CYCLES = 50;
     localparam int SETTLE_CYCLES = 8;
     localparam int WINDOW_CYCLES = 64;
+    localparam int GAIN_WINDOW_CYCLES = 128;
     localparam int LOCK_WINDOWS = 8;
     localparam int TRIM_WAIT = 16;
     localparam int TRIM_VOTES = 8;
@@ -72,7 +73,7 @@ module qpll_ctrl #(
 
     logic [2:0] state;
     logic [1:0] gain_step;
-    logic [6:0] timer;
+    logic [7:0] timer;
 
     logic [4:0] band_search;
     logic [2:0] search_bit;
@@ -165,13 +166,13 @@ module qpll_ctrl #(
     end
 
     // the vctrl window (0.45 to 1.25 V) is four gain-preset steps wide, so the fine range reaches
-    // about 2 D counts either side of the count at vmid
+    // two steps either side of vmid, which over a 64-cycle window is D of the 128-cycle gain windows
     logic signed [11:0] mid_error;
     logic signed [11:0] mid_reach;
     logic               out_of_reach;
 
     assign mid_error = $signed({3'b0, count_mid}) - TARGET;
-    assign mid_reach = 12'(2 * gain_delta);
+    assign mid_reach = 12'(gain_delta);
     assign out_of_reach = (mid_error > mid_reach) || (-mid_error > mid_reach);
 
     // band search decisions
@@ -211,7 +212,7 @@ module qpll_ctrl #(
     logic              lock_gained;
     logic              lock_lost;
 
-    assign window_end = (state == ST_CLOSED) && (timer == 7'(WINDOW_CYCLES - 1));
+    assign window_end = (state == ST_CLOSED) && (timer == 8'(WINDOW_CYCLES - 1));
     assign window_error = $signed({1'b0, window_count}) - TARGET;
     assign drift_next = 10'(drift) + window_error;
     assign lock_gained = window_end && !lock && prior_match && (window_error == 0);
@@ -276,7 +277,7 @@ module qpll_ctrl #(
     // sequencer
     logic restart;
 
-    assign restart = (state == ST_BIAS && timer == 7'(BIAS_CYCLES - 1))
+    assign restart = (state == ST_BIAS && timer == 8'(BIAS_CYCLES - 1))
                      || (state == ST_CLOSED && lock_lost && relock_enable)
                      || (divide_accepted && state != ST_IDLE && state != ST_BIAS);
 
@@ -310,7 +311,7 @@ module qpll_ctrl #(
             lost_lock <= 1'b0;
             band_fail <= 1'b0;
         end else begin
-            timer <= timer + 7'd1;
+            timer <= timer + 8'd1;
 
             case (state)
                 ST_IDLE: begin
@@ -322,13 +323,13 @@ module qpll_ctrl #(
                 end
 
                 ST_BIAS:
-                    if (timer == 7'(BIAS_CYCLES - 1))
+                    if (timer == 8'(BIAS_CYCLES - 1))
                         en_vco <= 1'b1;
 
                 ST_SEARCH: begin
-                    if (timer == 7'(SETTLE_CYCLES - 1))
+                    if (timer == 8'(SETTLE_CYCLES - 1))
                         window_start <= fb_count;
-                    if (timer == 7'(SETTLE_CYCLES + WINDOW_CYCLES - 1)) begin
+                    if (timer == 8'(SETTLE_CYCLES + WINDOW_CYCLES - 1)) begin
                         last_count <= window_count;
                         timer <= '0;
                         if (search_compare) begin
@@ -361,11 +362,11 @@ module qpll_ctrl #(
                 end
 
                 ST_GAIN: begin
-                    if (timer == 7'(SETTLE_CYCLES - 1))
+                    if (timer == 8'(SETTLE_CYCLES - 1))
                         window_start <= fb_count;
 
                     if (gain_step == GAIN_PARK) begin
-                        if (timer == 7'(SETTLE_CYCLES - 1)) begin
+                        if (timer == 8'(SETTLE_CYCLES - 1)) begin
                             state <= ST_CLOSED;
                             lf_preset <= 1'b0;
                             cp_en <= 1'b1;
@@ -375,7 +376,7 @@ module qpll_ctrl #(
                             prior_match <= 1'b0;
                             prior_miss <= 1'b0;
                         end
-                    end else if (timer == 7'(SETTLE_CYCLES + WINDOW_CYCLES - 1)) begin
+                    end else if (timer == 8'(SETTLE_CYCLES + GAIN_WINDOW_CYCLES - 1)) begin
                         last_count <= window_count;
                         timer <= '0;
                         if (gain_step == GAIN_LO) begin
@@ -384,9 +385,12 @@ module qpll_ctrl #(
                             lf_preset_lo <= 1'b0;
                             lf_preset_hi <= 1'b1;
                         end else begin
+                            // cp_en drops with the vmid preset held, so the divider returns to its start
+                            // state before the loop closes on a re-phased count
                             icp_measured <= icp_rule;
                             lf_preset_hi <= 1'b0;
                             lf_preset <= 1'b1;
+                            cp_en <= 1'b0;
                             gain_step <= GAIN_PARK;
                             if (!band_manual && out_of_reach) begin
                                 band_fail <= 1'b1;
@@ -431,7 +435,8 @@ module qpll_ctrl #(
                     state <= ST_IDLE;
             endcase
 
-            // band search, or the gain measurement alone with a written band
+            // band search, or the gain measurement alone with a written band, runs with cp_en high so
+            // that the divider counts, while the raised preset holds the pfd cleared and vctrl still
             if (restart) begin
                 state <= band_manual ? ST_GAIN : ST_SEARCH;
                 timer <= '0;
@@ -440,7 +445,7 @@ module qpll_ctrl #(
                 search_compare <= 1'b0;
                 gain_step <= GAIN_LO;
                 band_fail <= 1'b0;
-                cp_en <= 1'b0;
+                cp_en <= 1'b1;
                 lf_preset <= !band_manual;
                 lf_preset_lo <= band_manual;
                 lf_preset_hi <= 1'b0;

@@ -59,3 +59,26 @@ def test_trim_beyond_range_ends_at_the_edge():
     assert finals == [63, 63] and code == 63
     code, finals = plant.settled_trim(plant.IqDetector(error_deg=-20.0, lsb_deg=0.2))
     assert finals == [-63, -63] and code == -63
+
+
+def test_loop_gain_error_at_the_design_point():
+    params = plant.build_params({"corner": "tt"})
+    corner = plant.corner_figures("tt")
+    band, vmid = corner["loop_band"], corner["vmid"]
+
+    # code 3 at N = 16 on the loop band: 8 units x 508 MHz/V / 16 against 128 x 50 MHz / (0.2 V x 128)
+    error = plant.loop_gain_error(params, band, 16, 3, vmid, 128, 128)
+    assert error == pytest.approx(8 * 508e6 / 16 / 250e6 - 1, rel=1e-6)
+    assert error == pytest.approx(0.016, abs=1e-3)
+
+    # doubling the window halves the target, and a smaller code gives a negative error
+    assert plant.loop_gain_error(params, band, 16, 3, vmid, 128, 256) == pytest.approx(2 * (1 + error) - 1)
+    assert plant.loop_gain_error(params, band, 16, 0, vmid, 128, 128) == pytest.approx(5 / 8 * (1 + error) - 1)
+    assert plant.loop_gain_error(params, band, 12, 3, vmid, 128, 128) > error
+
+
+def test_loop_gain_error_uses_the_slope_at_vctrl():
+    params = plant.build_params({"corner": "tt", "ring": {"band": 31, "at_vmid_mhz": 760.0, "ceiling_mhz": 790.0}})
+    assert plant.loop_gain_error(params, 31, 16, 3, 1.2, 128, 128) == pytest.approx(-1.0)
+    with pytest.raises(KeyError):
+        plant.loop_gain_error(params, 40, 16, 3, 0.8, 128, 128)

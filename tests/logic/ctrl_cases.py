@@ -13,6 +13,7 @@ HALF_PS = PERIOD_PS // 2
 FB_PULSE_PS = 2_000
 WINDOW = 64
 LOCK_LIMIT_US = 25.0
+GAIN_LIMIT = 0.20
 FIGURES = Path(os.environ.get("LOGIC_FIGURES", "logic_figures.json"))
 
 ADDR_CONTROL = 0
@@ -92,15 +93,24 @@ class Plant:
         held = [level for active, level in presets if active]
         if len(held) > 1:
             self.problems.append(f"two presets high at cycle {self.cycle}")
+
+        # the pfd is released where cp_en is high and no preset holds the filter
+        rising = out["cp_en"] and not self.cp_en
+        closing = out["cp_en"] and not held and loop.preset is not None
+        if closing and not rising:
+            self.problems.append(f"loop closed at cycle {self.cycle} on a divider that did not re-phase there")
+        if closing and loop.preset != params.vmid:
+            self.problems.append(f"loop closed at cycle {self.cycle} from a preset other than vmid")
+        if closing and self.closed_at is None:
+            self.closed_at = self.cycle
+
         loop.preset = held[0] if held else None
         loop.band = out["band"]
         loop.n = 12 + out["swallow"]
         loop.icp_code = out["icp"]
         loop.closed = bool(out["cp_en"])
-        if out["cp_en"] and not self.cp_en:
+        if rising:
             loop.rephase()
-            if self.closed_at is None:
-                self.closed_at = self.cycle
         self.cp_en = out["cp_en"]
 
     async def run(self):
@@ -246,11 +256,17 @@ async def cold_start(bench):
     errors = bench.plant.loop.errors
     if errors:
         bench.record("peak_error_ns", round(max(abs(error) for error in errors) * 1e9, 2))
-    bench.record("band", bench.plant.outputs["band"])
-    bench.record("icp", bench.plant.outputs["icp"])
+    out = bench.plant.outputs
+    bench.record("band", out["band"])
+    bench.record("icp", out["icp"])
+    loop = bench.plant.loop
+    gain_error = plant.loop_gain_error(bench.plant.params, out["band"], loop.n, out["icp"], loop.vctrl,
+                                       int(bench.dut.GAIN_TARGET.value), int(bench.dut.GAIN_WINDOW_CYCLES.value))
+    bench.record("gain_error_pct", round(gain_error * 100, 1))
     status = await bench.read(ADDR_STATUS)
     check(not status & BAND_FAIL, "band_fail set")
     check(lock_us <= LOCK_LIMIT_US, f"lock at {lock_us:.2f} us, over {LOCK_LIMIT_US} us")
+    check(abs(gain_error) <= GAIN_LIMIT, f"loop gain {gain_error * 100:+.1f}% from target")
     count = await bench.read(ADDR_COUNT)
     check(count == WINDOW, f"count register reads {count} in lock")
     divide = await bench.read(ADDR_DIVIDE)

@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 
 from detector import IqDetector  # noqa: E402
-from loop_model import Loop, Params, Ring  # noqa: E402
+from loop_model import DAC_BASE, Loop, Params, Ring  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic_cases.json"
 CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
@@ -130,3 +130,17 @@ def settled_trim(detector):
             code = max(-63, min(63, code))
         finals.append(code)
     return (finals[0] + finals[1]) >> 1, finals
+
+
+def loop_gain_error(params, band, n, icp_code, vctrl, gain_target, window_cycles, span=0.01):
+    """Loop gain Icp Kvco / N against the target of the pump-gain rule, as a fraction.
+
+    Kvco is the plant ring's own slope at vctrl. The rule aims for (5 + code) D = gain_target, with
+    D the count difference between the two presets over window_cycles, so the target of
+    (5 + code) Kvco / N is gain_target fref / ((vhi - vlo) window_cycles).
+    """
+    low = max(vctrl - span, params.ring.vctrl[0])
+    high = min(vctrl + span, params.ring.vctrl[-1])
+    kvco = (params.ring.frequency(band, high) - params.ring.frequency(band, low)) / (high - low)
+    target = gain_target * params.fref / ((params.vhi - params.vlo) * window_cycles)
+    return (DAC_BASE + icp_code) * kvco / n / target - 1

@@ -71,6 +71,8 @@ def run_cases(names):
     saved = json.loads(figures.read_text()) if figures.exists() else {}
 
     failures = 0
+    figure_lines = []
+    kinds = {case["name"]: case["kind"] for case in plant.load_cases()}
     for name in selected:
         if name not in outcome:
             raise BenchError(f"case {name} left no result (see {log.relative_to(ROOT)})")
@@ -81,6 +83,12 @@ def run_cases(names):
         else:
             failures += 1
             print(f"{name}: FAIL, {message.splitlines()[0]}" + (f" ({extra})" if extra else ""))
+        if kinds[name] == "cold_start":
+            for key in ("lock_us", "gain_error_pct"):
+                if key in saved.get(name, {}):
+                    figure_lines.append(f"{name}_{key} = {saved[name][key]}")
+    for line in figure_lines:
+        print(line)
     return failures
 
 
