@@ -361,10 +361,10 @@ def gain_rule(f_low, f_high):
     """Pump code from the controller's counts at vlo and vhi, as rtl/qpll_ctrl.sv sets it."""
     text = RTL.read_text()
     target = re.search(r"parameter\s+int\s+GAIN_TARGET\s*=\s*(\d+)", text)
-    window = re.search(r"parameter\s+int\s+GAIN_WINDOW\s*=\s*(\d+)", text)
-    if not target:
-        raise BenchError(f"no GAIN_TARGET parameter in {RTL}")
-    cycles = int(window.group(1)) if window else 64
+    window = re.search(r"localparam\s+int\s+GAIN_WINDOW_CYCLES\s*=\s*(\d+)", text)
+    if not (target and window):
+        raise BenchError(f"no GAIN_TARGET or GAIN_WINDOW_CYCLES in {RTL}")
+    cycles = int(window.group(1))
     counts = [round(cycles * f / TARGET) for f in (f_low, f_high)]
     difference = counts[1] - counts[0]
     if difference <= 0:
