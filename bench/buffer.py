@@ -102,7 +102,7 @@ def circuit(band, vdd, start):
         # vctrl held at vmid, as the filter preset leaves it
         f"vctl ctl 0 {0.472 * vdd:.4f}",
         "rctl ctl vctrl 1k",
-        "xbias en_bias ib_cp ib_rep vmid vdd 0 bias_gen",
+        "xbias en_bias ib_cp ib_rep vmid vlo vhi vdd 0 bias_gen",
         "rcp vdd ib_cp 60k",
         f"xrep en_vco ib_rep vctrl {bands} {RING_BIAS} vdd 0 replica_bias",
         f"xring i_p i_n q_p q_n vctrl {bands} {RING_BIAS} vdd 0 ring_core",

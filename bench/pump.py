@@ -3,27 +3,27 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
-import filter_sizing  # noqa: E402
 import measure  # noqa: E402
 import pump_measure  # noqa: E402
-from loop import (FREF, N, RING_BIAS, TARGET, Bench, BenchError, band_bits, code_drivers,  # noqa: E402
-                  replica_seed, resource_cpu, ring_wires, subckts)
+from loop import (CELLS as LOOP_CELLS, FREF, TARGET, Bench, BenchError, band_search,  # noqa: E402
+                  bias_levels, cell_library, code_drivers, gain_rule, library_text, resource_cpu,
+                  ring_frequency, top_level)
 
-CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core", "replica_bias", "cml_to_cmos"]
+CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core", "replica_bias", "cml_to_cmos",
+         "prescaler"]
 PERIOD = 1 / FREF
 WINDOW = (0.45, 1.25)
 LEVELS = {"045": 0.45, "085": 0.85, "125": 1.25}
-
-# the controller's pump-gain rule, with its target at the filter's design point
-PRESET_SPAN = 2 / 19
-GAIN_TARGET = filter_sizing.gain_target()
 
 SKEWS = [0.0, 100e-12, -100e-12, 200e-12, -200e-12]
 CYCLES_PER_SKEW = 4
@@ -35,58 +35,12 @@ FB_LEAD = 0.0
 
 
 def library(netlist_path):
-    cells = subckts(Path(netlist_path).read_text())
+    """The pump's and the ring's cells, with qpll_analog for the ring's instance lines."""
+    cells = cell_library(netlist_path, [])
     missing = [cell for cell in CELLS if cell not in cells]
     if missing:
         raise BenchError(f"no netlist for {', '.join(missing)}")
-    return "\n".join(cells[cell] for cell in CELLS) + "\n"
-
-
-def ring_frequency(bench, band, vctrl, tag):
-    """Free-running ring with its replica and both buffers, vctrl held through 1 kohm."""
-    codes = {"en_vco": 1, **band_bits(band)}
-    codes.update({f"trim{bit}": 0 for bit in range(6)})
-    bands = " ".join(f"band{b}" for b in range(5))
-    body = "\n".join([
-        "vsup vdd 0 {vdd}",
-        "vstim vstim 0 {vdd}",
-        code_drivers(codes),
-        f"vctl ctl 0 {vctrl:.4f}",
-        "rctl ctl vctrl 1k",
-        "xbias vstim ib_cp ib_rep vmid vlo vhi vdd 0 bias_gen",
-        "rcp vdd ib_cp 60k",
-        f"xrep en_vco ib_rep vctrl {bands} {RING_BIAS} vdd 0 replica_bias",
-        f"xring i_p i_n q_p q_n vctrl {bands} {RING_BIAS} vdd 0 ring_core",
-        "xbuf_i i_p i_n trim0 trim1 trim2 trim3 trim4 trim5 clk_i vdd 0 cml_to_cmos",
-        "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
-        "cload_i clk_i 0 215f",
-        "cload_q clk_q 0 215f",
-        ring_wires(),
-        ".ic v(i_p)=1.1 v(i_n)=0.9",
-        replica_seed(""),
-    ])
-    data = bench.run(f"ring_{tag}", body, "tran 20p 26n 0 20p", ["v(clk_i)"])
-    edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
-    return measure.mean_frequency(edges, 11e-9, 26e-9)
-
-
-def band_search(bench, vmid):
-    """Successive approximation on the band code at vmid, then the nearer of the result and the next band."""
-    code = 0
-    found = {}
-    for bit in range(4, -1, -1):
-        trial = code | (1 << bit)
-        found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
-        if found[trial] <= TARGET:
-            code = trial
-    if code not in found:
-        found[code] = ring_frequency(bench, code, vmid, f"b{code}")
-    if code < 31:
-        if code + 1 not in found:
-            found[code + 1] = ring_frequency(bench, code + 1, vmid, f"b{code + 1}")
-        if abs(found[code + 1] - TARGET) < abs(found[code] - TARGET):
-            code += 1
-    return code, found[code]
+    return library_text(cells, [cell for cell in LOOP_CELLS if cell in cells]) + "\n" + top_level()
 
 
 def clock_pwl(name, edges, stop, vdd, width=0.5 * PERIOD, edge=200e-12):
@@ -192,8 +146,8 @@ def main():
         folder = Path(args.dir or ROOT / "build" / "pump" / args.corner)
         folder.mkdir(parents=True, exist_ok=True)
 
-        # signoff's runs read the kit in HSPICE compatibility; without it the ring runs about 10% fast
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
         netlist = folder / "netlist_in.spice"
         netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
         vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
@@ -204,16 +158,25 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Bench(header, library(netlist), folder, vdd)
 
-    # ring gain on the band nearest 800 MHz
-    vmid = 0.472 * vdd
+    # ring gain on the band the controller picks, between the filter's two preset levels, as the
+    # controller measures it; the pump code follows the controller's gain rule
+    vmid, vlo, vhi = bias_levels(bench)
     band, f_mid = band_search(bench, vmid)
-    f_low = ring_frequency(bench, band, vmid - 0.1, "kv_low")
-    f_high = ring_frequency(bench, band, vmid + 0.1, "kv_high")
-    kvco = (f_high - f_low) / 0.2
+    f_low = ring_frequency(bench, band, vlo, "kv_low")
+    f_high = ring_frequency(bench, band, vhi, "kv_high")
+    kvco = (f_high - f_low) / (vhi - vlo)
     if kvco <= 0:
         raise BenchError(f"ring gain is not positive ({kvco / 1e6:.1f} MHz/V)")
-    vlock = min(WINDOW[1], max(WINDOW[0], vmid + (TARGET - f_mid) / kvco))
-    code = filter_sizing.icp_code(kvco, PRESET_SPAN * vdd, N, GAIN_TARGET)
+    levels, freqs = [vlo, vmid, vhi], [f_low, f_mid, f_high]
+    if not freqs[0] < freqs[1] < freqs[2]:
+        raise BenchError("ring frequency does not rise from vlo to vhi: "
+                         + ", ".join(f"{f / 1e6:.1f}" for f in freqs) + " MHz")
+    vlock = float(np.interp(TARGET, freqs, levels, left=np.nan, right=np.nan))
+    if np.isnan(vlock):
+        # outside the preset levels: extrapolate with the measured gain
+        vlock = vmid + (TARGET - f_mid) / kvco
+    vlock = min(WINDOW[1], max(WINDOW[0], vlock))
+    code, _ = gain_rule(f_low, f_high)
 
     # zero-charge offset across the window and at the locked vctrl
     offsets = {}
@@ -242,6 +205,9 @@ def main():
     if len(resets) < ANALYSED_CYCLES:
         raise BenchError(f"saw {len(resets)} pfd reset pulses in {LOCKED_CYCLES} cycles")
 
+    print(f"vmid = {vmid:.4f}")
+    print(f"vlo = {vlo:.4f}")
+    print(f"vhi = {vhi:.4f}")
     print(f"band = {band}")
     print(f"ring_vmid_mhz = {f_mid / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
