@@ -220,7 +220,8 @@ class Bench:
             f".include {STDCELLS}",
             ".include cells.spice",
             f".param vdd={self.vdd}",
-            ".option method=trap",
+            # the 1 Tohm shunts keep one mismatch sample's first Newton step from running away
+            ".option method=trap rshunt=1e12",
             circuit(band, self.vdd, start),
             ".control",
             "set num_threads=1",

@@ -392,7 +392,7 @@ C {devices/lab_pin.sym} 920 20 0 1 {name=l82 lab=vss}
 T {w: trim lsb 0.92 to 1.24 ps at ss_hot} 880 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Mp5
 L=0.15
-W=18
+W=36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -408,10 +408,10 @@ C {devices/lab_pin.sym} 1120 -70 0 1 {name=l83 lab=out}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l84 lab=load}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l86 lab=vdd}
-T {w: 210 ff load, wide for centred duty} 1080 -160 0 0 0.2 0.2 {}
+T {w: 210 ff load; 36 to 14 puts duty at 50.5% at ss_hot} 1080 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 20 0 0 {name=Mn5
 L=0.15
-W=6
+W=14
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 1120 -10 0 1 {name=l87 lab=out}
 C {devices/lab_pin.sym} 1080 20 0 0 {name=l88 lab=load}
 C {devices/lab_pin.sym} 1120 50 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 1120 20 0 1 {name=l90 lab=vss}
-T {w: drives the 210 ff load} 1080 70 0 0 0.2 0.2 {}
+T {w: wide enough that the stage's own skew stays small at ss_hot} 1080 70 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1300 -40 0 0 {name=cw_load m=1 value=5f}
 C {devices/lab_pin.sym} 1300 -70 0 1 {name=l91 lab=load}
 C {devices/lab_pin.sym} 1300 -10 0 1 {name=l92 lab=vss}
