@@ -29,8 +29,9 @@ RING_NETS = ["i_p", "i_n", "q_p", "q_n", "vtail", "vsteer", "vhead", "vmid", "ib
 CLOCK_NETS = ["clk_i", "clk_q"]
 LOAD = "200f"
 
-SEARCH_STOP = 12e-9
-SEARCH_FROM = 4e-9
+# one mismatch sample's buffers needed 14 ns to recover from the ring's start-up kick
+SEARCH_STOP = 20e-9
+SEARCH_FROM = 12e-9
 STEP = 20e-12
 DUTY_STOP = 60e-9
 DUTY_CYCLES = 8
