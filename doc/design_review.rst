@@ -101,3 +101,93 @@ Three further cases were found by reading the plan and the specification, withou
      - Scaled with gate delay, 63 trim steps cover about 12° at tt and 800 MHz but only about 6° at ff_cold and 600 MHz, so a part with 9° of ring mismatch keeps 3° there while every quadrature row passes.
      - medium
      - The quad bench measures the untrimmed error under fixed-seed mismatch and the trim full scale at ff_cold with N = 12, and its figure fails when the full scale is below three sigma of that error.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed as a design review reads it: the top level, the ring, pump, PFD and filter netlists, the loop bench, its waveforms and the datasheet, and every cell netlist. The pump finding was simulated on the pump deck at the slow-cold crossing, the loop-gain figures came from the filter sizing code with the measured oscillator gains, and the rest is arithmetic on the datasheet's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - FL-1
+     - The whole-transistor loop costs 42 CPU minutes at tt and 77 at ff_cold, and the first CI run took 78 minutes on 8 cores, so the further benches, samples and faults would pass CI's two-hour stop.
+     - high
+     - The loop bench runs a settling run with behavioural ring and divider fitted at that corner and two ten-cycle runs of qpll_analog on transistors from one preset, with +300 ps and −300 ps steps. The whole-transistor settle is `make settle CORNER=...`.
+     - loop bench at every corner (lock, phase_error, power, model_agreement), which prints its CPU minutes; the datasheet's simulation cost section records every bench's CPU minutes in the CI run and the whole-transistor settle at every corner.
+   * - FL-2
+     - At ss_hot the 1 ns step still moved the ten-cycle mean by 3.0 ps at cycle 82, and a fixed 25 µA pump spread the closed-loop bandwidth from 1.6 to 2.7 MHz over corners.
+     - medium
+     - The settling run lasts until the lock rule holds (100, 200, then 400 cycles, failing past that). The controller measures the oscillator gain from 128-cycle counts at vlo and vhi and sets a 3-bit pump DAC (15 to 36 µA in steps of 20% or less) from it.
+     - lock at every corner; the logic bench's cold-start cases print the loop-gain error against target (within ±20%); the model bench prints bandwidth and phase margin over N = 12 to 16.
+   * - FL-3
+     - At ss_hot the schematic top band reached 1130 MHz at the top of the window with 15 fF loads, so an extracted ring meets range_high only at 0.71 of its schematic speed.
+     - high
+     - Not done yet. The ring is not re-sized, so the item stays open in the pending list with the ring bench's top band at ss_hot.
+     - ring bench at every corner, printing the top band.
+   * - FL-4
+     - The pump's dummy follower ran out of headroom near vctrl = 1.1 V: 162 mV behind at 1.25 V at ss, −40 °C, 1.71 V, which gave 142 ps of static phase error.
+     - high
+     - A rail-to-rail follower (a low-threshold PMOS mirror on the NMOS pair, and a PMOS pair with an NMOS mirror). Its worst tracking error over 0.45 to 1.25 V is 12 to 15 mV at the three corners and at that crossing (pump deck).
+     - pump bench at every corner with the project's own rows on the zero-charge offset at 0.45, 0.85 and 1.25 V; the planted swap of the follower's inputs is caught by the 1.25 V row.
+   * - FL-5
+     - Chopping complemented clk_i only, so a delay difference between the detector's I and Q front-end chains kept one sign in both chop states (about 2° at three sigma after trim).
+     - medium
+     - Not done yet. The chop still complements clk_i alone, and the item stays open in the pending list.
+     - quad bench mismatch samples with the detector's own mismatch in the search.
+   * - FL-6
+     - Duty cycle at ss_hot was 51.35% without mismatch, and with the tt sigma it reached 52.4% at three sigma, while the mismatch row ran only at tt.
+     - medium
+     - The output inverter is widened to 36/14 µm, which moves duty at ss_hot to 50.5% (49.2% at tt and ff_cold, buffer bench without mismatch). With 20 mismatch samples at ss_hot three sigma still reaches 53.1%, mostly from the ring's own crossing, so the duty rows stay open.
+     - buffer bench: duty and duty_corners, and the project's own duty row with 20 mismatch samples at ss_hot.
+   * - FL-7
+     - The detector settled 9 reference cycles after a chop step at ss_hot against the controller's 8-cycle wait, and the program counter re-phased up to 1.28 ns after the reference edge at ss_hot against one input period.
+     - medium
+     - The controller waits 16 cycles after each code or chop change. The program counter takes the start of its count from ref_clk instead of cp_en and re-phases within 0.56 ns at ss_hot (0.88 ns worst at the crossings, N = 12).
+     - program counter deck at every corner and at the ss and ff crossings; the logic bench's trim cases; the quad bench's settled-decision check at ss_hot.
+
+Review of the revised plan
+--------------------------
+
+The plan as revised after the first loop was reviewed by hand calculation and a small sampled loop model, against the figures of the first loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RP-1
+     - Ten transistor cycles started from the settling run's vctrl drift by the ring's error against its fitted curve (20 ps a cycle at 0.1%), so the model comparison and the correction sign could be judged against an error that was never there.
+     - high
+     - Two ten-cycle runs from one preset, with +300 ps and −300 ps, compared with the model on half their difference; count and correction sign judged against the measured PFD error.
+     - loop bench at every corner (model_error_short_pct, and the count and sign of each short run).
+   * - RP-2
+     - A pump current chosen from the band in use can't hold the loop gain, because one band serves ff_cold at N = 16 and tt at N = 13 with gains 1.5 apart, and ff_cold needed 15 µA, below the lowest code.
+     - medium
+     - The controller counts at vlo and vhi and sets the code as round(GAIN_TARGET / D) − 5 on a DAC from 15 µA. Loop gain goes as Icp times Kvco / N and D as Kvco / N, so N drops out.
+     - logic bench cold starts at N = 12 and 16 with each corner's figures (loop-gain error −8.3% to +4.2%); model bench bandwidth and phase margin over N.
+   * - RP-3
+     - One trim search on the controller's timing is 336 reference cycles, too long for CI on transistors, and a search from a static threshold can't show the averager's settling.
+     - high
+     - Per sample, the error against code on ring and buffers in one code-stepping transient and the detector's threshold in each chop state; the search runs in the model and the final error is measured on transistors; one run per corner and one at 600 MHz on the controller's timing.
+     - quad bench at every corner.
+   * - RP-4
+     - A top band of 1300 MHz at ss_hot gives 780 MHz at 0.6 of its speed, and tables fitted to the schematic ring would all move with the extracted ring.
+     - high
+     - The schematic top band reaches 1400 MHz at ss_hot; the controller measures counts and gain at run time and the model takes its parameters from the benches of the same run.
+     - ring bench at every corner; the loop and model benches measure the ring they run.
+   * - RP-5
+     - Each chop-state search converges where the error equals plus or minus the detector's unchopped offset, so each must reach the untrimmed error plus that offset, worst at ff_cold and 600 MHz.
+     - medium
+     - The trim full scale is sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12.
+     - quad bench mismatch samples at ff_cold with N = 12 through both chop-state searches in the model, none at a bank edge.
