@@ -288,8 +288,12 @@ def clock_source(name, edges, stop, vdd, width=10e-9, edge=100e-12):
 RING_CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler"]
 
 
-def ring_frequency(bench, band, vctrl, tag):
-    """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held."""
+RING_RUN = "tran 10p 35n 0 10p"
+RING_WINDOW = (15e-9, 35e-9)
+
+
+def ring_job(band, vctrl, tag, outputs=("v(clk_i)",), analysis=RING_RUN):
+    """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held, as a job of run_many."""
     codes = {port: 0 for port in controller_codes(band, 0, top_ports())}
     codes.update({"en_bias": 1, "en_vco": 1, **band_bits(band)})
     body = "\n".join([
@@ -304,10 +308,21 @@ def ring_frequency(bench, band, vctrl, tag):
         "cload_q clk_q 0 200f",
         ".ic v(i_p)=1.1 v(i_n)=0.9",
         replica_seed(""),
+        # the ring's own rail needs a seed too, since band 15 at 0.45 V found a rail of 6.5 V without it
+        ".nodeset v(xring.rail)=1.3",
     ])
-    data = bench.run(f"ring_{tag}", body, "tran 10p 35n 0 10p", ["v(clk_i)"])
-    edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
-    return measure.mean_frequency(edges, 15e-9, 35e-9)
+    return f"ring_{tag}", body, analysis, list(outputs)
+
+
+def ring_run_frequency(data, vdd, window=RING_WINDOW):
+    """Mean frequency of clk_i's rising edges within the window."""
+    edges = measure.crossings(data["time"], data["v(clk_i)"], vdd / 2, "rise")
+    return measure.mean_frequency(edges, *window)
+
+
+def ring_frequency(bench, band, vctrl, tag):
+    name, body, analysis, outputs = ring_job(band, vctrl, tag)
+    return ring_run_frequency(bench.run(name, body, analysis, outputs), bench.vdd)
 
 
 def band_search(bench, vmid):

@@ -1,0 +1,129 @@
+"""Ring bench of qpll: every band at both ends of the vctrl window.
+
+Runs as a signoff command bench, or by hand with --corner, which takes the header
+from build/corner and the cells from build/netlist.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import ring_measure  # noqa: E402
+from loop import (RING_CELLS, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
+                  resource_cpu, ring_job, top_level)
+
+PDK_ROOT = os.environ["PDK_ROOT"]
+BANDS = 32
+PARALLEL = 2
+TARGET = 800e6
+SWING_BANDS = [0, BANDS - 1]
+
+# half the loop bench's step and three quarters of its length, within 0.3% of its
+# frequencies at band 0 and band 31 at every corner
+RUN = "tran 20p 25n 0 20p"
+MEASURE_WINDOW = (12e-9, 25e-9)
+
+
+def run_bands(bench):
+    """Frequency at both ends of the window for every band, and the swing of i_p in the runs that keep it."""
+    jobs = [(band, vctrl) for band in range(BANDS) for vctrl in WINDOW]
+    frequency, swing = {}, {}
+    for first in range(0, len(jobs), PARALLEL):
+        group = jobs[first:first + PARALLEL]
+        decks = {}
+        for band, vctrl in group:
+            job = ring_job(band, vctrl, f"b{band}_{vctrl * 100:.0f}", ("v(clk_i)", "v(i_p)"), RUN)
+            decks[job[0]] = (band, vctrl, job)
+        for name, data in bench.run_many([job for *_, job in decks.values()]).items():
+            band, vctrl, _ = decks[name]
+            edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
+            try:
+                frequency[band, vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
+            except ring_measure.RingMeasureError as error:
+                raise BenchError(f"band {band} at vctrl = {vctrl:.2f} V: {error}") from None
+            if band in SWING_BANDS:
+                swing[band, vctrl] = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
+    return frequency, swing
+
+
+def write_table(folder, f_low, f_high):
+    lines = ["band,f_045_mhz,f_125_mhz"]
+    lines += [f"{band},{low / 1e6:.3f},{high / 1e6:.3f}" for band, (low, high) in enumerate(zip(f_low, f_high))]
+    (Path(folder) / "tuning.csv").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner")
+    parser.add_argument("--dir", help="run folder when run by hand")
+    args = parser.parse_args()
+
+    if args.corner:
+        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
+        folder = args.dir or str(ROOT / "build" / "ring" / args.corner)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        netlist = Path(folder) / "netlist_in.spice"
+        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+                                     for cell in RING_CELLS))
+        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
+        shutil.copy(Path(PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", Path(folder) / ".spiceinit")
+    else:
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+
+    cells = cell_library(netlist, [])
+    bench = Bench(header, library_text(cells, RING_CELLS) + "\n" + top_level(), folder, vdd)
+    frequency, swing = run_bands(bench)
+
+    # band table
+    f_low, f_high = ring_measure.tuning_table([frequency[band, WINDOW[0]] for band in range(BANDS)],
+                                              [frequency[band, WINDOW[1]] for band in range(BANDS)], BANDS)
+    write_table(folder, f_low, f_high)
+    worst_band, overlap = ring_measure.worst_overlap(f_low, f_high)
+    judged = ring_measure.judged_bands(f_low, f_high)
+    meet = 0.5 * (f_high[worst_band] + f_low[worst_band + 1])
+    fine = (f_high - f_low) / (0.5 * (f_high + f_low))
+    print(f"f_low_mhz = {f_low[0] / 1e6:.2f}")
+    print(f"f_high_mhz = {f_high[-1] / 1e6:.2f}")
+    print(f"overlap_pct = {overlap * 100:.2f}")
+    print(f"overlap_worst_band = {worst_band}")
+    print(f"overlap_meet_mhz = {meet / 1e6:.2f}")
+    print(f"judged_band_lowest = {judged[0]}")
+    print(f"judged_band_highest = {judged[-1]}")
+    covering = ring_measure.bands_covering(f_low, f_high, TARGET)
+    if covering is None:
+        print(f"ring bench: no band spans {TARGET / 1e6:.0f} MHz over the vctrl window", file=sys.stderr)
+    else:
+        print(f"band_800_lowest = {covering[0]}")
+        print(f"band_800_highest = {covering[1]}")
+    print(f"f_band0_125_mhz = {f_high[0] / 1e6:.2f}")
+    print(f"f_band31_045_mhz = {f_low[-1] / 1e6:.2f}")
+    print(f"fine_range_min_pct = {fine.min() * 100:.2f}")
+    print(f"fine_range_min_band = {int(fine.argmin())}")
+
+    # swing per side, in the runs of band 0 and band 31
+    for band in SWING_BANDS:
+        for vctrl in WINDOW:
+            print(f"swing_band{band}_{vctrl * 100:03.0f}_mv = {swing[band, vctrl] * 1e3:.1f}")
+
+    print(f"ring_runs = {len(frequency)}")
+    print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, ring_measure.RingMeasureError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
