@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle phase-noise check test clean
+.PHONY: all netlists corners cells loop settle phase-noise tuning check test clean
 
 all: netlists loop
 
@@ -47,6 +47,15 @@ phase-noise: netlists corners
 	$(PYTHON) bench/model.py --corner $(NOISE_CORNER)
 	$(PYTHON) bench/plot_noise.py build/model/$(NOISE_CORNER)/phase_noise.csv doc/phase_noise.png \
 	    --title "qpll phase noise by source, model estimate, $(NOISE_CORNER), N = 16"
+
+# band table at three corners, drawn from the ring bench's own runs
+tuning: netlists corners
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/qpll.toml ring --corner $$corner --out build/signoff/ring_$$corner || exit 1; \
+	done
+	$(PYTHON) bench/plot_tuning.py doc/tuning_curves.png \
+	    $(foreach corner,$(CORNERS),$(corner)=build/signoff/ring_$(corner)/spec/ring/$(corner)/tuning.csv) \
+	    --title "qpll ring bands over the vctrl window, schematic ring bench (signoff sim ring)"
 
 test:
 	$(PYTHON) -m pytest -q tests

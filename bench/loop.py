@@ -306,10 +306,10 @@ def ring_job(band, vctrl, tag, outputs=("v(clk_i)",), analysis=RING_RUN):
         "rcp vdd ib_cp 60k",
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
-        ".ic v(i_p)=1.1 v(i_n)=0.9",
+        # the ring's rail is held for the operating point, because a seed alone still left it
+        # at 6.8 V on band 7 at 0.45 V, ff_cold
+        ".ic v(i_p)=1.1 v(i_n)=0.9 v(xring.rail)=1.3",
         replica_seed(""),
-        # the ring's own rail needs a seed too, since band 15 at 0.45 V found a rail of 6.5 V without it
-        ".nodeset v(xring.rail)=1.3",
     ])
     return f"ring_{tag}", body, analysis, list(outputs)
 

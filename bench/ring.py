@@ -26,8 +26,8 @@ PARALLEL = 2
 TARGET = 800e6
 SWING_BANDS = [0, BANDS - 1]
 
-# half the loop bench's step and three quarters of its length, within 0.3% of its
-# frequencies at band 0 and band 31 at every corner
+# twice the loop bench's step and 25 of its 35 ns, which gave its frequencies within 0.3%
+# for band 0 at 0.45 V and band 31 at 1.25 V at tt, ss_hot and ff_cold
 RUN = "tran 20p 25n 0 20p"
 MEASURE_WINDOW = (12e-9, 25e-9)
 
