@@ -129,8 +129,8 @@ The first loop on transistors was reviewed as a design review reads it: the top 
    * - FL-3
      - At ss_hot the schematic top band reached 1130 MHz at the top of the window with 15 fF loads, so an extracted ring meets range_high only at 0.71 of its schematic speed.
      - high
-     - Not done yet. The ring is not re-sized, so the item stays open in the pending list with the ring bench's top band at ss_hot.
-     - ring bench at every corner, printing the top band.
+     - Not done yet. The ring is not re-sized, and the ring bench gives 1166 MHz for the top band at 1.25 V at ss_hot with the buffers as load, so the item stays open in the pending list.
+     - ring bench at every corner (range_high prints the top band at the top of the window).
    * - FL-4
      - The pump's dummy follower ran out of headroom near vctrl = 1.1 V: 162 mV behind at 1.25 V at ss, −40 °C, 1.71 V, which gave 142 ps of static phase error.
      - high
