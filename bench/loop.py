@@ -288,11 +288,11 @@ def clock_source(name, edges, stop, vdd, width=10e-9, edge=100e-12):
 RING_CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler"]
 
 
-def ring_frequency(bench, band, vctrl, tag):
+def ring_body(band, vctrl):
     """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held."""
     codes = {port: 0 for port in controller_codes(band, 0, top_ports())}
     codes.update({"en_bias": 1, "en_vco": 1, **band_bits(band)})
-    body = "\n".join([
+    return "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
         code_drivers({**codes, "mc": 0}),
@@ -305,26 +305,33 @@ def ring_frequency(bench, band, vctrl, tag):
         ".ic v(i_p)=1.1 v(i_n)=0.9",
         replica_seed(""),
     ])
-    data = bench.run(f"ring_{tag}", body, "tran 10p 35n 0 10p", ["v(clk_i)"])
+
+
+def ring_frequency(bench, band, vctrl, tag):
+    data = bench.run(f"ring_{tag}", ring_body(band, vctrl), "tran 10p 35n 0 10p", ["v(clk_i)"])
     edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
     return measure.mean_frequency(edges, 15e-9, 35e-9)
 
 
-def band_search(bench, vmid):
-    """Successive approximation on the band code at vmid, as the controller runs it."""
+def band_search(bench, vmid, target=TARGET, found=None):
+    """Successive approximation on the band code at vmid, as the controller runs it.
+
+    found holds ring frequencies at vmid by band, and gains the ones this search measures.
+    """
     code = 0
-    found = {}
+    found = {} if found is None else found
     for bit in range(4, -1, -1):
         trial = code | (1 << bit)
-        found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
-        if found[trial] <= TARGET:
+        if trial not in found:
+            found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
+        if found[trial] <= target:
             code = trial
     if code not in found:
         found[code] = ring_frequency(bench, code, vmid, f"b{code}")
     if code < 31:
         if code + 1 not in found:
             found[code + 1] = ring_frequency(bench, code + 1, vmid, f"b{code + 1}")
-        if abs(found[code + 1] - TARGET) < abs(found[code] - TARGET):
+        if abs(found[code + 1] - target) < abs(found[code] - target):
             code += 1
     return code, found[code]
 
@@ -357,15 +364,18 @@ def bias_levels(bench):
     return levels
 
 
-def gain_rule(f_low, f_high):
-    """Pump code from the controller's counts at vlo and vhi, as rtl/qpll_ctrl.sv sets it."""
+def gain_rule(f_low, f_high, output=TARGET):
+    """Pump code from the controller's counts at vlo and vhi, as rtl/qpll_ctrl.sv sets it.
+
+    output is N x FREF, the ring frequency at which the divider gives one count per reference cycle.
+    """
     text = RTL.read_text()
     target = re.search(r"parameter\s+int\s+GAIN_TARGET\s*=\s*(\d+)", text)
     window = re.search(r"localparam\s+int\s+GAIN_WINDOW_CYCLES\s*=\s*(\d+)", text)
     if not (target and window):
         raise BenchError(f"no GAIN_TARGET or GAIN_WINDOW_CYCLES in {RTL}")
     cycles = int(window.group(1))
-    counts = [round(cycles * f / TARGET) for f in (f_low, f_high)]
+    counts = [round(cycles * f / output) for f in (f_low, f_high)]
     difference = counts[1] - counts[0]
     if difference <= 0:
         return 7, difference

@@ -1,4 +1,4 @@
-"""Model bench of qpll: block measurements, loop dynamics over N and the noise estimate.
+"""Model bench of qpll: block measurements, loop dynamics over N, cold-start lock and the noise estimate.
 
 Runs as a signoff command bench (it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR), or by hand with --corner, which takes the header from build/corner and
@@ -10,8 +10,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 
 import argparse
 import csv
+import dataclasses
+import json
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -20,17 +24,18 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model"), str(ROOT / "tests" / "logic")]
 
 import loop  # noqa: E402
+import loop_model  # noqa: E402
 import loop_response  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
+import run as logic_bench  # noqa: E402
 
 FREF = loop.FREF
 DIVIDES = range(12, 17)
-JITTER_N = 16
-WINDOW = 64
+JITTER_N = loop.N
 OFFSET = 1e6
 REFERENCE_CARRIER = 800e6
 SWEEP = "dec 10 1k 1g"
@@ -44,6 +49,7 @@ KICK_SPACING = 6
 BIAS_POINTS = 16
 ISF_ORDER = 4
 INJECTION = 1e-9
+LOGIC_CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 
 BenchError = loop.BenchError
 
@@ -61,23 +67,8 @@ def instance(ports, name, cell, **nets):
     return f"{name} {' '.join(nets.get(port, port) for port in ports[cell])} {cell}"
 
 
-def drive(net, value):
-    """A static controller output through a kit inverter."""
-    level = "0" if value else "{vdd}"
-    return (f"vset_{net} set_{net} 0 {level}\n"
-            f"xinv_{net} set_{net} 0 0 vstim vstim {net} sky130_fd_sc_hd__inv_1")
-
-
-def gain_target():
-    """GAIN_TARGET of the controller RTL, or its documented default of 64 before the RTL lands."""
-    source = ROOT / "rtl" / "qpll_ctrl.sv"
-    if not source.exists():
-        print("model bench: no rtl/qpll_ctrl.sv, GAIN_TARGET taken as 64", file=sys.stderr)
-        return 64
-    match = re.search(r"parameter\s+int\s+GAIN_TARGET\s*=\s*(\d+)", source.read_text())
-    if not match:
-        raise BenchError("rtl/qpll_ctrl.sv has no GAIN_TARGET parameter")
-    return int(match.group(1))
+def icp_codes(code):
+    return {f"icp{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
 def stretch_window(row):
@@ -89,46 +80,12 @@ def stretch_window(row):
 
 
 def wire(net):
-    for line in (ROOT / "netlist" / "qpll_analog.spice").read_text().splitlines():
+    """The wire estimate of qpll_analog on a net, to ground."""
+    for line in loop.joined_lines(loop.top_level()):
         fields = line.split()
         if len(fields) == 4 and fields[0] == f"cw_{net}":
             return f"{fields[0]} {fields[1]} 0 {fields[3]}"
     raise BenchError(f"qpll_analog has no wire estimate on {net}")
-
-
-# controller rules
-
-def count(frequency, n):
-    return int(np.floor(WINDOW * frequency / (n * FREF)))
-
-
-def controller_band(frequency_at, n):
-    """The band the controller's successive approximation keeps, from its window counts."""
-    band, bit = 16, 4
-    while True:
-        counted = count(frequency_at(band), n)
-        kept = band & ~(1 << bit) if counted > WINDOW else band
-        if bit > 0:
-            bit -= 1
-            band = kept | (1 << bit)
-            continue
-        if counted > WINDOW:
-            other = kept
-        elif band == 31:
-            return band
-        else:
-            other = band + 1
-        low, high = min(band, other), max(band, other)
-        low_error = abs(count(frequency_at(low), n) - WINDOW)
-        high_error = abs(count(frequency_at(high), n) - WINDOW)
-        return low if low_error <= high_error else high
-
-
-def pump_code(delta, target):
-    """round(target / D) - 5 clamped to 0..7, half rounding up, as the controller computes it."""
-    if delta <= 0:
-        return 7
-    return sum(1 for k in range(6, 13) if 2 * target >= (2 * k - 1) * delta)
 
 
 def worst_inside(values, low, high):
@@ -137,8 +94,6 @@ def worst_inside(values, low, high):
         return min(value - low if low is not None else np.inf, high - value if high is not None else np.inf)
     return min(values, key=margin)
 
-
-# decks
 
 class ModelBench(loop.Bench):
     def __init__(self, header, library, folder, vdd):
@@ -175,130 +130,123 @@ class ModelBench(loop.Bench):
     def printed(self, text, names):
         """Values of print lines, in order, for the names asked."""
         found = re.findall(r"^(\S+) = (\S+)$", text, re.M)
-        values = [(name.lower(), float(value)) for name, value in found if name.lower() in names]
-        return values
+        return [(name.lower(), float(value)) for name, value in found if name.lower() in names]
 
-    def bias_gen(self, pump=False):
-        """bias_gen with a resistor standing in for each current output that the deck leaves open."""
-        lines = [instance(self.ports, "xbias", "bias_gen", en="vstim"), "rrep vdd ib_rep 60k"]
-        if not pump:
-            lines.append("rcp vdd ib_cp 60k")
-        return "\n".join(lines)
+    def bias_gen(self):
+        """bias_gen enabled, with a resistor on ib_rep, which no deck here loads."""
+        return "\n".join([instance(self.ports, "xbias", "bias_gen", en="vstim"), "rrep vdd ib_rep 60k"])
 
 
-def bias_levels(bench):
-    """vmid, and vlo and vhi from bias_gen where it has them, else 0.1 V either side of vmid."""
-    levels = [port for port in ("vmid", "vlo", "vhi") if port in bench.ports["bias_gen"]]
-    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen()])
-    text = bench.simulate("bias", body, ["op", *[f"print v({level})" for level in levels]])
-    values = dict(bench.printed(text, {f"v({level})" for level in levels}))
-    if len(values) != len(levels):
-        raise BenchError("bias operating point printed no levels")
-    vmid = values["v(vmid)"]
-    return vmid, values.get("v(vlo)", vmid - 0.1), values.get("v(vhi)", vmid + 0.1)
+# loop set-up as the controller makes it
+
+def extend(points, codes):
+    """Values at every code from a few, linear in log f between them and past both ends."""
+    known = sorted(points)
+    if len(known) < 2:
+        raise BenchError("the band search measured fewer than two bands")
+    logs = np.log([points[code] for code in known])
+    values = {}
+    for code in codes:
+        if code in points:
+            values[code] = points[code]
+            continue
+        index = int(np.clip(np.searchsorted(known, code), 1, len(known) - 1))
+        low, high = known[index - 1], known[index]
+        slope = (logs[index] - logs[index - 1]) / (high - low)
+        values[code] = float(np.exp(logs[index - 1] + slope * (code - low)))
+    return values
 
 
-def ring_body(bench, band, vctrl, series=True, held=None):
-    codes = {"en_vco": 1, **loop.band_bits(band), **{f"trim{bit}": 0 for bit in range(6)}}
-    bands = " ".join(f"band{bit}" for bit in range(5))
-    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", loop.code_drivers(codes), bench.bias_gen()]
-    if series:
-        lines += [f"vctl ctl 0 {vctrl:.5f}", "rctl ctl vctrl 1k"]
-    else:
-        lines.append(f"vctl vctrl 0 {vctrl:.5f}")
-    lines += [
-        f"xrep en_vco ib_rep vctrl {bands} {loop.RING_BIAS} vdd 0 replica_bias",
-        f"xring i_p i_n q_p q_n vctrl {bands} {loop.RING_BIAS} vdd 0 ring_core",
-        "xbuf_i i_p i_n trim0 trim1 trim2 trim3 trim4 trim5 clk_i vdd 0 cml_to_cmos",
-        "xbuf_q q_p q_n trim0 trim1 trim2 trim3 trim4 trim5 clk_q vdd 0 cml_to_cmos",
-        "cload_i clk_i 0 215f",
-        "cload_q clk_q 0 215f",
-        loop.ring_wires(),
-        loop.replica_seed(""),
-    ]
-    if held is None:
-        lines.append(".ic v(i_p)=1.1 v(i_n)=0.9")
-    else:
-        lines += [f"vhold_{node} {node} 0 dc {held[node]:.6f}" for node in RING_NODES]
-    return "\n".join(lines)
+def ring_rows(grid, levels, reference, at_vmid, ends):
+    """Every band's frequency over the grid of vctrl points.
+
+    reference is the band with a table over the whole grid. Bands measured at vlo and vhi
+    are linear through their three points between vlo and vhi and follow the reference's
+    shape outside, and bands known at vmid alone follow its shape throughout.
+    """
+    vmid, vlo, vhi = levels
+    band, row = reference
+    shape = row / np.interp(vmid, grid, row)
+    rows = {}
+    for code, middle in extend(at_vmid, range(32)).items():
+        if code == band:
+            rows[code] = np.array(row)
+            continue
+        values = middle * shape
+        if code in ends:
+            low, high = ends[code]
+            inner = (grid >= vlo) & (grid <= vhi)
+            values[inner] = np.interp(grid[inner], [vlo, vmid, vhi], [low, middle, high])
+            below, above = grid < vlo, grid > vhi
+            values[below] = low * shape[below] / np.interp(vlo, grid, shape)
+            values[above] = high * shape[above] / np.interp(vhi, grid, shape)
+        rows[code] = values
+    return rows
 
 
-class Ring:
-    def __init__(self, bench):
-        self.bench = bench
-        self.found = {}
-
-    def frequency(self, band, vctrl):
-        key = (band, round(vctrl, 5))
-        if key not in self.found:
-            tag = f"ring_b{band}_{len(self.found)}"
-            text = self.bench.simulate(tag, ring_body(self.bench, band, vctrl),
-                                       ["tran 10p 30n 0 10p", f"wrdata {tag}.dat v(clk_i)"])
-            del text
-            data = measure.read_wrdata(self.bench.folder / f"{tag}.dat")
-            edges = measure.crossings(data["time"], data["v(clk_i)"], self.bench.vdd / 2, "rise")
-            self.found[key] = measure.mean_frequency(edges, 12e-9, 30e-9)
-        return self.found[key]
+def lock_point(grid, row, output):
+    if not row[0] <= output <= row[-1]:
+        raise BenchError(f"the band runs {row[0] / 1e6:.1f} to {row[-1] / 1e6:.1f} MHz over the pump's window "
+                         f"and can't reach {output / 1e6:.1f} MHz")
+    return float(np.interp(output, row, grid))
 
 
-def pump_current(bench, code, vctrl):
-    """Up and down current of the pump at a code, vctrl held, from the operating point."""
-    bits = [port for port in bench.ports["charge_pump"] if re.fullmatch(r"icp\d", port)]
-    if code >= 1 << len(bits):
-        print(f"model bench: the pump has {len(bits)} code bits, code {code} clamped", file=sys.stderr)
-        code = (1 << len(bits)) - 1
-    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}"]
-    for side, up in (("u", 1), ("d", 0)):
-        nets = {"up": f"up_{side}", "up_b": f"upb_{side}", "dn": f"dn_{side}", "dn_b": f"dnb_{side}",
-                "cp_en": f"cpen_{side}", "ib": f"ib_{side}", "vctrl": f"ctl_{side}"}
-        nets.update({bit: f"{bit}_{side}" for bit in bits})
-        lines += [drive(f"up_{side}", up), drive(f"upb_{side}", 1 - up),
-                  drive(f"dn_{side}", 1 - up), drive(f"dnb_{side}", up), drive(f"cpen_{side}", 1)]
-        lines += [drive(f"{bit}_{side}", (code >> int(bit[3:])) & 1) for bit in bits]
-        lines.append(instance(bench.ports, f"xcp_{side}", "charge_pump", **nets))
-        lines.append(instance(bench.ports, f"xbias_{side}", "bias_gen", en="vstim", ib_cp=f"ib_{side}",
-                              ib_rep=f"rep_{side}", vmid=f"vmid_{side}", vlo=f"vlo_{side}", vhi=f"vhi_{side}"))
-        lines += [f"rrep_{side} vdd rep_{side} 60k", f"vhold_{side} ctl_{side} 0 {vctrl:.5f}"]
-    text = bench.simulate(f"pump_c{code}", "\n".join(lines), ["op", "print i(vhold_u)", "print i(vhold_d)"])
-    values = dict(bench.printed(text, {"i(vhold_u)", "i(vhold_d)"}))
-    if len(values) != 2:
-        raise BenchError("pump operating point printed no currents")
-    up, down = values["i(vhold_u)"], -values["i(vhold_d)"]
-    if not (up > 0 and down > 0):
-        raise BenchError(f"pump currents are {up:.3e} A up and {down:.3e} A down")
-    return up, down, bits, code
+def local_gain(grid, row, vctrl, span=0.02):
+    low, high = max(vctrl - span, grid[0]), min(vctrl + span, grid[-1])
+    return float((np.interp(high, grid, row) - np.interp(low, grid, row)) / (high - low))
 
 
-def filter_nets(bench, held_low):
-    """Drivers of the filter's preset inputs, every one low."""
-    presets = [port for port in bench.ports["loop_filter"] if port.startswith("lf_preset")]
-    return presets, "\n".join(drive(port, 0) for port in presets) if held_low else ""
+def plant_file(params, path):
+    figures = {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}
+    ring = figures.pop("ring")
+    figures = {name: float(value) for name, value in figures.items()}
+    figures["ring"] = {"vctrl": ring.vctrl.tolist(),
+                       "bands": {str(band): row.tolist() for band, row in ring.freq.items()}}
+    Path(path).write_text(json.dumps(figures, indent=1))
 
 
-def pump_off(bench, bits, code, vctrl="vctrl"):
-    nets = {"ib": "ib_cp", "vctrl": vctrl}
-    lines = [drive("up", 0), drive("up_b", 1), drive("dn", 0), drive("dn_b", 1), drive("cp_en", 1)]
-    lines += [drive(bit, (code >> int(bit[3:])) & 1) for bit in bits]
-    lines.append(instance(bench.ports, "xcp", "charge_pump", **nets))
-    return "\n".join(lines)
-
-
-def filter_impedance(bench, bits, code, vlock):
-    """Impedance at vctrl of the filter with the idle pump and the wire, from an AC run."""
-    _, presets = filter_nets(bench, True)
-    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True), presets,
-                      pump_off(bench, bits, code), instance(bench.ports, "xlf", "loop_filter"),
-                      wire("vctrl"), f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12",
-                      "iac 0 vctrl dc 0 ac 1"])
-    bench.simulate("filter", body, ["ac dec 20 1k 1g", "let zr = real(v(vctrl))",
-                                    "let zi = imag(v(vctrl))", "wrdata filter.dat zr zi"])
-    rows = np.loadtxt(bench.folder / "filter.dat", skiprows=1)
-    if rows.ndim != 2 or rows.shape[1] != 3:
-        raise BenchError("filter AC run wrote no impedance")
-    return loop_response.fit_filter(rows[:, 0], rows[:, 1] + 1j * rows[:, 2])
+def cold_starts(folder, params, corner):
+    """Lock time of the controller RTL from reset at every N, on the sampled model of this corner."""
+    logic_bench.require_tools()
+    folder.mkdir(parents=True, exist_ok=True)
+    plant = folder / "plant.json"
+    plant_file(params, plant)
+    # the plant's detector takes its trim step from the logic bench's corner figures, which lock does not use
+    known = json.loads(LOGIC_CORNERS.read_text())
+    detector_corner = corner if corner in known and corner != "common" else "tt"
+    cases = [{"name": f"model_cold_start_n{n}", "kind": "cold_start", "corner": detector_corner, "n": n,
+              "plant": str(plant)} for n in DIVIDES]
+    cases_file = folder / "cases.json"
+    cases_file.write_text(json.dumps(cases, indent=1))
+    selected, outcome, saved = logic_bench.simulate(None, folder, cases_file)
+    found = {}
+    for case in cases:
+        name = case["name"]
+        figures = saved.get(name, {})
+        if outcome[name] is not None:
+            print(f"model bench: {name}: {outcome[name].splitlines()[0]}", file=sys.stderr)
+        if "lock_us" not in figures:
+            raise BenchError(f"{name} did not lock: {outcome[name]}")
+        found[case["n"]] = figures
+    return found
 
 
 # ring noise
+
+def held_ring_body(band, vctrl, held):
+    """The ring deck with vctrl driven straight and the four ring nodes held."""
+    lines = []
+    for line in loop.ring_body(band, vctrl).splitlines():
+        if line.startswith("vctl "):
+            lines.append(f"vctl vctrl 0 {vctrl:.5f}")
+        elif line.startswith(".ic "):
+            lines += [f"vhold_{node} {node} 0 dc {held[node]:.6f}" for node in RING_NODES]
+        elif not line.startswith("rctl "):
+            lines.append(line)
+    if len(lines) != len(loop.ring_body(band, vctrl).splitlines()) + len(RING_NODES) - 2:
+        raise BenchError("the ring deck of the loop bench no longer has vctl, rctl and .ic lines")
+    return "\n".join(lines)
+
 
 def isf_run(bench, band, vctrl, period, reuse=False):
     """One transient with small charge kicks on every ring node, and the phase each leaves."""
@@ -319,7 +267,7 @@ def isf_run(bench, band, vctrl, period, reuse=False):
                 points += [f"{time - 2 * edge:.6e} 0", f"{time - edge:.6e} {current:.6e}",
                            f"{time + edge:.6e} {current:.6e}", f"{time + 2 * edge:.6e} 0"]
         sources.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
-    body = ring_body(bench, band, vctrl) + "\n" + "\n".join(sources)
+    body = loop.ring_body(band, vctrl) + "\n" + "\n".join(sources)
     outputs = " ".join(f"v({node})" for node in RING_NODES)
     if not reuse:
         bench.simulate("isf", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf.dat {outputs}"])
@@ -366,7 +314,7 @@ def probed_library(bench, cells):
         text = found[cell]
         ports = bench.ports[cell]
         nets = set()
-        for line in logical_lines(text)[1:-1]:
+        for line in loop.joined_lines(text)[1:-1]:
             device = parse_device(line, set())
             if device:
                 nets.update(device[1])
@@ -377,16 +325,6 @@ def probed_library(bench, cells):
         library = library.replace(text, text[:closing] + "\n" + sources + text[closing:])
     (bench.folder / "cells_probed.spice").write_text(library)
     return injections
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def parse_device(line, known):
@@ -411,7 +349,7 @@ def terminal_pairs(bench, cells):
     found = loop.subckts(bench.library)
     pairs = []
     for cell, instance_name in cells.items():
-        for line in logical_lines(found[cell])[1:-1]:
+        for line in loop.joined_lines(found[cell])[1:-1]:
             device = parse_device(line, set())
             if not device or device[2] is None:
                 continue
@@ -455,8 +393,8 @@ def ring_point(bench, tag, body, gains, injections, cells, top_nets):
     return noise.read_raw(bench.folder / f"{tag}.raw"), transfer
 
 
-def ring_noise(bench, ring, band, vlock, reuse=False):
-    period = 1 / ring.frequency(band, vlock)
+def ring_noise(bench, band, vlock, f_lock, reuse=False):
+    period = 1 / f_lock
     data, edges, kicks, phases, sensitivity = isf_run(bench, band, vlock, period, reuse)
     fits = stage_isf(kicks, phases, sensitivity)
 
@@ -473,7 +411,7 @@ def ring_noise(bench, ring, band, vlock, reuse=False):
     for index, (angle, time) in enumerate(zip(angles, times)):
         held = {node: float(np.interp(time, data["time"], data[f"v({node})"])) for node in RING_NODES}
         gains = {node: float(node_isf(fits, node, angle)[0]) for node in RING_NODES}
-        body = ring_body(bench, band, vlock, series=False, held=held)
+        body = held_ring_body(band, vlock, held)
         outer = {cell: dict(zip(bench.ports[cell], instance_nets(body, name))) for cell, name in cells.items()}
         top_nets = sorted({net for nets in outer.values() for net in nets.values()}
                           - set(RING_NODES) - {"vdd", "0", "vctrl", "vstim"})
@@ -505,26 +443,25 @@ def white_and_flicker(vectors, instances):
     return np.clip(total - slow, 0, None), slow
 
 
-def pump_noise(bench, bits, code, vlock):
+def pump_noise(bench, code, vlock):
     """Noise current into vctrl with up and dn both asserted, as during the reset pulse."""
-    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True),
-             drive("up", 1), drive("up_b", 0), drive("dn", 1), drive("dn_b", 0), drive("cp_en", 1)]
-    lines += [drive(bit, (code >> int(bit[3:])) & 1) for bit in bits]
-    lines += [instance(bench.ports, "xcp", "charge_pump", ib="ib_cp", vctrl="vctrl"),
-              f"vhold vctrl 0 {vlock:.5f}", "hout out 0 vhold 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    codes = {"en_bias": 1, "up": 1, "up_b": 0, "dn": 1, "dn_b": 0, **icp_codes(code)}
+    lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", loop.code_drivers(codes),
+             loop.top_instances(["bias_gen", "charge_pump"]), "rrep vdd ib_rep 60k",
+             f"vhold vctrl 0 {vlock:.5f}", "hout out 0 vhold 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
     bench.simulate("pump_noise", "\n".join(lines),
                    [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", "write pump_noise.raw"])
     vectors = noise.read_raw(bench.folder / "pump_noise.raw")
     return vectors["frequency"], white_and_flicker(vectors, ("xcp", "xbias"))
 
 
-def filter_noise(bench, bits, code, vlock):
+def filter_noise(bench, code, vlock):
     """Open-circuit noise voltage of the filter on vctrl, with the pump idle."""
-    _, presets = filter_nets(bench, True)
-    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True), presets,
-                      pump_off(bench, bits, code), instance(bench.ports, "xlf", "loop_filter"),
-                      wire("vctrl"), f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12",
-                      "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
+    codes = {"en_bias": 1, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1, **icp_codes(code),
+             **{port: 0 for port in bench.ports["loop_filter"] if port.startswith("lf_preset")}}
+    body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", loop.code_drivers(codes),
+                      loop.top_instances(["bias_gen", "charge_pump", "loop_filter"]), "rrep vdd ib_rep 60k",
+                      f"vpark park 0 {vlock:.5f}", "rpark park vctrl 1e12", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
     bench.simulate("filter_noise", body, [f"noise v(vctrl) vnin {SWEEP} 1", "setplot noise1",
                                           "write filter_noise.raw"])
     vectors = noise.read_raw(bench.folder / "filter_noise.raw")
@@ -537,7 +474,7 @@ def opened_cell(bench, cell):
     text = loop.subckts(bench.library)[cell]
     ports = bench.ports[cell]
     nets = []
-    for line in logical_lines(text)[1:-1]:
+    for line in loop.joined_lines(text)[1:-1]:
         device = parse_device(line, set())
         if device:
             nets += [net for net in device[1] if net not in ports and net not in nets and net != "0"]
@@ -602,7 +539,7 @@ def edge_noise(bench, name, body, nets, data, windows, instances):
     return frequency, total, count_nets
 
 
-def reference_edges(bench, bits, code, vlock):
+def reference_edges(bench, code, vlock):
     """ref_buffer and pfd in lock: the reset pulse and the timing noise of both."""
     period = 1 / FREF
     starts = [5e-9 + cycle * period for cycle in range(3)]
@@ -614,11 +551,11 @@ def reference_edges(bench, bits, code, vlock):
     wave = " ".join(points)
     buffer_text, buffer_line, buffer_nets = place_open(bench, "xrefbuf", "ref_buffer", {})
     pfd_text, pfd_line, pfd_nets = place_open(bench, "xpfd", "pfd", {})
-    lines = [buffer_text, pfd_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(pump=True),
+    lines = [buffer_text, pfd_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", bench.bias_gen(),
              f"vref ref_src 0 pwl({wave})", "rref ref_src ref_in 50", "cpad ref_in 0 200f",
              f"vfb fb_src 0 pwl({wave})", "rfb fb_src fb_in 50", "cfbpad fb_in 0 200f",
              "xfbbuf fb_in fb_clk vdd 0 ref_buffer", buffer_line, pfd_line, wire("ref_clk"), wire("fb_clk"),
-             drive("cp_en", 1), *[drive(bit, (code >> int(bit[3:])) & 1) for bit in bits],
+             loop.code_drivers({"cp_en": 1, **icp_codes(code)}),
              instance(bench.ports, "xcp", "charge_pump", ib="ib_cp", vctrl="vctrl"), f"vhold vctrl 0 {vlock:.5f}"]
     for net in ("up", "up_b", "dn", "dn_b"):
         lines.append(wire(net))
@@ -671,8 +608,8 @@ def divider_edges(bench, n):
              "xclk1 clk_src 0 0 vstim vstim clk_b sky130_fd_sc_hd__inv_4",
              "xclk2 clk_b 0 0 vstim vstim clk_i sky130_fd_sc_hd__inv_8",
              "cload_i clk_i 0 200f", wire("clk_i"), wire("pre_out"), wire("mc"), wire("fb_clk"),
-             pre_line, pc_line, drive("cp_en", 1), drive("ref_clk", 0),
-             *[drive(f"swallow{bit}", (swallow >> bit) & 1) for bit in range(3)]]
+             pre_line, pc_line,
+             loop.code_drivers({"cp_en": 1, "ref_clk": 0, **{f"swallow{bit}": (swallow >> bit) & 1 for bit in range(3)}})]
     body = "\n".join(lines)
     nets = list(dict.fromkeys(pre_nets + pc_nets))
     bench.simulate("divider", body, [f"tran 5p {stop:.6e} 0 5p",
@@ -712,53 +649,85 @@ def main():
         netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
                                      for cell in loop.CELLS))
         vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
+        shutil.copy(Path(loop.PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
+        corner = args.corner
     else:
         header = os.environ["SIGNOFF_HEADER"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = ModelBench(header, loop.cell_library(netlist, []), folder, vdd)
-    target = gain_target()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    cells = loop.cell_library(netlist, [])
+    bench = ModelBench(header, loop.library_text(cells, loop.CELLS) + "\n" + loop.top_level(), folder, vdd)
 
-    # blocks at this corner
-    vmid, vlo, vhi = bias_levels(bench)
-    ring = Ring(bench)
-    loops = {}
+    # band and pump code at every N
+    levels = loop.bias_levels(bench)
+    vmid, vlo, vhi = levels
+    at_vmid, ends, settings = {}, {}, {}
     for n in DIVIDES:
-        band = controller_band(lambda code: ring.frequency(code, vmid), n)
-        f_mid, f_low, f_high = (ring.frequency(band, level) for level in (vmid, vlo, vhi))
-        delta = count(f_high, n) - count(f_low, n)
-        code = pump_code(delta, target)
-        kvco = (f_high - f_low) / (vhi - vlo)
-        vlock = vmid + (n * FREF - f_mid) / kvco
-        up, down, bits, applied = pump_current(bench, code, vlock)
-        loops[n] = {"band": band, "delta": delta, "code": applied, "kvco": kvco, "vlock": vlock,
-                    "icp": 0.5 * (up + down), "bits": bits}
-    locked = loops[JITTER_N]
-    r, c1, c2 = filter_impedance(bench, locked["bits"], locked["code"], locked["vlock"])
+        output = n * FREF
+        band, _ = loop.band_search(bench, vmid, output, at_vmid)
+        if band not in ends:
+            ends[band] = tuple(loop.ring_frequency(bench, band, level, f"b{band}_{name}")
+                               for level, name in ((vlo, "lo"), (vhi, "hi")))
+        code, difference = loop.gain_rule(*ends[band], output)
+        settings[n] = {"band": band, "code": code, "difference": difference}
 
-    # loop dynamics over N
-    for n, state in loops.items():
-        state["bandwidth"], state["margin"], state["crossover"] = loop_response.loop_figures(
-            state["icp"], state["kvco"], n, r, c1, c2, FREF)
-        print(f"n{n}_band = {state['band']}")
-        print(f"n{n}_gain_counts = {state['delta']}")
-        print(f"n{n}_icp_code = {state['code']}")
-        print(f"n{n}_icp_ua = {state['icp'] * 1e6:.2f}")
-        print(f"n{n}_kvco_mhz_per_v = {state['kvco'] / 1e6:.1f}")
-        print(f"n{n}_bandwidth_mhz = {state['bandwidth'] / 1e6:.3f}")
-        print(f"n{n}_phase_margin_deg = {state['margin']:.1f}")
-    low, high = stretch_window("bandwidth")
-    bandwidth = worst_inside([state["bandwidth"] / 1e6 for state in loops.values()], low, high)
-    margin = min(state["margin"] for state in loops.values())
+    # blocks at the lock point of N = 16
+    locked = settings[JITTER_N]
+    grid, row = loop.ring_table(bench, locked["band"], levels, at_vmid[locked["band"]])
+    rows = ring_rows(grid, levels, (locked["band"], row), at_vmid, ends)
+    vlock = lock_point(grid, rows[locked["band"]], JITTER_N * FREF)
+    filter_rc = loop.filter_values(bench)
+    pump = loop.pump_figures(bench, vlock, locked["code"])
+    delay = loop.divider_delay(bench, JITTER_N * FREF)
+    params = loop.model_params(vdd, levels, (grid, row), (locked["band"], locked["code"]), pump, filter_rc, delay)
+    params.ring = loop_model.Ring(grid, rows)
+    r, c1, c2 = filter_rc
+    print(f"vmid = {vmid:.4f}")
+    print(f"vlo = {vlo:.4f}")
+    print(f"vhi = {vhi:.4f}")
     print(f"filter_r_kohm = {r / 1e3:.2f}")
     print(f"filter_c1_pf = {c1 * 1e12:.2f}")
     print(f"filter_c2_pf = {c2 * 1e12:.3f}")
-    print(f"bandwidth_mhz = {bandwidth:.3f}")
-    print(f"phase_margin_deg = {margin:.1f}")
+    print(f"icp_up_ua = {pump[0] * 1e6:.2f}")
+    print(f"icp_down_ua = {pump[1] * 1e6:.2f}")
+    print(f"pump_offset_ps = {pump[2] * 1e12:.2f}")
+    print(f"pfd_reset_ps = {pump[3] * 1e12:.1f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"bands_measured = {len(at_vmid)}")
 
-    # noise at N = 16
-    ring_part = ring_noise(bench, ring, locked["band"], locked["vlock"])
+    # loop dynamics over N
+    for n, state in settings.items():
+        output = n * FREF
+        state["vlock"] = lock_point(grid, rows[state["band"]], output)
+        state["kvco"] = local_gain(grid, rows[state["band"]], state["vlock"])
+        state["icp"] = params.icp(state["code"])
+        state["bandwidth"], state["margin"], _ = loop_response.loop_figures(
+            state["icp"], state["kvco"], n, r, c1, c2, FREF)
+    cold = cold_starts(folder / "logic", params, corner)
+    for n, state in settings.items():
+        print(f"n{n}_band = {state['band']}")
+        print(f"n{n}_gain_counts = {state['difference']}")
+        print(f"n{n}_icp_code = {state['code']}")
+        print(f"n{n}_icp_ua = {state['icp'] * 1e6:.2f}")
+        print(f"n{n}_vlock = {state['vlock']:.4f}")
+        print(f"n{n}_kvco_mhz_per_v = {state['kvco'] / 1e6:.1f}")
+        print(f"n{n}_bandwidth_mhz = {state['bandwidth'] / 1e6:.3f}")
+        print(f"n{n}_phase_margin_deg = {state['margin']:.1f}")
+        print(f"n{n}_lock_us = {cold[n]['lock_us']:.2f}")
+        print(f"n{n}_lock_band = {cold[n]['band']}")
+        print(f"n{n}_lock_icp_code = {cold[n]['icp']}")
+    low, high = stretch_window("bandwidth")
+    bandwidth = worst_inside([state["bandwidth"] / 1e6 for state in settings.values()], low, high)
+    print(f"bandwidth_mhz = {bandwidth:.3f}")
+    print(f"phase_margin_deg = {min(state['margin'] for state in settings.values()):.1f}")
+    print(f"lock_us = {max(figures['lock_us'] for figures in cold.values()):.2f}")
+
+    # free-running ring at the lock point of N = 16
+    f_lock = float(np.interp(vlock, grid, rows[locked["band"]]))
+    ring_part = ring_noise(bench, locked["band"], vlock, f_lock)
     f = ring_part["frequency"]
     carrier = (REFERENCE_CARRIER / ring_part["f_ring"]) ** 2
     ring_free = (ring_part["folded"] + ring_part["close"]) * carrier
@@ -767,12 +736,13 @@ def main():
     share = ring_part["close"] / (ring_part["folded"] + ring_part["close"])
     print(f"ring_upconverted_share_pct = {100 * np.interp(np.log10(OFFSET), np.log10(f), share):.1f}")
 
+    # other sources at their locked bias, each shaped by the loop
     f_out = JITTER_N * FREF
-    gain = loop_response.open_loop(f, locked["icp"], locked["kvco"], JITTER_N, r, c1, c2, FREF)
-    pump_f, (pump_white, pump_slow) = pump_noise(bench, locked["bits"], locked["code"], locked["vlock"])
-    filter_f, filter_voltage = filter_noise(bench, locked["bits"], locked["code"], locked["vlock"])
-    edge_f, reset, buffer_timing, pfd_timing = reference_edges(bench, locked["bits"], locked["code"],
-                                                               locked["vlock"])
+    state = settings[JITTER_N]
+    gain = loop_response.open_loop(f, state["icp"], state["kvco"], JITTER_N, r, c1, c2, FREF)
+    pump_f, (pump_white, pump_slow) = pump_noise(bench, state["code"], vlock)
+    filter_f, filter_voltage = filter_noise(bench, state["code"], vlock)
+    edge_f, reset, buffer_timing, pfd_timing = reference_edges(bench, state["code"], vlock)
     divider_f, divider_timing = divider_edges(bench, JITTER_N)
     for other in (pump_f, filter_f, edge_f, divider_f):
         if len(other) != len(f) or not np.allclose(other, f):
@@ -780,11 +750,10 @@ def main():
     duty = reset * FREF
     pump_current_noise = duty * pump_white + duty ** 2 * pump_slow
 
-    # output phase noise L(f) of every source
     sources = {
         "ring": ring_free * loop_response.ring_transfer(gain),
-        "pump": 0.5 * pump_current_noise * loop_response.pump_transfer(f, gain, locked["kvco"], r, c1, c2),
-        "filter": 0.5 * filter_voltage * loop_response.control_transfer(f, gain, locked["kvco"]),
+        "pump": 0.5 * pump_current_noise * loop_response.pump_transfer(f, gain, state["kvco"], r, c1, c2),
+        "filter": 0.5 * filter_voltage * loop_response.control_transfer(f, gain, state["kvco"]),
         "pfd": 0.5 * pfd_timing * loop_response.timing_transfer(gain, f_out),
         "dividers": 0.5 * divider_timing * loop_response.timing_transfer(gain, f_out),
         "ref_buffer": 0.5 * buffer_timing * loop_response.timing_transfer(gain, f_out),
@@ -803,13 +772,14 @@ def main():
             writer.writerow([f"{frequency:.6e}", f"{ring_free[index]:.6e}",
                              *[f"{level[index]:.6e}" for level in sources.values()]])
 
-    # lock_us comes from the cold start of the controller RTL under cocotb around the model
-    print(f"cpu_minutes = {loop.resource_cpu() / 60:.2f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_minutes = {sum(item.ru_utime + item.ru_stime for item in usage) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, noise.NoiseError, loop_response.LoopError) as error:
+    except (BenchError, logic_bench.BenchError, measure.MeasureError, noise.NoiseError,
+            loop_response.LoopError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

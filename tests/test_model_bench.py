@@ -2,44 +2,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("PDK_ROOT", "/nokit")
 sys.path.insert(0, str(ROOT / "bench"))
 
+import loop  # noqa: E402
 import model  # noqa: E402
-
-
-def ring(step):
-    return lambda band: 400e6 + step * band
-
-
-def test_band_search_keeps_the_band_nearest_the_target():
-    # 400 + 31 band MHz: band 13 counts 64, band 14 counts 66
-    assert model.controller_band(ring(31e6), 16) == 13
-    # at N = 12 band 6 counts 62 and band 7 counts 65
-    assert model.controller_band(ring(31e6), 12) == 7
-
-
-def test_band_search_ties_go_to_the_lower_band():
-    # 400 + 30 band MHz: band 13 counts 63 and band 14 counts 65
-    assert model.controller_band(ring(30e6), 16) == 13
-
-
-def test_band_search_at_both_ends_of_the_code():
-    assert model.controller_band(lambda band: 300e6, 16) == 31
-    assert model.controller_band(lambda band: 2e9, 16) == 0
-
-
-def test_pump_code_follows_the_controller_rule():
-    assert model.pump_code(8, 64) == 3
-    assert model.pump_code(7, 64) == 4
-    assert model.pump_code(2, 17) == 4
-    assert model.pump_code(1, 64) == 7
-    assert model.pump_code(100, 64) == 0
-    assert model.pump_code(0, 64) == 7
-    assert model.pump_code(-3, 64) == 7
 
 
 @pytest.mark.parametrize("values", [[1.5, 2.0, 2.3], [2.3, 2.0, 1.5]])
@@ -52,10 +23,51 @@ def test_worst_bandwidth_inside_the_window(values):
     assert model.worst_inside(values, 1.6, 2.4) == 2.39
 
 
-def test_counts_are_whole_feedback_edges():
-    assert model.count(800e6, 16) == 64
-    assert model.count(799e6, 16) == 63
-    assert model.count(1.6e9, 16) == 128
+def test_band_search_follows_the_output_frequency(monkeypatch):
+    calls = []
+
+    def ring(bench, band, vctrl, tag):
+        calls.append(band)
+        return 400e6 + 31e6 * band
+
+    monkeypatch.setattr(loop, "ring_frequency", ring)
+    found = {}
+    assert loop.band_search(None, 0.85, 800e6, found) == (13, 803e6)
+    assert loop.band_search(None, 0.85, 600e6, found) == (6, 586e6)
+    assert len(calls) == len(set(calls)) == len(found)
+
+
+def test_gain_rule_counts_at_the_output_frequency():
+    code, difference = loop.gain_rule(700e6, 900e6, 800e6)
+    assert difference == 32
+    code_low, difference_low = loop.gain_rule(525e6, 675e6, 600e6)
+    assert difference_low == 32 and code_low == code
+
+
+def test_unmeasured_bands_follow_their_neighbours():
+    values = model.extend({4: 100.0, 8: 200.0}, range(0, 13))
+    assert values[6] == pytest.approx(np.sqrt(2) * 100)
+    assert values[12] == pytest.approx(400.0)
+    assert values[0] == pytest.approx(50.0)
+
+
+def test_ring_rows_keep_measured_points():
+    grid = np.array([0.45, 0.75, 0.85, 0.95, 1.25])
+    levels = (0.85, 0.75, 0.95)
+    reference = (10, np.array([600e6, 750e6, 800e6, 850e6, 950e6]))
+    rows = model.ring_rows(grid, levels, reference, {10: 800e6, 12: 900e6, 8: 700e6}, {12: (840e6, 960e6)})
+    assert np.allclose(rows[10], reference[1])
+    assert np.allclose(rows[12][1:4], [840e6, 900e6, 960e6])
+    assert rows[12][0] == pytest.approx(840e6 * 600 / 750)
+    assert np.allclose(rows[8], reference[1] * 700 / 800)
+    assert len(rows) == 32
+
+
+def test_lock_point_outside_the_band_fails():
+    grid = np.array([0.45, 1.25])
+    assert model.lock_point(grid, np.array([600e6, 1000e6]), 800e6) == pytest.approx(0.85)
+    with pytest.raises(model.BenchError):
+        model.lock_point(grid, np.array([600e6, 700e6]), 800e6)
 
 
 def test_element_lines_are_read_for_kit_devices_and_cells():

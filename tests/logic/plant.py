@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -15,7 +16,8 @@ VOLTAGE_POINTS = 17
 
 
 def load_cases():
-    return json.loads(CASES.read_text())
+    # the model bench points LOGIC_CASES at its own cold starts on a plant it measured
+    return json.loads(Path(os.environ.get("LOGIC_CASES", CASES)).read_text())
 
 
 def load_corners():
@@ -88,7 +90,16 @@ def corner_figures(name):
     return {**corners["common"], **corners[name]}
 
 
+def measured_params(path):
+    """Params written by the model bench, with the ring as a table of bands over vctrl."""
+    figures = json.loads(Path(path).read_text())
+    ring = figures.pop("ring")
+    return Params(ring=Ring(ring["vctrl"], {int(band): row for band, row in ring["bands"].items()}), **figures)
+
+
 def build_params(case):
+    if "plant" in case:
+        return measured_params(case["plant"])
     corner = corner_figures(case["corner"])
     vmid = corner["vmid"]
     step = corner["preset_step_v"]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import os
 import re
 import resource
 import shutil
@@ -30,9 +31,16 @@ def require_tools():
         raise BenchError(f"cocotb is not installed ({error})") from None
 
 
-def run_cases(names):
+def simulate(names, folder=BUILD, cases_file=None):
+    """Run the named cases (all when none) under cocotb in folder.
+
+    Returns the cases run, each one's failure message or None, and the figures they saved.
+    cases_file replaces tests/cases/logic_cases.json.
+    """
     from cocotb_tools.runner import get_runner
 
+    if cases_file is not None:
+        os.environ["LOGIC_CASES"] = str(cases_file)
     sys.path.insert(0, str(HERE))
     import plant
 
@@ -42,24 +50,27 @@ def run_cases(names):
         raise BenchError(f"no such case: {', '.join(unknown)}")
     selected = names or cases
 
-    build = BUILD / "cocotb"
-    results = BUILD / "results.xml"
-    figures = BUILD / "figures.json"
-    log = BUILD / "cocotb.log"
+    folder = Path(folder)
+    build = folder / "cocotb"
+    results = folder / "results.xml"
+    figures = folder / "figures.json"
+    log = folder / "cocotb.log"
     for stale in (results, figures):
         stale.unlink(missing_ok=True)
 
+    environment = {"PYTHONPATH": str(HERE), "LOGIC_FIGURES": str(figures)}
+    if cases_file is not None:
+        environment["LOGIC_CASES"] = str(cases_file)
     runner = get_runner("icarus")
     runner.build(sources=[RTL], hdl_toplevel="qpll_ctrl", build_dir=build, always=True, timescale=("1ns", "1ps"),
-                 log_file=BUILD / "build.log")
+                 log_file=folder / "build.log")
     try:
-        runner.test(test_module="ctrl_cases", hdl_toplevel="qpll_ctrl", build_dir=build, test_dir=BUILD,
-                    testcase=selected, results_xml=str(results), log_file=log,
-                    extra_env={"PYTHONPATH": str(HERE), "LOGIC_FIGURES": str(figures)})
+        runner.test(test_module="ctrl_cases", hdl_toplevel="qpll_ctrl", build_dir=build, test_dir=folder,
+                    testcase=selected, results_xml=str(results), log_file=log, extra_env=environment)
     except SystemExit:
         pass
     if not results.exists():
-        raise BenchError(f"the simulation left no results (see {log.relative_to(ROOT)})")
+        raise BenchError(f"the simulation left no results (see {log})")
 
     outcome = {}
     for testcase in ElementTree.parse(results).getroot().iter("testcase"):
@@ -69,13 +80,21 @@ def run_cases(names):
         message = None if failure is None else (failure.get("message") or failure.text or "failed").strip()
         outcome[testcase.get("name")] = message
     saved = json.loads(figures.read_text()) if figures.exists() else {}
+    for name in selected:
+        if name not in outcome:
+            raise BenchError(f"case {name} left no result (see {log})")
+    return selected, outcome, saved
 
+
+def run_cases(names):
+    sys.path.insert(0, str(HERE))
+    import plant
+
+    selected, outcome, saved = simulate(names)
     failures = 0
     figure_lines = []
     kinds = {case["name"]: case["kind"] for case in plant.load_cases()}
     for name in selected:
-        if name not in outcome:
-            raise BenchError(f"case {name} left no result (see {log.relative_to(ROOT)})")
         message = outcome[name]
         extra = ", ".join(f"{key} {value}" for key, value in saved.get(name, {}).items())
         if message is None:
