@@ -336,11 +336,15 @@ def band_search(bench, vmid, target=TARGET, found=None):
     return code, found[code]
 
 
-def ring_table(bench, band, levels, f_mid):
-    """The band's frequency over the vctrl window, at the three preset levels and RING_POINTS."""
+def ring_table(bench, band, levels, f_mid, known=None):
+    """The band's frequency over the vctrl window, at the three preset levels and RING_POINTS.
+
+    known gives frequencies already measured in this band, by vctrl.
+    """
     vmid = levels[0]
+    known = {vmid: f_mid, **(known or {})}
     points = sorted([*levels, *RING_POINTS])
-    freq = [f_mid if v == vmid else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
+    freq = [known[v] if v in known else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
     if np.any(np.diff(freq) <= 0):
         raise BenchError(f"band {band} does not rise with vctrl: "
                          + ", ".join(f"{f / 1e6:.1f}" for f in freq) + " MHz")

@@ -44,12 +44,13 @@ RING_NODES = ["i_p", "i_n", "q_p", "q_n"]
 RING_INSTANCES = ("xring", "xrep", "xbias")
 KICK_CHARGE = 0.4e-15
 KICK_WIDTH = 20e-12
-KICKS_PER_NODE = 10
+KICKS_PER_NODE = 8
 KICK_SPACING = 6
-BIAS_POINTS = 16
+BIAS_POINTS = 8
 ISF_ORDER = 4
 INJECTION = 1e-9
 LOGIC_CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
+CELLS = [cell for cell in loop.CELLS if cell != "iq_detector"]
 
 BenchError = loop.BenchError
 
@@ -647,7 +648,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         netlist = folder / "netlist_in.spice"
         netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-                                     for cell in loop.CELLS))
+                                     for cell in CELLS))
         vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
         # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
         shutil.copy(Path(loop.PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
@@ -659,7 +660,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ.get("SIGNOFF_CORNER", "")
     cells = loop.cell_library(netlist, [])
-    bench = ModelBench(header, loop.library_text(cells, loop.CELLS) + "\n" + loop.top_level(), folder, vdd)
+    bench = ModelBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
 
     # band and pump code at every N
     levels = loop.bias_levels(bench)
@@ -676,7 +677,8 @@ def main():
 
     # blocks at the lock point of N = 16
     locked = settings[JITTER_N]
-    grid, row = loop.ring_table(bench, locked["band"], levels, at_vmid[locked["band"]])
+    grid, row = loop.ring_table(bench, locked["band"], levels, at_vmid[locked["band"]],
+                                dict(zip((vlo, vhi), ends[locked["band"]])))
     rows = ring_rows(grid, levels, (locked["band"], row), at_vmid, ends)
     vlock = lock_point(grid, rows[locked["band"]], JITTER_N * FREF)
     filter_rc = loop.filter_values(bench)
