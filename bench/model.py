@@ -210,7 +210,7 @@ def cold_starts(folder, params, corner):
     """Lock time of the controller RTL from reset at every N, on the sampled model of this corner."""
     logic_bench.require_tools()
     folder.mkdir(parents=True, exist_ok=True)
-    plant = folder / "plant.json"
+    plant = (folder / "plant.json").resolve()
     plant_file(params, plant)
     # the plant's detector takes its trim step from the logic bench's corner figures, which lock does not use
     known = json.loads(LOGIC_CORNERS.read_text())

@@ -40,6 +40,7 @@ def simulate(names, folder=BUILD, cases_file=None):
     from cocotb_tools.runner import get_runner
 
     if cases_file is not None:
+        cases_file = Path(cases_file).resolve()
         os.environ["LOGIC_CASES"] = str(cases_file)
     sys.path.insert(0, str(HERE))
     import plant
@@ -50,7 +51,7 @@ def simulate(names, folder=BUILD, cases_file=None):
         raise BenchError(f"no such case: {', '.join(unknown)}")
     selected = names or cases
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     build = folder / "cocotb"
     results = folder / "results.xml"
     figures = folder / "figures.json"

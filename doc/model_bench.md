@@ -1,38 +1,41 @@
 # Model bench
 
-The model bench (`bench/model.py`, bench `model` in signoff/qpll.toml) measures the blocks at its own corner, sets up the loop as the controller would, and derives the loop dynamics and the noise of the locked loop from those measurements. It shares no results with the other benches and writes no cache. Every figure it prints comes from the model, fed by schematic simulations of that run.
+The model bench (`bench/model.py`, bench `model` in signoff/qpll.toml) measures the blocks at its own corner on their schematics, sets up the loop as the controller would for every N from 12 to 16, and derives the loop dynamics, the cold-start lock time and the noise of the locked loop from those measurements. It takes its decks and measurements from the loop bench (`bench/loop.py`), shares no results with other benches and writes no cache. Every figure it prints is a model estimate fed by the schematic simulations of the same run.
 
 Phase noise and jitter are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure here is a noise simulation of the running loop.
 
 ## Loop set-up
 
-For every N from 12 to 16 the bench repeats the controller's own decisions on simulated blocks.
-
 | step | how it is modelled |
 |---|---|
-| vmid, vlo, vhi | operating point of bias_gen (vlo and vhi are taken 0.1 V either side of vmid while bias_gen has no such outputs) |
-| band | the controller's 5-bit search and its final comparison of two bands, on window counts floor(64 f / (N × 50 MHz)), with f from a 30 ns run of ring_core, replica_bias and both buffers at vmid |
-| gain | D = count at vhi minus count at vlo, each from a ring run with vctrl held at that level |
-| pump code | round(GAIN_TARGET / D) − 5, clamped to 0 to 7, with GAIN_TARGET read from the controller RTL |
-| Icp | mean of the up and down currents of charge_pump at that code, vctrl held at the lock point |
-| filter | R, C1 and C2 fitted to an AC run of loop_filter with the idle pump and the vctrl wire |
+| vmid, vlo, vhi | transient of bias_gen loaded by the filter's preset inputs (loop bench `bias_levels`) |
+| band | the controller's successive approximation on the band code (loop bench `band_search`) against N × 50 MHz, each band measured once at vmid and shared between the values of N |
+| ring frequency | 35 ns run of ring_core, replica_bias, both buffers and the prescaler loads with vctrl held, wire estimates from qpll_analog (loop bench `ring_body`) |
+| pump code | counts over GAIN_WINDOW_CYCLES at vlo and vhi in the chosen band and the rule of rtl/qpll_ctrl.sv with its GAIN_TARGET (loop bench `gain_rule`) |
+| Icp | up and down gain of ref_buffer, pfd and charge_pump at the N = 16 code and lock point (loop bench `pump_figures`), and unit × (5 + code) at the other codes |
+| filter | R, C1 and C2 fitted to the impedance of loop_filter on vctrl (loop bench `filter_values`) |
+| Kvco | slope of the chosen band over ±20 mV around its lock point |
 
-The lock point is where the line through the vlo and vhi frequencies reaches N × 50 MHz. The open-loop gain is (Icp / 2π) Z(s) (2π Kvco / s) / N, with the pump's sampling kept as a delay of half a reference period, so the phase margin is about 5 degrees below that of the continuous-time sizing. The bandwidth row takes the N whose bandwidth lies nearest to an end of its window, and the phase-margin row the least margin.
+The band of N = 16 is measured over the whole pump window (vlo, vmid, vhi, 0.45, 0.65, 1.05 and 1.25 V). Every other band chosen for some N is measured at vlo, vmid and vhi and follows the shape of the N = 16 band outside vlo to vhi. Bands measured only during the search follow that shape throughout, and bands never measured are interpolated in log f between their measured neighbours. The lock point is where the band's table reaches N × 50 MHz. The bench fails if a band cannot reach it within the pump window.
+
+The open-loop gain is (Icp / 2π) Z(s) (2π Kvco / s) / N, with the pump's sampling kept as a delay of half a reference period. `bandwidth_mhz` is the closed-loop −3 dB bandwidth of the N whose bandwidth lies nearest an end of its window, and `phase_margin_deg` the least margin over N.
+
+## Lock time
+
+The controller RTL (rtl/qpll_ctrl.sv) runs under cocotb and Icarus around the sampled loop model (model/loop_model.py) with the testbench and plant of tests/logic. The plant takes this run's figures: the three bias levels, the ring table of every band, the pump's unit current, up and down ratios, offset and reset pulse, the filter, and the divider delay. One cold start from reset is run for every N, and `lock_us` is the longest time from reset release to the lock output. The search, gain and lock-judging windows have fixed lengths, so the lock time mostly counts reference cycles and moves only by whole count windows when the loop settles late.
 
 ## Ring phase noise
 
-The ring's phase noise follows the impulse sensitivity function (ISF) of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). One transient of ring_core with replica_bias and its buffers, at the band the search picks for N = 16 and vctrl at the lock point, carries 40 charge kicks of 0.4 fC, ten on each of i_p, i_n, q_p and q_n, six cycles apart. The phase step each kick leaves gives the ISF at that phase. Each stage's ISF is a fourth-order Fourier fit over its two nodes, the n node taken half a cycle away from the p node.
+The ring's phase noise follows the impulse sensitivity function (ISF) of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). One transient of the ring deck, in the band of N = 16 and with vctrl at its lock point, carries 32 charge kicks of 0.4 fC, eight on each of i_p, i_n, q_p and q_n, six cycles apart. The phase step each kick leaves gives the ISF at that phase. Each stage's ISF is a fourth-order Fourier fit over its two nodes, with the n node taken half a cycle away from the p node.
 
-Sixteen operating points along one clean cycle of the same run are then frozen: the four ring nodes are held at their voltages by sources and the rest of the circuit, replica and bias_gen included, finds its own operating point. At each point one .noise run (default solver) gives the noise of every device of ring_core, replica_bias and bias_gen on dphi/dt = Σ h_k i_k, where i_k is the current into held node k, and a set of operating points with a 1 nA injection on every other net gives the sign of each device's DC transfer.
-
-Two parts make up L(f):
+Eight operating points along one clean cycle of the same run are then frozen. The four ring nodes are held at their voltages by sources, vctrl is driven without its series resistor, and the rest of the circuit (replica and bias_gen included) finds its own operating point. At each point one .noise run gives the noise of every device of ring_core, replica_bias and bias_gen on dphi/dt = Σ h_k i_k, where i_k is the current into held node k. A set of operating points with a 1 nA injection on every other net gives the sign of each device's DC transfer.
 
 | part | source | how it adds over the cycle |
 |---|---|---|
 | upconverted | all device noise near the offset, flicker included | signed amplitudes first, then squared (the ISF's DC term) |
 | folded | white noise near the carrier's harmonics | power over the cycle less the DC term, taken at the carrier frequency |
 
-L(f) is then the sum over devices divided by 2 (2π f)², and is scaled to an 800 MHz carrier. `ring_noise_dbc` is its value at 1 MHz.
+L(f) is the sum over devices divided by 2 (2π f)², scaled to an 800 MHz carrier. `ring_noise_dbc` is its value at 1 MHz.
 
 ## Locked-loop noise
 
@@ -45,27 +48,33 @@ Every other source is taken at its locked bias at N = 16 and shaped by its own t
 | loop filter | open-circuit voltage on vctrl with the pump idle | (2π Kvco / s) / (1 + G) |
 | PFD, dividers, reference buffer | timing of every net that switches between the block's input edge and its output edge | 2π f_out G / (1 + G) |
 
-The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and the pump with aligned inputs. For a switching net, every net of the cell level is held at its voltage at the moment the net crosses vdd/2, and .noise gives the noise current into it. The current that slews it and the time it takes from its rail to the threshold turn that noise into edge timing: white charge noise over that time gives each edge an independent error sampled at 50 MHz, and slow noise moves the edge by its current times the slew time over the slewing current. `jitter_ps` integrates the sum of all sources from 10 kHz to 25 MHz.
+The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and the pump with aligned inputs. For a switching net, every net of the cell is held at its voltage at the moment the net crosses vdd/2, and .noise gives the noise current into it. White charge noise over the slewing time gives each edge an independent error sampled at 50 MHz, and slow noise moves the edge by its current times the slewing time over the slewing current. `jitter_ps` integrates the sum of all sources from 10 kHz to 25 MHz.
 
 ## Limits of the estimate
 
 - The ring nodes are the only nodes held in the ring's noise runs. Inner nets of the ring follow their DC solution for those node voltages.
-- Nets inside the kit's standard cells are not held in the edge runs and find their own operating point. The noise of a flip-flop's clock-to-output path is therefore counted only where it reaches the cell's output net.
-- The output buffers (cml_to_cmos) add their own jitter after the loop, which this bench does not count.
+- Eight operating points sample the cycle, so the folded part is coarse where the ISF peaks.
+- Nets inside the kit's standard cells are not held in the edge runs. The noise of a flip-flop's clock-to-output path is counted only where it reaches the cell's output net.
+- The output buffers (cml_to_cmos) add their own jitter after the loop, which is not counted.
 - The sign of each device's transfer is taken at DC and applied to its noise at every offset.
+- The pump is measured at the N = 16 code and lock point alone, and the divider delay at N = 16 alone.
 
 ## Printed figures
 
 | figure | meaning |
 |---|---|
-| nN_band, nN_gain_counts, nN_icp_code, nN_icp_ua, nN_kvco_mhz_per_v | loop set-up at each N |
-| nN_bandwidth_mhz, nN_phase_margin_deg | loop dynamics at each N |
+| vmid, vlo, vhi | bias levels (V) |
 | filter_r_kohm, filter_c1_pf, filter_c2_pf | fitted filter |
-| bandwidth_mhz, phase_margin_deg | worst over N |
+| icp_up_ua, icp_down_ua, pump_offset_ps, pfd_reset_ps, divider_delay_ps | pump and divider at N = 16 |
+| bands_measured | bands run at vmid during the searches |
+| nN_band, nN_gain_counts, nN_icp_code, nN_icp_ua, nN_vlock, nN_kvco_mhz_per_v | loop set-up at each N |
+| nN_bandwidth_mhz, nN_phase_margin_deg | loop dynamics at each N |
+| nN_lock_us, nN_lock_band, nN_lock_icp_code | cold start of the RTL at each N, and the codes it chose |
+| bandwidth_mhz, phase_margin_deg, lock_us | worst over N |
 | ring_noise_dbc | free-running ring at 1 MHz from 800 MHz (dBc/Hz) |
 | ring_upconverted_share_pct | share of the upconverted part at 1 MHz |
 | reset_pulse_ns | up and dn overlap in lock |
 | jitter_SOURCE_ps, jitter_ps | integrated jitter by source, and of their sum |
-| cpu_minutes | CPU time of the run's simulations |
+| cpu_minutes | CPU time of the bench and its simulations |
 
-The run folder keeps phase_noise.csv, the output L(f) of every source. `bench/plot_noise.py` draws doc/phase_noise.png from it.
+The run folder keeps phase_noise.csv, the output L(f) of every source, and logic/ with the plant and the cold-start cases. `make phase-noise` runs the bench by hand at NOISE_CORNER and draws doc/phase_noise.png from it with `bench/plot_noise.py`.
