@@ -602,6 +602,8 @@ def divider_edges(bench, n):
         points += [f"{start:.6e} 0", f"{start + 50e-12:.6e} {{vdd}}", f"{start + 0.5 * period:.6e} {{vdd}}",
                    f"{start + 0.5 * period + 50e-12:.6e} 0"]
     swallow = n - 12
+    # cp_en rises after eight clock periods, so the counter reaches its start state from any operating point
+    enable = 1e-9 + 8 * period
     pre_text, pre_line, pre_nets = place_open(bench, "xpre", "prescaler", {"clk": "clk_i"})
     pc_text, pc_line, pc_nets = place_open(bench, "xpc", "program_counter", {})
     lines = [pre_text, pc_text, "vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}",
@@ -610,7 +612,9 @@ def divider_edges(bench, n):
              "xclk2 clk_b 0 0 vstim vstim clk_i sky130_fd_sc_hd__inv_8",
              "cload_i clk_i 0 200f", wire("clk_i"), wire("pre_out"), wire("mc"), wire("fb_clk"),
              pre_line, pc_line,
-             loop.code_drivers({"cp_en": 1, "ref_clk": 0, **{f"swallow{bit}": (swallow >> bit) & 1 for bit in range(3)}})]
+             loop.code_drivers({"ref_clk": 0, **{f"swallow{bit}": (swallow >> bit) & 1 for bit in range(3)}}),
+             f"vcpen set_cp_en 0 pwl(0 {{vdd}} {enable:.4e} {{vdd}} {enable + 50e-12:.4e} 0)",
+             "xinv_cp_en set_cp_en 0 0 vstim vstim cp_en sky130_fd_sc_hd__inv_1"]
     body = "\n".join(lines)
     nets = list(dict.fromkeys(pre_nets + pc_nets))
     bench.simulate("divider", body, [f"tran 5p {stop:.6e} 0 5p",
