@@ -59,6 +59,30 @@ The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and
 - The sign of each device's transfer is taken at DC and applied to its noise at every offset.
 - The pump is measured at the N = 16 code and lock point alone, and the divider delay at N = 16 alone.
 
+## Results
+
+The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER --out build/signoff/model_CORNER`, run on the schematics of this branch. Every one is a model estimate.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| jitter_ps | 36.2 | 41.0 | 34.2 | at most 12 |
+| jitter_ring_ps | 36.1 | 40.9 | 34.1 | |
+| lock_us | 19.10 | 19.10 | 19.10 | at most 25 |
+| bandwidth_mhz (worst over N) | 2.51 | 3.13 | 2.73 | 1.6 to 2.4 (stretch) |
+| phase_margin_deg (least over N) | 55.3 | 55.7 | 51.3 | at least 50 (stretch) |
+| ring_noise_dbc | −79.2 | −77.7 | −80.5 | at most −100 (stretch) |
+| cpu_minutes | 16.1 | 17.8 | 16.6 | |
+
+The ring dominates the jitter at every corner, and the other sources add 1 to 2 ps each. The note on the ring's phase noise gives the cause. The bandwidth leaves its window at every corner, for the reasons in the note on the loop bandwidth over corners.
+
+The lock time is the controller's own sequence and hardly depends on the loop. In the plant of the tt run, scaling the pump current from 0.05 to 10 times, cutting the filter resistor to 1 Ω or raising C1 or C2 tenfold moved the cold start at N = 12 and 16 by at most one count window (19.09 to 20.38 µs). Only a pump whose down current fell to 5% of the up current kept N = 12 from locking within 40 µs.
+
+The RTL's own choices in the cold starts can differ from the bench's set-up by one band or one pump code, because the RTL compares whole counts where the bench compares frequencies. At ss_hot the RTL chose code 6 at N = 13 (bench 5), band 12 and code 7 at N = 14 (bench 13 and 6) and code 6 at N = 15 (bench 7). The bandwidth and phase-margin rows use the bench's set-up.
+
+## Cost
+
+A run takes 16 to 18 CPU minutes, in one ngspice process at a time. The ring runs of the band searches, the band ends and the N = 16 table (25 to 30 runs of about 12 s) take about 6 minutes, the ISF transient about 3 minutes, the eight ring noise points 5 to 7 minutes (each one .noise run and one operating point for every injected net), and the edge runs of the PFD, reference buffer and dividers about 2 minutes (ss_hot run, wall clock on a shared machine). The cold starts under cocotb take a few seconds.
+
 ## Printed figures
 
 | figure | meaning |
