@@ -292,11 +292,11 @@ RING_RUN = "tran 10p 35n 0 10p"
 RING_WINDOW = (15e-9, 35e-9)
 
 
-def ring_job(band, vctrl, tag, outputs=("v(clk_i)",), analysis=RING_RUN):
-    """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held, as a job of run_many."""
+def ring_body(band, vctrl):
+    """Free-running ring with its replica, both buffers and their prescaler loads, vctrl held."""
     codes = {port: 0 for port in controller_codes(band, 0, top_ports())}
     codes.update({"en_bias": 1, "en_vco": 1, **band_bits(band)})
-    body = "\n".join([
+    return "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
         code_drivers({**codes, "mc": 0}),
@@ -311,7 +311,11 @@ def ring_job(band, vctrl, tag, outputs=("v(clk_i)",), analysis=RING_RUN):
         ".ic v(i_p)=1.1 v(i_n)=0.9 v(xring.rail)=1.3",
         replica_seed(""),
     ])
-    return f"ring_{tag}", body, analysis, list(outputs)
+
+
+def ring_job(band, vctrl, tag, outputs=("v(clk_i)",), analysis=RING_RUN):
+    """The ring deck as a job of run_many."""
+    return f"ring_{tag}", ring_body(band, vctrl), analysis, list(outputs)
 
 
 def ring_run_frequency(data, vdd, window=RING_WINDOW):
@@ -325,30 +329,38 @@ def ring_frequency(bench, band, vctrl, tag):
     return ring_run_frequency(bench.run(name, body, analysis, outputs), bench.vdd)
 
 
-def band_search(bench, vmid):
-    """Successive approximation on the band code at vmid, as the controller runs it."""
+def band_search(bench, vmid, target=TARGET, found=None):
+    """Successive approximation on the band code at vmid, as the controller runs it.
+
+    found holds ring frequencies at vmid by band, and gains the ones this search measures.
+    """
     code = 0
-    found = {}
+    found = {} if found is None else found
     for bit in range(4, -1, -1):
         trial = code | (1 << bit)
-        found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
-        if found[trial] <= TARGET:
+        if trial not in found:
+            found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
+        if found[trial] <= target:
             code = trial
     if code not in found:
         found[code] = ring_frequency(bench, code, vmid, f"b{code}")
     if code < 31:
         if code + 1 not in found:
             found[code + 1] = ring_frequency(bench, code + 1, vmid, f"b{code + 1}")
-        if abs(found[code + 1] - TARGET) < abs(found[code] - TARGET):
+        if abs(found[code + 1] - target) < abs(found[code] - target):
             code += 1
     return code, found[code]
 
 
-def ring_table(bench, band, levels, f_mid):
-    """The band's frequency over the vctrl window, at the three preset levels and RING_POINTS."""
+def ring_table(bench, band, levels, f_mid, known=None):
+    """The band's frequency over the vctrl window, at the three preset levels and RING_POINTS.
+
+    known gives frequencies already measured in this band, by vctrl.
+    """
     vmid = levels[0]
+    known = {vmid: f_mid, **(known or {})}
     points = sorted([*levels, *RING_POINTS])
-    freq = [f_mid if v == vmid else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
+    freq = [known[v] if v in known else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
     if np.any(np.diff(freq) <= 0):
         raise BenchError(f"band {band} does not rise with vctrl: "
                          + ", ".join(f"{f / 1e6:.1f}" for f in freq) + " MHz")
@@ -372,15 +384,18 @@ def bias_levels(bench):
     return levels
 
 
-def gain_rule(f_low, f_high):
-    """Pump code from the controller's counts at vlo and vhi, as rtl/qpll_ctrl.sv sets it."""
+def gain_rule(f_low, f_high, output=TARGET):
+    """Pump code from the controller's counts at vlo and vhi, as rtl/qpll_ctrl.sv sets it.
+
+    output is N x FREF, the ring frequency at which the divider gives one count per reference cycle.
+    """
     text = RTL.read_text()
     target = re.search(r"parameter\s+int\s+GAIN_TARGET\s*=\s*(\d+)", text)
     window = re.search(r"localparam\s+int\s+GAIN_WINDOW_CYCLES\s*=\s*(\d+)", text)
     if not (target and window):
         raise BenchError(f"no GAIN_TARGET or GAIN_WINDOW_CYCLES in {RTL}")
     cycles = int(window.group(1))
-    counts = [round(cycles * f / TARGET) for f in (f_low, f_high)]
+    counts = [round(cycles * f / output) for f in (f_low, f_high)]
     difference = counts[1] - counts[0]
     if difference <= 0:
         return 7, difference
