@@ -73,6 +73,8 @@ The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER
 | ring_noise_dbc | −79.2 | −77.7 | −80.5 | at most −100 (stretch) |
 | cpu_minutes | 16.1 | 17.8 | 16.6 | |
 
+doc/phase_noise.png is drawn by `make phase-noise` from a hand run at ss_hot, the corner with the most jitter (build/model/ss_hot), which printed the same figures as the signoff run there.
+
 The ring dominates the jitter at every corner, and the other sources add 1 to 2 ps each. The note on the ring's phase noise gives the cause. The bandwidth leaves its window at every corner, for the reasons in the note on the loop bandwidth over corners.
 
 The lock time is the controller's own sequence and hardly depends on the loop. In the plant of the tt run, scaling the pump current from 0.05 to 10 times, cutting the filter resistor to 1 Ω or raising C1 or C2 tenfold moved the cold start at N = 12 and 16 by at most one count window (19.09 to 20.38 µs). Only a pump whose down current fell to 5% of the up current kept N = 12 from locking within 40 µs.
