@@ -687,6 +687,9 @@ def main():
     vlock = lock_point(grid, rows[locked["band"]], JITTER_N * FREF)
     filter_rc = loop.filter_values(bench)
     pump = loop.pump_figures(bench, vlock, locked["code"])
+    if not (pump[0] > 0 and pump[1] > 0):
+        raise BenchError(f"the pump gives {pump[0] * 1e6:.2f} uA up and {pump[1] * 1e6:.2f} uA down, "
+                         "so no loop can be modelled on it")
     delay = loop.divider_delay(bench, JITTER_N * FREF)
     params = loop.model_params(vdd, levels, (grid, row), (locked["band"], locked["code"]), pump, filter_rc, delay)
     params.ring = loop_model.Ring(grid, rows)
