@@ -16,7 +16,7 @@ Phase noise and jitter are estimates from simulated sensitivities and device noi
 | filter | R, C1 and C2 fitted to the impedance of loop_filter on vctrl (loop bench `filter_values`) |
 | Kvco | slope of the chosen band over ±20 mV around its lock point |
 
-The band of N = 16 is measured over the whole pump window (vlo, vmid, vhi, 0.45, 0.65, 1.05 and 1.25 V). Every other band chosen for some N is measured at vlo, vmid and vhi and follows the shape of the N = 16 band outside vlo to vhi. Bands measured only during the search follow that shape throughout, and bands never measured are interpolated in log f between their measured neighbours. The lock point is where the band's table reaches N × 50 MHz. The bench fails if a band cannot reach it within the pump window.
+The band of N = 16 is measured over the whole pump window (vlo, vmid, vhi, 0.45, 0.65, 1.05 and 1.25 V). Every other band chosen for some N is measured at vlo, vmid and vhi and follows the shape of the N = 16 band outside vlo to vhi. Bands measured only during the search follow that shape throughout, and bands never measured are interpolated in log f between their measured neighbours. The lock point is where the band's table reaches N × 50 MHz. The bench fails if a band cannot reach it within the pump window, or if either pump gain is not positive.
 
 The open-loop gain is (Icp / 2π) Z(s) (2π Kvco / s) / N, with the pump's sampling kept as a delay of half a reference period. `bandwidth_mhz` is the closed-loop −3 dB bandwidth of the N whose bandwidth lies nearest an end of its window, and `phase_margin_deg` the least margin over N.
 
