@@ -16,7 +16,7 @@ Phase noise and jitter are estimates from simulated sensitivities and device noi
 | filter | R, C1 and C2 fitted to the impedance of loop_filter on vctrl (loop bench `filter_values`) |
 | Kvco | slope of the chosen band over ±20 mV around its lock point |
 
-The band of N = 16 is measured over the whole pump window (vlo, vmid, vhi, 0.45, 0.65, 1.05 and 1.25 V). Every other band chosen for some N is measured at vlo, vmid and vhi and follows the shape of the N = 16 band outside vlo to vhi. Bands measured only during the search follow that shape throughout, and bands never measured are interpolated in log f between their measured neighbours. The lock point is where the band's table reaches N × 50 MHz. The bench fails if a band cannot reach it within the pump window.
+The band of N = 16 is measured over the whole pump window (vlo, vmid, vhi, 0.45, 0.65, 1.05 and 1.25 V). Every other band chosen for some N is measured at vlo, vmid and vhi and follows the shape of the N = 16 band outside vlo to vhi. Bands measured only during the search follow that shape throughout, and bands never measured are interpolated in log f between their measured neighbours. The lock point is where the band's table reaches N × 50 MHz. The bench fails if a band cannot reach it within the pump window, or if either pump gain is not positive.
 
 The open-loop gain is (Icp / 2π) Z(s) (2π Kvco / s) / N, with the pump's sampling kept as a delay of half a reference period. `bandwidth_mhz` is the closed-loop −3 dB bandwidth of the N whose bandwidth lies nearest an end of its window, and `phase_margin_deg` the least margin over N.
 
@@ -72,6 +72,8 @@ The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER
 | phase_margin_deg (least over N) | 55.3 | 55.7 | 51.3 | at least 50 (stretch) |
 | ring_noise_dbc | −79.2 | −77.7 | −80.5 | at most −100 (stretch) |
 | cpu_minutes | 16.1 | 17.8 | 16.6 | |
+
+doc/phase_noise.png is drawn by `make phase-noise` from a hand run at ss_hot, the corner with the most jitter (build/model/ss_hot), which printed the same figures as the signoff run there.
 
 The ring dominates the jitter at every corner, and the other sources add 1 to 2 ps each. The note on the ring's phase noise gives the cause. The bandwidth leaves its window at every corner, for the reasons in the note on the loop bandwidth over corners.
 
