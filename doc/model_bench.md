@@ -61,7 +61,7 @@ The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and
 
 ## Results
 
-The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER --out build/signoff/model_CORNER`, run on the schematics of this branch. Every one is a model estimate.
+The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER --out build/signoff/model_CORNER`, run on the schematics of this branch. Every one is a model estimate. tt and ff_cold were run again with `--out build/signoff/model_CORNER_final` after the last change to the bench and printed the same figures, at a different CPU time.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER
 | bandwidth_mhz (worst over N) | 2.51 | 3.13 | 2.73 | 1.6 to 2.4 (stretch) |
 | phase_margin_deg (least over N) | 55.3 | 55.7 | 51.3 | at least 50 (stretch) |
 | ring_noise_dbc | −79.2 | −77.7 | −80.5 | at most −100 (stretch) |
-| cpu_minutes | 16.1 | 17.8 | 16.6 | |
+| cpu_minutes | 16.1, 15.2 | 17.8 | 16.6, 15.7 | |
 
 doc/phase_noise.png is drawn by `make phase-noise` from a hand run at ss_hot, the corner with the most jitter (build/model/ss_hot), which printed the same figures as the signoff run there.
 
@@ -83,7 +83,7 @@ The RTL's own choices in the cold starts can differ from the bench's set-up by o
 
 ## Cost
 
-A run takes 16 to 18 CPU minutes, in one ngspice process at a time. The ring runs of the band searches, the band ends and the N = 16 table (25 to 30 runs of about 12 s) take about 6 minutes, the ISF transient about 3 minutes, the eight ring noise points 5 to 7 minutes (each one .noise run and one operating point for every injected net), and the edge runs of the PFD, reference buffer and dividers about 2 minutes (ss_hot run, wall clock on a shared machine). The cold starts under cocotb take a few seconds.
+A run takes 15 to 18 CPU minutes, in one ngspice process at a time. The ring runs of the band searches, the band ends and the N = 16 table (25 to 30 runs of about 12 s) take about 6 minutes, the ISF transient about 3 minutes, the eight ring noise points 5 to 7 minutes (each one .noise run and one operating point for every injected net), and the edge runs of the PFD, reference buffer and dividers about 2 minutes (ss_hot run, wall clock on a shared machine). The cold starts under cocotb take a few seconds.
 
 ## Printed figures
 
