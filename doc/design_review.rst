@@ -59,7 +59,7 @@ First review
      - A filter sized for a 2 MHz crossover gives a 2.9 MHz closed-loop bandwidth, and Icp proportional to N spreads it further.
      - medium
      - Icp and the filter are sized for a 2.0 MHz closed-loop bandwidth at N = 16 from the measured Kvco; Icp is a register field held over N.
-     - Applied now: the loop bench measures the Kvco of the band in use and the filter is sized from it. To come: the model bench prints bandwidth and phase margin at N = 12 and 16.
+     - Applied now: the loop bench measures the Kvco of the band in use and the filter is sized from it. The model bench prints bandwidth and phase margin over N = 12 to 16: the worst bandwidth is 2.51, 3.13 and 2.73 MHz at tt, ss_hot and ff_cold, outside the 1.6 to 2.4 MHz window, with 51 to 56° of margin (model).
    * - DR-10
      - The plan's CI time did not add up: repeated measurements, faults and the quad bench's searches could exceed the CI budget several times over.
      - medium
