@@ -192,7 +192,8 @@ class Bench:
             self.logs[name] = output
             if process.returncode != 0 or not wave.exists():
                 raise BenchError(f"ngspice failed on {name}; see {log}")
-            if re.search(r"^\s*(Error|doAnalyses:)", output, re.M):
+            # a transient paused by a stop and resumed is no error
+            if re.search(r"^\s*(Error|doAnalyses:(?! pause requested))", output, re.M):
                 raise BenchError(f"ngspice reported an error on {name}; see {log}")
             results[name] = measure.read_wrdata(wave, scale)
         return results

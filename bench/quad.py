@@ -1,0 +1,275 @@
+"""Quadrature bench of qpll: I/Q phase error against trim code, detector thresholds, trim search, error after trim.
+
+Runs as a signoff command bench, or by hand with --corner (and --seed for one mismatch
+sample), taking the header from build/corner and the cells from build/netlist.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import quad_measure as qm  # noqa: E402
+from buffer import header_with_seed  # noqa: E402
+from loop import BenchError, band_bits, band_search, bias_levels, code_drivers, replica_seed, top_instances  # noqa: E402
+
+CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler", "iq_detector"]
+TARGET = loop.TARGET
+FREF = loop.FREF
+
+# code table: pairs at zero, the major carries and both ends, with code 0 again between the halves
+TABLE_CODES = [0, 1, 15, 16, 31, 32, 62, 63, 0, -1, -15, -16, -31, -32, -62, -63, 0]
+RING_START = 20e-9
+CODE_HOLD = 5e-9
+CODE_SETTLE = 1e-9
+FINAL_HOLD = 10e-9
+RING_STEP = 10e-12
+TRIM_EDGE = 50e-12
+
+# detector search: first decision after five reference cycles, then a move and a wait before each decision
+SKEW_MOVES = [2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
+SKEW_WAITS = [[5, 3, 2, 2, 2, 2], [4, 3, 2, 2, 2, 2]]
+PIN_WAIT = 2
+REF_FIRST = 10e-9
+READ_DELAY = 2e-9
+DETECTOR_STEP = 10e-12
+
+
+def trim_drivers(schedule, vdd):
+    """trim_i[5:0] and trim_q[5:0] through kit inverters, each code held from its start time."""
+    lines = []
+    for index, side in enumerate("iq"):
+        for bit in range(6):
+            net = f"trim_{side}{bit}"
+            levels = [0.0 if (qm.trim_bits(code)[index] >> bit) & 1 else vdd for _, code in schedule]
+            points = [(0.0, levels[0])]
+            for (start, _), before, after in zip(schedule[1:], levels, levels[1:]):
+                points += [(start, before), (start + TRIM_EDGE, after)]
+            text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+            lines.append(f"vset_{net} set_{net} 0 pwl({text})")
+            lines.append(f"xinv_{net} set_{net} 0 0 vstim vstim {net} sky130_fd_sc_hd__inv_1")
+    return "\n".join(lines)
+
+
+def ring_deck(band, vctrl, schedule, vdd):
+    """Ring, replica, bias, both buffers with their loads and the detector, vctrl held, trim codes stepped."""
+    codes = {"en_bias": 1, "en_vco": 1, "mc": 0, "iq_chop": 0, "ref_clk": 0, **band_bits(band)}
+    return "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        code_drivers(codes),
+        trim_drivers(schedule, vdd),
+        f"vctl ctl 0 {vctrl:.4f}",
+        "rctl ctl vctrl 1k",
+        top_instances(CELLS),
+        "rcp vdd ib_cp 60k",
+        "cload_i clk_i 0 200f",
+        "cload_q clk_q 0 200f",
+        "riq iq_late 0 1meg",
+        ".ic v(i_p)=1.1 v(i_n)=0.9",
+        replica_seed(""),
+    ])
+
+
+def code_errors(bench, name, band, vctrl, codes, hold):
+    """Error of each code window of one transient that steps the trim codes, and the ring period."""
+    schedule = [(RING_START + k * hold if k else 0.0, code) for k, code in enumerate(codes)]
+    stop = RING_START + len(codes) * hold
+    data = bench.run(name, ring_deck(band, vctrl, schedule, bench.vdd),
+                     f"tran {RING_STEP:.2e} {stop:.4e} 0 {RING_STEP:.2e}", ["v(clk_i)", "v(clk_q)"])
+    crossings = clock_crossings(data, bench.vdd)
+    errors, periods = [], []
+    for k in range(len(codes)):
+        start = RING_START + k * hold
+        error, period = qm.window_error_deg(crossings, start + CODE_SETTLE, start + hold)
+        errors.append(error)
+        periods.append(period)
+    return errors, float(np.mean(periods))
+
+
+def clock_crossings(data, vdd):
+    return {(phase, edge): measure.crossings(data["time"], data[f"v(clk_{phase})"], vdd / 2, edge)
+            for phase in "iq" for edge in ("rise", "fall")}
+
+
+def detector_deck(vdd):
+    """iq_detector alone, driven at a skew in degrees on node skew by two kit inverters into 200 fF each."""
+    period = 1 / TARGET
+    return "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vstim vstim 0 {vdd}",
+        "vskew skew 0 dc 0",
+        f"bi src_i 0 v = {{vdd}}/2*(1+tanh(16*sin(2*pi*time/{period:.6e})))",
+        f"bq src_q 0 v = {{vdd}}/2*(1+tanh(16*sin(2*pi*time/{period:.6e} - (90+v(skew))*pi/180)))",
+        "ri src_i drive_i 100",
+        "rq src_q drive_q 100",
+        "xdrive_i drive_i 0 0 vstim vstim clk_i sky130_fd_sc_hd__inv_12",
+        "xdrive_q drive_q 0 0 vstim vstim clk_q sky130_fd_sc_hd__inv_12",
+        "cload_i clk_i 0 200f",
+        "cload_q clk_q 0 200f",
+        f"vref src_ref 0 pulse({{vdd}} 0 {REF_FIRST:.3e} 80p 80p {0.5 / FREF - 80e-12:.4e} {1 / FREF:.4e})",
+        "rref src_ref drive_ref 100",
+        "xdrive_ref drive_ref 0 0 vstim vstim ref_clk sky130_fd_sc_hd__inv_2",
+        "vchop set_chop 0 dc {vdd}",
+        "xdrive_chop set_chop 0 0 vstim vstim iq_chop sky130_fd_sc_hd__inv_1",
+        top_instances(["iq_detector"]),
+        "cflop iq_late 0 5f",
+        ".ic " + " ".join(f"v(xiq.{node})={0.85 * vdd / 1.8:.4f}" for node in ("sum_p", "sum_n", "avg_p", "avg_n")),
+    ])
+
+
+def detector_control(vdd):
+    """Successive approximation on the skew in each chop state, decided by iq_late itself.
+
+    The transient stops 2 ns after a reference edge, reads iq_late and moves the skew, so every
+    decision sees the averager settled for its wait. The last skew is held for PIN_WAIT cycles,
+    over which the skew at the detector's pins is measured.
+    """
+    lines = ["let s = 0"]
+    cycle = 0
+    started = False
+    holds = []
+
+    def stop_at(cycles):
+        nonlocal started
+        time = REF_FIRST + cycles / FREF + READ_DELAY
+        lines.extend(["delete all", f"stop when time > {time:.6e}"])
+        if started:
+            lines.append("resume")
+        else:
+            lines.append(f"tran {DETECTOR_STEP:.2e} {detector_stop():.6e} 0 {DETECTOR_STEP:.2e}")
+            started = True
+        return time
+
+    for chop, waits in enumerate(SKEW_WAITS):
+        if chop:
+            lines += [f"alter vchop dc = 0", "let s = 0", "alter vskew dc = 0"]
+        for move, wait in zip(SKEW_MOVES, waits):
+            cycle += wait
+            stop_at(cycle)
+            lines += [
+                "let late = v(iq_late)[length(v(iq_late)) - 1]",
+                f"echo \"decision chop{chop} skew $&s late $&late\"",
+                f"if late > {vdd / 2:.4f}",
+                f"  let s = s - {move}",
+                "else",
+                f"  let s = s + {move}",
+                "end",
+                "alter vskew dc = $&s",
+            ]
+        start = REF_FIRST + cycle / FREF + READ_DELAY
+        cycle += PIN_WAIT
+        end = stop_at(cycle)
+        holds.append((start, end))
+        lines.append(f"echo \"threshold chop{chop} = $&s\"")
+    lines += ["delete all", "resume"]
+    return "\n".join(lines), holds
+
+
+def detector_stop():
+    cycles = sum(sum(waits) + PIN_WAIT for waits in SKEW_WAITS)
+    return REF_FIRST + cycles / FREF + READ_DELAY + 1e-9
+
+
+def detector_thresholds(bench):
+    """Skew at the detector's pins (degrees, clk_q late) at which iq_late flips, in each chop state."""
+    control, holds = detector_control(bench.vdd)
+    data = bench.run("detector", detector_deck(bench.vdd), control, ["v(clk_i)", "v(clk_q)", "v(iq_late)"])
+    log = bench.logs["detector"]
+    crossings = clock_crossings(data, bench.vdd)
+    thresholds, sources = [], []
+    for chop, (start, end) in enumerate(holds):
+        source, _ = qm.threshold_result(log, chop)
+        if abs(source) >= sum(SKEW_MOVES) - SKEW_MOVES[-1]:
+            raise BenchError(f"the detector search in chop state {chop} ended at the edge of its range")
+        pins, _ = qm.window_error_deg(crossings, start + 1e-9, end)
+        thresholds.append(pins)
+        sources.append(source)
+    return thresholds, sources
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner")
+    parser.add_argument("--seed", type=int, help="by hand: mismatch sample with this seed")
+    parser.add_argument("--dir", help="run folder when run by hand")
+    args = parser.parse_args()
+
+    if args.corner:
+        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
+        tag = args.corner if args.seed is None else f"{args.corner}_seed{args.seed}"
+        folder = Path(args.dir or ROOT / "build" / "quad" / tag)
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / "netlist_in.spice"
+        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
+        if args.seed is not None:
+            header = header_with_seed(header, args.seed, folder)
+        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
+        shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
+    else:
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+
+    cells = loop.cell_library(netlist, [])
+    bench = loop.Bench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
+    vmid = bias_levels(bench)[0]
+    band, f_mid = band_search(bench, vmid)
+
+    errors, period = code_errors(bench, "table", band, vmid, TABLE_CODES, CODE_HOLD)
+    zero = [error for code, error in zip(TABLE_CODES, errors) if code == 0]
+    table = {code: error for code, error in zip(TABLE_CODES, errors) if code != 0}
+    table[0] = float(np.mean(zero))
+    codes = sorted(table)
+    table_errors = [table[code] for code in codes]
+    scale = TARGET * period
+    steps = {low: abs(table[low + 1] - table[low]) * scale for low in codes if low + 1 in table}
+    step, _ = qm.largest_step(codes, table_errors)
+    step *= scale
+
+    thresholds, sources = detector_thresholds(bench)
+    detector = qm.MeasuredDetector(codes, table_errors, thresholds)
+    applied, finals = qm.trim_search(detector)
+    final_errors, final_period = code_errors(bench, "final", band, vmid, [applied], FINAL_HOLD)
+
+    print(f"vmid = {vmid:.4f}")
+    print(f"band = {band}")
+    print(f"ring_search_mhz = {f_mid / 1e6:.2f}")
+    print(f"ring_mhz = {1 / period / 1e6:.2f}")
+    print(f"untrimmed_error_deg = {table[0]:.4f}")
+    print(f"zero_code_spread_deg = {max(zero) - min(zero):.4f}")
+    print(f"trim_full_scale_deg = {table[-qm.CODE_LIMIT] - table[qm.CODE_LIMIT]:.3f}")
+    for low, value in sorted(steps.items()):
+        print(f"trim_step_at_{'m' if low < 0 else ''}{abs(low)}_deg = {value:.4f}")
+    print(f"trim_step_deg = {step:.4f}")
+    for chop in (0, 1):
+        print(f"threshold_chop{chop}_deg = {thresholds[chop]:.4f}")
+        print(f"threshold_source_chop{chop}_deg = {sources[chop]:.4f}")
+    print(f"detector_offset_chopped_deg = {0.5 * (thresholds[0] + thresholds[1]):.4f}")
+    print(f"code_chop0 = {finals[0]}")
+    print(f"code_chop1 = {finals[1]}")
+    print(f"code = {applied}")
+    print(f"search_edge = {int(any(abs(code) == qm.CODE_LIMIT for code in finals))}")
+    print(f"error_model_deg = {detector.error(applied):.4f}")
+    print(f"final_mhz = {1 / final_period / 1e6:.2f}")
+    print(f"error_deg = {final_errors[0]:.4f}")
+    print(f"cpu_minutes = {loop.resource_cpu() / 60:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, qm.QuadMeasureError) as error:
+        print(f"quad bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
