@@ -28,10 +28,10 @@ FREF = loop.FREF
 
 # code table: pairs at zero, the major carries and both ends, with code 0 again between the halves
 TABLE_CODES = [0, 1, 15, 16, 31, 32, 62, 63, 0, -1, -15, -16, -31, -32, -62, -63, 0]
-RING_START = 20e-9
+RING_START = 40e-9
 CODE_HOLD = 5e-9
 CODE_SETTLE = 1e-9
-FINAL_HOLD = 10e-9
+FINAL_HOLD = 6e-9
 RING_STEP = 10e-12
 TRIM_EDGE = 50e-12
 

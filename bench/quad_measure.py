@@ -73,7 +73,7 @@ def window_error_deg(crossings, start, stop, least=3):
     """
     i_rise = window_edges(crossings[("i", "rise")], start, stop)
     i_fall = window_edges(crossings[("i", "fall")], start, stop)
-    if min(len(i_rise), len(i_fall)) < least:
+    if min(len(i_rise), len(i_fall)) < max(least, 2):
         raise QuadMeasureError(f"{len(i_rise)} rising and {len(i_fall)} falling clk_i edges in the window "
                                f"from {start:.4e} s, {least} of each are needed")
     period = float(0.5 * (np.mean(np.diff(i_rise)) + np.mean(np.diff(i_fall))))
