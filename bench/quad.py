@@ -23,8 +23,8 @@ from buffer import header_with_seed  # noqa: E402
 from loop import BenchError, band_bits, band_search, bias_levels, code_drivers, replica_seed, top_instances  # noqa: E402
 
 CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler", "iq_detector"]
-TARGET = loop.TARGET
 FREF = loop.FREF
+STEP_FREQUENCY = 800e6
 
 # code table: pairs at zero, the major carries and both ends, with code 0 again between the halves
 TABLE_CODES = [0, 1, 15, 16, 31, 32, 62, 63, 0, -1, -15, -16, -31, -32, -62, -63, 0]
@@ -85,7 +85,7 @@ def code_errors(bench, name, band, vctrl, codes, hold):
     schedule = [(RING_START + k * hold if k else 0.0, code) for k, code in enumerate(codes)]
     stop = RING_START + len(codes) * hold
     data = bench.run(name, ring_deck(band, vctrl, schedule, bench.vdd),
-                     f"tran {RING_STEP:.2e} {stop:.4e} 0 {RING_STEP:.2e}", ["v(clk_i)", "v(clk_q)"])
+                     f"tran {RING_STEP:.2e} {stop:.4e} 0 {RING_STEP:.2e}", ["v(clk_i)", "v(clk_q)", "v(i_p)", "v(i_n)"])
     crossings = clock_crossings(data, bench.vdd)
     errors, periods = [], []
     for k in range(len(codes)):
@@ -93,7 +93,16 @@ def code_errors(bench, name, band, vctrl, codes, hold):
         error, period = qm.window_error_deg(crossings, start + CODE_SETTLE, start + hold)
         errors.append(error)
         periods.append(period)
-    return errors, float(np.mean(periods))
+    return errors, float(np.mean(periods)), data
+
+
+def ring_swing(data, start):
+    """Amplitude of one ring output and the outputs' common mode after start."""
+    after = data["time"] >= start
+    positive, negative = data["v(i_p)"][after], data["v(i_n)"][after]
+    if len(positive) < 2:
+        raise BenchError("the ring run ends before its swing can be read")
+    return float(0.5 * (positive.max() - positive.min())), float(np.mean(0.5 * (positive + negative)))
 
 
 def clock_crossings(data, vdd):
@@ -101,19 +110,27 @@ def clock_crossings(data, vdd):
             for phase in "iq" for edge in ("rise", "fall")}
 
 
-def detector_deck(vdd):
-    """iq_detector alone, driven at a skew in degrees on node skew by two kit inverters into 200 fF each."""
-    period = 1 / TARGET
+def detector_deck(vdd, frequency, swing):
+    """iq_detector alone, fed by two output buffers at code 0 into 200 fF each, with a skew in degrees on node skew.
+
+    The buffers take sines of the ring's measured amplitude and common mode, so the detector sees
+    the edges of the real outputs. Kit inverters as drivers gave rising edges twice as slow as
+    falling ones into 200 fF, which moved both thresholds by the same amount.
+    """
+    amplitude, common = swing
+    phases = {"i": "0", "q": "(90+v(skew))*pi/180"}
+    sources = []
+    for phase, lag in phases.items():
+        for side, sign in (("p", "+"), ("n", "-")):
+            sources.append(f"b{phase}{side} src_{phase}{side} 0 v = {common:.4f} {sign} "
+                           f"{amplitude:.4f}*sin(2*pi*time*{frequency:.6e} - {lag})")
     return "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
         "vskew skew 0 dc 0",
-        f"bi src_i 0 v = {{vdd}}/2*(1+tanh(16*sin(2*pi*time/{period:.6e})))",
-        f"bq src_q 0 v = {{vdd}}/2*(1+tanh(16*sin(2*pi*time/{period:.6e} - (90+v(skew))*pi/180)))",
-        "ri src_i drive_i 100",
-        "rq src_q drive_q 100",
-        "xdrive_i drive_i 0 0 vstim vstim clk_i sky130_fd_sc_hd__inv_12",
-        "xdrive_q drive_q 0 0 vstim vstim clk_q sky130_fd_sc_hd__inv_12",
+        *sources,
+        "xdrive_i src_ip src_in 0 0 0 0 0 0 clk_i vdd 0 cml_to_cmos",
+        "xdrive_q src_qp src_qn 0 0 0 0 0 0 clk_q vdd 0 cml_to_cmos",
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
         f"vref src_ref 0 pulse({{vdd}} 0 {REF_FIRST:.3e} 80p 80p {0.5 / FREF - 80e-12:.4e} {1 / FREF:.4e})",
@@ -180,10 +197,10 @@ def detector_stop():
     return REF_FIRST + cycles / FREF + READ_DELAY + 1e-9
 
 
-def detector_thresholds(bench):
+def detector_thresholds(bench, frequency, swing):
     """Skew at the detector's pins (degrees, clk_q late) at which iq_late flips, in each chop state."""
     control, holds = detector_control(bench.vdd)
-    data = bench.run("detector", detector_deck(bench.vdd), control, ["v(clk_i)", "v(clk_q)", "v(iq_late)"])
+    data = bench.run("detector", detector_deck(bench.vdd, frequency, swing), control, ["v(clk_i)", "v(clk_q)", "v(iq_late)"])
     log = bench.logs["detector"]
     crossings = clock_crossings(data, bench.vdd)
     thresholds, sources = [], []
@@ -202,11 +219,18 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner")
     parser.add_argument("--seed", type=int, help="by hand: mismatch sample with this seed")
     parser.add_argument("--dir", help="run folder when run by hand")
+    parser.add_argument("--divide", type=int, default=loop.N, help="by hand: N, from 12 to 16")
     args = parser.parse_args()
+    if not 12 <= args.divide <= 16:
+        parser.error("N runs from 12 to 16")
+    target = args.divide * FREF
+    # band_search aims at the loop bench's target
+    loop.TARGET = target
 
     if args.corner:
         header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        tag = args.corner if args.seed is None else f"{args.corner}_seed{args.seed}"
+        tag = args.corner if args.divide == loop.N else f"{args.corner}_n{args.divide}"
+        tag += "" if args.seed is None else f"_seed{args.seed}"
         folder = Path(args.dir or ROOT / "build" / "quad" / tag)
         folder.mkdir(parents=True, exist_ok=True)
         netlist = folder / "netlist_in.spice"
@@ -227,32 +251,33 @@ def main():
     vmid = bias_levels(bench)[0]
     band, f_mid = band_search(bench, vmid)
 
-    errors, period = code_errors(bench, "table", band, vmid, TABLE_CODES, CODE_HOLD)
+    errors, period, data = code_errors(bench, "table", band, vmid, TABLE_CODES, CODE_HOLD)
+    swing = ring_swing(data, RING_START)
     zero = [error for code, error in zip(TABLE_CODES, errors) if code == 0]
     table = {code: error for code, error in zip(TABLE_CODES, errors) if code != 0}
     table[0] = float(np.mean(zero))
     codes = sorted(table)
     table_errors = [table[code] for code in codes]
-    scale = TARGET * period
-    steps = {low: abs(table[low + 1] - table[low]) * scale for low in codes if low + 1 in table}
-    step, _ = qm.largest_step(codes, table_errors)
-    step *= scale
+    scale = STEP_FREQUENCY * period
+    steps = {low: value * scale for low, value in qm.consecutive_steps(TABLE_CODES, errors).items()}
 
-    thresholds, sources = detector_thresholds(bench)
+    thresholds, sources = detector_thresholds(bench, target, swing)
     detector = qm.MeasuredDetector(codes, table_errors, thresholds)
     applied, finals = qm.trim_search(detector)
-    final_errors, final_period = code_errors(bench, "final", band, vmid, [applied], FINAL_HOLD)
+    final_errors, final_period, _ = code_errors(bench, "final", band, vmid, [applied], FINAL_HOLD)
 
     print(f"vmid = {vmid:.4f}")
     print(f"band = {band}")
     print(f"ring_search_mhz = {f_mid / 1e6:.2f}")
     print(f"ring_mhz = {1 / period / 1e6:.2f}")
+    print(f"ring_amplitude_v = {swing[0]:.4f}")
+    print(f"ring_common_mode_v = {swing[1]:.4f}")
     print(f"untrimmed_error_deg = {table[0]:.4f}")
     print(f"zero_code_spread_deg = {max(zero) - min(zero):.4f}")
     print(f"trim_full_scale_deg = {table[-qm.CODE_LIMIT] - table[qm.CODE_LIMIT]:.3f}")
     for low, value in sorted(steps.items()):
         print(f"trim_step_at_{'m' if low < 0 else ''}{abs(low)}_deg = {value:.4f}")
-    print(f"trim_step_deg = {step:.4f}")
+    print(f"trim_step_deg = {max(steps.values()):.4f}")
     for chop in (0, 1):
         print(f"threshold_chop{chop}_deg = {thresholds[chop]:.4f}")
         print(f"threshold_source_chop{chop}_deg = {sources[chop]:.4f}")
@@ -261,6 +286,7 @@ def main():
     print(f"code_chop1 = {finals[1]}")
     print(f"code = {applied}")
     print(f"search_edge = {int(any(abs(code) == qm.CODE_LIMIT for code in finals))}")
+    print(f"bank_margin_deg = {qm.bank_margin_deg(codes, table_errors, thresholds):.3f}")
     print(f"error_model_deg = {detector.error(applied):.4f}")
     print(f"final_mhz = {1 / final_period / 1e6:.2f}")
     print(f"error_deg = {final_errors[0]:.4f}")

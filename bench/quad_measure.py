@@ -106,15 +106,34 @@ def check_table(codes, errors):
     return codes, errors
 
 
-def largest_step(codes, errors):
-    """Largest error change between adjacent codes of the table, and the pair where it lies."""
+def consecutive_steps(codes, errors):
+    """Error change between consecutive windows of a code-stepping run whose codes differ by one.
+
+    Keyed by the lower code. Pairs measured next to each other in time leave out slow drift of the run.
+    """
+    if len(codes) != len(errors) or len(codes) < 2:
+        raise QuadMeasureError("one error is needed for each code, two codes at least")
+    if not np.all(np.isfinite(np.asarray(errors, dtype=float))):
+        raise QuadMeasureError("a window's error is not finite")
+    steps = {}
+    for (code, error), (after, later) in zip(zip(codes, errors), zip(codes[1:], errors[1:])):
+        if abs(after - code) == 1:
+            steps[min(code, after)] = abs(later - error)
+    if not steps:
+        raise QuadMeasureError("no two consecutive windows hold adjacent codes")
+    return steps
+
+
+def bank_margin_deg(codes, errors, thresholds_deg):
+    """Least distance, over both chop states, from each threshold to the error at the bank edge it lies towards.
+
+    Each chop-state search ends where the error meets its threshold, so a negative margin means a
+    search that ends at the edge of the bank.
+    """
     codes, errors = check_table(codes, errors)
-    adjacent = np.flatnonzero(np.diff(codes) == 1)
-    if len(adjacent) == 0:
-        raise QuadMeasureError("the table holds no pair of adjacent codes")
-    steps = np.abs(np.diff(errors))[adjacent]
-    worst = adjacent[np.argmax(steps)]
-    return float(steps.max()), (int(codes[worst]), int(codes[worst + 1]))
+    if codes[0] != -CODE_LIMIT or codes[-1] != CODE_LIMIT:
+        raise QuadMeasureError("the table must reach both ends of the bank")
+    return float(min(min(threshold - errors[-1], errors[0] - threshold) for threshold in thresholds_deg))
 
 
 class MeasuredDetector(IqDetector):

@@ -88,20 +88,11 @@ def test_swapped_phases_are_caught():
 def test_table_that_rises_with_the_code_is_caught():
     codes = [-63, -1, 0, 1, 63]
     errors = [15.0, 0.3, 0.0, -0.3, -15.0]
-    assert qm.largest_step(codes, errors) == (pytest.approx(0.3), (-1, 0))
+    assert qm.check_table(codes[::-1], errors[::-1])[0].tolist() == codes
     with pytest.raises(qm.QuadMeasureError):
         qm.check_table(codes, [-value for value in errors])
     with pytest.raises(qm.QuadMeasureError):
         qm.MeasuredDetector(codes, [-value for value in errors], (0.0, 0.0))
-
-
-def test_largest_step_needs_adjacent_codes():
-    codes = [-63, -31, 0, 32, 63]
-    with pytest.raises(qm.QuadMeasureError):
-        qm.largest_step(codes, [12.0, 6.0, 0.0, -6.0, -12.0])
-    value, pair = qm.largest_step([-63, 0, 1, 62, 63], [12.0, 0.0, -0.2, -11.5, -12.0])
-    assert value == pytest.approx(0.5)
-    assert pair == (62, 63)
 
 
 @pytest.mark.parametrize("garbled", [
@@ -171,3 +162,22 @@ def test_threshold_from_the_deck_log():
 def test_garbled_deck_log_fails(log):
     with pytest.raises(qm.QuadMeasureError):
         qm.threshold_result(log, 0)
+
+
+def test_steps_of_consecutive_windows():
+    codes = [0, 1, 15, 16, 0, -1, 62, 63]
+    errors = [0.1, -0.2, -3.0, -3.4, 0.0, 0.25, -12.5, -12.7]
+    steps = qm.consecutive_steps(codes, errors)
+    assert steps == {0: pytest.approx(0.3), 15: pytest.approx(0.4), -1: pytest.approx(0.25), 62: pytest.approx(0.2)}
+    with pytest.raises(qm.QuadMeasureError):
+        qm.consecutive_steps([0, 15, 31], [0.0, -3.0, -6.0])
+    with pytest.raises(qm.QuadMeasureError):
+        qm.consecutive_steps([0, 1], [0.0, np.nan])
+
+
+def test_bank_margin():
+    codes = [-63, 0, 63]
+    errors = [12.0, 0.5, -12.0]
+    assert qm.bank_margin_deg(codes, errors, (-0.5, 0.3)) == pytest.approx(11.5)
+    assert qm.bank_margin_deg(codes, errors, (-12.5, 0.0)) == pytest.approx(-0.5)
+    assert qm.bank_margin_deg(codes, errors, (0.0, 13.0)) == pytest.approx(-1.0)

@@ -4,4 +4,4 @@ The first window measurement in the quad bench took the clock period from the sp
 
 When the duty cycle is not 50% and a window holds one more edge of one direction than of the other, the mean spacing of the merged edges is no longer half a period. A 0.2% error in the period moves the 90° reference by 0.2°.
 
-The period is now the mean spacing of rising edges averaged with that of falling edges, which gave 1.25000 ns at the pins of the same run and a skew within 0.01° of the source.
+The period is now the mean spacing of rising edges averaged with that of falling edges, which gave 1.25000 ns at the pins of the same run and a skew within 0.02° of the source.
