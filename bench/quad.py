@@ -39,6 +39,8 @@ TRIM_EDGE = 50e-12
 SKEW_MOVES = [2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
 SKEW_WAITS = [[5, 3, 2, 2, 2, 2], [4, 3, 2, 2, 2, 2]]
 PIN_WAIT = 2
+JUMP_EDGE = 10
+FLOP_DELAY = 1e-9
 REF_FIRST = 10e-9
 READ_DELAY = 2e-9
 DETECTOR_STEP = 10e-12
@@ -60,13 +62,28 @@ def trim_drivers(schedule, vdd):
     return "\n".join(lines)
 
 
-def ring_deck(band, vctrl, schedule, vdd):
-    """Ring, replica, bias, both buffers with their loads and the detector, vctrl held, trim codes stepped."""
-    codes = {"en_bias": 1, "en_vco": 1, "mc": 0, "iq_chop": 0, "ref_clk": 0, **band_bits(band)}
+def ring_deck(band, vctrl, schedule, vdd, chop_time=None):
+    """Ring, replica, bias, both buffers with their loads and the detector, vctrl held, trim codes stepped.
+
+    With a chop time the detector is clocked by the reference and iq_chop rises at that time.
+    """
+    codes = {"en_bias": 1, "en_vco": 1, "mc": 0, **band_bits(band)}
+    if chop_time is None:
+        codes.update({"iq_chop": 0, "ref_clk": 0})
+        clocked = []
+    else:
+        clocked = [
+            f"vref src_ref 0 pulse({{vdd}} 0 {REF_FIRST:.3e} 80p 80p {0.5 / FREF - 80e-12:.4e} {1 / FREF:.4e})",
+            "rref src_ref drive_ref 100",
+            "xdrive_ref drive_ref 0 0 vstim vstim ref_clk sky130_fd_sc_hd__inv_2",
+            f"vchop set_chop 0 pwl(0 {{vdd}} {chop_time:.6e} {{vdd}} {chop_time + TRIM_EDGE:.6e} 0)",
+            "xdrive_chop set_chop 0 0 vstim vstim iq_chop sky130_fd_sc_hd__inv_1",
+        ]
     return "\n".join([
         "vsup vdd 0 {vdd}",
         "vstim vstim 0 {vdd}",
         code_drivers(codes),
+        *clocked,
         trim_drivers(schedule, vdd),
         f"vctl ctl 0 {vctrl:.4f}",
         "rctl ctl vctrl 1k",
@@ -114,8 +131,8 @@ def detector_deck(vdd, frequency, swing):
     """iq_detector alone, fed by two output buffers at code 0 into 200 fF each, with a skew in degrees on node skew.
 
     The buffers take sines of the ring's measured amplitude and common mode, so the detector sees
-    the edges of the real outputs. Kit inverters as drivers gave rising edges twice as slow as
-    falling ones into 200 fF, which moved both thresholds by the same amount.
+    the edges of the real outputs. Kit inverters into 200 fF rise far slower than they fall, and
+    that moves both thresholds alike.
     """
     amplitude, common = swing
     phases = {"i": "0", "q": "(90+v(skew))*pi/180"}
@@ -214,12 +231,36 @@ def detector_thresholds(bench, frequency, swing):
     return thresholds, sources
 
 
+def timing_run(bench, band, vctrl, detector):
+    """The largest code jump together with a chop change, on the controller's timing, on transistors.
+
+    The run holds a bank end in the chop-low state, then moves to the landing code and the chop-high
+    state one flop delay after a reference edge, as the controller does. The decision read TRIM_WAIT
+    reference cycles later is compared with the settled one, which is the measured error at the
+    landing code against the chop-high threshold.
+    """
+    start, landing = qm.jump_codes(detector)
+    edges = REF_FIRST + np.arange(JUMP_EDGE + qm.TRIM_WAIT + 1) / FREF
+    jump = edges[JUMP_EDGE] + FLOP_DELAY
+    stop = edges[-1] + READ_DELAY + 1e-9
+    schedule = [(0.0, start), (jump, landing)]
+    data = bench.run("timing", ring_deck(band, vctrl, schedule, bench.vdd, chop_time=jump),
+                     f"tran {RING_STEP:.2e} {stop:.4e} 0 {RING_STEP:.2e}", ["v(clk_i)", "v(clk_q)", "v(iq_late)"])
+    late = qm.decisions(data["time"], data["v(iq_late)"], edges[JUMP_EDGE + 1:], READ_DELAY, bench.vdd)
+    crossings = clock_crossings(data, bench.vdd)
+    error, _ = qm.window_error_deg(crossings, edges[-1] - 4 / FREF, edges[-1])
+    settled = int(error > detector.thresholds_deg[1])
+    return {"from": start, "to": landing, "decision": int(late[-1]), "settled": settled,
+            "margin": error - detector.thresholds_deg[1], "sequence": late}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner")
     parser.add_argument("--seed", type=int, help="by hand: mismatch sample with this seed")
     parser.add_argument("--dir", help="run folder when run by hand")
     parser.add_argument("--divide", type=int, default=loop.N, help="by hand: N, from 12 to 16")
+    parser.add_argument("--timing", action="store_true", help="by hand: add the code jump on the controller's timing")
     args = parser.parse_args()
     if not 12 <= args.divide <= 16:
         parser.error("N runs from 12 to 16")
@@ -290,6 +331,16 @@ def main():
     print(f"error_model_deg = {detector.error(applied):.4f}")
     print(f"final_mhz = {1 / final_period / 1e6:.2f}")
     print(f"error_deg = {final_errors[0]:.4f}")
+    if args.timing:
+        result = timing_run(bench, band, vmid, detector)
+        print(f"jump_from_code = {result['from']}")
+        print(f"jump_to_code = {result['to']}")
+        print(f"jump_margin_deg = {result['margin']:.4f}")
+        print(f"jump_decision = {result['decision']}")
+        print(f"jump_settled = {result['settled']}")
+        print(f"jump_match = {int(result['decision'] == result['settled'])}")
+        first = qm.settled_from(result["sequence"], result["settled"])
+        print(f"jump_settled_cycle = {qm.TRIM_WAIT + 1 if first is None else first + 1}")
     print(f"cpu_minutes = {loop.resource_cpu() / 60:.3f}")
 
 

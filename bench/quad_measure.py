@@ -192,3 +192,40 @@ def threshold_result(log, chop):
     if not np.isfinite(value) or not decisions:
         raise QuadMeasureError(f"no usable search in chop state {chop}")
     return value, decisions
+
+
+def jump_codes(detector, chop=1):
+    """Start and landing codes of the largest jump whose settled decision differs from the stale one.
+
+    Right after a change of chop state the averager still holds the old state's signal, which reads
+    as not late when the start code's error lies above the old threshold, and late when below. The
+    landing code is the neighbour of the threshold crossing on the side that reads the other way.
+    """
+    threshold = detector.thresholds_deg[chop]
+    beyond = [code for code in range(-CODE_LIMIT, CODE_LIMIT + 1) if detector.error(code) < threshold]
+    if not beyond or beyond[0] == -CODE_LIMIT:
+        raise QuadMeasureError(f"the threshold of chop state {chop} lies outside the bank")
+    above, below = beyond[0] - 1, beyond[0]
+    if above + CODE_LIMIT >= CODE_LIMIT - below:
+        return -CODE_LIMIT, above
+    return CODE_LIMIT, below
+
+
+def settled_from(sequence, settled):
+    """First cycle from which every decision of the sequence equals the settled one, or None."""
+    sequence = list(sequence)
+    wrong = [cycle for cycle, late in enumerate(sequence) if late != settled]
+    if not wrong:
+        return 0
+    return None if wrong[-1] == len(sequence) - 1 else wrong[-1] + 1
+
+
+def decisions(t, late, edges, delay, vdd):
+    """iq_late read a delay after each reference edge, as 0 or 1; a level between the rails fails."""
+    t = np.asarray(t, dtype=float)
+    levels = np.interp(np.asarray(edges, dtype=float) + delay, t, np.asarray(late, dtype=float))
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise QuadMeasureError("iq_late is not at a rail when it is read")
+    if len(edges) == 0 or edges[-1] + delay > t[-1]:
+        raise QuadMeasureError("a decision is read after the end of the run")
+    return (levels > 0.5 * vdd).astype(int)

@@ -181,3 +181,32 @@ def test_bank_margin():
     assert qm.bank_margin_deg(codes, errors, (-0.5, 0.3)) == pytest.approx(11.5)
     assert qm.bank_margin_deg(codes, errors, (-12.5, 0.0)) == pytest.approx(-0.5)
     assert qm.bank_margin_deg(codes, errors, (0.0, 13.0)) == pytest.approx(-1.0)
+
+
+def test_jump_lands_where_the_stale_decision_is_wrong():
+    # the error meets -0.3 deg at code 9.2, so codes 9 (above) and 10 (below) bracket it
+    detector = linear_detector(2.0, 0.25, (0.0, -0.3))
+    assert qm.jump_codes(detector) == (-63, 9)
+    detector = linear_detector(-2.0, 0.25, (0.0, -0.3))
+    assert qm.jump_codes(detector) == (63, -6)
+    assert detector.error(-6) < -0.3 < detector.error(-7)
+    with pytest.raises(qm.QuadMeasureError):
+        qm.jump_codes(linear_detector(30.0, 0.25, (0.0, 0.0)))
+
+
+def test_settling_cycle_of_a_decision_sequence():
+    assert qm.settled_from([0, 0, 1, 1, 1], 1) == 2
+    assert qm.settled_from([1, 1, 1], 1) == 0
+    assert qm.settled_from([1, 0, 1, 0], 1) is None
+    assert qm.settled_from([0, 0, 0], 1) is None
+
+
+def test_decisions_read_after_each_edge():
+    t = np.linspace(0, 100e-9, 1001)
+    late = np.where((t > 30e-9) & (t < 70e-9), 1.8, 0.0)
+    edges = np.array([20e-9, 40e-9, 60e-9, 80e-9])
+    assert qm.decisions(t, late, edges, 2e-9, 1.8).tolist() == [0, 1, 1, 0]
+    with pytest.raises(qm.QuadMeasureError):
+        qm.decisions(t, np.full_like(t, 0.9), edges, 2e-9, 1.8)
+    with pytest.raises(qm.QuadMeasureError):
+        qm.decisions(t, late, np.array([99e-9]), 2e-9, 1.8)
