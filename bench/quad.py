@@ -36,8 +36,8 @@ RING_STEP = 10e-12
 TRIM_EDGE = 50e-12
 
 # detector search: first decision after five reference cycles, then a move and a wait before each decision
-SKEW_MOVES = [2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
-SKEW_WAITS = [[5, 3, 2, 2, 2, 2], [4, 3, 2, 2, 2, 2]]
+SKEW_MOVES = [4.0, 2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
+SKEW_WAITS = [[5, 3, 3, 2, 2, 2, 2], [4, 3, 3, 2, 2, 2, 2]]
 PIN_WAIT = 2
 JUMP_EDGE = 10
 FLOP_DELAY = 1e-9
@@ -107,7 +107,7 @@ def code_errors(bench, name, band, vctrl, codes, hold):
     errors, periods = [], []
     for k in range(len(codes)):
         start = RING_START + k * hold
-        error, period = qm.window_error_deg(crossings, start + CODE_SETTLE, start + hold)
+        error, period = qm.window_error_deg(crossings, start + CODE_SETTLE, start + hold, least=2)
         errors.append(error)
         periods.append(period)
     return errors, float(np.mean(periods)), data
