@@ -21,9 +21,9 @@ Figures come from schematics with estimated wire loads; no block is drawn yet. "
 | range_low | ≤ 600 MHz at every corner | | ring bench, not built | pending |
 | range_high | ≥ 800 MHz at every corner | | ring bench, not built | pending |
 | band_overlap | ≥ 5% | | ring bench, not built | pending |
-| quad_error | within ±2°, 10 mismatch samples | | quad bench, not built | pending |
-| quad_error_corners | within ±2° at every corner | | quad bench, not built | pending |
-| trim_step | ≤ 0.5° | | quad bench, not built | pending |
+| quad_error | within ±2°, 10 mismatch samples | −2.03° to +2.14°, two samples outside | quad, tt, 10 samples, schematic | not met (detector offset under mismatch) |
+| quad_error_corners | within ±2° at every corner | 0.01° (tt), 0.05° (ss_hot), 0.12° (ff_cold) | quad, every corner, schematic | met |
+| trim_step | ≤ 0.5° | 0.23° (tt), 0.40° (ss_hot), 0.23° (ff_cold) | quad, every corner, schematic | met |
 | duty | 47.5 to 52.5%, 3σ of 20 samples | | buffer bench, not built | pending |
 | duty_corners | 47.5 to 52.5% at every corner | | buffer bench, not built | pending |
 | lock_tt | locked at tt | locked (settling run in 85 cycles, both short runs) | loop, tt, settling and short runs, schematic | met |
