@@ -140,7 +140,7 @@ The first loop on transistors was reviewed as a design review reads it: the top 
      - Chopping complemented clk_i only, so a delay difference between the detector's I and Q front-end chains kept one sign in both chop states (about 2° at three sigma after trim).
      - medium
      - Not done yet. The chop still complements clk_i alone, and the item stays open in the pending list.
-     - quad bench mismatch samples with the detector's own mismatch in the search.
+     - quad bench mismatch samples with the detector's own mismatch in the search. Over ten samples at tt the mean of the two chop thresholds spans −1.80 to +2.03°, and two samples end outside ±2° after trim.
    * - FL-6
      - Duty cycle at ss_hot was 51.35% without mismatch, and with the tt sigma it reached 52.4% at three sigma, while the mismatch row ran only at tt.
      - medium
@@ -179,8 +179,8 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
    * - RP-3
      - One trim search on the controller's timing is 336 reference cycles, too long for CI on transistors, and a search from a static threshold can't show the averager's settling.
      - high
-     - Per sample, the error against code on ring and buffers in one code-stepping transient and the detector's threshold in each chop state; the search runs in the model and the final error is measured on transistors; one run per corner and one at 600 MHz on the controller's timing.
-     - quad bench at every corner.
+     - Per sample, the error against code on ring and buffers in one code-stepping transient and the detector's threshold in each chop state; the search runs in the model and the final error is measured on transistors. The run on the controller's timing (a code jump with a chop change) is built but runs by hand only, and has not been made at every corner or at 600 MHz.
+     - quad bench at every corner and ten samples at tt (about 5 CPU minutes a run).
    * - RP-4
      - A top band of 1300 MHz at ss_hot gives 780 MHz at 0.6 of its speed, and tables fitted to the schematic ring would all move with the extracted ring.
      - high
@@ -189,5 +189,5 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
    * - RP-5
      - Each chop-state search converges where the error equals plus or minus the detector's unchopped offset, so each must reach the untrimmed error plus that offset, worst at ff_cold and 600 MHz.
      - medium
-     - The trim full scale is sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12.
+     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not run yet: the quad bench prints the bank margin (7.8° at ff_cold and 800 MHz without mismatch, 6.7° at least over the ten tt samples), but the samples at ff_cold and N = 12 are still open in the pending list.
      - quad bench mismatch samples at ff_cold with N = 12 through both chop-state searches in the model, none at a bank edge.
