@@ -1,60 +1,70 @@
 # qpll
 
-qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers I and Q clocks at 600 to 800 MHz, each driving 200 fF, for the half-rate samplers of 1.6 Gb/s lanes. The oscillator is a two-stage differential RC ring whose stages are loaded by cross-coupled latches and switched triode resistors, so the quadrature phases come from the ring itself. Coarse bands switch the triode resistors, fine tuning steers the latch tail current, and a replica bias holds the ring's common mode and swing. A tri-state PFD, a current-steering charge pump and a passive second-order filter close the loop through a TSPC 2/3 prescaler and a static program counter, and CML-to-CMOS buffers with a 6-bit load trim carry the phases out.
+qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers I and Q clocks at 600 to 800 MHz, each driving 200 fF, for the half-rate samplers of 1.6 Gb/s lanes. The oscillator is a two-stage differential RC ring whose stages are loaded by cross-coupled latches and switched triode resistors, so the quadrature phases come from the ring itself. Coarse bands switch the triode resistors, fine tuning steers the latch tail current, and a replica bias holds the ring's common mode and swing. A tri-state PFD, a current-steering charge pump with a 3-bit current DAC and a passive second-order filter close the loop through a TSPC 2/3 prescaler and a static program counter, and CML-to-CMOS buffers with a 6-bit load trim carry the phases out. The controller qpll_ctrl, in SystemVerilog, sequences start-up, searches the band, measures the oscillator gain to set the pump current, detects lock and trims the quadrature.
 
 ```
  ref_in ─► ref_buffer ─ref_clk─► pfd ─up/dn─► charge_pump ─vctrl─┬─► ring_core ═I═► cml_to_cmos ─► clk_i ─► prescaler
-                                  ▲                               │      ║  ▲         trim_i            │
-                                  │                          loop_filter ╚Q═► cml_to_cmos ─► clk_q      │ pre_out
-                                  │                                     replica_bias  trim_q    │       │
+                                  ▲               ▲ icp           │      ║  ▲         trim_i            │
+                                  │               │          loop_filter ╚Q═► cml_to_cmos ─► clk_q      │ pre_out
+                                  │               │                     replica_bias  trim_q    │       │
                                   └──────────fb_clk─── program_counter ◄────────────────────────┼───────┘
-                                                                          iq_detector ◄─────────┘ (clk_i, clk_q)
- bias_gen: unit currents and vmid        qpll_ctrl (not built yet): sequencer, band search, lock, trim
+                                                  │                       iq_detector ◄─────────┘ (clk_i, clk_q)
+ bias_gen: unit currents, vmid, vlo, vhi          └── qpll_ctrl (RTL): sequencer, band search, pump gain, lock, trim
 ```
+
+## Known failures
+
+- Jitter misses its limit at every corner: the model bench estimates 34 to 41 ps against 12 ps, almost all of it from the ring's own phase noise (−78 to −81 dBc/Hz at 1 MHz).
+- Duty cycle before trim under mismatch misses at tt and at ss_hot: three sigma of the worse output spans 46.8 to 50.8% at tt and 48.6 to 53.1% at ss_hot, against 47.5 to 52.5%. Most of the spread comes from the ring's own Q crossing.
+- I/Q error after trim under mismatch misses at tt: two of ten samples end at −2.03° and +2.14°, because the quadrature detector's own offset under mismatch (up to 2°) is kept by the trim.
+- The ring's top band at ss_hot reaches 1166 MHz on the schematic, against the 1400 MHz that an extracted ring needs to keep 800 MHz.
+- The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold.
+- The ring core is not drawn, and the controller has not been through the flow.
+
+Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads; no block is drawn yet. "loop" is the closed-loop bench (bench/loop.py), run with `signoff sim signoff/qpll.toml loop` at each corner on 2026-12-22. Its settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted at that corner, and its two short runs are ten reference cycles of qpll_analog whole on transistors. Rows of benches that are not built yet stand in `signoff/pending` with their reasons.
+Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. Each was run with `signoff sim signoff/qpll.toml BENCH --corner CORNER` on 2026-12-22; the datasheet (doc/datasheet.md) gives every figure at every corner with its run and commit.
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| range_low | ≤ 600 MHz at every corner | | ring bench, not built | pending |
-| range_high | ≥ 800 MHz at every corner | | ring bench, not built | pending |
-| band_overlap | ≥ 5% | | ring bench, not built | pending |
-| quad_error | within ±2°, 10 mismatch samples | −2.03° to +2.14°, two samples outside | quad, tt, 10 samples, schematic | not met (detector offset under mismatch) |
-| quad_error_corners | within ±2° at every corner | 0.01° (tt), 0.05° (ss_hot), 0.12° (ff_cold) | quad, every corner, schematic | met |
-| trim_step | ≤ 0.5° | 0.23° (tt), 0.40° (ss_hot), 0.23° (ff_cold) | quad, every corner, schematic | met |
-| duty | 47.5 to 52.5%, 3σ of 20 samples | | buffer bench, not built | pending |
-| duty_corners | 47.5 to 52.5% at every corner | | buffer bench, not built | pending |
-| lock_tt | locked at tt | locked (settling run in 85 cycles, both short runs) | loop, tt, settling and short runs, schematic | met |
-| lock | locked at every corner | locked at tt, ss_hot (82 cycles) and ff_cold (80 cycles) | loop, every corner, settling and short runs, schematic | met |
-| phase_error | within ±100 ps at every corner | −21.1 ps (tt), −25.1 ps (ss_hot), −23.4 ps (ff_cold) | loop, settling run, schematic | met |
-| power | ≤ 20 mW at tt | 4.29 mW | loop, tt, short runs, schematic | met |
-| model_agreement | ≤ 20% | 7.3% (tt), 2.7% (ss_hot), 12.9% (ff_cold) | loop, model against the settling run and the short runs' half difference | met |
-| spur | ≤ −33 dBc | | pump bench, not built | pending |
-| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | | model not built | pending |
-| lock_time | ≤ 25 µs | | model not built | pending |
-| logic_bench | 0 failures | | controller not built | pending |
-| reset_unknowns | 0 | | controller not built | pending |
-| slack_setup | ≥ 0 ns | | controller not built | pending |
-| slack_hold | ≥ 0 ns | | controller not built | pending |
-| route_violations | 0 | | controller not built | pending |
-| bandwidth (stretch) | 1.6 to 2.4 MHz | | model not built | printed only |
-| phase_margin (stretch) | ≥ 50° | | model not built | printed only |
-| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | | model not built | printed only |
+| row | limit | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 600 MHz | 340 | 336 | 295 | ring bench, band 0 at 0.45 V, schematic | met |
+| range_high | ≥ 800 MHz | 1594 | 1166 | 2267 | ring bench, band 31 at 1.25 V, schematic | met |
+| band_overlap | ≥ 5% | 19.7 | 17.9 | 23.4 | ring bench, schematic | met |
+| quad_error | within ±2°, 10 samples at tt | −2.03 to +2.14 | | | quad bench, schematic | missed |
+| quad_error_corners | within ±2° | 0.008 | 0.049 | 0.120 | quad bench, schematic | met |
+| trim_step | ≤ 0.5° | 0.23 | 0.40 | 0.23 | quad bench, schematic | met |
+| duty | 47.5 to 52.5%, 3σ of 20 samples at tt | 46.8 to 50.8 | | | buffer bench, 19 of 20 samples, schematic | missed |
+| duty_corners | 47.5 to 52.5% | 49.2 | 50.5 | 49.2 | buffer bench, schematic | met |
+| duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 48.6 to 53.1 | | buffer bench, 19 of 20 samples, schematic | missed |
+| lock_tt, lock | locked | locked | locked | locked | loop bench, settling run and both short runs, schematic | met |
+| phase_error | within ±100 ps | −16.5 | −20.0 | −31.4 | loop bench, settling run, schematic | met |
+| power | ≤ 20 mW at tt | 4.82 | 4.39 | 5.45 | loop bench, short runs, schematic | met |
+| model_agreement | ≤ 20% | 7.9 | 6.5 | 16.9 | loop bench, model against the settling run and the short runs | met |
+| spur | ≤ −33 dBc | −65.3 | −72.1 | −56.0 | pump bench, schematic with the measured ring gain | met |
+| pump_offset_045, _085, _125 (own rows) | within ±100 ps | −20 / −24 / −35 | −56 / −42 / −30 | −60 / −65 / −54 | pump bench, schematic | met |
+| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 36.2 | 41.0 | 34.2 | model bench, estimate | missed |
+| lock_time | ≤ 25 µs | 19.1 | 19.1 | 19.1 | model bench, RTL around the model | met |
+| logic_bench | 0 failures | 0 | | | logic bench, RTL around the model | met |
+| reset_unknowns | 0 | 0 | | | logic bench, Icarus | met |
+| slack_setup, slack_hold, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow not built | pending |
+| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.51 | 3.13 | 2.73 | model bench, worst over N | printed only |
+| phase_margin (stretch) | ≥ 50° | 55.3 | 55.7 | 51.3 | model bench, least over N | printed only |
+| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −79.2 | −77.7 | −80.5 | model bench, estimate | printed only |
 
-The datasheet (doc/datasheet.md) gives the loop's figures at every corner, each cell's characterisation figures and the simulation cost, and doc/design_review.rst keeps the review of the plan with the test that covers each finding. Design failures met on the way are kept in doc/notes.
+doc/design_review.rst keeps the reviews of the plan and of the first loop, with the test or run that covers each finding. Design failures met on the way are kept in doc/notes.
 
 ## Building and checking
 
-The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with numpy, pytest, matplotlib and cocotb, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-| command | what it does |
-|---|---|
-| `make` | netlists every leaf cell from its xschem schematic and runs the closed loop at tt with `signoff sim`, then draws `doc/lock_transient.png` |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` |
+| command | what it does | time |
+|---|---|---|
+| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 10.5 minutes wall and 13 CPU minutes on a fresh clone, on a shared 8-core machine |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | about 227 CPU minutes by the sum of the benches' runs in the datasheet, so at least 28 minutes wall on 8 cores |
 
-`make netlists` alone writes the SPICE netlists to `build/netlist/`, and `make cells CORNER=tt` runs the characterisation deck of each leaf cell.
+Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 
 ## Layout of the repository
 
@@ -62,8 +72,9 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 wi
 |---|---|
 | xschem/ | leaf cells, one schematic each |
 | netlist/ | qpll_analog, the hand-written top level with its wire estimates |
-| bench/ | the loop bench, the cell characterisation decks and the behavioural stand-ins |
-| model/ | the sampled loop model and the filter sizing |
-| tests/ | unit tests of the measurement code |
+| rtl/ | the controller qpll_ctrl |
+| bench/ | the block and loop benches, the cell characterisation decks and the behavioural stand-ins |
+| model/ | the sampled loop model, the noise model, the detector model and the filter sizing |
+| tests/ | unit tests of the measurement code, the controller's cocotb bench, its cases and the planted faults |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, design review, model bench description, design notes and plots |

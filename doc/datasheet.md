@@ -1,6 +1,21 @@
 # qpll datasheet
 
-qpll multiplies a 50 MHz reference by N = 12 to 16 and delivers quadrature clocks at 600 to 800 MHz on SKY130 at 1.8 V. This edition covers the loop on schematic transistors with its controller. Every figure below names the run that made it, and all come from schematics with estimated wire loads, because no block is drawn yet. The analog benches hold the controller's codes static at the values it would set in lock.
+qpll multiplies a 50 MHz reference by N = 12 to 16 and delivers quadrature clocks at 600 to 800 MHz on SKY130 at 1.8 V. This edition covers the analog blocks as schematics with estimated wire loads, since no block is drawn yet, and the controller as RTL. Every figure below names the run that made it and says whether it comes from the schematic or the model. The analog benches hold the controller's codes static at the values it would set in lock.
+
+| parameter | tt | ss_hot | ff_cold | unit | run |
+|---|---|---|---|---|---|
+| reference frequency | 50 | 50 | 50 | MHz | |
+| divide ratio N | 12 to 16 | 12 to 16 | 12 to 16 | | |
+| supply | 1.8 | 1.71 | 1.89 | V | |
+| output load, each phase | 200 | 200 | 200 | fF | |
+| ring range, band 0 at 0.45 V to band 31 at 1.25 V | 340 to 1594 | 336 to 1166 | 295 to 2267 | MHz | ring bench, schematic |
+| static phase error | −16.5 | −20.0 | −31.4 | ps | loop bench, settling run, schematic |
+| power of qpll_analog at 800 MHz | 4.82 | 4.39 | 5.45 | mW | loop bench, short runs, schematic |
+| reference spur | −65.3 | −72.1 | −56.0 | dBc | pump bench, schematic |
+| cold-start lock time | 19.1 | 19.1 | 19.1 | µs | model bench, RTL around the model |
+| jitter, 10 kHz to 25 MHz | 36.2 | 41.0 | 34.2 | ps | model bench, estimate |
+| duty cycle before trim, no mismatch | 49.2 | 50.5 | 49.2 | % | buffer bench, schematic |
+| I/Q error after trim, no mismatch | 0.008 | 0.049 | 0.120 | degrees | quad bench, schematic |
 
 ## Operation
 
@@ -8,7 +23,7 @@ The reference enters through a Schmitt receiver (ref_buffer) and meets the divid
 
 vctrl tunes a two-stage differential RC ring. Each stage is a differential pair of LVT NMOS loaded by a poly resistor, a cross-coupled LVT latch and five binary-weighted switched NMOS+PMOS triode resistors. The band code switches the triode resistors, and vctrl steers current out of the latch tail through a degenerated pair, so a higher vctrl weakens the latch and raises the frequency. The replica bias copies half a stage with the same band code and vctrl, and holds the ring's swing and common mode with one OTA per loop. Stage A gives the I phase and stage B the Q phase.
 
-Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters and a chain that drives 200 fF) with a 6-bit binary-weighted load trim. clk_i clocks a TSPC 2/3 prescaler, and clk_q carries an identical prescaler as a dummy load. A static program counter (P = 6) with a swallow counter (S = N − 12) gives N = 2P + S. While cp_en is low it holds fb_clk low and runs its count only while ref_clk is high, so a cp_en launched on a reference edge re-phases it there, and the first feedback edge follows that reference edge by N periods and the counter's delay. The quadrature detector compares the XOR and XNOR averages of clk_i and clk_q on a StrongARM comparator clocked by ref_clk, with chopping that complements clk_i.
+Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters and a chain that drives 200 fF) with a 6-bit binary-weighted load trim. clk_i clocks a TSPC 2/3 prescaler, and clk_q carries an identical prescaler as a dummy load. A static program counter (P = 6) with a swallow counter (S = N − 12) gives N = 2P + S. While cp_en is low it holds fb_clk low and runs its count only while ref_clk is high, so a cp_en launched on a reference edge re-phases it there, and the first feedback edge follows that reference edge by N periods and the counter's delay. The quadrature detector compares the XOR and XNOR averages of clk_i and clk_q on a StrongARM comparator clocked by ref_clk, with chopping that complements clk_i. The controller qpll_ctrl runs the start-up, the band search, the pump-gain measurement, lock detection and the quadrature trim from counts of fb_clk.
 
 ## Ports of qpll_analog
 
@@ -28,9 +43,65 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 | clk_i, clk_q | out | quadrature clocks, 200 fF each |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
+## Controller qpll_ctrl
+
+qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk at 50 MHz. It counts fb_clk edges in windows of reference cycles, and every decision is taken on those counts at run time, so it holds no table of the ring or the pump.
+
+| port | direction | function |
+|---|---|---|
+| clk_ref, rst_n | in | ref_clk from qpll_analog, asynchronous reset (active low) |
+| reg_addr[2:0], reg_wdata[7:0], reg_write | in | register write, taken on a clock edge while reg_write is high |
+| reg_rdata[7:0] | out | register read, combinational on reg_addr |
+| lock | out | locked |
+| fb_clk, iq_late | in | from qpll_analog |
+| en_bias, en_vco, cp_en, lf_preset, lf_preset_lo, lf_preset_hi, iq_chop, band[4:0], swallow[2:0], icp[2:0], trim_i[5:0], trim_q[5:0] | out | to qpll_analog |
+
+| address | register | bits |
+|---|---|---|
+| 0 | control | 0 run (1 after reset), 1 band written, 2 trim written, 3 relock on loss (1 after reset), 4 pump code written, 7:5 written pump code (3 after reset); reads back the pump code in use |
+| 1 | divide | 4:0 N, 12 to 16 (16 after reset). A value outside 12 to 16 is refused and sets bad_write, a valid one clears it, and a valid write outside idle and bias re-runs band search |
+| 2 | band | 4:0 written band; reads back the band in use |
+| 3 | trim | signed trim code, −63 to 63 (larger values are clamped); positive codes load the I buffer, negative ones the Q buffer |
+| 4 | status | 0 lock, 1 lost lock since run, 2 band_fail, 3 trim_fail, 4 bad_write, 7:5 state (0 idle, 1 bias, 2 band search, 3 gain, 4 closed, 5 locked and trimming, 6 locked, 7 failed) |
+| 5 | count | fb_clk count of the last window, saturated at 255 |
+
+### Sequence
+
+| step | length (reference cycles) | what happens |
+|---|---|---|
+| bias | 50 | en_bias high, then en_vco |
+| band search | 5 or 6 windows of 8 + 64 | successive approximation from band 16 with vctrl preset to vmid and the PFD held, keeping each bit whose count is at most 64, then a count of the neighbouring band; the band whose count lies nearer 64 is kept |
+| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 12 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 128). band_fail is set if the count at vmid is further from 64 than D |
+| close | 8 | vmid preset with cp_en low, so the divider returns to its start, then cp_en rises on a reference edge with the presets released |
+| lock | windows of 64 | lock after two windows in a row that count exactly 64. band_fail if lock has not come after 8 windows |
+| hold | windows of 64 | lock is lost after two windows in a row with any other count, or when the sum of count − 64 since lock reaches ±2. Loss of lock re-runs band search when relock is set |
+| trim | 2 × 6 × (16 + 8) | a binary search from ±32 down to ±1 in each chop state, each step waiting 16 cycles after the code or chop change and voting on 8 detector decisions; the applied code is the mean of the two results. trim_fail is set, with the codes left in place, if either search ends at ±63 |
+
+The logic bench (tests/logic/run.py) runs the RTL in Icarus under cocotb around the sampled loop model (model/loop_model.py, with the detector of model/detector.py), and a reset test fails on any output left unknown after reset. The cases and their figures from `signoff sim signoff/qpll.toml logic` on 2026-12-22 (model, 51 s of CPU) are below. The cold starts use each corner's ring, pump and filter figures from the block benches of the first loop, typed into tests/cases/.
+
+| case | result |
+|---|---|
+| cold start at N = 12 and 16, tt, ss_hot, ff_cold | all lock in 19.1 µs; loop gain within −8.3% (ff_cold, N = 16) to +4.2% (ss_hot, N = 12) of its target |
+| top band 1.5% slow / 10% slow | locks in 17.7 µs / band_fail at 13.7 µs |
+| bottom band 1.5% fast / 10% fast | locks in 19.1 µs / band_fail at 15.1 µs |
+| divide 15 to 16 with the top band 1.9% short | lock lost 0.04 µs after the write |
+| top band 1.2% short, and the same band as the ceiling | band_fail at 13.7 µs and 24.1 µs |
+| 0.5% short drift after lock | lock lost 6.4 µs after lock (counts 64, 63, 64, 64, 63) |
+| 1000-window hold with ±100 ps offset and 20 ps rms jitter | holds lock (mean errors +112.9 ps and −110.7 ps) |
+| 3° detector offset | trimmed to code 11, −0.13° |
+| negative quadrature error | trimmed to code −9, +0.32° |
+| quadrature error beyond the trim range | trim_fail, codes left in place |
+| ring below target | band_fail, codes left in place |
+| written band, pump code and trim | applied |
+| divide write outside 12 to 16 | refused, bad_write |
+| divide write while locked | lock lost, relock in 18.1 µs |
+| reset test | no unknown output |
+
+The bench printed failures = 0 and reset_unknowns = 0. A copy of the RTL with the drift sum cleared every window (tests/faults/logic_drift_cleared.patch, a planted test bug) fails the bench, which is how CI checks that the bench can catch a slip.
+
 ## Loop
 
-The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because the whole-transistor settle costs 42 to 77 CPU minutes a corner. It first measures the blocks at its corner: the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
+The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because a whole-transistor settle costs 17 to 32 CPU minutes a corner. It first measures the blocks at its corner: vmid, vlo and vhi of bias_gen; the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V; the pump code from the controller's gain rule on the frequencies at vlo and vhi; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
 
 The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started from the settling run's vctrl and C1 node. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next ten reference edges are moved by +300 ps in one run and by −300 ps in the other. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). locked is 1 only when the settling run and both short runs pass.
 
@@ -38,31 +109,134 @@ The loop is locked when, over the last ten reference cycles, every PFD phase err
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| vmid, vlo, vhi (V) | 0.849, 0.755, 0.944 | 0.807, 0.717, 0.896 | 0.892, 0.792, 0.991 |
 | band chosen at vmid | 10 | 16 | 6 |
-| ring at vmid (MHz) | 804.2 | 789.7 | 810.2 |
-| oscillator gain near vmid (MHz/V) | 508 | 370 | 762 |
-| filter R, C1, C2 from its impedance (kΩ, pF, pF) | 11.88, 26.05, 1.653 | 14.09, 29.21, 1.852 | 10.01, 23.04, 1.463 |
-| pump gain up / down near zero skew, icp = 0 (µA) | 22.67 / 25.65 | 23.64 / 24.40 | 21.47 / 30.71 |
-| pump zero-charge offset (ps) | −13.3 | −21.4 | −43.3 |
-| PFD reset pulse (ps) | 384 | 480 | 326 |
-| settling run: cycles after the step to lock | 85 | 82 | 80 |
-| settling run: static phase error (ps) | −21.1 | −25.1 | −23.4 |
-| short runs: count, correction sign (cycles judged +, −) | N, right (6, 5) | N, right (9, 5) | N, right (5, 3) |
-| short runs: power (mW) | 4.29 | 3.92 | 4.84 |
-| model error against the settling run / short runs (%) | 7.3 / 1.7 | 2.5 / 2.7 | 12.9 / 6.4 |
-| loop bench CPU minutes | 12.4 | 11.1 | 19.6 |
+| ring at vmid (MHz) | 804.1 | 789.7 | 809.9 |
+| oscillator gain between vlo and vhi (MHz/V) | 511 | 372 | 763 |
+| count difference D over 128 cycles, pump code | 15, 4 | 11, 7 | 24, 0 |
+| filter R, C1, C2 from its impedance (kΩ, pF, pF) | 11.17, 28.07, 1.811 | 13.25, 31.49, 2.031 | 9.42, 24.83, 1.604 |
+| pump gain up / down near zero skew (µA) | 24.06 / 29.05 | 34.16 / 38.48 | 15.14 / 19.51 |
+| pump zero-charge offset (ps) | −14.2 | −24.8 | −47.4 |
+| PFD reset pulse (ps) | 384 | 480 | 327 |
+| settling run: cycles after the step to lock | 86 | 80 | 80 |
+| settling run: static phase error (ps) | −16.45 | −20.04 | −31.36 |
+| short runs: count, correction sign (cycles judged +, −) | N, right (5, 5) | N, right (6, 4) | N, right (10, 6) |
+| short runs: power (mW) | 4.822 | 4.389 | 5.453 |
+| model error against the settling run / short runs (%) | 7.92 / 4.07 | 6.53 / 3.73 | 16.85 / 10.39 |
+| loop bench CPU minutes | 12.4 | 10.6 | 20.6 |
 
-These figures are from the schematic, run with `signoff sim signoff/qpll.toml loop --corner CORNER` on 2026-12-22, with the pump and filter of the first loop (icp = 0) and the re-phasing program counter. The pump's up and down gains near zero skew differ by up to 35% at ff_cold, although its currents match within 1% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 from 456 MHz/V, with the zero at 0.4 of the crossover.
-
-The whole-transistor settle of the first loop (qpll_analog whole for 82.5 cycles after the 1 ns step) stays as `make settle CORNER=...`. In the first CI run of the first loop it locked at tt (−11.8 ps, 4.28 mW) and ff_cold (−8.2 ps, 4.83 mW), and at ss_hot the last two ten-cycle means differed by 3.0 ps, so it did not meet the settling rule within its fixed length.
+These figures are from the schematic, run with `signoff sim signoff/qpll.toml loop --corner CORNER` on 2026-12-22 at commit e524cda. The pump's up and down gains near zero skew differ by up to 29% at ff_cold, although its currents match within 1% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16, with the zero at 0.4 of the crossover, and the controller's pump code holds the loop gain as the oscillator gain moves.
 
 ![lock transient at tt](lock_transient.png)
 
-The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py (`make`).
+The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py from `make` on a fresh clone at commit e524cda.
 
-## Blocks
+### Whole-transistor settle
 
-The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
+`make settle CORNER=...` runs qpll_analog whole on transistors for 82 cycles after the 1 ns step, from the same preset, and judges the last two ten-cycle means against the same 2 ps rule. It is kept out of CI for its cost. It was run once at every corner by hand on 2026-12-22 at commit f46b3ee, with the three-bit pump and the filter presets, before the buffer's output stage was widened.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked within 82 cycles | yes | no | no |
+| change of the ten-cycle mean over the last ten cycles (ps) | −0.56 | −2.84 | 15.04 |
+| static phase error, last ten cycles (ps) | +6.23 | −23.8 | −34.9 |
+| power (mW) | 4.531 | 4.114 | 5.143 |
+| CPU minutes | 20.4 | 17.3 | 32.4 |
+
+At ss_hot and ff_cold the ten-cycle mean was still moving at the end of the run, so the settle did not meet its rule within its fixed length. A longer run was not made, and these two results stand as failures of that make target.
+
+## Block benches
+
+Each block bench measures what it needs at its own corner and shares nothing with the others. The figures in this section are from the schematic, or from the model where a table says so, run with `signoff sim signoff/qpll.toml BENCH --corner CORNER` on 2026-12-22.
+
+### Pump and detector (bench/pump.py)
+
+pfd, charge_pump and loop_filter with bias_gen, the reference through ref_buffer and the feedback through two kit inverters. The bench first measures the ring's gain between vlo and vhi on the band the controller's search picks and sets the pump code by the controller's rule. It then holds vctrl at 0.45, 0.85 and 1.25 V and at the lock point, steps the feedback skew through 0, ±100 and ±200 ps, and takes the zero-charge offset from the pump's net charge per cycle. A ten-cycle run with vctrl free at the zero-charge skew gives the ripple, the reset pulse and the reference spur, which is the largest vctrl harmonic over five cycles turned into a sideband with the measured gain. The project's own rows hold the offsets at 0.45, 0.85 and 1.25 V to the static phase error limit. Runs at commit 2fddbb3.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, gain between vlo and vhi (MHz/V), pump code | 10, 511, 4 | 16, 372, 7 | 6, 763, 0 |
+| charge gain near zero skew (µA) | 29.0 | 39.3 | 18.9 |
+| zero-charge offset at 0.45 / 0.85 / 1.25 V (ps) | −20.2 / −23.6 / −34.8 | −56.3 / −42.0 / −30.3 | −60.1 / −64.9 / −54.5 |
+| zero-charge offset at the lock point (ps) | −24.5 | −41.1 | −58.3 |
+| vctrl ripple, peak to peak (mV) | 2.93 | 1.98 | 3.61 |
+| reference spur (dBc) | −65.3 | −72.1 | −56.0 |
+| PFD reset pulse (ps) | 333 | 411 | 248 |
+| CPU minutes | 2.24 | 2.16 | 2.37 |
+
+A copy of charge_pump with the dummy follower's inputs swapped (tests/faults/follower_inputs_swapped.patch, a planted test bug) must fail the offset row at 1.25 V, which is how CI checks that the bench catches that slip.
+
+### Buffer (bench/buffer.py)
+
+ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF each, the I buffer's prescaler and the Q buffer's dummy prescaler, and iq_detector, with the top level's wire estimates. vctrl is held at 0.472 of the supply, the band comes from the controller's search in the same deck, and the duty cycle of each output is averaged over eight cycles after 50 ns. duty_pct is the output further from 50%. The specification's duty row runs 20 mismatch samples at tt, and the project's own row runs 20 more at ss_hot, because the untrimmed duty cycle is widest there. Runs at commit e524cda.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band | 10 | 17 | 6 |
+| duty cycle of clk_i / clk_q, no mismatch (%) | 49.20 / 49.22 | 50.54 / 50.54 | 49.27 / 49.24 |
+| power of one buffer (mW) | 1.38 | 1.30 | 1.54 |
+| CPU minutes of one run | 0.71 | 0.68 | 1.14 |
+
+With kit mismatch, 20 samples ran at tt and 20 at ss_hot, and one at each corner stopped in the bench before two fixes to its decks: sample 14 at ss_hot on a runaway first Newton step, cured by 1 TΩ node shunts, and sample 9 at tt on a band search window too short for its buffers' start-up, now 20 ns. Over the 19 samples of each run the worst output has a mean of 48.79% and a standard deviation of 0.66% at tt, so three sigma spans 46.82 to 50.76%, and a mean of 50.85% with 0.76% at ss_hot, which spans 48.57 to 53.13%. Both rows miss the 47.5 to 52.5% limit. The Q output spreads more than the I output (0.92% against 0.54% at tt). In the four worst samples of an earlier tt run, with the narrower output stage, a hand run that wrote the inner nodes showed the ring's own Q crossing 1.1 to 1.9% from 50%, which the buffer passed on.
+
+### Ring (bench/ring.py)
+
+ring_core with replica_bias and bias_gen, both buffers with 200 fF and their prescaler loads, and the top level's wire estimates. Every band from 0 to 31 runs at vctrl = 0.45 V and 1.25 V (64 runs of 25 ns, two at a time), and the frequency is the mean over 12 to 25 ns. The bench fails if a band gives no edges, has not settled, or does not rise with vctrl. band_overlap is the least overlap of adjacent bands that reach into 600 to 800 MHz, (f_k(1.25 V) − f_k+1(0.45 V)) over the mean of those two frequencies. Runs at commit fddd6a2 (the ring bench's own branch, before the buffer's output stage was widened), and `make tuning` gave the same figures.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0 at 0.45 V (MHz) | 339.9 | 336.0 | 295.0 |
+| band 31 at 1.25 V (MHz) | 1593.5 | 1166.0 | 2267.3 |
+| least overlap of judged bands (%), at band, meeting at (MHz) | 19.7, 11, 852 | 17.9, 15, 764 | 23.4, 3, 642 |
+| bands that reach 800 MHz | 8 to 13 | 14 to 21 | 4 to 8 |
+| band 0 at 1.25 V, band 31 at 0.45 V (MHz) | 542, 1320 | 483, 972 | 601, 1846 |
+| narrowest fine range (band 31, % of its centre) | 18.8 | 18.1 | 20.5 |
+| swing per side, band 0 at 0.45 / 1.25 V (mV) | 500 / 420 | 439 / 373 | 567 / 464 |
+| swing per side, band 31 at 0.45 / 1.25 V (mV) | 348 / 306 | 309 / 268 | 368 / 321 |
+| CPU minutes | 6.5 | 6.1 | 9.2 |
+
+![tuning curves](tuning_curves.png)
+
+The top band at ss_hot reaches 1166 MHz, which leaves the range row met on the schematic but not the 1400 MHz that an extracted ring at 0.57 of its schematic speed needs to reach 800 MHz. The ring has not been re-sized for it yet.
+
+### Model (bench/model.py)
+
+The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. doc/model_bench.md describes the method and its limits. Runs at commit 1110233 (the model bench's own branch); every figure is a model estimate on the schematics.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter, 10 kHz to 25 MHz (ps) | 36.2 | 41.0 | 34.2 |
+| of which ring / pump / filter / PFD / dividers / ref_buffer (ps) | 36.1 / 1.5 / 1.5 / 0.4 / 1.1 / 0.1 | 40.9 / 2.1 / 1.3 / 0.4 / 1.4 / 0.1 | 34.1 / 1.0 / 2.0 / 0.4 / 0.5 / 0.1 |
+| free-running ring at 1 MHz from 800 MHz (dBc/Hz) | −79.2 | −77.7 | −80.5 |
+| cold-start lock, worst over N (µs) | 19.10 | 19.10 | 19.10 |
+| closed-loop bandwidth, worst over N (MHz) | 2.51 | 3.13 | 2.73 |
+| phase margin, least over N (degrees) | 55.3 | 55.7 | 51.3 |
+| CPU minutes | 16.1 | 17.8 | 16.6 |
+
+![phase noise by source at ss_hot](phase_noise.png)
+
+The ring sets the jitter at every corner, and the other sources add 1 to 2 ps each, so the jitter row misses by a factor of three and the ring's noise misses its stretch row by about 20 dB. The bandwidth leaves its stretch window at every corner. The lock time is the controller's own sequence and hardly depends on the loop.
+
+### Quadrature (bench/quad.py)
+
+ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code. trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. Runs at commits 9aa9d11 (corners) and 0ddc28e (samples), on the quad bench's own branch.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, ring frequency (MHz) | 10, 803.5 | 16, 790.0 | 6, 809.5 |
+| untrimmed error (degrees) | 0.010 | −0.082 | −0.042 |
+| detector threshold, chop low / high (degrees) | +0.060 / −0.065 | +0.055 / −0.068 | +0.052 / −0.074 |
+| codes found, chop low / high / applied | 0 / 0 / 0 | 0 / 0 / 0 | −2 / 0 / −1 |
+| error after trim (degrees) | 0.0085 | 0.049 | 0.120 |
+| largest trim step at 800 MHz (degrees) | 0.234 | 0.405 | 0.226 |
+| trim full scale (degrees) | 25.6 | 37.5 | 15.8 |
+| CPU minutes | 4.8 | 4.5 | 5.5 |
+
+With kit mismatch, ten samples at tt end from −2.03° to +2.14° after trim, so two miss the ±2° limit. Their untrimmed errors span −2.15° to +3.87°, and the least bank margin is 6.7°. The mean of the detector's two chop thresholds spans −1.80° to +2.03°, against the 0.3° in the budget, and the error after trim follows it within 0.2°, so the detector's own offset under mismatch, which chopping leaves, sets the result. The review's finding on the detector's front-end chains (FL-5 in the design review) has not been repaired yet.
+
+## Cell characterisation
+
+The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner before the controller, the three-bit pump and the wider buffer output stage, on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
 
 The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump deck figures are from its runs after the PFD's reset gained the cp_en hold.
 
@@ -100,18 +274,17 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 
 ## Simulation cost
 
-One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The whole loop deck at tt holds 876 devices in qpll_analog and took 2295 s of transient analysis for 80,657 timepoints, which is 32.5 µs a device-step with three loop runs sharing the machine. The bench of that run counted only 577 devices, because it counted each kit cell as one; it now counts their transistors.
+One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The short runs of the loop bench hold 959 devices and cost 20.3 µs a device-step at tt and 33.2 µs at ff_cold in the runs above, with other benches sharing the machine.
 
-| run | CPU minutes |
-|---|---|
-| loop bench at tt, all its runs (second CI run) | 45.3 |
-| loop bench at ss_hot, all its runs | 37.8 (38.2 in the second CI run) |
-| whole-loop transient at tt | 38.2 |
-| whole-loop transient at ss_hot | 33.6 |
-| whole-loop transient at ff_cold (103,526 timepoints) | 73.3 |
-| first CI run (`.ci/run` on a fresh clone), user CPU | 158.6 |
-| first CI run, wall clock on 8 cores | 78.0 |
+| bench | runs in CI | CPU minutes of one run (tt, ss_hot, ff_cold) |
+|---|---|---|
+| loop | one a corner | 12.4, 10.6, 20.6 |
+| pump | one a corner | 2.2, 2.2, 2.4 |
+| buffer | one a corner, 20 samples at tt, 20 at ss_hot | 0.7, 0.7, 1.1 |
+| ring | one a corner | 6.5, 6.1, 9.2 |
+| model | one a corner | 16.1, 17.8, 16.6 |
+| quad | one a corner, 10 samples at tt | 4.8, 4.5, 5.5 |
+| logic | once | 0.9 |
+| whole-transistor settle (`make settle`, not in CI) | by hand | 20.4, 17.3, 32.4 |
 
-The bench printed its total CPU time only at ss_hot, because it stopped at the measurement at tt and ff_cold in that run; its band search, gain and pump runs took about 4 minutes there.
-
-The loop bench exceeds the plan's 30 CPU minutes a corner at every corner, and more than doubles it at ff_cold. The three corners run in parallel, so CI stays within its time, but the two-run scheme (a behavioural settling run and ten cycles on transistors) will be needed once more benches and the faults join CI. The program counter's 220 transistors of kit cells are the largest single share of the deck.
+In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row at three corners and the logic bench once. Adding the runs above gives about 44 CPU minutes for the loop, 7 for the pump, 31 for the buffer, 22 for the ring, 51 for the model, 63 for the quad bench, 1 for the logic bench and 8 for the faults, about 227 in all. That is over the 150 CPU minutes that CI aims at, so the wall time on 8 cores is at least 28 minutes.
