@@ -239,6 +239,26 @@ def resource_cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def run_setting(corner, folder, cells):
+    """Header, run folder, netlist and supply of a run: signoff's, or a hand run's at a corner.
+
+    A hand run reads build/corner and build/netlist, and writes into folder.
+    """
+    if not corner:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
+    header = str(ROOT / "build" / "corner" / f"{corner}.spice")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "netlist_in.spice"
+    netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+                                 for cell in cells if (ROOT / "build" / "netlist" / f"{cell}.spice").exists()))
+    vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
+    # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
+    shutil.copy(Path(PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
+    return header, str(folder), str(netlist), vdd
+
+
 def code_drivers(codes, vdd_node="vstim"):
     """Static controller outputs through kit inverters, one inverter for each bus level."""
     lines = []
@@ -801,22 +821,8 @@ def main():
     parser.add_argument("--whole", action="store_true", help="run the whole-transistor settle instead")
     args = parser.parse_args()
 
-    if args.corner:
-        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        folder = args.dir or str(ROOT / "build" / ("settle" if args.whole else "loop") / args.corner)
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        netlist = Path(folder) / "netlist_in.spice"
-        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-                                     for cell in CELLS
-                                     if (ROOT / "build" / "netlist" / f"{cell}.spice").exists()))
-        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
-        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
-        shutil.copy(Path(PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", Path(folder) / ".spiceinit")
-    else:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+    kind = "settle" if args.whole else "loop"
+    header, folder, netlist, vdd = run_setting(args.corner, args.dir or ROOT / "build" / kind / str(args.corner), CELLS)
     stand_ins = CELLS if args.stand_in == "all" else [c for c in args.stand_in.split(",") if c]
 
     cells = cell_library(netlist, stand_ins)

@@ -15,7 +15,6 @@ import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -646,23 +645,10 @@ def main():
     parser.add_argument("--dir", help="run folder when run by hand")
     args = parser.parse_args()
 
-    if args.corner:
-        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        folder = Path(args.dir or ROOT / "build" / "model" / args.corner)
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "netlist_in.spice"
-        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-                                     for cell in CELLS))
-        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
-        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
-        shutil.copy(Path(loop.PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
-        corner = args.corner
-    else:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "")
+    header, folder, netlist, vdd = loop.run_setting(args.corner, args.dir or ROOT / "build" / "model" / str(args.corner),
+                                                    CELLS)
+    folder = Path(folder)
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER", "")
     cells = loop.cell_library(netlist, [])
     bench = ModelBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
 

@@ -1,9 +1,6 @@
 """Pump bench of qpll, as a signoff command bench or by hand with --corner."""
 
 import argparse
-import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -17,7 +14,7 @@ import measure  # noqa: E402
 import pump_measure  # noqa: E402
 from loop import (CELLS as LOOP_CELLS, FREF, TARGET, Bench, BenchError, band_search,  # noqa: E402
                   bias_levels, cell_library, code_drivers, gain_rule, library_text, resource_cpu,
-                  ring_frequency, top_level)
+                  ring_frequency, run_setting, top_level)
 
 CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core", "replica_bias", "cml_to_cmos",
          "prescaler"]
@@ -141,21 +138,8 @@ def main():
     parser.add_argument("--dir", help="run folder when run by hand")
     args = parser.parse_args()
 
-    if args.corner:
-        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        folder = Path(args.dir or ROOT / "build" / "pump" / args.corner)
-        folder.mkdir(parents=True, exist_ok=True)
-
-        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
-        netlist = folder / "netlist_in.spice"
-        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
-        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
-    else:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+    header, folder, netlist, vdd = run_setting(args.corner, args.dir or ROOT / "build" / "pump" / str(args.corner),
+                                               CELLS)
     bench = Bench(header, library(netlist), folder, vdd)
 
     # ring gain on the band the controller picks, between the filter's two preset levels, as the

@@ -5,9 +5,6 @@ from build/corner and the cells from build/netlist.
 """
 
 import argparse
-import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -18,9 +15,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
 import ring_measure  # noqa: E402
 from loop import (RING_CELLS, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
-                  resource_cpu, ring_job, top_level)
+                  resource_cpu, ring_job, run_setting, top_level)
 
-PDK_ROOT = os.environ["PDK_ROOT"]
 BANDS = 32
 PARALLEL = 2
 TARGET = 800e6
@@ -66,21 +62,8 @@ def main():
     parser.add_argument("--dir", help="run folder when run by hand")
     args = parser.parse_args()
 
-    if args.corner:
-        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        folder = args.dir or str(ROOT / "build" / "ring" / args.corner)
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        netlist = Path(folder) / "netlist_in.spice"
-        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-                                     for cell in RING_CELLS))
-        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
-        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
-        shutil.copy(Path(PDK_ROOT) / "sky130A/libs.tech/ngspice/spinit", Path(folder) / ".spiceinit")
-    else:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+    header, folder, netlist, vdd = run_setting(args.corner, args.dir or ROOT / "build" / "ring" / str(args.corner),
+                                               RING_CELLS)
 
     cells = cell_library(netlist, [])
     bench = Bench(header, library_text(cells, RING_CELLS) + "\n" + top_level(), folder, vdd)
