@@ -87,17 +87,18 @@ def crossings(t, v, level, edge="rise"):
     return t[hits] + fraction * (t[hits + 1] - t[hits])
 
 
-def _edges(edges, name):
+def increasing_edges(edges, name, error=None):
+    """Edge times as an array, or error (MeasureError by default) unless finite and increasing."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise MeasureError(f"{name} edges must be finite and increasing")
+        raise (error or MeasureError)(f"{name} edges must be finite and increasing")
     return edges
 
 
 def pair_edges(ref_edges, fb_edges, period):
     """Reference edges that have a feedback partner, and their errors t_fb - t_ref."""
-    ref_edges = _edges(ref_edges, "reference")
-    fb_edges = _edges(fb_edges, "feedback")
+    ref_edges = increasing_edges(ref_edges, "reference")
+    fb_edges = increasing_edges(fb_edges, "feedback")
     if not period > 0:
         raise MeasureError("reference period must be positive")
     if len(fb_edges) == 0:
@@ -124,7 +125,7 @@ def pfd_errors(ref_edges, fb_edges, period):
 
 def mean_frequency(edges, t0, t1):
     """Mean frequency of the edges that fall within [t0, t1]."""
-    edges = _edges(edges, "clock")
+    edges = increasing_edges(edges, "clock")
     if not t1 > t0:
         raise MeasureError("frequency window must have t1 after t0")
     inside = edges[(edges >= t0) & (edges <= t1)]
@@ -213,8 +214,8 @@ def first_lock(errors, first_after_step, ring_hz, target_hz, least=RUN_CYCLES):
 
 def counts_between(ring_edges, fb_edges):
     """Ring edges after each feedback edge up to and including the next one."""
-    ring_edges = _edges(ring_edges, "ring")
-    fb_edges = _edges(fb_edges, "feedback")
+    ring_edges = increasing_edges(ring_edges, "ring")
+    fb_edges = increasing_edges(fb_edges, "feedback")
     if len(fb_edges) < 2:
         raise MeasureError("counting needs two feedback edges")
     if ring_edges[0] > fb_edges[0] or ring_edges[-1] < fb_edges[-1]:
@@ -230,7 +231,7 @@ def pump_steps(t, vctrl, ref_edges, errors, reset, settle=0.5e-9, span=2.5e-9):
     averaged over span after the pulses end (reset later than the later edge).
     """
     t, vctrl = _series(t, vctrl)
-    ref_edges = _edges(ref_edges, "reference")
+    ref_edges = increasing_edges(ref_edges, "reference")
     errors = np.asarray(errors, dtype=float)
     if errors.shape != ref_edges.shape:
         raise MeasureError("one phase error is needed for every reference edge")

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from detector import IqDetector  # noqa: E402
+from measure import increasing_edges  # noqa: E402
 
 CODE_LIMIT = 63
 TRIM_WAIT = 16
@@ -23,20 +24,13 @@ class QuadMeasureError(ValueError):
     pass
 
 
-def _edges(edges, name):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise QuadMeasureError(f"{name} edges must be finite and increasing")
-    return edges
-
-
 def edge_errors_deg(i_edges, q_edges, period):
     """Phase of each clk_q edge after the clk_i edge before it, less 90 degrees.
 
     Positive means clk_q is late. Edges of one direction are given for both phases.
     """
-    i_edges = _edges(i_edges, "clk_i")
-    q_edges = _edges(q_edges, "clk_q")
+    i_edges = increasing_edges(i_edges, "clk_i", QuadMeasureError)
+    q_edges = increasing_edges(q_edges, "clk_q", QuadMeasureError)
     if not period > 0:
         raise QuadMeasureError("period must be positive")
     if len(i_edges) == 0 or len(q_edges) == 0:
