@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle phase-noise tuning check test clean
+.PHONY: all netlists corners cells loop settle quad-timing phase-noise tuning check test clean
 
 all: netlists loop
 
@@ -39,6 +39,12 @@ loop: netlists
 # whole-transistor settle, over 30 minutes a corner, so kept out of CI
 settle: netlists corners
 	$(PYTHON) bench/loop.py --whole --corner $(CORNER) | tee build/settle_$(CORNER).txt
+
+# quad bench with the trim code jump and chop change on the controller's timing, kept out of CI
+N ?= 16
+
+quad-timing: netlists corners
+	$(PYTHON) bench/quad.py --timing --corner $(CORNER) --divide $(N) | tee build/quad_timing_$(CORNER)_n$(N).txt
 
 # phase noise by source, drawn from a hand run of the model bench
 NOISE_CORNER ?= ss_hot

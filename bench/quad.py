@@ -265,8 +265,6 @@ def main():
     if not 12 <= args.divide <= 16:
         parser.error("N runs from 12 to 16")
     target = args.divide * FREF
-    # band_search aims at the loop bench's target
-    loop.TARGET = target
 
     if args.corner:
         header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
@@ -290,7 +288,7 @@ def main():
     cells = loop.cell_library(netlist, [])
     bench = loop.Bench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
     vmid = bias_levels(bench)[0]
-    band, f_mid = band_search(bench, vmid)
+    band, f_mid = band_search(bench, vmid, target)
 
     errors, period, data = code_errors(bench, "table", band, vmid, TABLE_CODES, CODE_HOLD)
     swing = ring_swing(data, RING_START)
