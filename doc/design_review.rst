@@ -179,7 +179,7 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
    * - RP-3
      - One trim search on the controller's timing is 336 reference cycles, too long for CI on transistors, and a search from a static threshold can't show the averager's settling.
      - high
-     - Per sample, the error against code on ring and buffers in one code-stepping transient and the detector's threshold in each chop state; the search runs in the model and the final error is measured on transistors. The run on the controller's timing (a code jump with a chop change) is built but runs by hand only, and has not been made at every corner or at 600 MHz.
+     - Per sample, the error against code on ring and buffers in one code-stepping transient and the detector's threshold in each chop state; the search runs in the model and the final error is measured on transistors. The run on the controller's timing (a code jump with a chop change) runs by hand (`make quad-timing`). At tt and ff_cold the decision 16 cycles later matched the settled one, and at ss_hot, at 800 and 600 MHz, the landing code fell within 0.023° of the threshold, too close to decide.
      - quad bench at every corner and ten samples at tt (about 5 CPU minutes a run).
    * - RP-4
      - A top band of 1300 MHz at ss_hot gives 780 MHz at 0.6 of its speed, and tables fitted to the schematic ring would all move with the extracted ring.

@@ -234,6 +234,18 @@ ring_core with replica_bias and bias_gen, both buffers with their prescaler load
 
 With kit mismatch, ten samples at tt end from −2.03° to +2.14° after trim, so two miss the ±2° limit. Their untrimmed errors span −2.15° to +3.87°, and the least bank margin is 6.7°. The mean of the detector's two chop thresholds spans −1.80° to +2.03°, against the 0.3° in the budget, and the error after trim follows it within 0.2°, so the detector's own offset under mismatch, which chopping leaves, sets the result. The review's finding on the detector's front-end chains (FL-5 in the design review) has not been repaired yet.
 
+`make quad-timing CORNER=... N=...` adds one run on the controller's timing: the code jumps from a bank end in the chop-low state to a landing code in the chop-high state one flop delay after a reference edge, and the detector's decision 16 reference cycles later is compared with the settled one, which is the measured error at the landing code against the chop-high threshold. It was run by hand on 2026-12-22 at commit cc0b1e0 (the 600 MHz run after the fix that lets the bench search the band for its own N).
+
+| figure | tt | ss_hot | ff_cold | ss_hot, N = 12 |
+|---|---|---|---|---|
+| jump | −63 to 0 | −63 to 0 | −63 to 0 | −63 to 0 |
+| landing error less the chop-high threshold (degrees) | +0.056 | −0.023 | +0.165 | −0.008 |
+| decision 16 cycles later, settled decision | 1, 1 | 1, 0 | 1, 1 | 1, 0 |
+| first cycle from which the decision stays settled | 6 | none within 16 | 4 | none within 16 |
+| CPU minutes | 10.6 | 10.4 | 11.0 | 9.1 |
+
+At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. The bench picks the landing code from the measured table, and a landing code further from the threshold is still to be chosen. Three mismatch samples at ff_cold with N = 12, for the trim's full scale, stopped in ngspice on a runaway first Newton step in their detector and table runs, the failure that the buffer bench's node shunts cure, so that case has no figure yet.
+
 ## Cell characterisation
 
 The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner before the controller, the three-bit pump and the wider buffer output stage, on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
