@@ -234,7 +234,7 @@ ring_core with replica_bias and bias_gen, both buffers with their prescaler load
 
 With kit mismatch, ten samples at tt end from −2.03° to +2.14° after trim, so two miss the ±2° limit. Their untrimmed errors span −2.15° to +3.87°, and the least bank margin is 6.7°. The mean of the detector's two chop thresholds spans −1.80° to +2.03°, against the 0.3° in the budget, and the error after trim follows it within 0.2°, so the detector's own offset under mismatch, which chopping leaves, sets the result. The review's finding on the detector's front-end chains (FL-5 in the design review) has not been repaired yet.
 
-`make quad-timing CORNER=... N=...` adds one run on the controller's timing: the code jumps from a bank end in the chop-low state to a landing code in the chop-high state one flop delay after a reference edge, and the detector's decision 16 reference cycles later is compared with the settled one, which is the measured error at the landing code against the chop-high threshold. It was run by hand on 2026-12-22 at commit cc0b1e0 (the 600 MHz run after the fix that lets the bench search the band for its own N).
+`make quad-timing CORNER=... N=...` adds one run on the controller's timing: the code jumps from a bank end in the chop-low state to a landing code in the chop-high state one flop delay after a reference edge, and the detector's decision 16 reference cycles later is compared with the settled one, which is the measured error at the landing code against the chop-high threshold. It was run by hand on 2026-12-22 at commit 9d6274e, and the 600 MHz run at 985641a, whose fix lets the bench search the band for its own N.
 
 | figure | tt | ss_hot | ff_cold | ss_hot, N = 12 |
 |---|---|---|---|---|
