@@ -62,7 +62,7 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 | command | what it does | time |
 |---|---|---|
 | `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 10.5 minutes wall and 13 CPU minutes on a fresh clone, on a shared 8-core machine |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | about 227 CPU minutes by the sum of the benches' runs in the datasheet, so at least 28 minutes wall on 8 cores |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 35.5 minutes wall and 229 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 41b7028), over the 30 minutes aimed at |
 
 Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 

@@ -299,4 +299,4 @@ One device-step is one device (transistor, resistor or capacitor, kit cells coun
 | logic | once | 0.9 |
 | whole-transistor settle (`make settle`, not in CI) | by hand | 20.4, 17.3, 32.4 |
 
-In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row at three corners and the logic bench once. Adding the runs above gives about 44 CPU minutes for the loop, 7 for the pump, 31 for the buffer, 22 for the ring, 51 for the model, 63 for the quad bench, 1 for the logic bench and 8 for the faults, about 227 in all. That is over the 150 CPU minutes that CI aims at, so the wall time on 8 cores is at least 28 minutes.
+In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row at three corners and the logic bench once. Adding the runs above gives about 44 CPU minutes for the loop, 7 for the pump, 31 for the buffer, 22 for the ring, 51 for the model, 63 for the quad bench, 1 for the logic bench and 8 for the faults, about 227 in all. That is over the 150 CPU minutes that CI aims at. `.ci/run` on a fresh clone at commit 41b7028, with an empty HOME on this 8-core machine, took 35.5 minutes wall and 229 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list.
