@@ -248,7 +248,8 @@ def run_setting(corner, folder, cells):
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"],
                 float(os.environ["SIGNOFF_VDD"]))
     header = str(ROOT / "build" / "corner" / f"{corner}.spice")
-    folder = Path(folder)
+    # absolute, because decks include files by their path from inside the folder
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist_in.spice"
     netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()

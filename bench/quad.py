@@ -5,9 +5,6 @@ sample), taking the header from build/corner and the cells from build/netlist.
 """
 
 import argparse
-import os
-import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -266,24 +263,11 @@ def main():
         parser.error("N runs from 12 to 16")
     target = args.divide * FREF
 
-    if args.corner:
-        header = str(ROOT / "build" / "corner" / f"{args.corner}.spice")
-        tag = args.corner if args.divide == loop.N else f"{args.corner}_n{args.divide}"
-        tag += "" if args.seed is None else f"_seed{args.seed}"
-        folder = Path(args.dir or ROOT / "build" / "quad" / tag)
-        folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "netlist_in.spice"
-        netlist.write_text("\n".join((ROOT / "build" / "netlist" / f"{cell}.spice").read_text() for cell in CELLS))
-        if args.seed is not None:
-            header = header_with_seed(header, args.seed, folder)
-        vdd = float(re.search(r"\.param vdd=(\S+)", Path(header).read_text()).group(1))
-        # signoff gives its runs the kit's ngspice settings, which move the ring by about 10%
-        shutil.copy(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit", folder / ".spiceinit")
-    else:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+    tag = str(args.corner) if args.divide == loop.N else f"{args.corner}_n{args.divide}"
+    tag += "" if args.seed is None else f"_seed{args.seed}"
+    header, folder, netlist, vdd = loop.run_setting(args.corner, args.dir or ROOT / "build" / "quad" / tag, CELLS)
+    if args.corner and args.seed is not None:
+        header = header_with_seed(header, args.seed, folder)
 
     cells = loop.cell_library(netlist, [])
     bench = loop.Bench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
