@@ -25,6 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model"), str(ROOT / "tests" / "logic")]
 
+import filter_sizing  # noqa: E402
 import loop  # noqa: E402
 import loop_model  # noqa: E402
 import loop_response  # noqa: E402
@@ -68,7 +69,7 @@ def instance(ports, name, cell, **nets):
 
 
 def icp_codes(code):
-    return {f"icp{bit}": (code >> bit) & 1 for bit in range(3)}
+    return {f"icp{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
 def stretch_window(row):
@@ -86,6 +87,11 @@ def wire(net):
         if len(fields) == 4 and fields[0] == f"cw_{net}":
             return f"{fields[0]} {fields[1]} 0 {fields[3]}"
     raise BenchError(f"qpll_analog has no wire estimate on {net}")
+
+
+def design_gain():
+    """Icp Kvco / N of the design point for which the filter is sized."""
+    return filter_sizing.pump_current(filter_sizing.DESIGN_CODE) * filter_sizing.DESIGN_KVCO / 16
 
 
 def worst_inside(values, low, high):
@@ -699,6 +705,7 @@ def main():
         state["vlock"] = lock_point(grid, rows[state["band"]], output)
         state["kvco"] = local_gain(grid, rows[state["band"]], state["vlock"])
         state["icp"] = params.icp(state["code"])
+        state["gain_error"] = state["icp"] * state["kvco"] / n / design_gain() - 1
         state["bandwidth"], state["margin"], _ = loop_response.loop_figures(
             state["icp"], state["kvco"], n, r, c1, c2, FREF)
     cold = cold_starts(folder / "logic", params, corner)
@@ -711,6 +718,7 @@ def main():
         print(f"n{n}_kvco_mhz_per_v = {state['kvco'] / 1e6:.1f}")
         print(f"n{n}_bandwidth_mhz = {state['bandwidth'] / 1e6:.3f}")
         print(f"n{n}_phase_margin_deg = {state['margin']:.1f}")
+        print(f"n{n}_loop_gain_pct = {100 * state['gain_error']:+.1f}")
         print(f"n{n}_lock_us = {cold[n]['lock_us']:.2f}")
         print(f"n{n}_lock_band = {cold[n]['band']}")
         print(f"n{n}_lock_icp_code = {cold[n]['icp']}")
@@ -718,6 +726,7 @@ def main():
     bandwidth = worst_inside([state["bandwidth"] / 1e6 for state in settings.values()], low, high)
     print(f"bandwidth_mhz = {bandwidth:.3f}")
     print(f"phase_margin_deg = {min(state['margin'] for state in settings.values()):.1f}")
+    print(f"loop_gain_pct = {100 * max((state['gain_error'] for state in settings.values()), key=abs):.1f}")
     print(f"lock_us = {max(figures['lock_us'] for figures in cold.values()):.2f}")
 
     # free-running ring at the lock point of N = 16

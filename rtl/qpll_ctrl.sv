@@ -1,5 +1,5 @@
 module qpll_ctrl #(
-    parameter int GAIN_TARGET = 128
+    parameter int GAIN_TARGET = 192
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -22,7 +22,7 @@ module qpll_ctrl #(
     output logic       iq_chop,
     output logic [4:0] band,
     output logic [2:0] swallow,
-    output logic [2:0] icp,
+    output logic [3:0] icp,
     output logic [5:0] trim_i,
     output logic [5:0] trim_q
 );
@@ -55,13 +55,14 @@ module qpll_ctrl #(
     localparam logic [2:0] ADDR_TRIM = 3'd3;
     localparam logic [2:0] ADDR_STATUS = 3'd4;
     localparam logic [2:0] ADDR_COUNT = 3'd5;
+    localparam logic [2:0] ADDR_PUMP = 3'd6;
 
     logic       run;
     logic       band_manual;
     logic       trim_manual;
     logic       relock_enable;
     logic       icp_manual;
-    logic [2:0] icp_written;
+    logic [3:0] icp_written;
     logic [4:0] divide;
     logic [4:0] band_written;
     logic [6:0] trim_written;
@@ -83,7 +84,7 @@ module qpll_ctrl #(
     logic [8:0] count_mid;
 
     logic [8:0] count_lo;
-    logic [2:0] icp_measured;
+    logic [3:0] icp_measured;
 
     logic [8:0] last_count;
     logic [3:0] windows_open;
@@ -150,18 +151,18 @@ module qpll_ctrl #(
 
     // pump code from the gain measurement
     logic signed [9:0] gain_delta;
-    logic [2:0]        icp_rule;
+    logic [3:0]        icp_rule;
 
     assign gain_delta = $signed({1'b0, window_count}) - $signed({1'b0, count_lo});
 
-    // round(GAIN_TARGET / D) - 5, clamped to 0..7, as the number of k in 6..12 with 2 GAIN_TARGET >= (2k - 1) D
+    // round(GAIN_TARGET / D) - 5, clamped to 0..15, as the number of k in 6..20 with 2 GAIN_TARGET >= (2k - 1) D
     always_comb begin
-        icp_rule = 3'd7;
+        icp_rule = 4'd15;
         if (gain_delta > 0) begin
-            icp_rule = 3'd0;
-            for (int k = 6; k <= 12; k++)
+            icp_rule = 4'd0;
+            for (int k = 6; k <= 20; k++)
                 if (2 * GAIN_TARGET >= (2 * k - 1) * int'(gain_delta))
-                    icp_rule = icp_rule + 3'd1;
+                    icp_rule = icp_rule + 4'd1;
         end
     end
 
@@ -239,21 +240,23 @@ module qpll_ctrl #(
             trim_manual <= 1'b0;
             relock_enable <= 1'b1;
             icp_manual <= 1'b0;
-            icp_written <= 3'd3;
+            icp_written <= 4'd7;
             divide <= 5'd16;
             band_written <= 5'd0;
             trim_written <= 7'sd0;
             bad_write <= 1'b0;
         end else if (reg_write) begin
             case (reg_addr)
-                // the written pump code applies only while icp_manual is set, else the measured one
                 ADDR_CONTROL: begin
                     run <= reg_wdata[0];
                     band_manual <= reg_wdata[1];
                     trim_manual <= reg_wdata[2];
                     relock_enable <= reg_wdata[3];
+                end
+                // the written pump code applies only while icp_manual is set, else the measured one
+                ADDR_PUMP: begin
                     icp_manual <= reg_wdata[4];
-                    icp_written <= reg_wdata[7:5];
+                    icp_written <= reg_wdata[3:0];
                 end
                 ADDR_DIVIDE: begin
                     if (divide_valid)
@@ -299,7 +302,7 @@ module qpll_ctrl #(
             compare_count <= '0;
             count_mid <= '0;
             count_lo <= '0;
-            icp_measured <= 3'd3;
+            icp_measured <= 4'd7;
             window_start <= '0;
             last_count <= '0;
             windows_open <= '0;
@@ -569,7 +572,8 @@ module qpll_ctrl #(
 
     always_comb begin
         case (reg_addr)
-            ADDR_CONTROL: reg_rdata = {icp, icp_manual, relock_enable, trim_manual, band_manual, run};
+            ADDR_CONTROL: reg_rdata = {4'b0, relock_enable, trim_manual, band_manual, run};
+            ADDR_PUMP: reg_rdata = {3'b0, icp_manual, icp};
             ADDR_DIVIDE: reg_rdata = {3'b0, divide};
             ADDR_BAND: reg_rdata = {3'b0, band};
             ADDR_TRIM: reg_rdata = {trim_code[6], trim_code};

@@ -19,7 +19,8 @@ vhi vhi 0 {vhi_level}
 vcp_en cp_en 0 {vdd}
 vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
-vicp2 icp2 0 0
+vicp2 icp2 0 {vdd}
+vicp3 icp3 0 0
 vpreset lf_preset 0 0
 vpreset_lo lf_preset_lo 0 0
 vpreset_hi lf_preset_hi 0 0
@@ -30,7 +31,7 @@ vup_b up_b_s 0 {vdd}
 vdn dn_s 0 0
 vdn_b dn_b_s 0 {vdd}
 iib_s ib_s 0 10u
-xcp_s up_s up_b_s dn_s dn_b_s cp_en icp0 icp1 icp2 ib_s vctrl_s vdd 0 charge_pump
+xcp_s up_s up_b_s dn_s dn_b_s cp_en icp0 icp1 icp2 icp3 ib_s vctrl_s vdd 0 charge_pump
 xlf_s vctrl_s vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd 0 loop_filter
 vhold_s vctrl_s 0 0.85
 
@@ -48,7 +49,7 @@ vfb fb_src 0 pwl(0 0 5.000n 0 5.080n {vdd} 15.000n {vdd} 15.080n 0 25.000n 0 25.
 rfb fb_src fb_clk 200
 iib ib 0 10u
 xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd_pump 0 pfd
-xcp up up_b dn dn_b cp_en icp0 icp1 icp2 ib vctrl vdd_pump 0 charge_pump
+xcp up up_b dn dn_b cp_en icp0 icp1 icp2 icp3 ib vctrl vdd_pump 0 charge_pump
 xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd_pump 0 loop_filter
 cw_up up 0 5f
 cw_up_b up_b 0 5f
@@ -71,10 +72,13 @@ let level = v(vdd) - v(ib_s)
 echo "ib_vsg_v = $&level"
 
 * icp, match and window, every code
-foreach code 0 1 2 3 4 5 6 7
-  let bit2 = floor($code / 4)
-  let bit1 = floor(($code - 4 * bit2) / 2)
-  let bit0 = $code - 4 * bit2 - 2 * bit1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code / 8)
+  let bit2 = floor(($code - 8 * bit3) / 4)
+  let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = $code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let level = bit3 * $vhi
+  alter vicp3 dc = $&level
   let level = bit2 * $vhi
   alter vicp2 dc = $&level
   let level = bit1 * $vhi
@@ -115,7 +119,7 @@ foreach code 0 1 2 3 4 5 6 7
   let match = 200 * ($up_high - current[13]) / ($up_high + current[13])
   echo "match_pct_code{$code}_vctrl1.1 = $&match"
   echo "window_drift_pct_code$code = $&drift"
-  if $code = 3
+  if $code = 7
     let icp = 0.5e-6 * ($up_mid + $dn_mid)
     set icp = $&icp
   end
@@ -137,12 +141,13 @@ foreach code 0 1 2 3 4 5 6 7
   echo "follower_worst_mv_code$code = $&worst"
 end
 
-* code 3 from here on
-alter vicp2 dc = 0
+* code 7 from here on
+alter vicp3 dc = 0
+alter vicp2 dc = $vhi
 alter vicp1 dc = $vhi
 alter vicp0 dc = $vhi
 
-* idle leakage and disabled pump, code 3
+* idle leakage and disabled pump, code 7
 alter vup dc = 0
 alter vup_b dc = $vhi
 alter vdn dc = 0
@@ -263,6 +268,6 @@ let width_ps = width * 1e12
 echo "reset_width_ps = $&width_ps"
 meas tran supply avg i(vsup_pump) from=20n to=280n
 let power_uw = -supply * $vhi * 1e6
-echo "power_uw_code3 = $&power_uw"
+echo "power_uw_code7 = $&power_uw"
 .endc
 .end

@@ -22,6 +22,7 @@ ADDR_BAND = 2
 ADDR_TRIM = 3
 ADDR_STATUS = 4
 ADDR_COUNT = 5
+ADDR_PUMP = 6
 
 LOCK = 0x01
 LOST_LOCK = 0x02
@@ -443,9 +444,11 @@ async def divide_relock(bench):
 async def manual(bench):
     case = bench.case
     await bench.start()
-    control = 0x01 | 0x02 | 0x04 | 0x08 | 0x10 | case["icp"] << 5
+    control = 0x01 | 0x02 | 0x04 | 0x08
+    pump = 0x10 | case["icp"]
     await bench.write(ADDR_BAND, case["band"])
     await bench.write(ADDR_TRIM, case["trim"] & 0xFF)
+    await bench.write(ADDR_PUMP, pump)
     await bench.write(ADDR_CONTROL, control)
     check(await bench.wait_lock(40.0), "no lock within 40 us on the written band")
     await bench.plant.cycles(8 * WINDOW)
@@ -457,6 +460,7 @@ async def manual(bench):
     check(out["icp"] == case["icp"], f"icp output {out['icp']}")
     check(out["trim_i"] - out["trim_q"] == case["trim"], f"trim_i {out['trim_i']}, trim_q {out['trim_q']}")
     check(await bench.read(ADDR_CONTROL) == control, "control reads back another value")
+    check(await bench.read(ADDR_PUMP) == pump, "pump reads back another value")
     check(await bench.read(ADDR_BAND) == case["band"], "band reads back another value")
     check(signed8(await bench.read(ADDR_TRIM)) == case["trim"], "trim reads back another value")
 
