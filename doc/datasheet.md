@@ -35,7 +35,7 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 | lf_preset, lf_preset_lo, lf_preset_hi | in | preset vctrl and the filter's C1 node to vmid, vlo or vhi; the PFD is held cleared while any is high |
 | band[4:0] | in | ring band code |
 | swallow[2:0] | in | S = N − 12 |
-| icp[2:0] | in | pump current (5 + icp) × 3 µA, 15 to 36 µA |
+| icp[3:0] | in | pump current (5 + icp) × 2 µA, 10 to 40 µA |
 | trim_i[5:0], trim_q[5:0] | in | load trim of the I and Q buffers |
 | iq_chop | in | detector chop state |
 | ref_clk, fb_clk | out | PFD inputs, for the controller |
@@ -54,16 +54,17 @@ qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk a
 | reg_rdata[7:0] | out | register read, combinational on reg_addr |
 | lock | out | locked |
 | fb_clk, iq_late | in | from qpll_analog |
-| en_bias, en_vco, cp_en, lf_preset, lf_preset_lo, lf_preset_hi, iq_chop, band[4:0], swallow[2:0], icp[2:0], trim_i[5:0], trim_q[5:0] | out | to qpll_analog |
+| en_bias, en_vco, cp_en, lf_preset, lf_preset_lo, lf_preset_hi, iq_chop, band[4:0], swallow[2:0], icp[3:0], trim_i[5:0], trim_q[5:0] | out | to qpll_analog |
 
 | address | register | bits |
 |---|---|---|
-| 0 | control | 0 run (1 after reset), 1 band written, 2 trim written, 3 relock on loss (1 after reset), 4 pump code written, 7:5 written pump code (3 after reset); reads back the pump code in use |
+| 0 | control | 0 run (1 after reset), 1 band written, 2 trim written, 3 relock on loss (1 after reset) |
 | 1 | divide | 4:0 N, 12 to 16 (16 after reset). A value outside 12 to 16 is refused and sets bad_write, a valid one clears it, and a valid write outside idle and bias re-runs band search |
 | 2 | band | 4:0 written band; reads back the band in use |
 | 3 | trim | signed trim code, −63 to 63 (larger values are clamped); positive codes load the I buffer, negative ones the Q buffer |
 | 4 | status | 0 lock, 1 lost lock since run, 2 band_fail, 3 trim_fail, 4 bad_write, 7:5 state (0 idle, 1 bias, 2 band search, 3 gain, 4 closed, 5 locked and trimming, 6 locked, 7 failed) |
 | 5 | count | fb_clk count of the last window, saturated at 255 |
+| 6 | pump | 3:0 written pump code (7 after reset), 4 pump code written; bits 3:0 read back the pump code in use |
 
 ### Sequence
 
@@ -71,17 +72,17 @@ qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk a
 |---|---|---|
 | bias | 50 | en_bias high, then en_vco |
 | band search | 5 or 6 windows of 8 + 64 | successive approximation from band 16 with vctrl preset to vmid and the PFD held, keeping each bit whose count is at most 64, then a count of the neighbouring band; the band whose count lies nearer 64 is kept |
-| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 12 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 128). band_fail is set if the count at vmid is further from 64 than D |
+| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 20 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 192). band_fail is set if the count at vmid is further from 64 than D |
 | close | 8 | vmid preset with cp_en low, so the divider returns to its start, then cp_en rises on a reference edge with the presets released |
 | lock | windows of 64 | lock after two windows in a row that count exactly 64. band_fail if lock has not come after 8 windows |
 | hold | windows of 64 | lock is lost after two windows in a row with any other count, or when the sum of count − 64 since lock reaches ±2. Loss of lock re-runs band search when relock is set |
 | trim | 2 × 6 × (16 + 8) | a binary search from ±32 down to ±1 in each chop state, each step waiting 16 cycles after the code or chop change and voting on 8 detector decisions; the applied code is the mean of the two results. trim_fail is set, with the codes left in place, if either search ends at ±63 |
 
-The logic bench (tests/logic/run.py) runs the RTL in Icarus under cocotb around the sampled loop model (model/loop_model.py, with the detector of model/detector.py), and a reset test fails on any output left unknown after reset. The cases and their figures from `signoff sim signoff/qpll.toml logic` on 2026-12-22 (model, 51 s of CPU) are below. The cold starts use each corner's ring, pump and filter figures from the block benches of the first loop, typed into tests/cases/.
+The logic bench (tests/logic/run.py) runs the RTL in Icarus under cocotb around the sampled loop model (model/loop_model.py, with the detector of model/detector.py), and a reset test fails on any output left unknown after reset. The cases and their figures from `python3 tests/logic/run.py` on 2026-12-22 at the commit that added the fourth pump DAC bit (model, 64 s of CPU) are below. The cold starts use each corner's ring, pump and filter figures from the block benches of the first loop, typed into tests/cases/.
 
 | case | result |
 |---|---|
-| cold start at N = 12 and 16, tt, ss_hot, ff_cold | all lock in 19.1 µs; loop gain within −8.3% (ff_cold, N = 16) to +4.2% (ss_hot, N = 12) of its target |
+| cold start at N = 12 and 16, tt, ss_hot, ff_cold | all lock in 19.1 µs; loop gain within −2.2% (ff_cold, N = 16) to +5.9% (ff_cold, N = 12) of its target |
 | top band 1.5% slow / 10% slow | locks in 17.7 µs / band_fail at 13.7 µs |
 | bottom band 1.5% fast / 10% fast | locks in 19.1 µs / band_fail at 15.1 µs |
 | divide 15 to 16 with the top band 1.9% short | lock lost 0.04 µs after the write |
