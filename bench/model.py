@@ -49,6 +49,7 @@ KICK_SPACING = 6
 BIAS_POINTS = 8
 ISF_ORDER = 4
 INJECTION = 1e-9
+PARALLEL = 4
 LOGIC_CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 CELLS = [cell for cell in loop.CELLS if cell != "iq_detector"]
 
@@ -107,6 +108,24 @@ class ModelBench(loop.Bench):
         self.ports = ports_of(library)
 
     def simulate(self, name, body, control, library="cells.spice"):
+        return self.simulate_many([(name, body, control, library)])[name]
+
+    def simulate_many(self, jobs):
+        """Decks side by side, PARALLEL at a time, and their printed output by name."""
+        printed = {}
+        for first in range(0, len(jobs), PARALLEL):
+            started = [(name, self.start(name, body, control, library))
+                       for name, body, control, library in jobs[first:first + PARALLEL]]
+            for name, process in started:
+                output, errors = process.communicate()
+                text = output + errors
+                (self.folder / f"{name}.log").write_text(text)
+                if process.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
+                    raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
+                printed[name] = output
+        return printed
+
+    def start(self, name, body, control, library):
         deck = self.folder / f"{name}.spice"
         deck.write_text("\n".join([
             f"* qpll model bench: {name}",
@@ -126,12 +145,8 @@ class ModelBench(loop.Bench):
             ".endc",
             ".end",
         ]) + "\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        text = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if result.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
-            raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
-        return result.stdout
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True)
 
     def printed(self, text, names):
         """Values of print lines, in order, for the names asked."""
@@ -202,6 +217,17 @@ def local_gain(grid, row, vctrl, span=0.02):
     return float((np.interp(high, grid, row) - np.interp(low, grid, row)) / (high - low))
 
 
+def ring_frequencies(bench, requests):
+    """Ring frequency by (band, vctrl) for (band, vctrl, tag) requests, PARALLEL runs at a time."""
+    found = {}
+    for first in range(0, len(requests), PARALLEL):
+        group = requests[first:first + PARALLEL]
+        runs = bench.run_many([loop.ring_job(band, level, tag) for band, level, tag in group])
+        for (band, level, tag), (name, data) in zip(group, runs.items()):
+            found[band, level] = loop.ring_run_frequency(data, bench.vdd)
+    return found
+
+
 def plant_file(params, path):
     figures = {field.name: getattr(params, field.name) for field in dataclasses.fields(params)}
     ring = figures.pop("ring")
@@ -254,39 +280,46 @@ def held_ring_body(band, vctrl, held):
     return "\n".join(lines)
 
 
-def isf_run(bench, band, vctrl, period, reuse=False):
-    """One transient with small charge kicks on every ring node, and the phase each leaves."""
+def isf_run(bench, band, vctrl, period):
+    """Transients with small charge kicks on the ring nodes, one node a run, and the phase each kick leaves.
+
+    The waveform of the first run is returned for the operating points, which are taken before its first kick.
+    """
     start = 20e-9
-    kicks = []
-    for index in range(KICKS_PER_NODE * len(RING_NODES)):
-        node = RING_NODES[index % len(RING_NODES)]
-        fraction = (index // len(RING_NODES) + (index % len(RING_NODES)) / len(RING_NODES)) / KICKS_PER_NODE
-        kicks.append((node, start + (index + 1) * KICK_SPACING * period + fraction * period))
-    stop = kicks[-1][1] + (KICK_SPACING + 1) * period
     current = KICK_CHARGE / (0.75 * KICK_WIDTH)
-    sources = []
-    for node in RING_NODES:
-        points = ["0 0"]
-        for name, time in kicks:
-            if name == node:
-                edge = KICK_WIDTH / 4
-                points += [f"{time - 2 * edge:.6e} 0", f"{time - edge:.6e} {current:.6e}",
-                           f"{time + edge:.6e} {current:.6e}", f"{time + 2 * edge:.6e} 0"]
-        sources.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
-    body = loop.ring_body(band, vctrl) + "\n" + "\n".join(sources)
+    edge = KICK_WIDTH / 4
     outputs = " ".join(f"v({node})" for node in RING_NODES)
-    if not reuse:
-        bench.simulate("isf", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf.dat {outputs}"])
-    data = measure.read_wrdata(bench.folder / "isf.dat")
-    time = data["time"]
-    differential = data["v(i_p)"] - data["v(i_n)"]
-    edges = measure.crossings(time, differential, 0.0, "rise")
-    centres = np.array([kick[1] for kick in kicks])
-    steps = noise.kick_phases(edges, centres, before=3, settle=3, after=2)
-    previous = edges[np.searchsorted(edges, centres) - 1]
-    following = edges[np.searchsorted(edges, centres)]
-    phases = 2 * np.pi * (centres - previous) / (following - previous)
-    return data, edges, kicks, phases, steps / KICK_CHARGE
+    jobs, placed = [], []
+    for order, node in enumerate(RING_NODES):
+        kicks = []
+        for count in range(KICKS_PER_NODE):
+            fraction = (count + order / len(RING_NODES)) / KICKS_PER_NODE
+            kicks.append((node, start + (count + 1) * KICK_SPACING * period + fraction * period))
+        stop = kicks[-1][1] + (KICK_SPACING + 1) * period
+        points = ["0 0"]
+        for _, time in kicks:
+            points += [f"{time - 2 * edge:.6e} 0", f"{time - edge:.6e} {current:.6e}",
+                       f"{time + edge:.6e} {current:.6e}", f"{time + 2 * edge:.6e} 0"]
+        body = loop.ring_body(band, vctrl) + "\n" + f"ikick_{node} 0 {node} pwl({' '.join(points)})"
+        jobs.append((f"isf_{node}", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf_{node}.dat {outputs}"],
+                     "cells.spice"))
+        placed.append(kicks)
+    bench.simulate_many(jobs)
+
+    every, phases, steps, first = [], [], [], None
+    for node, kicks in zip(RING_NODES, placed):
+        data = measure.read_wrdata(bench.folder / f"isf_{node}.dat")
+        time = data["time"]
+        edges = measure.crossings(time, data["v(i_p)"] - data["v(i_n)"], 0.0, "rise")
+        centres = np.array([kick[1] for kick in kicks])
+        steps.append(noise.kick_phases(edges, centres, before=3, settle=3, after=2))
+        previous = edges[np.searchsorted(edges, centres) - 1]
+        following = edges[np.searchsorted(edges, centres)]
+        phases.append(2 * np.pi * (centres - previous) / (following - previous))
+        every += kicks
+        if first is None:
+            first = (data, edges)
+    return first[0], first[1], every, np.concatenate(phases), np.concatenate(steps) / KICK_CHARGE
 
 
 def stage_isf(kicks, phases, sensitivity):
@@ -375,8 +408,8 @@ def instance_nets(body, name):
     raise BenchError(f"no instance {name} in the deck")
 
 
-def ring_point(bench, tag, body, gains, injections, cells, top_nets):
-    """Device noise on dphi/dt and the DC transfer of every unheld net, at one point of the cycle."""
+def ring_point_job(tag, body, gains, injections, cells, top_nets):
+    """The deck for device noise on dphi/dt and the DC transfer of every unheld net at one point of the cycle."""
     chain = []
     previous = "0"
     for index, node in enumerate(RING_NODES):
@@ -391,7 +424,11 @@ def ring_point(bench, tag, body, gains, injections, cells, top_nets):
     for source, _ in sources:
         control += [f"alter {source} dc = {INJECTION:.3e}", "op", f"print v({previous})",
                     f"alter {source} dc = 0"]
-    text = bench.simulate(tag, body, control, library="cells_probed.spice")
+    return (tag, body, control, "cells_probed.spice"), sources, previous
+
+
+def ring_point_result(bench, tag, text, sources, previous):
+    """Noise vectors and DC transfers of one point from its printed output."""
     values = [value for _, value in bench.printed(text, {f"v({previous})"})]
     if len(values) != len(sources) + 1:
         raise BenchError(f"{tag} printed {len(values)} transfers for {len(sources) + 1} runs")
@@ -399,9 +436,9 @@ def ring_point(bench, tag, body, gains, injections, cells, top_nets):
     return noise.read_raw(bench.folder / f"{tag}.raw"), transfer
 
 
-def ring_noise(bench, band, vlock, f_lock, reuse=False):
+def ring_noise(bench, band, vlock, f_lock):
     period = 1 / f_lock
-    data, edges, kicks, phases, sensitivity = isf_run(bench, band, vlock, period, reuse)
+    data, edges, kicks, phases, sensitivity = isf_run(bench, band, vlock, period)
     fits = stage_isf(kicks, phases, sensitivity)
 
     # operating points along a clean cycle before the first kick
@@ -413,7 +450,7 @@ def ring_noise(bench, band, vlock, f_lock, reuse=False):
     cells = {"ring_core": "xring", "replica_bias": "xrep", "bias_gen": "xbias"}
     injections = probed_library(bench, cells)
     pairs = terminal_pairs(bench, cells)
-    points = []
+    prepared = []
     for index, (angle, time) in enumerate(zip(angles, times)):
         held = {node: float(np.interp(time, data["time"], data[f"v({node})"])) for node in RING_NODES}
         gains = {node: float(node_isf(fits, node, angle)[0]) for node in RING_NODES}
@@ -421,7 +458,13 @@ def ring_noise(bench, band, vlock, f_lock, reuse=False):
         outer = {cell: dict(zip(bench.ports[cell], instance_nets(body, name))) for cell, name in cells.items()}
         top_nets = sorted({net for nets in outer.values() for net in nets.values()}
                           - set(RING_NODES) - {"vdd", "0", "vctrl", "vstim"})
-        vectors, transfer = ring_point(bench, f"ringnoise_{index}", body, gains, injections, cells, top_nets)
+        prepared.append((gains, outer, *ring_point_job(f"ringnoise_{index}", body, gains, injections, cells,
+                                                        top_nets)))
+    printed = bench.simulate_many([job for _, _, job, _, _ in prepared])
+
+    points = []
+    for gains, outer, job, sources, previous in prepared:
+        vectors, transfer = ring_point_result(bench, job[0], printed[job[0]], sources, previous)
 
         def through(cell, net):
             if net in outer[cell]:
@@ -661,20 +704,23 @@ def main():
     # band and pump code at every N
     levels = loop.bias_levels(bench)
     vmid, vlo, vhi = levels
-    at_vmid, ends, settings = {}, {}, {}
-    for n in DIVIDES:
-        output = n * FREF
-        band, _ = loop.band_search(bench, vmid, output, at_vmid)
-        if band not in ends:
-            ends[band] = tuple(loop.ring_frequency(bench, band, level, f"b{band}_{name}")
-                               for level, name in ((vlo, "lo"), (vhi, "hi")))
-        code, difference = loop.gain_rule(*ends[band], output)
+    at_vmid, settings = {}, {}
+    bands = {n: loop.band_search(bench, vmid, n * FREF, at_vmid)[0] for n in DIVIDES}
+
+    # both gain presets of every band in use, and the table points of N = 16's band, side by side
+    requests = {(band, level, f"b{band}_{name}") for band in bands.values()
+                for level, name in ((vlo, "lo"), (vhi, "hi"))}
+    requests |= {(bands[JITTER_N], level, f"f{level:.3f}") for level in loop.RING_POINTS}
+    measured = ring_frequencies(bench, sorted(requests))
+    for n, band in bands.items():
+        code, difference = loop.gain_rule(measured[band, vlo], measured[band, vhi], n * FREF)
         settings[n] = {"band": band, "code": code, "difference": difference}
 
     # blocks at the lock point of N = 16
     locked = settings[JITTER_N]
     grid, row = loop.ring_table(bench, locked["band"], levels, at_vmid[locked["band"]],
-                                dict(zip((vlo, vhi), ends[locked["band"]])))
+                                {level: f for (band, level), f in measured.items() if band == locked["band"]})
+    ends = {band: (measured[band, vlo], measured[band, vhi]) for band in set(bands.values())}
     rows = ring_rows(grid, levels, (locked["band"], row), at_vmid, ends)
     vlock = lock_point(grid, rows[locked["band"]], JITTER_N * FREF)
     filter_rc = loop.filter_values(bench)
