@@ -281,45 +281,37 @@ def held_ring_body(band, vctrl, held):
 
 
 def isf_run(bench, band, vctrl, period):
-    """Transients with small charge kicks on the ring nodes, one node a run, and the phase each kick leaves.
-
-    The waveform of the first run is returned for the operating points, which are taken before its first kick.
-    """
+    """One transient with small charge kicks on every ring node, and the phase each leaves."""
     start = 20e-9
+    kicks = []
+    for index in range(KICKS_PER_NODE * len(RING_NODES)):
+        node = RING_NODES[index % len(RING_NODES)]
+        fraction = (index // len(RING_NODES) + (index % len(RING_NODES)) / len(RING_NODES)) / KICKS_PER_NODE
+        kicks.append((node, start + (index + 1) * KICK_SPACING * period + fraction * period))
+    stop = kicks[-1][1] + (KICK_SPACING + 1) * period
     current = KICK_CHARGE / (0.75 * KICK_WIDTH)
-    edge = KICK_WIDTH / 4
-    outputs = " ".join(f"v({node})" for node in RING_NODES)
-    jobs, placed = [], []
-    for order, node in enumerate(RING_NODES):
-        kicks = []
-        for count in range(KICKS_PER_NODE):
-            fraction = (count + order / len(RING_NODES)) / KICKS_PER_NODE
-            kicks.append((node, start + (count + 1) * KICK_SPACING * period + fraction * period))
-        stop = kicks[-1][1] + (KICK_SPACING + 1) * period
+    sources = []
+    for node in RING_NODES:
         points = ["0 0"]
-        for _, time in kicks:
-            points += [f"{time - 2 * edge:.6e} 0", f"{time - edge:.6e} {current:.6e}",
-                       f"{time + edge:.6e} {current:.6e}", f"{time + 2 * edge:.6e} 0"]
-        body = loop.ring_body(band, vctrl) + "\n" + f"ikick_{node} 0 {node} pwl({' '.join(points)})"
-        jobs.append((f"isf_{node}", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf_{node}.dat {outputs}"],
-                     "cells.spice"))
-        placed.append(kicks)
-    bench.simulate_many(jobs)
-
-    every, phases, steps, first = [], [], [], None
-    for node, kicks in zip(RING_NODES, placed):
-        data = measure.read_wrdata(bench.folder / f"isf_{node}.dat")
-        time = data["time"]
-        edges = measure.crossings(time, data["v(i_p)"] - data["v(i_n)"], 0.0, "rise")
-        centres = np.array([kick[1] for kick in kicks])
-        steps.append(noise.kick_phases(edges, centres, before=3, settle=3, after=2))
-        previous = edges[np.searchsorted(edges, centres) - 1]
-        following = edges[np.searchsorted(edges, centres)]
-        phases.append(2 * np.pi * (centres - previous) / (following - previous))
-        every += kicks
-        if first is None:
-            first = (data, edges)
-    return first[0], first[1], every, np.concatenate(phases), np.concatenate(steps) / KICK_CHARGE
+        for name, time in kicks:
+            if name == node:
+                edge = KICK_WIDTH / 4
+                points += [f"{time - 2 * edge:.6e} 0", f"{time - edge:.6e} {current:.6e}",
+                           f"{time + edge:.6e} {current:.6e}", f"{time + 2 * edge:.6e} 0"]
+        sources.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
+    body = loop.ring_body(band, vctrl) + "\n" + "\n".join(sources)
+    outputs = " ".join(f"v({node})" for node in RING_NODES)
+    bench.simulate("isf", body, [f"tran 5p {stop:.6e} 0 5p", f"wrdata isf.dat {outputs}"])
+    data = measure.read_wrdata(bench.folder / "isf.dat")
+    time = data["time"]
+    differential = data["v(i_p)"] - data["v(i_n)"]
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    centres = np.array([kick[1] for kick in kicks])
+    steps = noise.kick_phases(edges, centres, before=3, settle=3, after=2)
+    previous = edges[np.searchsorted(edges, centres) - 1]
+    following = edges[np.searchsorted(edges, centres)]
+    phases = 2 * np.pi * (centres - previous) / (following - previous)
+    return data, edges, kicks, phases, steps / KICK_CHARGE
 
 
 def stage_isf(kicks, phases, sensitivity):
