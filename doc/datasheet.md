@@ -251,7 +251,7 @@ At ss_hot both runs landed within 0.023° of the threshold, which is inside the 
 
 The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner before the controller, the three-bit pump and the wider buffer output stage, on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
 
-The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump deck figures are from its runs after the PFD's reset gained the cp_en hold.
+The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump rows are from `make cells CORNER=...` runs at the commit that gave the pump DAC its fourth bit, with an ideal 10 µA reference into the pump.
 
 | cell | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -262,10 +262,10 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 | ref_buffer | delay rising / falling (ps) | 263 / 294 | 304 / 318 | 228 / 265 |
 | ref_buffer | hysteresis (V) | 0.380 | 0.325 | 0.401 |
 | pfd | reset pulse width (ps) | 302 | 398 | 238 |
-| charge_pump | up / down current at icp = 0 (µA) | 25.06 / 25.06 | 25.10 / 25.11 | 25.05 / 25.04 |
-| charge_pump | up/down match at 0.6, 0.85, 1.1 V, icp = 0 (%) | +0.67, 0.00, −0.71 | +0.62, −0.02, −0.81 | +0.85, +0.01, −0.80 |
-| charge_pump | current change over 0.45 to 1.25 V, icp = 0 (%) | 1.03 | 1.49 | 1.21 |
-| pfd with charge_pump | zero-charge offset at 0.85 V, icp = 3 (ps) | 17.0 | 7.9 | 20.0 |
+| charge_pump | up / down current at icp = 7 (µA) | 24.07 / 24.14 | 24.12 / 24.13 | 24.08 / 24.24 |
+| charge_pump | up/down match at 0.6, 0.85, 1.1 V, icp = 7 (%) | +0.42, −0.30, −0.99 | +0.58, −0.06, −0.88 | +0.28, −0.64, −1.46 |
+| charge_pump | current change over 0.45 to 1.25 V, icp = 7 (%) | 1.10 | 1.67 | 1.37 |
+| pfd with charge_pump | zero-charge offset at 0.85 V, icp = 7 (ps) | 22.5 | 9.1 | 20.5 |
 | cml_to_cmos | duty cycle at 800 / 600 MHz, code 0 (%) | 49.88 / 49.87 | 51.35 / 51.17 | 49.52 / 49.59 |
 | cml_to_cmos | largest trim step at 800 MHz (ps, degrees) | 0.81, 0.23 | 1.24, 0.36 | 0.58, 0.17 |
 | cml_to_cmos | trim full scale (ps) | 44.3 | 65.6 | 27.3 |
