@@ -43,6 +43,16 @@ READ_DELAY = 2e-9
 DETECTOR_STEP = 10e-12
 
 
+class ShuntedBench(loop.Bench):
+    """The loop bench's runner with a 1 Tohm shunt on every node.
+
+    Without the shunts a mismatch sample at ff_cold and N = 12 stopped on a runaway first Newton step.
+    """
+
+    def deck(self, name, body, analysis, outputs, extra=""):
+        return super().deck(name, body, analysis, outputs, "\n".join(filter(None, [".option rshunt=1e12", extra])))
+
+
 def trim_drivers(schedule, vdd):
     """trim_i[5:0] and trim_q[5:0] through kit inverters, each code held from its start time."""
     lines = []
@@ -270,7 +280,7 @@ def main():
         header = header_with_seed(header, args.seed, folder)
 
     cells = loop.cell_library(netlist, [])
-    bench = loop.Bench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
+    bench = ShuntedBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
     vmid = bias_levels(bench)[0]
     band, f_mid = band_search(bench, vmid, target)
 
