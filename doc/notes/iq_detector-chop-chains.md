@@ -1,0 +1,68 @@
+# Chop swaps the I and Q chains
+
+Chopping used to complement clk_i alone, so a delay difference between the detector's I and Q front-end chains kept its sign in both chop states and the trim search kept it as an offset (up to 2° at tt under mismatch, see the note on the detector's mismatch offset). The chop-high state now also sends clk_q down the I chain and clk_i down the Q chain. A crossover of four transmission gates (1.5 µm NMOS, 3.0 µm PMOS) at the pins drives the two chain inputs, ahead of the splitter inverters and the always-on gate of the matched complement. The complement in the I chain is kept.
+
+The average of an XOR gate is even in the phase difference, so the swap alone leaves the sign of the decision unchanged while it turns the sign of a chain delay difference. The complement still turns the sign of the signal at the averager and leaves the offsets of the gates and the comparator in place, and the xor on the latch output turns the decision back. iq_late therefore means a late clk_q in both states, and the controller's rule (one search in each chop state, the two codes averaged) is unchanged. The RTL was not touched.
+
+## Input capacitance
+
+A hand deck at tt (ideal 100 ps ramps at 800 MHz on both pins, charge over one rising edge) gave 8.6 fF on each pin before the change and 22.1 fF after it in either chop state, equal on the two pins within 0.12 fF. The crossover adds 13.5 fF, or 6.7% of the 200 fF load. The trim full scale at the three corners fell by 9 to 10% against the runs at commit 9aa9d11, which had the old detector on the same pins. The added load is the likely cause, but no run separated it from the node shunts added to the bench at the same time.
+
+## Runs without mismatch
+
+Quad bench at commit 47620a9, on the schematic, `signoff sim signoff/qpll.toml quad --corner tt -j 1 --out build/signoff/quad_tt` (which also ran the ten samples below) and the same with `--corner ss_hot --samples 0` and `--corner ff_cold --samples 0`. The decks of this bench now carry 1 TΩ shunts on every node.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, ring frequency (MHz) | 10, 803.5 | 16, 790.0 | 6, 809.5 |
+| untrimmed error (°) | +0.019 | −0.053 | −0.035 |
+| threshold, chop low / high (°) | +0.194 / −0.054 | +0.083 / −0.042 | +0.192 / −0.030 |
+| mean of the thresholds (°) | +0.070 | +0.020 | +0.081 |
+| codes, chop low / high / applied | 0 / 0 / 0 | 0 / 0 / 0 | −2 / 0 / −1 |
+| error after trim (°) | +0.018 | +0.064 | +0.099 |
+| largest trim step at 800 MHz (°) | 0.224 | 0.381 | 0.209 |
+| trim full scale (°) | 23.3 | 33.7 | 14.3 |
+| CPU minutes | 5.1 | 5.6 | 5.9 |
+
+The chop-low threshold moved from +0.06° to +0.19° at tt and ff_cold (two steps of the skew search), while the chop-high threshold stayed at −0.03° to −0.05°. The mean stays within 0.08° of zero. The cause of the move was not found.
+
+## Runs with mismatch
+
+Ten samples at tt from the same command (51.6 CPU minutes in all), with the figures of the same samples before the change from the note on the detector's mismatch offset.
+
+| sample | chop low (°) | chop high (°) | mean (°) | untrimmed error (°) | codes, low / high / applied | error after trim (°) | before: mean, after trim (°) |
+|---|---|---|---|---|---|---|---|
+| 1 | −1.50 | +2.99 | +0.75 | −2.30 | −4 / −26 / −15 | +0.74 | −1.76, −2.03 |
+| 2 | +2.40 | −1.09 | +0.65 | +3.55 | 6 / 24 / 15 | +0.52 | +2.03, +2.14 |
+| 3 | +1.07 | −1.45 | −0.19 | −1.73 | −16 / −2 / −9 | −0.24 | −0.55, −0.54 |
+| 4 | −2.00 | +2.76 | +0.38 | +3.66 | 30 / 4 / 17 | +0.32 | −1.80, −1.87 |
+| 5 | +2.51 | −2.50 | +0.01 | +0.69 | −10 / 16 / 3 | −0.10 | +1.78, +1.70 |
+| 6 | +1.32 | −0.68 | +0.32 | +0.03 | −8 / 4 / −2 | +0.48 | +0.51, +0.43 |
+| 7 | +0.08 | +0.60 | +0.34 | −1.22 | −8 / −10 / −9 | +0.47 | +0.10, +0.20 |
+| 8 | −1.41 | +0.83 | −0.29 | −0.23 | 6 / −6 / 0 | −0.23 | −0.99, −0.94 |
+| 9 | +3.28 | −2.86 | +0.21 | −0.75 | −20 / 10 / −5 | +0.18 | +1.67, +1.47 |
+| 10 | +2.35 | −2.64 | −0.15 | +3.72 | 8 / 34 / 21 | −0.25 | +1.74, +1.80 |
+
+The two thresholds of a sample now lie on either side of zero, and the error after trim spans −0.25° to +0.74° against −2.03° to +2.14° before, so every sample meets the ±2° row. The least bank margin is 4.8° and the largest trim step 0.31°. The mean of the thresholds still reaches 0.75° (mean +0.20°, standard deviation 0.35°), and five samples exceed the 0.3° that the budget allows after chopping.
+
+## What the chop still leaves
+
+Two hand runs on sample 1 (build/hand/ideal_drive.py, the bench's own detector deck and search) located the remaining offset inside the detector. The drive buffers were kept on dummy loads, so the detector drew the same mismatch as in the bench, and the pins were driven by ideal quadrature sources with 69 ps from 20% to 80% on both edges (the buffers give about 60 ps rising and 50 ps falling).
+
+| run on sample 1 | chop low (°) | chop high (°) | mean (°) |
+|---|---|---|---|
+| bench, drive buffers on the pins | −1.50 | +2.99 | +0.75 |
+| ideal sources on the pins | −1.56 | +3.06 | +0.75 |
+| ideal sources, chop-high swaps the chains without the complement | −1.56 | +0.44 | −0.56 |
+| ideal sources, rail keepers twice as wide | −0.94 | +2.69 | +0.87 |
+
+Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and changing the complement's paths in the I chain moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement sends each rail through the other of the two splitter paths (two inverters, or a transmission gate and an inverter), so a mismatch between those paths can change with the chop state, while the Q chain keeps its paths. Which devices set the 1.5° was not located, and wider keepers did not help. Larger devices in both splitter paths, the crossover and the rail buffers of both chains are the next step, with the added pin capacitance in view.
+
+## Trim range at ff_cold and N = 12
+
+Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. The figures below come from build/hand/replay.py, which reads back the decks already run, runs the rest and prints the bench's figures with the message shown and not judged. They are not a bench result.
+
+| seed | band, ring frequency (MHz) | untrimmed error (°) | trim full scale (°) | codes, chop low / high | bank edge | error after trim (°) |
+|---|---|---|---|---|---|---|
+| 1 | 3, 565.8 | −2.92 | 10.05 | −22 / −62 | no (margin 0.08°) | +0.51 |
+| 2 | 3, 526.3 | +9.36 | 9.36 | 63 / 63 | both | +4.64 |
