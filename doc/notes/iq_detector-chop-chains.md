@@ -47,7 +47,7 @@ The two thresholds of a sample now lie on either side of zero, and the error aft
 
 ## What the chop still leaves
 
-Two hand runs on sample 1 (build/hand/ideal_drive.py, the bench's own detector deck and search) located the remaining offset inside the detector. The drive buffers were kept on dummy loads, so the detector drew the same mismatch as in the bench, and the pins were driven by ideal quadrature sources with 69 ps from 20% to 80% on both edges (the buffers give about 60 ps rising and 50 ps falling).
+Hand runs on sample 1, with the bench's own detector deck and search, located the remaining offset inside the detector. The drive buffers were kept on dummy loads, so the detector drew the same mismatch as in the bench, and the pins were driven by ideal quadrature sources with 69 ps from 20% to 80% on both edges (the buffers give about 60 ps rising and 50 ps falling). Widths were changed on the netlist of the run only, which keeps each device's normalised mismatch draw.
 
 | run on sample 1 | chop low (°) | chop high (°) | mean (°) |
 |---|---|---|---|
@@ -55,14 +55,23 @@ Two hand runs on sample 1 (build/hand/ideal_drive.py, the bench's own detector d
 | ideal sources on the pins | −1.56 | +3.06 | +0.75 |
 | ideal sources, chop-high swaps the chains without the complement | −1.56 | +0.44 | −0.56 |
 | ideal sources, rail keepers twice as wide | −0.94 | +2.69 | +0.87 |
+| ideal sources, I chain's splitter paths alone four times as wide | +1.56 | +0.19 | +0.87 |
+| ideal sources, chop crossovers of both chains four times as wide (1.68 µm) | −1.94 | +2.44 | +0.25 |
 
-Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and changing the complement's paths in the I chain moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement sends each rail through the other of the two splitter paths (two inverters, or a transmission gate and an inverter), so a mismatch between those paths can change with the chop state, while the Q chain keeps its paths. Which devices set the 1.5° was not located, and wider keepers did not help. Larger devices in both splitter paths, the crossover and the rail buffers of both chains are the next step, with the added pin capacitance in view.
+Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and the complement moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement passes each rail through the other pair of minimum transmission gates in the I chain's crossover, while the Q chain's crossover is held, so the mismatch of those gates changes with the chop state. Four times the width in every crossover gate cut the mean to 0.25°, while wider keepers and wider splitter paths did not help (the latter in the I chain alone, so its nominal delay also moved both thresholds). That resize is the next step. By a hand estimate it adds about 3.5 fF on each of the eight splitter and crossover nodes, or some 70 µW at 800 MHz, against the 297 µW that the detector drew before this change (note on the detector's power) and a 300 µW budget, so the power must be found elsewhere before it is made. The detector's power after the swap was not measured.
 
 ## Trim range at ff_cold and N = 12
 
-Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. The figures below come from build/hand/replay.py, which reads back the decks already run, runs the rest and prints the bench's figures with the message shown and not judged. They are not a bench result.
+Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. The figures below were computed by hand with the bench's own functions from the waveforms of the decks already run, with the final deck run afterwards and the message not judged, so they are not a bench result.
 
 | seed | band, ring frequency (MHz) | untrimmed error (°) | trim full scale (°) | codes, chop low / high | bank edge | error after trim (°) |
 |---|---|---|---|---|---|---|
 | 1 | 3, 565.8 | −2.92 | 10.05 | −22 / −62 | no (margin 0.08°) | +0.51 |
 | 2 | 3, 526.3 | +9.36 | 9.36 | 63 / 63 | both | +4.64 |
+| 3 | 3, 590.4 | −1.87 | 10.49 | −34 / −6 | no (margin 2.26°) | −0.13 |
+
+The bench holds vctrl at vmid on the band from its own search, so these samples ran at 526 to 590 MHz rather than 600 MHz. Seed 2 ends at the bank edge in both chop states, since its untrimmed error of 9.4° is twice what one side of the bank removes (full scale 9.4°), and its error after trim is 4.6°. Seed 1 ends one code short of the edge, with 0.08° between its chop-high threshold and the error at code −63.
+
+## Code jump on the controller's timing at ss_hot
+
+`make quad-timing CORNER=ss_hot` at commit 47620a9 (9.4 CPU minutes) jumped from code 63 in the chop-low state to code 0 in the chop-high state. The decision 16 cycles later was late, and so was the settled one (jump_match = 1), but it was already the settled one at the first cycle. The table put code 0 just 0.011° beyond the chop-high threshold, while the run measured it 0.095° on the other side, so the stale and the settled decisions agree and the run does not test the settling. The ss_hot case stays open.
