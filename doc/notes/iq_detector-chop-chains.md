@@ -79,7 +79,7 @@ Hand runs on sample 1, with the bench's own detector deck and search, located th
 | ideal sources, I chain's splitter paths alone four times as wide | +1.56 | +0.19 | +0.87 |
 | ideal sources, chop crossovers of both chains four times as wide (1.68 µm) | −1.94 | +2.44 | +0.25 |
 
-Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and the complement moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement passes each rail through the other pair of minimum transmission gates in the I chain's crossover, while the Q chain's crossover is held, so the mismatch of those gates changes with the chop state. Four times the width in every crossover gate cut the mean to 0.25°, while wider keepers and wider splitter paths did not help (the latter in the I chain alone, so its nominal delay also moved both thresholds). That resize is the next step. By a hand estimate it adds about 3.5 fF on each of the eight splitter and crossover nodes, or some 70 µW at 800 MHz, against the 293 µW that the detector draws now in its characterisation deck and a 300 µW budget, so the power must be found elsewhere before it is made. 
+Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and the complement moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement passes each rail through the other pair of minimum transmission gates in the I chain's crossover, while the Q chain's crossover is held, so the mismatch of those gates changes with the chop state. Four times the width in every crossover gate cut the mean to 0.25°, while wider keepers and wider splitter paths did not help (the latter in the I chain alone, so its nominal delay also moved both thresholds). That resize is not a fix as it stands. The characterisation deck at tt with the same sixteen gates at 1.68 µm drew 373 µW against 293 µW, and its thresholds without mismatch moved to −0.33° and +0.16° at 800 MHz, so it no longer resolved 0.2°. The crossover must be rebuilt for matching at low power, for example with longer gates or with the chop moved off the clock path, before the offset fits the budget. 
 ## Trim range at ff_cold and N = 12
 
 Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. The figures below were computed by hand with the bench's own functions from the waveforms of the decks already run, with the final deck run afterwards and the message not judged, so they are not a bench result.
@@ -90,6 +90,7 @@ Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commi
 | 2 | 3, 526.3 | +9.36 | 9.36 | 63 / 63 | both | +4.64 |
 | 3 | 3, 590.4 | −1.87 | 10.49 | −34 / −6 | no (margin 2.26°) | −0.13 |
 | 4 | 3, 533.8 | −10.12 | 9.45 | −63 / −63 | both | −5.30 |
+| 5 | 3, 557.3 | +1.89 | 9.87 | −2 / 54 | no (margin 0.61°) | −0.29 |
 
 The bench holds vctrl at vmid on the band from its own search, so these samples ran at 526 to 590 MHz rather than 600 MHz. Seeds 2 and 4 end at the bank edge in both chop states, since their untrimmed errors (+9.4° and −10.1°) are about twice what one side of the bank removes (full scale 9.4° to 10.5°), and their errors after trim are +4.6° and −5.3°. Seed 1 ends one code short of the edge, with 0.08° between its chop-high threshold and the error at code −63.
 
