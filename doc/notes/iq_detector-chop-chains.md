@@ -82,7 +82,7 @@ Hand runs on sample 1, with the bench's own detector deck and search, located th
 Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and the complement moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement passes each rail through the other pair of minimum transmission gates in the I chain's crossover, while the Q chain's crossover is held, so the mismatch of those gates changes with the chop state. Four times the width in every crossover gate cut the mean to 0.25°, while wider keepers and wider splitter paths did not help (the latter in the I chain alone, so its nominal delay also moved both thresholds). That resize is not a fix as it stands. The characterisation deck at tt with the same sixteen gates at 1.68 µm drew 373 µW against 293 µW, and its thresholds without mismatch moved to −0.33° and +0.16° at 800 MHz, so it no longer resolved 0.2°. The crossover must be rebuilt for matching at low power, for example with longer gates or with the chop moved off the clock path, before the offset fits the budget. 
 ## Trim range at ff_cold and N = 12
 
-Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. The figures below were computed by hand with the bench's own functions from the waveforms of the decks already run, with the final deck run afterwards and the message not judged, so they are not a bench result.
+Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. Every deck of these samples (band search, table and detector) needed dynamic gmin stepping for its operating point, while no detector deck of the signoff runs above did, and only the detector deck pauses. ngspice's Newton loop sets that text only outside a transient, so the message is most likely the operating point's, reported at the first pause, and the transient itself went on. Latch states given by .ic and .nodeset, and an op before the transient, did not avoid the gmin stepping. The bench still needs an operating point that converges directly at this corner, or a log check that tells this message from a transient's failure. The figures below were computed by hand with the bench's own functions from the waveforms of the decks already run, with the final deck run afterwards and the message not judged, so they are not a bench result.
 
 | seed | band, ring frequency (MHz) | untrimmed error (°) | trim full scale (°) | codes, chop low / high | bank edge | error after trim (°) |
 |---|---|---|---|---|---|---|
