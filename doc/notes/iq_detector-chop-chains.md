@@ -68,7 +68,7 @@ A first ss_hot run without `--samples 0` started the ten ss_hot samples and was 
 
 ## What the chop still leaves
 
-Hand runs on sample 1, with the bench's own detector deck and search, located the remaining offset inside the detector. The drive buffers were kept on dummy loads, so the detector drew the same mismatch as in the bench, and the pins were driven by ideal quadrature sources with 69 ps from 20% to 80% on both edges (the buffers give about 60 ps rising and 50 ps falling). Widths were changed on the netlist of the run only, which keeps each device's normalised mismatch draw.
+Hand runs on sample 1, with the bench's own detector deck and search, located the remaining offset inside the detector. The drive buffers were kept on dummy loads, so the detector drew the same mismatch as in the bench, and the pins were driven by ideal quadrature sources with 69 ps from 20% to 80% on both edges (the buffers give about 60 ps rising and 50 ps falling). Widths and gate connections were changed in each run's own netlist, which leaves the order of the devices and so their mismatch draws. The run with ideal sources repeated the bench's thresholds within 0.07°, which shows that the draw was the same.
 
 | run on sample 1 | chop low (°) | chop high (°) | mean (°) |
 |---|---|---|---|
@@ -79,7 +79,8 @@ Hand runs on sample 1, with the bench's own detector deck and search, located th
 | ideal sources, I chain's splitter paths alone four times as wide | +1.56 | +0.19 | +0.87 |
 | ideal sources, chop crossovers of both chains four times as wide (1.68 µm) | −1.94 | +2.44 | +0.25 |
 
-Taken together, the chain difference in this sample is 1.0°, the offset of the gates and the comparator is 0.56°, and the complement moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement passes each rail through the other pair of minimum transmission gates in the I chain's crossover, while the Q chain's crossover is held, so the mismatch of those gates changes with the chop state. Four times the width in every crossover gate cut the mean to 0.25°, while wider keepers and wider splitter paths did not help (the latter in the I chain alone, so its nominal delay also moved both thresholds). That resize is not a fix as it stands. The characterisation deck at tt with the same sixteen gates at 1.68 µm drew 373 µW against 293 µW, and its thresholds without mismatch moved to −0.33° and +0.16° at 800 MHz, so it no longer resolved 0.2°. The crossover must be rebuilt for matching at low power, for example with longer gates or with the chop moved off the clock path, before the offset fits the budget. 
+Taken together, the chain difference in this sample comes out at 1.0°, the offset of the gates and the comparator at 0.56°, and the complement moves the chop-high threshold by a further 1.5°, half of which is left in the mean. The complement passes each rail through the other pair of minimum transmission gates in the I chain's crossover, while the Q chain's crossover is held, so the mismatch of those gates changes with the chop state. Four times the width in every crossover gate cut the mean to 0.25°, while wider keepers and wider splitter paths did not help (the latter in the I chain alone, so its nominal delay also moved both thresholds). That resize is not a fix as it stands. The characterisation deck at tt with the same sixteen gates at 1.68 µm drew 373 µW against 293 µW, and its thresholds without mismatch moved to −0.33° and +0.16° at 800 MHz, so it no longer resolved 0.2°. The crossover must be rebuilt for matching at low power, for example with longer gates or with the chop moved off the clock path, before the offset fits the budget.
+
 ## Trim range at ff_cold and N = 12
 
 Hand runs `python3 bench/quad.py --corner ff_cold --divide 12 --seed K` at commit 47620a9, with the node shunts. The shunts carried every run past the start, but each detector run then reported "Too many iterations without convergence" at its first stop (112 ns) and resumed, so the bench stopped on it as it must. Removing the shunts from the same deck gave the same message, so the shunts do not cause it. Every deck of these samples (band search, table and detector) needed dynamic gmin stepping for its operating point, while no detector deck of the signoff runs above did, and only the detector deck pauses. ngspice's Newton loop sets that text only outside a transient, so the message is most likely the operating point's, reported at the first pause, and the transient itself went on. Latch states given by .ic and .nodeset, and an op before the transient, did not avoid the gmin stepping. The bench still needs an operating point that converges directly at this corner, or a log check that tells this message from a transient's failure. The figures below were computed by hand with the bench's own functions from the waveforms of the decks already run, with the final deck run afterwards and the message not judged, so they are not a bench result.
