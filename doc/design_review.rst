@@ -139,8 +139,8 @@ The first loop on transistors was reviewed as a design review reads it: the top 
    * - FL-5
      - Chopping complemented clk_i only, so a delay difference between the detector's I and Q front-end chains kept one sign in both chop states (about 2° at three sigma after trim).
      - medium
-     - Not done yet. The chop still complements clk_i alone, and the item stays open in the pending list.
-     - quad bench mismatch samples with the detector's own mismatch in the search. Over ten samples at tt the mean of the two chop thresholds spans −1.80 to +2.03°, and two samples end outside ±2° after trim.
+     - The chop-high state also sends clk_q down the I chain and clk_i down the Q chain, through a crossover of four transmission gates at the pins, so a chain delay difference changes sign with the chop and the average of the two searches cancels it. The remaining offset, up to 0.75° against the 0.3° budget, comes mostly from the minimum gates of the I chain's chop crossover; widening them four times cut it to 0.25° on the worst sample but draws 373 µW against the detector's 300 µW, so it is not applied and the item stays in the pending list.
+     - quad bench mismatch samples with the detector's own mismatch in the search (commit 47620a9): over ten samples at tt the mean of the two thresholds spans −0.29 to +0.75°, and the error after trim −0.25 to +0.74°, against −1.80 to +2.03° and −2.03 to +2.14° before.
    * - FL-6
      - Duty cycle at ss_hot was 51.35% without mismatch, and with the tt sigma it reached 52.4% at three sigma, while the mismatch row ran only at tt.
      - medium
@@ -189,5 +189,5 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
    * - RP-5
      - Each chop-state search converges where the error equals plus or minus the detector's unchopped offset, so each must reach the untrimmed error plus that offset, worst at ff_cold and 600 MHz.
      - medium
-     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not run yet: the quad bench prints the bank margin (7.8° at ff_cold and 800 MHz without mismatch, 6.7° at least over the ten tt samples), but the samples at ff_cold and N = 12 are still open in the pending list.
+     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not done: the quad bench at ff_cold and N = 12 stops on an iteration-limit message that ngspice prints after each detector deck's gmin-stepped operating point, and five seeds replayed by hand from the waveforms put two of them at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). The item stays in the pending list.
      - quad bench mismatch samples at ff_cold with N = 12 through both chop-state searches in the model, none at a bank edge.
