@@ -280,7 +280,7 @@ def controller_codes(band, icp, ports):
     """Every controller input of qpll_analog held at its value in lock; cp_en is driven apart."""
     values = {"en_bias": 1, "en_vco": 1, **band_bits(band),
               **{f"swallow{bit}": (SWALLOW >> bit) & 1 for bit in range(3)},
-              **{f"icp{bit}": (icp >> bit) & 1 for bit in range(4)}}
+              **{f"icp{bit}": (icp >> bit) & 1 for bit in range(5)}}
     inputs = [port for port in ports if port not in
               ("ref_in", "cp_en", "ref_clk", "fb_clk", "iq_late", "clk_i", "clk_q", "vdd", "vss")]
     return {port: values.get(port, 0) for port in inputs}
@@ -420,8 +420,8 @@ def gain_rule(f_low, f_high, output=TARGET):
     counts = [round(cycles * f / output) for f in (f_low, f_high)]
     difference = counts[1] - counts[0]
     if difference <= 0:
-        return 15, difference
-    return sum(1 for k in range(6, 21) if 2 * int(target.group(1)) >= (2 * k - 1) * difference), difference
+        return 31, difference
+    return sum(1 for k in range(6, 37) if 2 * int(target.group(1)) >= (2 * k - 1) * difference), difference
 
 
 def divider_delay(bench, f_ring):

@@ -70,7 +70,7 @@ def instance(ports, name, cell, **nets):
 
 
 def icp_codes(code):
-    return {f"icp{bit}": (code >> bit) & 1 for bit in range(4)}
+    return {f"icp{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
 def stretch_window(row):

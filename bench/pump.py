@@ -50,7 +50,7 @@ def clock_pwl(name, edges, stop, vdd, width=0.5 * PERIOD, edge=200e-12):
 
 def detector_body(bench, code, ref_edges, fb_edges, stop, vctrl_line, extra=()):
     """Reference through ref_buffer, feedback through two kit inverters, into pfd, pump and filter."""
-    codes = {"en_bias": 1, **{f"icp{bit}": (code >> bit) & 1 for bit in range(4)},
+    codes = {"en_bias": 1, **{f"icp{bit}": (code >> bit) & 1 for bit in range(5)},
              "lf_preset": 0, "lf_preset_lo": 0, "lf_preset_hi": 0}
     enable = ref_edges[0] - 0.5 * PERIOD
     return "\n".join([
@@ -69,7 +69,7 @@ def detector_body(bench, code, ref_edges, fb_edges, stop, vctrl_line, extra=()):
         "xbias en_bias ib_cp ib_rep vmid vlo vhi vdd 0 bias_gen",
         "rrep vdd ib_rep 60k",
         "xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd 0 pfd",
-        "xcp up up_b dn dn_b en_bias icp0 icp1 icp2 icp3 ib_cp vctrl vdd 0 charge_pump",
+        "xcp up up_b dn dn_b en_bias icp0 icp1 icp2 icp3 icp4 ib_cp vctrl vdd 0 charge_pump",
         "xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd 0 loop_filter",
         "cw_ref_clk ref_clk 0 15f",
         "cw_fb_clk fb_clk 0 10f",

@@ -12,19 +12,19 @@ import numpy as np
 RATIO = 16
 ZERO = 2.5
 
-# design point: code 7 (24 uA) and the ring's 508 MHz/V near vmid at tt, presets 0.1887 V apart
+# design point: code 19 (24 uA) and the ring's 508 MHz/V near vmid at tt, presets 0.1887 V apart
 DESIGN_KVCO = 508e6
-DESIGN_CODE = 7
+DESIGN_CODE = 19
 DESIGN_SPAN = 0.1887
 FREF = 50e6
 COUNT_WINDOW = 64
 
 
 def pump_current(code):
-    """Pump DAC current, (5 + code) x 2 uA."""
-    if not 0 <= code <= 15:
-        raise ValueError(f"icp code {code} outside 0 to 15")
-    return (5 + code) * 2e-6
+    """Pump DAC current, (5 + code) x 1 uA."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"icp code {code} outside 0 to 31")
+    return (5 + code) * 1e-6
 
 
 def count_span(kvco, span, n, fref=FREF, window=COUNT_WINDOW):
@@ -38,11 +38,11 @@ def gain_target(kvco=DESIGN_KVCO, code=DESIGN_CODE, span=DESIGN_SPAN, n=16):
 
 
 def icp_code(kvco, span, n, target):
-    """The controller's pump code, clamp(round(target / D) - 5, 0, 15)."""
+    """The controller's pump code, clamp(round(target / D) - 5, 0, 31)."""
     counts = count_span(kvco, span, n)
     if counts <= 0:
         raise ValueError("the count rises with vctrl in a working loop")
-    return min(15, max(0, round(target / counts) - 5))
+    return min(31, max(0, round(target / counts) - 5))
 
 
 def open_loop(f, icp, kvco, n, r, c1, c2):

@@ -2,7 +2,7 @@
 * wire loads are estimates at 0.1 fF/um of planned route length, 5 fF at least
 
 .subckt qpll_analog ref_in en_bias en_vco cp_en lf_preset lf_preset_lo lf_preset_hi iq_chop
-+ band0 band1 band2 band3 band4 swallow0 swallow1 swallow2 icp0 icp1 icp2 icp3
++ band0 band1 band2 band3 band4 swallow0 swallow1 swallow2 icp0 icp1 icp2 icp3 icp4
 + trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5
 + trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + ref_clk fb_clk iq_late clk_i clk_q vdd vss
@@ -20,7 +20,7 @@ xref ref_in ref_clk vdd vss ref_buffer
 xhold lf_preset lf_preset_lo lf_preset_hi vss vss vdd vdd released sky130_fd_sc_hd__nor3_1
 xpfd_en cp_en released vss vss vdd vdd pfd_en sky130_fd_sc_hd__and2_1
 xpfd ref_clk fb_clk pfd_en up up_b dn dn_b vdd vss pfd
-xcp up up_b dn dn_b en_bias icp0 icp1 icp2 icp3 ib_cp vctrl vdd vss charge_pump
+xcp up up_b dn dn_b en_bias icp0 icp1 icp2 icp3 icp4 ib_cp vctrl vdd vss charge_pump
 xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd vss loop_filter
 
 * oscillator

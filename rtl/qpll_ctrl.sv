@@ -1,5 +1,5 @@
 module qpll_ctrl #(
-    parameter int GAIN_TARGET = 192
+    parameter int GAIN_TARGET = 384
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -22,7 +22,7 @@ module qpll_ctrl #(
     output logic       iq_chop,
     output logic [4:0] band,
     output logic [2:0] swallow,
-    output logic [3:0] icp,
+    output logic [4:0] icp,
     output logic [5:0] trim_i,
     output logic [5:0] trim_q
 );
@@ -62,7 +62,7 @@ module qpll_ctrl #(
     logic       trim_manual;
     logic       relock_enable;
     logic       icp_manual;
-    logic [3:0] icp_written;
+    logic [4:0] icp_written;
     logic [4:0] divide;
     logic [4:0] band_written;
     logic [6:0] trim_written;
@@ -84,7 +84,7 @@ module qpll_ctrl #(
     logic [8:0] count_mid;
 
     logic [8:0] count_lo;
-    logic [3:0] icp_measured;
+    logic [4:0] icp_measured;
 
     logic [8:0] last_count;
     logic [3:0] windows_open;
@@ -151,18 +151,18 @@ module qpll_ctrl #(
 
     // pump code from the gain measurement
     logic signed [9:0] gain_delta;
-    logic [3:0]        icp_rule;
+    logic [4:0]        icp_rule;
 
     assign gain_delta = $signed({1'b0, window_count}) - $signed({1'b0, count_lo});
 
-    // round(GAIN_TARGET / D) - 5, clamped to 0..15, as the number of k in 6..20 with 2 GAIN_TARGET >= (2k - 1) D
+    // round(GAIN_TARGET / D) - 5, clamped to 0..31, as the number of k in 6..36 with 2 GAIN_TARGET >= (2k - 1) D
     always_comb begin
-        icp_rule = 4'd15;
+        icp_rule = 5'd31;
         if (gain_delta > 0) begin
-            icp_rule = 4'd0;
-            for (int k = 6; k <= 20; k++)
+            icp_rule = 5'd0;
+            for (int k = 6; k <= 36; k++)
                 if (2 * GAIN_TARGET >= (2 * k - 1) * int'(gain_delta))
-                    icp_rule = icp_rule + 4'd1;
+                    icp_rule = icp_rule + 5'd1;
         end
     end
 
@@ -240,7 +240,7 @@ module qpll_ctrl #(
             trim_manual <= 1'b0;
             relock_enable <= 1'b1;
             icp_manual <= 1'b0;
-            icp_written <= 4'd7;
+            icp_written <= 5'd19;
             divide <= 5'd16;
             band_written <= 5'd0;
             trim_written <= 7'sd0;
@@ -255,8 +255,8 @@ module qpll_ctrl #(
                 end
                 // the written pump code applies only while icp_manual is set, else the measured one
                 ADDR_PUMP: begin
-                    icp_manual <= reg_wdata[4];
-                    icp_written <= reg_wdata[3:0];
+                    icp_manual <= reg_wdata[5];
+                    icp_written <= reg_wdata[4:0];
                 end
                 ADDR_DIVIDE: begin
                     if (divide_valid)
@@ -302,7 +302,7 @@ module qpll_ctrl #(
             compare_count <= '0;
             count_mid <= '0;
             count_lo <= '0;
-            icp_measured <= 4'd7;
+            icp_measured <= 5'd19;
             window_start <= '0;
             last_count <= '0;
             windows_open <= '0;
@@ -573,7 +573,7 @@ module qpll_ctrl #(
     always_comb begin
         case (reg_addr)
             ADDR_CONTROL: reg_rdata = {4'b0, relock_enable, trim_manual, band_manual, run};
-            ADDR_PUMP: reg_rdata = {3'b0, icp_manual, icp};
+            ADDR_PUMP: reg_rdata = {2'b0, icp_manual, icp};
             ADDR_DIVIDE: reg_rdata = {3'b0, divide};
             ADDR_BAND: reg_rdata = {3'b0, band};
             ADDR_TRIM: reg_rdata = {trim_code[6], trim_code};

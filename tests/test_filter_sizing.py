@@ -37,25 +37,25 @@ def test_larger_gain_needs_smaller_resistor():
 
 
 def test_pump_dac_current():
-    assert filter_sizing.pump_current(0) == pytest.approx(10e-6)
-    assert filter_sizing.pump_current(7) == pytest.approx(24e-6)
-    assert filter_sizing.pump_current(15) == pytest.approx(40e-6)
+    assert filter_sizing.pump_current(0) == pytest.approx(5e-6)
+    assert filter_sizing.pump_current(19) == pytest.approx(24e-6)
+    assert filter_sizing.pump_current(31) == pytest.approx(36e-6)
     with pytest.raises(ValueError):
-        filter_sizing.pump_current(16)
+        filter_sizing.pump_current(32)
 
 
-def test_gain_target_picks_code_seven_at_the_design_gain():
+def test_gain_target_picks_code_nineteen_at_the_design_gain():
     target = filter_sizing.gain_target()
-    assert target == 92
-    assert filter_sizing.icp_code(508e6, 0.1887, 16, target) == 7
+    assert target == 184
+    assert filter_sizing.icp_code(508e6, 0.1887, 16, target) == 19
 
 
 def test_icp_code_follows_the_gain():
     target = filter_sizing.gain_target()
     low = filter_sizing.icp_code(370e6, 0.1887, 16, target)
     high = filter_sizing.icp_code(762e6, 0.1887, 16, target)
-    assert high < 7 < low
-    assert filter_sizing.icp_code(100e6, 0.1887, 16, target) == 15
+    assert high < 19 < low
+    assert filter_sizing.icp_code(100e6, 0.1887, 16, target) == 31
     assert filter_sizing.icp_code(5e9, 0.1887, 16, target) == 0
     with pytest.raises(ValueError):
         filter_sizing.icp_code(-100e6, 0.1887, 16, target)

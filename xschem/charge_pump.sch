@@ -22,6 +22,7 @@ C {devices/ipin.sym} -360 -440 0 0 {name=p6 lab=icp0}
 C {devices/ipin.sym} -360 -400 0 0 {name=p7 lab=icp1}
 C {devices/ipin.sym} -360 -380 0 0 {name=p12 lab=icp2}
 C {devices/ipin.sym} -360 -370 0 0 {name=p13 lab=icp3}
+C {devices/ipin.sym} -360 -365 0 0 {name=p14 lab=icp4}
 C {devices/iopin.sym} -360 -360 0 0 {name=p8 lab=ib}
 C {devices/iopin.sym} -360 -320 0 0 {name=p9 lab=vctrl}
 C {devices/iopin.sym} -360 -280 0 0 {name=p10 lab=vdd}
@@ -99,24 +100,24 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l42 sig_type=std_logic lab=icp1}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {w: minimum inverter} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=M12 W=30 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=M12 W=15 L=4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l45 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l46 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {w: 10 ua base, five steps of 2 ua, 3 um fingers of 1 ua like m1} 740 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=M13 W=6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {w: 5 ua base, steps of 1 ua, 3 um fingers of 1 ua like m1} 740 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=M13 W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=l49 sig_type=std_logic lab=pu1}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l50 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {w: 2 ua for icp0} 940 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=M14 W=12 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {w: 1 ua for icp0} 940 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=M14 W=6 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l53 sig_type=std_logic lab=pu2}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l54 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {w: 4 ua for icp1} 1140 -540 0 0 0.2 0.2 {}
+T {w: 2 ua for icp1} 1140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l57 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l58 sig_type=std_logic lab=icp0_b}
@@ -165,24 +166,24 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l86 sig_type=std_logic lab=icp1}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l87 sig_type=std_logic lab=nd2}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {w: drain side, drop barely moves icp} 1140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M17 W=30 L=8 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M17 W=15 L=8 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l89 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l90 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {w: 10 ua base, five steps of 2 ua, 3 um fingers of 1 ua like m4} 740 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M18 W=6 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {w: 5 ua base, steps of 1 ua, 3 um fingers of 1 ua like m4} 740 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M18 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l93 sig_type=std_logic lab=nd1}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l94 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {w: 2 ua for icp0} 940 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M19 W=12 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {w: 1 ua for icp0} 940 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M19 W=6 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l97 sig_type=std_logic lab=nd2}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l98 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {w: 4 ua for icp1} 1140 450 0 0 0.2 0.2 {}
+T {w: 2 ua for icp1} 1140 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M28 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l101 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l102 sig_type=std_logic lab=mirror}
@@ -217,12 +218,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -200 0 0 {name=C1 model=cap_mim_m3_1 W=31
 C {devices/lab_pin.sym} 2000 -230 0 0 {name=l121 sig_type=std_logic lab=vdum}
 C {devices/lab_pin.sym} 2000 -170 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {2 pf holds vdum while one side pulses alone} 1940 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M32 W=24 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -600 0 0 {name=M32 W=12 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l201 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l202 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l203 sig_type=std_logic lab=pu3}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {w: 8 ua for icp2} 1340 -550 0 0 0.2 0.2 {}
+T {w: 4 ua for icp2} 1340 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M33 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l205 sig_type=std_logic lab=pu3}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l206 sig_type=std_logic lab=icp2_b}
@@ -235,12 +236,12 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l210 sig_type=std_logic lab=icp2}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l211 sig_type=std_logic lab=nd3}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {w: drain side, drop barely moves icp} 1340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M35 W=24 L=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M35 W=12 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l213 sig_type=std_logic lab=nd3}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l214 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {w: 8 ua for icp2} 1340 450 0 0 0.2 0.2 {}
+T {w: 4 ua for icp2} 1340 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M36 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l217 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l218 sig_type=std_logic lab=icp2}
@@ -287,30 +288,30 @@ C {devices/lab_pin.sym} 2420 -370 0 1 {name=l243 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l244 sig_type=std_logic lab=vss}
 T {lvt: matches m41} 2340 -350 0 0 0.2 0.2 {}
 T {icp3 branch} 2560 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -600 0 0 {name=M46 W=48 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -600 0 0 {name=M46 W=24 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -630 0 1 {name=l301 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 -600 0 0 {name=l302 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2620 -570 0 1 {name=l303 sig_type=std_logic lab=pu4}
 C {devices/lab_pin.sym} 2620 -600 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {w: 16 ua for icp3} 2540 -550 0 0 0.2 0.2 {}
+T {w: 8 ua for icp3} 2540 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=M47 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l305 sig_type=std_logic lab=pu4}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l306 sig_type=std_logic lab=icp3_b}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l307 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l308 sig_type=std_logic lab=vdd}
-T {w: twice the other switches for twice the current} 2540 -350 0 0 0.2 0.2 {}
+T {w: wider switch for the larger bits} 2540 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=M48 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 170 0 1 {name=l309 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l310 sig_type=std_logic lab=icp3}
 C {devices/lab_pin.sym} 2620 230 0 1 {name=l311 sig_type=std_logic lab=nd4}
 C {devices/lab_pin.sym} 2620 200 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {w: twice the other switches for twice the current} 2540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=M49 W=48 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {w: wider switch for the larger bits} 2540 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=M49 W=24 L=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 370 0 1 {name=l313 sig_type=std_logic lab=nd4}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l314 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2620 430 0 1 {name=l315 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 400 0 1 {name=l316 sig_type=std_logic lab=vss}
-T {w: 16 ua for icp3} 2540 450 0 0 0.2 0.2 {}
+T {w: 8 ua for icp3} 2540 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=M50 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -230 0 1 {name=l317 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l318 sig_type=std_logic lab=icp3}
@@ -323,3 +324,40 @@ C {devices/lab_pin.sym} 2780 0 0 0 {name=l322 sig_type=std_logic lab=icp3}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l323 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l324 sig_type=std_logic lab=vss}
 T {w: minimum inverter} 2740 50 0 0 0.2 0.2 {}
+T {icp4 branch} 3060 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -600 0 0 {name=M52 W=48 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -630 0 1 {name=l401 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3080 -600 0 0 {name=l402 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 3120 -570 0 1 {name=l403 sig_type=std_logic lab=pu5}
+C {devices/lab_pin.sym} 3120 -600 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {w: 16 ua for icp4} 3040 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=M53 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -430 0 1 {name=l405 sig_type=std_logic lab=pu5}
+C {devices/lab_pin.sym} 3080 -400 0 0 {name=l406 sig_type=std_logic lab=icp4_b}
+C {devices/lab_pin.sym} 3120 -370 0 1 {name=l407 sig_type=std_logic lab=ps}
+C {devices/lab_pin.sym} 3120 -400 0 1 {name=l408 sig_type=std_logic lab=vdd}
+T {w: wider switch for the larger bits} 3040 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 200 0 0 {name=M54 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 170 0 1 {name=l409 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 3080 200 0 0 {name=l410 sig_type=std_logic lab=icp4}
+C {devices/lab_pin.sym} 3120 230 0 1 {name=l411 sig_type=std_logic lab=nd5}
+C {devices/lab_pin.sym} 3120 200 0 1 {name=l412 sig_type=std_logic lab=vss}
+T {w: wider switch for the larger bits} 3040 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 400 0 0 {name=M55 W=48 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 370 0 1 {name=l413 sig_type=std_logic lab=nd5}
+C {devices/lab_pin.sym} 3080 400 0 0 {name=l414 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 3120 430 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3120 400 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {w: 16 ua for icp4} 3040 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -200 0 0 {name=M56 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -230 0 1 {name=l417 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3280 -200 0 0 {name=l418 sig_type=std_logic lab=icp4}
+C {devices/lab_pin.sym} 3320 -170 0 1 {name=l419 sig_type=std_logic lab=icp4_b}
+C {devices/lab_pin.sym} 3320 -200 0 1 {name=l420 sig_type=std_logic lab=vdd}
+T {w: minimum inverter} 3240 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=M57 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=l421 sig_type=std_logic lab=icp4_b}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l422 sig_type=std_logic lab=icp4}
+C {devices/lab_pin.sym} 3320 30 0 1 {name=l423 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 0 0 1 {name=l424 sig_type=std_logic lab=vss}
+T {w: minimum inverter} 3240 50 0 0 0.2 0.2 {}

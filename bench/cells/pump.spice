@@ -21,6 +21,7 @@ vicp0 icp0 0 {vdd}
 vicp1 icp1 0 {vdd}
 vicp2 icp2 0 {vdd}
 vicp3 icp3 0 0
+vicp4 icp4 0 0
 vpreset lf_preset 0 0
 vpreset_lo lf_preset_lo 0 0
 vpreset_hi lf_preset_hi 0 0
@@ -31,7 +32,7 @@ vup_b up_b_s 0 {vdd}
 vdn dn_s 0 0
 vdn_b dn_b_s 0 {vdd}
 iib_s ib_s 0 10u
-xcp_s up_s up_b_s dn_s dn_b_s cp_en icp0 icp1 icp2 icp3 ib_s vctrl_s vdd 0 charge_pump
+xcp_s up_s up_b_s dn_s dn_b_s cp_en icp0 icp1 icp2 icp3 icp4 ib_s vctrl_s vdd 0 charge_pump
 xlf_s vctrl_s vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd 0 loop_filter
 vhold_s vctrl_s 0 0.85
 
@@ -49,7 +50,7 @@ vfb fb_src 0 pwl(0 0 5.000n 0 5.080n {vdd} 15.000n {vdd} 15.080n 0 25.000n 0 25.
 rfb fb_src fb_clk 200
 iib ib 0 10u
 xpfd ref_clk fb_clk cp_en up up_b dn dn_b vdd_pump 0 pfd
-xcp up up_b dn dn_b cp_en icp0 icp1 icp2 icp3 ib vctrl vdd_pump 0 charge_pump
+xcp up up_b dn dn_b cp_en icp0 icp1 icp2 icp3 icp4 ib vctrl vdd_pump 0 charge_pump
 xlf vctrl vmid vlo vhi lf_preset lf_preset_lo lf_preset_hi vdd_pump 0 loop_filter
 cw_up up 0 5f
 cw_up_b up_b 0 5f
@@ -72,11 +73,14 @@ let level = v(vdd) - v(ib_s)
 echo "ib_vsg_v = $&level"
 
 * icp, match and window, every code
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit3 = floor($code / 8)
-  let bit2 = floor(($code - 8 * bit3) / 4)
-  let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)
-  let bit0 = $code - 8 * bit3 - 4 * bit2 - 2 * bit1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let bit4 = floor($code / 16)
+  let bit3 = floor(($code - 16 * bit4) / 8)
+  let bit2 = floor(($code - 16 * bit4 - 8 * bit3) / 4)
+  let bit1 = floor(($code - 16 * bit4 - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = $code - 16 * bit4 - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let level = bit4 * $vhi
+  alter vicp4 dc = $&level
   let level = bit3 * $vhi
   alter vicp3 dc = $&level
   let level = bit2 * $vhi
@@ -119,7 +123,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let match = 200 * ($up_high - current[13]) / ($up_high + current[13])
   echo "match_pct_code{$code}_vctrl1.1 = $&match"
   echo "window_drift_pct_code$code = $&drift"
-  if $code = 7
+  if $code = 19
     let icp = 0.5e-6 * ($up_mid + $dn_mid)
     set icp = $&icp
   end
@@ -141,13 +145,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "follower_worst_mv_code$code = $&worst"
 end
 
-* code 7 from here on
+* code 19 from here on
+alter vicp4 dc = $vhi
 alter vicp3 dc = 0
-alter vicp2 dc = $vhi
+alter vicp2 dc = 0
 alter vicp1 dc = $vhi
 alter vicp0 dc = $vhi
 
-* idle leakage and disabled pump, code 7
+* idle leakage and disabled pump, code 19
 alter vup dc = 0
 alter vup_b dc = $vhi
 alter vdn dc = 0
@@ -268,6 +273,6 @@ let width_ps = width * 1e12
 echo "reset_width_ps = $&width_ps"
 meas tran supply avg i(vsup_pump) from=20n to=280n
 let power_uw = -supply * $vhi * 1e6
-echo "power_uw_code7 = $&power_uw"
+echo "power_uw_code19 = $&power_uw"
 .endc
 .end

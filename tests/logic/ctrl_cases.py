@@ -445,7 +445,7 @@ async def manual(bench):
     case = bench.case
     await bench.start()
     control = 0x01 | 0x02 | 0x04 | 0x08
-    pump = 0x10 | case["icp"]
+    pump = 0x20 | case["icp"]
     await bench.write(ADDR_BAND, case["band"])
     await bench.write(ADDR_TRIM, case["trim"] & 0xFF)
     await bench.write(ADDR_PUMP, pump)

@@ -15,7 +15,7 @@ module tb_reset;
     logic       en_bias, en_vco, cp_en, lf_preset, lf_preset_lo, lf_preset_hi, iq_chop;
     logic [4:0] band;
     logic [2:0] swallow;
-    logic [3:0] icp;
+    logic [4:0] icp;
     logic [5:0] trim_i, trim_q;
 
     qpll_ctrl dut (.*);
@@ -35,7 +35,7 @@ module tb_reset;
         return unknown_bits(lock, 1) + unknown_bits(en_bias, 1) + unknown_bits(en_vco, 1)
              + unknown_bits(cp_en, 1) + unknown_bits(lf_preset, 1) + unknown_bits(lf_preset_lo, 1)
              + unknown_bits(lf_preset_hi, 1) + unknown_bits(iq_chop, 1) + unknown_bits(band, 5)
-             + unknown_bits(swallow, 3) + unknown_bits(icp, 4) + unknown_bits(trim_i, 6)
+             + unknown_bits(swallow, 3) + unknown_bits(icp, 5) + unknown_bits(trim_i, 6)
              + unknown_bits(trim_q, 6);
     endfunction
 
