@@ -329,8 +329,9 @@ def ring_body(band, vctrl):
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
         # the ring's rail is held for the operating point, because a seed alone still left it
-        # at 6.8 V on band 7 at 0.45 V, ff_cold
-        ".ic v(i_p)=1.1 v(i_n)=0.9 v(xring.rail)=1.3",
+        # at 6.8 V on band 7 at 0.45 V, ff_cold, and q is held too, because the ring of five
+        # times the width otherwise found q_p at 6.2 V on band 19 at 0.45 V, ss_hot
+        ".ic v(i_p)=1.1 v(i_n)=0.9 v(q_p)=0.9 v(q_n)=1.1 v(xring.rail)=1.3",
         replica_seed(""),
     ])
 

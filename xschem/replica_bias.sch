@@ -852,7 +852,7 @@ C {devices/lab_pin.sym} 1280 950 0 0 {name=l180 sig_type=std_logic lab=band4}
 C {devices/lab_pin.sym} 1320 980 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 950 0 1 {name=l182 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1200 0 0 {name=MOA1
-W=4
+W=8
 L=0.5
 nf=1
 mult=1
@@ -871,7 +871,7 @@ C {devices/lab_pin.sym} 80 1200 0 0 {name=l184 sig_type=std_logic lab=ref_hi}
 C {devices/lab_pin.sym} 120 1230 0 1 {name=l185 sig_type=std_logic lab=ota_a_t}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=l186 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=MOA2
-W=4
+W=8
 L=0.5
 nf=1
 mult=1
@@ -890,7 +890,7 @@ C {devices/lab_pin.sym} 280 1200 0 0 {name=l188 sig_type=std_logic lab=rep_rail}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l189 sig_type=std_logic lab=ota_a_t}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MOA3
-W=2
+W=4
 L=0.5
 nf=1
 mult=1
@@ -909,7 +909,7 @@ C {devices/lab_pin.sym} 480 1200 0 0 {name=l192 sig_type=std_logic lab=ota_a_d}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l193 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l194 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MOA4
-W=2
+W=4
 L=0.5
 nf=1
 mult=1
@@ -928,7 +928,7 @@ C {devices/lab_pin.sym} 680 1200 0 0 {name=l196 sig_type=std_logic lab=ota_a_d}
 C {devices/lab_pin.sym} 720 1170 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l198 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1200 0 0 {name=MOA5
-W=2
+W=4
 L=0.5
 nf=1
 mult=1
@@ -941,13 +941,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {w: 20 ua tail} 860 1120 0 0 0.2 0.2 {}
+T {w: 40 ua tail, so vhead recovers within 10 ns of a kick from the ring's follower} 860 1120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l199 sig_type=std_logic lab=ota_a_t}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l200 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l202 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=MOB1
-W=4
+W=12
 L=1
 nf=1
 mult=1
@@ -960,13 +960,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {w: 10 ua tail, same type as ib} 1060 1120 0 0 0.2 0.2 {}
+T {w: 30 ua tail, same type as ib, to recover vtail against the ring's tail gates} 1060 1120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 1230 0 1 {name=l203 sig_type=std_logic lab=ota_b_t}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l204 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1120 1170 0 1 {name=l205 sig_type=std_logic lab=ota_b_e}
 C {devices/lab_pin.sym} 1120 1200 0 1 {name=l206 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MOB2
-W=2
+W=6
 L=0.15
 nf=1
 mult=1
@@ -985,7 +985,7 @@ C {devices/lab_pin.sym} 1280 1200 0 0 {name=l208 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1320 1170 0 1 {name=l209 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 1200 0 1 {name=l210 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=MOB3
-W=4
+W=12
 L=0.5
 nf=1
 mult=1
@@ -1004,7 +1004,7 @@ C {devices/lab_pin.sym} 1480 1200 0 0 {name=l212 sig_type=std_logic lab=rep_out}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l213 sig_type=std_logic lab=ota_b_t}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l214 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1200 0 0 {name=MOB4
-W=4
+W=12
 L=0.5
 nf=1
 mult=1
@@ -1023,7 +1023,7 @@ C {devices/lab_pin.sym} 1680 1200 0 0 {name=l216 sig_type=std_logic lab=ref_lo}
 C {devices/lab_pin.sym} 1720 1170 0 1 {name=l217 sig_type=std_logic lab=ota_b_t}
 C {devices/lab_pin.sym} 1720 1200 0 1 {name=l218 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MOB5
-W=2
+W=6
 L=0.5
 nf=1
 mult=1
@@ -1036,13 +1036,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {w: mirror load, 5 ua} 1860 1120 0 0 0.2 0.2 {}
+T {w: mirror load, 15 ua} 1860 1120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1920 1170 0 1 {name=l219 sig_type=std_logic lab=ota_b_d}
 C {devices/lab_pin.sym} 1880 1200 0 0 {name=l220 sig_type=std_logic lab=ota_b_d}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l221 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 1200 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MOB6
-W=2
+W=6
 L=0.5
 nf=1
 mult=1
@@ -1055,7 +1055,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {w: mirror load, 5 ua} 2060 1120 0 0 0.2 0.2 {}
+T {w: mirror load, 15 ua} 2060 1120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l223 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l224 sig_type=std_logic lab=ota_b_d}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l225 sig_type=std_logic lab=vss}
