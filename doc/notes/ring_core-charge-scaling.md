@@ -76,3 +76,18 @@ Model bench, `signoff sim signoff/qpll.toml model --corner C --out build/signoff
 The first ring gave −79.2 and −77.7 dBc/Hz and 36.2 and 41.0 ps. The ring's noise fell by 6.0 dB at tt and 5.5 dB at ss_hot, close to the 7 dB of a five-times scale, and the jitter row still misses by a factor of 1.7 to 1.8. Meeting 12 ps with the ring alone needs about another 5 dB, which would take about three times the charge again, beyond the ring's 7 mW at the same swing. The model bench was not run at ff_cold.
 
 The bandwidth stays outside its 1.6 to 2.4 MHz window at both corners, as it was with the first ring (2.51 and 3.13 MHz). At tt the controller picks pump code 0 for N = 12 and 13, so the pump's range has reached its floor for the higher oscillator gain of the low bands (678 MHz/V at N = 12), and the bandwidth at N = 12 is set by that floor.
+
+Loop bench, `signoff sim signoff/qpll.toml loop --corner C --out build/signoff/loop_C`, at commit 7795696, whose schematics are those of 1d3e7f0:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band chosen at vmid, ring there (MHz) | 3, 782.89 | 8, 793.15 | 2, 817.85 |
+| oscillator gain between vlo and vhi (MHz/V) | 658.33 | 435.07 | 1033.4 |
+| count difference, pump code | 20, 1 | 12, 6 | 33, 0 |
+| locked | 1 | 1 | 1 |
+| static phase error (ps) | 3.53 | −22.31 | −30.32 |
+| power of qpll_analog (mW) | 7.059 | 6.706 | 8.276 |
+| model error, settling run / short runs (%) | 5.52 / 1.38 | 6.09 / 3.95 | 17.25 / 12.92 |
+| CPU minutes | 10.92 | 10.39 | 16.69 |
+
+The loop locks at every corner, and the power, phase error and model agreement rows are met. The first ring's loop runs gave 4.82, 4.39 and 5.45 mW, so the five-times ring and the faster replica add about 2.2 mW at tt. At ff_cold the oscillator gain in band 2 is 1033 MHz/V (763 MHz/V in band 6 with the first ring), the count difference of 33 puts the pump at code 0, its lowest, and the model error rose from 16.85% to 17.25% against its 20% limit. The pump's range has no room left there for a higher oscillator gain, so a ring whose low bands tune faster would need a lower pump floor or a wider filter.
