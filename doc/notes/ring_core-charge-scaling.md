@@ -91,3 +91,17 @@ Loop bench, `signoff sim signoff/qpll.toml loop --corner C --out build/signoff/l
 | CPU minutes | 10.92 | 10.39 | 16.69 |
 
 The loop locks at every corner, and the power, phase error and model agreement rows are met. The first ring's loop runs gave 4.82, 4.39 and 5.45 mW, so the five-times ring and the faster replica add about 2.2 mW at tt. At ff_cold the oscillator gain in band 2 is 1033 MHz/V (763 MHz/V in band 6 with the first ring), the count difference of 33 puts the pump at code 0, its lowest, and the model error rose from 16.85% to 17.25% against its 20% limit. The pump's range has no room left there for a higher oscillator gain, so a ring whose low bands tune faster would need a lower pump floor or a wider filter.
+
+## Duty cycle under mismatch
+
+Buffer bench with kit mismatch, `signoff sim signoff/qpll.toml buffer --corner tt --samples 20 -j 1 --out build/signoff/buffer_tt_mc`, at commit b8a6954 (the schematics of 1d3e7f0). This is the second recorded attempt on the duty rows. All 20 samples ran, at 17.6 CPU minutes in all.
+
+| figure | first ring | five-times ring |
+|---|---|---|
+| duty without mismatch, I / Q (%) | 49.2 | 48.70 / 48.75 |
+| sigma of the I output (%) | not recorded | 0.51 |
+| sigma of the Q output (%) | 0.92 | 0.755 |
+| worse output: mean, sigma (%) | 48.79, 0.66 | 48.35, 0.544 |
+| worse output: 3 sigma span (%) | 46.82 to 50.76 | 46.72 to 49.99 |
+
+The wider ring cut the Q output's spread by a fifth, less than the square root of five that its device areas alone would give, so the buffer's own mismatch now carries a larger share. The duty row still misses at tt, because the whole distribution moved down by about 0.5% as the centre of the nominal run did. The duty rows at ss_hot were not run.
