@@ -4,7 +4,7 @@ The first ring swung each node by about 0.4 V on roughly 25 fF, so a node carrie
 
 ## What was scaled
 
-Every device and resistor of ring_core is five times the first ring at the same swing, so each node carries five times the charge and device noise falls by about 7 dB against it. The bias voltages stay where they were, because every current and every width grows by the same factor. The buffers' inputs and the top level's wire estimates stay fixed, so they load the ring less.
+Every ring device, load and band bit of ring_core is five times the first ring at the same swing (the band complement inverters are not), so each node carries five times the charge and device noise falls by about 7 dB against it. The bias voltages stay where they were, because every current and every width grows by the same factor. The buffers' inputs and the top level's wire estimates stay fixed, so they load the ring less.
 
 | part | first ring | now |
 |---|---|---|
@@ -20,13 +20,13 @@ Every device and resistor of ring_core is five times the first ring at the same 
 | bits 2 to 4, PMOS | L 0.5 µm, 0.5 / 1.0 / 2.2 µm | L 0.35 µm, 1.75 / 3.5 / 7.7 µm |
 | wire estimate per output, rail | 6 fF, 8 fF | 13 fF, 18 fF |
 
-Resistances are the kit's contact plus body values at nominal. The load resistor's width grows four times for five times the current, which is the nearest kit width. The degeneration is 2.85 µm wide, because at 1.41 µm a fifth of 1.81 kΩ would be mostly contact resistance. Finger widths are kept, so every device has five times the fingers. The ring's own wire estimates grow with the square root of its area. The rail capacitor (30 × 30 µm MIM) is unchanged.
+Resistances are the kit's contact plus body values at nominal. The load resistor's width grows four times for five times the current, which is the nearest kit width. The degeneration is 2.85 µm wide, because at 1.41 µm a fifth of 1.81 kΩ would be mostly contact resistance. The pair, latch, tail, steering and follower devices keep their finger widths, so they have five times the fingers. The ring's own wire estimates grow with the square root of its area. The rail capacitor (30 × 30 µm MIM) is unchanged.
 
 replica_bias keeps its half stage and band copies, which only set gate voltages, so they now stand for a twentieth of a ring side instead of a quarter. Its two OTAs had to be made faster (see the note on the replica loops' recovery), and the ring deck's operating point now holds q as well as i (see the note on the ring operating point with q_p far above the supply).
 
 ## Why the band switches are short
 
-Scaling alone did not reach 1400 MHz. Hand runs of the ring deck of bench/loop.py at ss_hot, band 31 at 1.25 V, with the band switches scaled at their old lengths, gave periods that were still moving in the 12 to 25 ns window:
+Scaling alone did not reach 1400 MHz. Hand runs of the ring deck of bench/loop.py at ss_hot, band 31 at 1.25 V, with the band switches scaled at their old lengths and the replica's OTAs as they were then, gave periods that were still moving in the 12 to 25 ns window, part of it from the replica loops:
 
 | scale | period, 12 to 25 ns (ps) |
 |---|---|
@@ -35,13 +35,13 @@ Scaling alone did not reach 1400 MHz. Hand runs of the ring deck of bench/loop.p
 | 6 | 694 to 713 |
 | 8 | 689 to 708 |
 
-Above a scale of four the ring's own capacitance dominates, and at band 31 much of it is the channel of the triode band switches. A switch's conductance goes with W/L and its channel capacitance with W × L, so bits 2 to 4 now use the shortest channel of each device type (0.15 µm NMOS, 0.35 µm LVT PMOS) at the same W/L. The same hand run then gave 1456 MHz at a scale of five, settled within the window. These switches give less conductance than the long ones at the same W/L, so the swing at band 31 rose from 268 to 333 mV at ss_hot, closer to the 0.4 V that the replica holds. Widening them by 1.25 times to restore the old swing made the ring start too slowly at band 31 (period 662 to 677 ps at a scale of four), so they were left at the same W/L.
+Above a scale of four the ring's own capacitance dominates, and at band 31 much of it is the channel of the triode band switches. A switch's conductance goes with W/L and its channel capacitance with W × L, so bits 2 to 4 now use the shortest channel of each device type (0.15 µm NMOS, 0.35 µm LVT PMOS) at the same W/L. The same hand run then gave 1456 MHz at a scale of five, settled within the window, and the ring bench below gives 1473 MHz with the final degeneration and replica. These switches give less conductance than the long ones at the same W/L, so the swing at band 31 rose from 268 to 333 mV at ss_hot, closer to the 0.4 V that the replica holds. Widening them by 1.25 times to restore the old swing made the ring start too slowly at band 31 (period 662 to 677 ps at a scale of four), so they were left at the same W/L.
 
 Shorter pair or latch devices were tried as well, at a scale of four. A pair at 0.15 µm stopped band 31 at ss_hot, and a latch at 0.15 µm left its period moving by 1.4% in the window, so both stay at 0.3 µm.
 
 ## Results
 
-Every run below is on the schematic at commit 1d3e7f0.
+Every run below is on the schematic. The ring and model runs are at commit 1d3e7f0, and the later runs at commits that changed only notes.
 
 Ring bench, `signoff sim signoff/qpll.toml ring --corner C --out build/signoff/ring_C`:
 
@@ -58,7 +58,7 @@ Ring bench, `signoff sim signoff/qpll.toml ring --corner C --out build/signoff/r
 
 The first ring gave 340 / 336 / 295 MHz for band 0 and 1594 / 1166 / 2267 MHz for band 31. The top band at ss_hot now reaches 1473 MHz, above the 1400 MHz asked for, and range_low, range_high and band_overlap are met at every corner.
 
-The characterisation deck of ring_core (`python3 bench/cells.py --corner tt ring_core`, without buffers, 15 fF per phase) gives the ring's power at vctrl 0.85 V as 2.81, 4.29, 5.70, 7.11 and 8.16 mW at bands 0, 8, 16, 24 and 31, and the replica's as 0.25 to 0.39 mW. At tt, 800 MHz lies in bands 1 to 6 (the model bench's band search picks band 3 for N = 16), so the ring stays within the 7.0 mW of its budget there. The top bands draw more, because the swing loop holds the swing against a lower load resistance.
+The characterisation deck of ring_core (`python3 bench/cells.py --corner tt ring_core`, at commit 7795696, without buffers, 15 fF per phase) gives the ring's power at vctrl 0.85 V as 2.81, 4.29, 5.70, 7.11 and 8.16 mW at bands 0, 8, 16, 24 and 31, and the replica's as 0.25 to 0.39 mW. At tt, 800 MHz lies in bands 1 to 6 (the model bench's band search picks band 3 for N = 16), so the ring stays within the 7.0 mW of its budget there. The top bands draw more, because the swing loop holds the swing against a lower load resistance.
 
 Model bench, `signoff sim signoff/qpll.toml model --corner C --out build/signoff/model_C` (model estimate):
 
@@ -104,4 +104,4 @@ Buffer bench with kit mismatch, `signoff sim signoff/qpll.toml buffer --corner t
 | worse output: mean, sigma (%) | 48.79, 0.66 | 48.35, 0.544 |
 | worse output: 3 sigma span (%) | 46.82 to 50.76 | 46.72 to 49.99 |
 
-The wider ring cut the Q output's spread by a fifth, less than the square root of five that its device areas alone would give, so the buffer's own mismatch now carries a larger share. The duty row still misses at tt, because the whole distribution moved down by about 0.5% as the centre of the nominal run did. The duty rows at ss_hot were not run.
+The wider ring cut the Q output's spread by a fifth, less than the square root of five that its device areas alone would give, which suggests that the buffer's own mismatch now carries a larger share. The duty row still misses at tt, because the whole distribution moved down by about 0.5% as the centre of the nominal run did. The duty rows at ss_hot were not run.
