@@ -662,7 +662,8 @@ def whole_deck(setting, state, edges, en_time):
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
         "riq iq_late 0 1meg",
-        f".ic v(xqpll.vctrl)={state[0]:.4f} v({FILTER_NODE})={state[1]:.4f} v(xqpll.i_p)=1.1 v(xqpll.i_n)=0.9",
+        f".ic v(xqpll.vctrl)={state[0]:.4f} v({FILTER_NODE})={state[1]:.4f} v(xqpll.i_p)=1.1 v(xqpll.i_n)=0.9"
+        " v(xqpll.q_p)=0.9 v(xqpll.q_n)=1.1",
         replica_seed("xqpll."),
     ])
 

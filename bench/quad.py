@@ -99,7 +99,7 @@ def ring_deck(band, vctrl, schedule, vdd, chop_time=None):
         "cload_i clk_i 0 200f",
         "cload_q clk_q 0 200f",
         "riq iq_late 0 1meg",
-        ".ic v(i_p)=1.1 v(i_n)=0.9",
+        ".ic v(i_p)=1.1 v(i_n)=0.9 v(q_p)=0.9 v(q_n)=1.1",
         replica_seed(""),
     ])
 

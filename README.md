@@ -1,6 +1,6 @@
 # qpll
 
-qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers I and Q clocks at 600 to 800 MHz, each driving 200 fF, for the half-rate samplers of 1.6 Gb/s lanes. The oscillator is a two-stage differential RC ring whose stages are loaded by cross-coupled latches and switched triode resistors, so the quadrature phases come from the ring itself. Coarse bands switch the triode resistors, fine tuning steers the latch tail current, and a replica bias holds the ring's common mode and swing. A tri-state PFD, a current-steering charge pump with a 3-bit current DAC and a passive second-order filter close the loop through a TSPC 2/3 prescaler and a static program counter, and CML-to-CMOS buffers with a 6-bit load trim carry the phases out. The controller qpll_ctrl, in SystemVerilog, sequences start-up, searches the band, measures the oscillator gain to set the pump current, detects lock and trims the quadrature.
+qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 12 to 16 and delivers I and Q clocks at 600 to 800 MHz, each driving 200 fF, for the half-rate samplers of 1.6 Gb/s lanes. The oscillator is a two-stage differential RC ring whose stages are loaded by cross-coupled latches and switched triode resistors, so the quadrature phases come from the ring itself. Coarse bands switch the triode resistors, fine tuning steers the latch tail current, and a replica bias holds the ring's common mode and swing. A tri-state PFD, a current-steering charge pump with a 5-bit current DAC and a passive second-order filter close the loop through a TSPC 2/3 prescaler and a static program counter, and CML-to-CMOS buffers with a 6-bit load trim carry the phases out. The controller qpll_ctrl, in SystemVerilog, sequences start-up, searches the band, measures the oscillator gain to set the pump current, detects lock and trims the quadrature.
 
 ```
  ref_in ─► ref_buffer ─ref_clk─► pfd ─up/dn─► charge_pump ─vctrl─┬─► ring_core ═I═► cml_to_cmos ─► clk_i ─► prescaler

@@ -35,7 +35,7 @@ Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters
 | lf_preset, lf_preset_lo, lf_preset_hi | in | preset vctrl and the filter's C1 node to vmid, vlo or vhi; the PFD is held cleared while any is high |
 | band[4:0] | in | ring band code |
 | swallow[2:0] | in | S = N − 12 |
-| icp[3:0] | in | pump current (5 + icp) × 2 µA, 10 to 40 µA |
+| icp[4:0] | in | pump current (5 + icp) × 1 µA, 5 to 36 µA |
 | trim_i[5:0], trim_q[5:0] | in | load trim of the I and Q buffers |
 | iq_chop | in | detector chop state |
 | ref_clk, fb_clk | out | PFD inputs, for the controller |
@@ -54,7 +54,7 @@ qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk a
 | reg_rdata[7:0] | out | register read, combinational on reg_addr |
 | lock | out | locked |
 | fb_clk, iq_late | in | from qpll_analog |
-| en_bias, en_vco, cp_en, lf_preset, lf_preset_lo, lf_preset_hi, iq_chop, band[4:0], swallow[2:0], icp[3:0], trim_i[5:0], trim_q[5:0] | out | to qpll_analog |
+| en_bias, en_vco, cp_en, lf_preset, lf_preset_lo, lf_preset_hi, iq_chop, band[4:0], swallow[2:0], icp[4:0], trim_i[5:0], trim_q[5:0] | out | to qpll_analog |
 
 | address | register | bits |
 |---|---|---|
@@ -64,7 +64,7 @@ qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk a
 | 3 | trim | signed trim code, −63 to 63 (larger values are clamped); positive codes load the I buffer, negative ones the Q buffer |
 | 4 | status | 0 lock, 1 lost lock since run, 2 band_fail, 3 trim_fail, 4 bad_write, 7:5 state (0 idle, 1 bias, 2 band search, 3 gain, 4 closed, 5 locked and trimming, 6 locked, 7 failed) |
 | 5 | count | fb_clk count of the last window, saturated at 255 |
-| 6 | pump | 3:0 written pump code (7 after reset), 4 pump code written; bits 3:0 read back the pump code in use |
+| 6 | pump | 4:0 written pump code (19 after reset), 5 pump code written; bits 4:0 read back the pump code in use |
 
 ### Sequence
 
@@ -72,7 +72,7 @@ qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk a
 |---|---|---|
 | bias | 50 | en_bias high, then en_vco |
 | band search | 5 or 6 windows of 8 + 64 | successive approximation from band 16 with vctrl preset to vmid and the PFD held, keeping each bit whose count is at most 64, then a count of the neighbouring band; the band whose count lies nearer 64 is kept |
-| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 20 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 192). band_fail is set if the count at vmid is further from 64 than D |
+| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 36 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 384). band_fail is set if the count at vmid is further from 64 than D |
 | close | 8 | vmid preset with cp_en low, so the divider returns to its start, then cp_en rises on a reference edge with the presets released |
 | lock | windows of 64 | lock after two windows in a row that count exactly 64. band_fail if lock has not come after 8 windows |
 | hold | windows of 64 | lock is lost after two windows in a row with any other count, or when the sum of count − 64 since lock reaches ±2. Loss of lock re-runs band search when relock is set |
