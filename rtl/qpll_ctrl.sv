@@ -1,5 +1,5 @@
 module qpll_ctrl #(
-    parameter int GAIN_TARGET = 368
+    parameter int GAIN_TARGET = 352
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,

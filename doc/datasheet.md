@@ -72,7 +72,7 @@ qpll_ctrl (rtl/qpll_ctrl.sv) is synthesisable SystemVerilog clocked by ref_clk a
 |---|---|---|
 | bias | 50 | en_bias high, then en_vco |
 | band search | 5 or 6 windows of 8 + 64 | successive approximation from band 16 with vctrl preset to vmid and the PFD held, keeping each bit whose count is at most 64, then a count of the neighbouring band; the band whose count lies nearer 64 is kept |
-| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 36 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 368). band_fail is set if the count at vmid is further from 64 than D |
+| gain | 2 windows of 8 + 128 | counts with vctrl preset to vlo and to vhi; their difference D sets the pump code as the number of k = 6 to 36 with 2 GAIN_TARGET ≥ (2k − 1) D (GAIN_TARGET = 352). band_fail is set if the count at vmid is further from 64 than D |
 | close | 8 | vmid preset with cp_en low, so the divider returns to its start, then cp_en rises on a reference edge with the presets released |
 | lock | windows of 64 | lock after two windows in a row that count exactly 64. band_fail if lock has not come after 8 windows |
 | hold | windows of 64 | lock is lost after two windows in a row with any other count, or when the sum of count − 64 since lock reaches ±2. Loss of lock re-runs band search when relock is set |
@@ -82,7 +82,7 @@ The logic bench (tests/logic/run.py) runs the RTL in Icarus under cocotb around 
 
 | case | result |
 |---|---|
-| cold start at N = 12 and 16, tt, ss_hot, ff_cold | all lock in 19.1 µs; loop gain within −4.3% (ff_cold, N = 16) to +3.6% (ff_cold, N = 12) of its target |
+| cold start at N = 12 and 16, tt, ss_hot, ff_cold | all lock in 19.1 µs; loop gain within −0.5% (ss_hot, N = 16) to +8.3% (ff_cold, N = 12) of its target |
 | top band 1.5% slow / 10% slow | locks in 17.7 µs / band_fail at 13.7 µs |
 | bottom band 1.5% fast / 10% fast | locks in 19.1 µs / band_fail at 15.1 µs |
 | divide 15 to 16 with the top band 1.9% short | lock lost 0.04 µs after the write |

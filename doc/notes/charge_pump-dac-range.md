@@ -4,6 +4,16 @@ The model bench's cold starts at ff_cold (CI run of .ci/run at commit daa0e99, s
 
 A four-bit DAC, (5 + code) × 2 µA, 10 to 40 µA, was tried first. It held the loop gain within −9.5% to +13.4% at ff_cold with the first ring (`signoff sim signoff/qpll.toml model --corner ff_cold`, commit 3ad756f). The five-times ring then raised the oscillator gain at ff_cold, so the code sat at 0 again for N = 12 to 15 and the loop gain reached +28.6% at N = 13 (same command on the merge of both changes).
 
-The DAC now has five bits, (5 + code) × 1 µA, 5 to 36 µA, a range of 7.2 with steps of 20% or less. Every branch is a whole number of the 1 µA fingers of the reference diode. The design point of the filter (24 µA at 508 MHz/V and N = 16) is code 19, near the middle of the range, and GAIN_TARGET is 368, the count target that model/filter_sizing.py gives for that design point over the 128-cycle gain window. The earlier value of 128 for the 3 µA DAC stood 5% above its own design point, and the model bench's loop gain ran positive at every corner (up to +20.0% at ff_cold, N = 13, with 384). The written pump code moved from the control register to its own register at address 6, because the control register had no room for the wider code.
+The DAC now has five bits, (5 + code) × 1 µA, 5 to 36 µA, a range of 7.2 with steps of 20% or less. Every branch is a whole number of the 1 µA fingers of the reference diode. The design point of the filter (24 µA at 508 MHz/V and N = 16) is code 19, near the middle of the range, and GAIN_TARGET is 352.
+
+The loop gain that the model bench measures runs above the rule's own target at ss_hot and ff_cold, for two reasons the rule can't see: the pump's charge per unit code runs up to 8% above nominal at ff_cold, and the ring's local gain at the lock point exceeds the secant between vlo and vhi by up to 12% there. Three targets were run with the five-bit DAC and the five-times ring (`signoff sim signoff/qpll.toml model --corner C`, schematic):
+
+| GAIN_TARGET | what it is | ff_cold, worst over N |
+|---|---|---|
+| 384 | three times the first DAC's 128, the same loop gain | +20.0% at N = 13 |
+| 368 | the count target that model/filter_sizing.py gives for the design point over the 128-cycle window | +20.7% at N = 15 |
+| 352 | 4% below that, to centre the corners | in the datasheet |
+
+The value of 352 is a single constant centred on the schematic's corners, not a table, and it is to be checked again on the extracted ring. The written pump code moved from the control register to its own register at address 6, because the control register had no room for the wider code.
 
 The model bench now prints the loop gain Icp Kvco / N at every N against that design point, with the pump current and the ring's local gain measured at the corner, and the project's own row loop_gain holds it within ±20%.
