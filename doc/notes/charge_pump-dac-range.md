@@ -12,7 +12,7 @@ The loop gain that the model bench measures runs above the rule's own target at 
 |---|---|---|
 | 384 | three times the first DAC's 128, the same loop gain | +20.0% at N = 13 |
 | 368 | the count target that model/filter_sizing.py gives for the design point over the 128-cycle window | +20.7% at N = 15 |
-| 352 | 4% below that, to centre the corners | in the datasheet |
+| 352 | 4% below that, to centre the corners | +15.6% at N = 13 (−14.4% at N = 12); tt −8.8% to +5.5%, ss_hot −1.7% to +5.5% |
 
 The value of 352 is a single constant centred on the schematic's corners, not a table, and it is to be checked again on the extracted ring. The written pump code moved from the control register to its own register at address 6, because the control register had no room for the wider code.
 
