@@ -129,7 +129,7 @@ The first loop on transistors was reviewed as a design review reads it: the top 
    * - FL-3
      - At ss_hot the schematic top band reached 1130 MHz at the top of the window with 15 fF loads, so an extracted ring meets range_high only at 0.71 of its schematic speed.
      - high
-     - Not done yet. The ring is not re-sized, and the ring bench gives 1166 MHz for the top band at 1.25 V at ss_hot with the buffers as load, so the item stays open in the pending list.
+     - Every ring device and resistor is five times the first ring at the same swing, and the band switches of bits 2 to 4 use the shortest channel of their device type at the same W/L, which cuts their channel capacitance. The top band at ss_hot reaches 1473 MHz at 1.25 V with the buffers as load (ring bench, commit 1d3e7f0), against 1166 MHz before. The filter was not re-sized, because the controller sets the pump code from the measured gain, and the pump DAC gained two bits to reach the new ring's gain at ff_cold (FL-2).
      - ring bench at every corner (range_high prints the top band at the top of the window).
    * - FL-4
      - The pump's dummy follower ran out of headroom near vctrl = 1.1 V: 162 mV behind at 1.25 V at ss, −40 °C, 1.71 V, which gave 142 ps of static phase error.
