@@ -144,7 +144,7 @@ The first loop on transistors was reviewed as a design review reads it: the top 
    * - FL-6
      - Duty cycle at ss_hot was 51.35% without mismatch, and with the tt sigma it reached 52.4% at three sigma, while the mismatch row ran only at tt.
      - medium
-     - The output inverter is widened to 36/14 µm, which moves duty at ss_hot to 50.5% (49.2% at tt and ff_cold, buffer bench without mismatch). With 20 mismatch samples at ss_hot three sigma still reaches 53.1%, mostly from the ring's own crossing, so the duty rows stay open.
+     - The output inverter is widened to 36/14 µm, which moves duty at ss_hot to 50.5% (49.2% at tt and ff_cold, buffer bench without mismatch). With 20 mismatch samples at ss_hot three sigma then still reached 53.1%, mostly from the ring's own crossing. After the ring core was scaled five times, the 20 samples at ss_hot span 47.8 to 52.2% at three sigma (CI run at commit bd7f25f), so the project's row is met there, while the duty row at tt still misses on the low side (46.9 to 50.0%).
      - buffer bench: duty and duty_corners, and the project's own duty row with 20 mismatch samples at ss_hot.
    * - FL-7
      - The detector settled 9 reference cycles after a chop step at ss_hot against the controller's 8-cycle wait, and the program counter re-phased up to 1.28 ns after the reference edge at ss_hot against one input period.

@@ -8,14 +8,16 @@ qpll multiplies a 50 MHz reference by N = 12 to 16 and delivers quadrature clock
 | divide ratio N | 12 to 16 | 12 to 16 | 12 to 16 | | |
 | supply | 1.8 | 1.71 | 1.89 | V | |
 | output load, each phase | 200 | 200 | 200 | fF | |
-| ring range, band 0 at 0.45 V to band 31 at 1.25 V | 340 to 1594 | 336 to 1166 | 295 to 2267 | MHz | ring bench, schematic |
-| static phase error | −16.5 | −20.0 | −31.4 | ps | loop bench, settling run, schematic |
-| power of qpll_analog at 800 MHz | 4.82 | 4.39 | 5.45 | mW | loop bench, short runs, schematic |
-| reference spur | −65.3 | −72.1 | −56.0 | dBc | pump bench, schematic |
+| ring range, band 0 at 0.45 V to band 31 at 1.25 V | 497 to 2033 | 467 to 1473 | 460 to 2856 | MHz | ring bench, schematic |
+| static phase error | +22.7 | −14.7 | −32.2 | ps | loop bench, settling run, schematic |
+| power of qpll_analog at 800 MHz | 7.13 | 6.77 | 8.34 | mW | loop bench, short runs, schematic |
+| reference spur | −68.5 | −69.8 | −54.1 | dBc | pump bench, schematic |
 | cold-start lock time | 19.1 | 19.1 | 19.1 | µs | model bench, RTL around the model |
-| jitter, 10 kHz to 25 MHz | 36.2 | 41.0 | 34.2 | ps | model bench, estimate |
-| duty cycle before trim, no mismatch | 49.2 | 50.5 | 49.2 | % | buffer bench, schematic |
-| I/Q error after trim, no mismatch | 0.008 | 0.049 | 0.120 | degrees | quad bench, schematic |
+| jitter, 10 kHz to 25 MHz | 20.3 | 22.7 | 21.6 | ps | model bench, estimate |
+| duty cycle before trim, no mismatch | 48.7 | 50.1 | 48.8 | % | buffer bench, schematic |
+| I/Q error after trim, no mismatch | −0.074 | −0.257 | 0.092 | degrees | quad bench, schematic |
+
+Every figure in this table is from `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22.
 
 ## Operation
 
@@ -23,7 +25,7 @@ The reference enters through a Schmitt receiver (ref_buffer) and meets the divid
 
 vctrl tunes a two-stage differential RC ring. Each stage is a differential pair of LVT NMOS loaded by a poly resistor, a cross-coupled LVT latch and five binary-weighted switched NMOS+PMOS triode resistors. The band code switches the triode resistors, and vctrl steers current out of the latch tail through a degenerated pair, so a higher vctrl weakens the latch and raises the frequency. The replica bias copies half a stage with the same band code and vctrl, and holds the ring's swing and common mode with one OTA per loop. Stage A gives the I phase and stage B the Q phase.
 
-Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters and a chain that drives 200 fF) with a 6-bit binary-weighted load trim. clk_i clocks a TSPC 2/3 prescaler, and clk_q carries an identical prescaler as a dummy load. A static program counter (P = 6) with a swallow counter (S = N − 12) gives N = 2P + S. While cp_en is low it holds fb_clk low and runs its count only while ref_clk is high, so a cp_en launched on a reference edge re-phases it there, and the first feedback edge follows that reference edge by N periods and the counter's delay. The quadrature detector compares the XOR and XNOR averages of clk_i and clk_q on a StrongARM comparator clocked by ref_clk, with chopping that complements clk_i. The controller qpll_ctrl runs the start-up, the band search, the pump-gain measurement, lock detection and the quadrature trim from counts of fb_clk.
+Each phase passes through a CML-to-CMOS buffer (AC-coupled self-biased inverters and a chain that drives 200 fF) with a 6-bit binary-weighted load trim. clk_i clocks a TSPC 2/3 prescaler, and clk_q carries an identical prescaler as a dummy load. A static program counter (P = 6) with a swallow counter (S = N − 12) gives N = 2P + S. While cp_en is low it holds fb_clk low and runs its count only while ref_clk is high, so a cp_en launched on a reference edge re-phases it there, and the first feedback edge follows that reference edge by N periods and the counter's delay. The quadrature detector compares the XOR and XNOR averages of clk_i and clk_q on a StrongARM comparator clocked by ref_clk, with chopping that complements clk_i and swaps the I and Q front-end chains. The controller qpll_ctrl runs the start-up, the band search, the pump-gain measurement, lock detection and the quadrature trim from counts of fb_clk.
 
 ## Ports of qpll_analog
 
@@ -111,30 +113,30 @@ The loop is locked when, over the last ten reference cycles, every PFD phase err
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vmid, vlo, vhi (V) | 0.849, 0.755, 0.944 | 0.807, 0.717, 0.896 | 0.892, 0.792, 0.991 |
-| band chosen at vmid | 10 | 16 | 6 |
-| ring at vmid (MHz) | 804.1 | 789.7 | 809.9 |
-| oscillator gain between vlo and vhi (MHz/V) | 511 | 372 | 763 |
-| count difference D over 128 cycles, pump code | 15, 4 | 11, 7 | 24, 0 |
+| band chosen at vmid | 3 | 8 | 2 |
+| ring at vmid (MHz) | 782.9 | 793.2 | 817.9 |
+| oscillator gain between vlo and vhi (MHz/V) | 658 | 435 | 1033 |
+| count difference D over 128 cycles, pump code | 20, 13 | 12, 24 | 33, 6 |
 | filter R, C1, C2 from its impedance (kΩ, pF, pF) | 11.17, 28.07, 1.811 | 13.25, 31.49, 2.031 | 9.42, 24.83, 1.604 |
-| pump gain up / down near zero skew (µA) | 24.06 / 29.05 | 34.16 / 38.48 | 15.14 / 19.51 |
-| pump zero-charge offset (ps) | −14.2 | −24.8 | −47.4 |
+| pump gain up / down near zero skew (µA) | 16.93 / 19.69 | 28.48 / 30.93 | 11.39 / 14.02 |
+| pump zero-charge offset (ps) | +1.4 | −15.4 | −58.6 |
 | PFD reset pulse (ps) | 384 | 480 | 327 |
-| settling run: cycles after the step to lock | 86 | 80 | 80 |
-| settling run: static phase error (ps) | −16.45 | −20.04 | −31.36 |
-| short runs: count, correction sign (cycles judged +, −) | N, right (5, 5) | N, right (6, 4) | N, right (10, 6) |
-| short runs: power (mW) | 4.822 | 4.389 | 5.453 |
-| model error against the settling run / short runs (%) | 7.92 / 4.07 | 6.53 / 3.73 | 16.85 / 10.39 |
-| loop bench CPU minutes | 12.4 | 10.6 | 20.6 |
+| settling run: cycles after the step to lock | 80 | 81 | 80 |
+| settling run: static phase error (ps) | +22.69 | −14.68 | −32.18 |
+| short runs: count, correction sign (cycles judged +, −) | N, right (10, 6) | N, right (5, 5) | N, right (10, 7) |
+| short runs: power (mW) | 7.129 | 6.769 | 8.341 |
+| model error against the settling run / short runs (%) | 6.99 / 1.43 | 6.21 / 4.66 | 15.84 / 10.68 |
+| loop bench CPU minutes | 13.1 | 11.6 | 20.2 |
 
-These figures are from the schematic, run with `signoff sim signoff/qpll.toml loop --corner CORNER` on 2026-12-22 at commit e524cda. The pump's up and down gains near zero skew differ by up to 29% at ff_cold, although its currents match within 1% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16, with the zero at 0.4 of the crossover, and the controller's pump code holds the loop gain as the oscillator gain moves.
+These figures are from the schematic, in `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22. The pump's up and down gains near zero skew differ by up to 23% at ff_cold, although its currents match within 1.5% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 at its design point (24 µA at 508 MHz/V), with the zero at 0.4 of the crossover, and the controller's pump code holds the loop gain as the oscillator gain moves. The power rose from 4.8 to 7.1 mW at tt when the ring core was scaled five times for charge.
 
 ![lock transient at tt](lock_transient.png)
 
-The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py from `make` on a fresh clone at commit e524cda.
+The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py from the loop bench's folder of `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22.
 
 ### Whole-transistor settle
 
-`make settle CORNER=...` runs qpll_analog whole on transistors for 82 cycles after the 1 ns step, from the same preset, and judges the last two ten-cycle means against the same 2 ps rule. It is kept out of CI for its cost. It was run once at every corner by hand on 2026-12-22 at commit f46b3ee, with the three-bit pump and the filter presets, before the buffer's output stage was widened.
+`make settle CORNER=...` runs qpll_analog whole on transistors for 82 cycles after the 1 ns step, from the same preset, and judges the last two ten-cycle means against the same 2 ps rule. It is kept out of CI for its cost. It was run once at every corner by hand on 2026-12-22 at commit f46b3ee, with the three-bit pump and the filter presets, before the buffer's output stage was widened and before the ring core was scaled, and it has not been run on the present design.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -148,92 +150,93 @@ At ss_hot and ff_cold the ten-cycle mean was still moving at the end of the run,
 
 ## Block benches
 
-Each block bench measures what it needs at its own corner and shares nothing with the others. The figures in this section are from the schematic, or from the model where a table says so, run with `signoff sim signoff/qpll.toml BENCH --corner CORNER` on 2026-12-22.
+Each block bench measures what it needs at its own corner and shares nothing with the others. The figures in this section are from the schematic, or from the model where a table says so, in `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22, unless a paragraph names another run.
 
 ### Pump and detector (bench/pump.py)
 
-pfd, charge_pump and loop_filter with bias_gen, the reference through ref_buffer and the feedback through two kit inverters. The bench first measures the ring's gain between vlo and vhi on the band the controller's search picks and sets the pump code by the controller's rule. It then holds vctrl at 0.45, 0.85 and 1.25 V and at the lock point, steps the feedback skew through 0, ±100 and ±200 ps, and takes the zero-charge offset from the pump's net charge per cycle. A ten-cycle run with vctrl free at the zero-charge skew gives the ripple, the reset pulse and the reference spur, which is the largest vctrl harmonic over five cycles turned into a sideband with the measured gain. The project's own rows hold the offsets at 0.45, 0.85 and 1.25 V to the static phase error limit. Runs at commit 2fddbb3.
+pfd, charge_pump and loop_filter with bias_gen, the reference through ref_buffer and the feedback through two kit inverters. The bench first measures the ring's gain between vlo and vhi on the band the controller's search picks and sets the pump code by the controller's rule. It then holds vctrl at 0.45, 0.85 and 1.25 V and at the lock point, steps the feedback skew through 0, ±100 and ±200 ps, and takes the zero-charge offset from the pump's net charge per cycle. A ten-cycle run with vctrl free at the zero-charge skew gives the ripple, the reset pulse and the reference spur, which is the largest vctrl harmonic over five cycles turned into a sideband with the measured gain. The project's own rows hold the offsets at 0.45, 0.85 and 1.25 V to the static phase error limit.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, gain between vlo and vhi (MHz/V), pump code | 10, 511, 4 | 16, 372, 7 | 6, 763, 0 |
-| charge gain near zero skew (µA) | 29.0 | 39.3 | 18.9 |
-| zero-charge offset at 0.45 / 0.85 / 1.25 V (ps) | −20.2 / −23.6 / −34.8 | −56.3 / −42.0 / −30.3 | −60.1 / −64.9 / −54.5 |
-| zero-charge offset at the lock point (ps) | −24.5 | −41.1 | −58.3 |
-| vctrl ripple, peak to peak (mV) | 2.93 | 1.98 | 3.61 |
-| reference spur (dBc) | −65.3 | −72.1 | −56.0 |
-| PFD reset pulse (ps) | 333 | 411 | 248 |
-| CPU minutes | 2.24 | 2.16 | 2.37 |
+| band, gain between vlo and vhi (MHz/V), pump code | 3, 658, 13 | 8, 435, 24 | 2, 1033, 6 |
+| charge gain near zero skew (µA) | 20.1 | 32.3 | 14.5 |
+| zero-charge offset at 0.45 / 0.85 / 1.25 V (ps) | −4.9 / −9.1 / −41.8 | −42.4 / −36.3 / −31.0 | −62.1 / −76.2 / −59.8 |
+| zero-charge offset at the lock point (ps) | −7.2 | −33.4 | −65.1 |
+| vctrl ripple, peak to peak (mV) | 2.53 | 2.06 | 3.71 |
+| reference spur (dBc) | −68.5 | −69.8 | −54.1 |
+| PFD reset pulse (ps) | 334 | 411 | 246 |
+| CPU minutes | 2.59 | 2.45 | 2.76 |
 
 A copy of charge_pump with the dummy follower's inputs swapped (tests/faults/follower_inputs_swapped.patch, a planted test bug) must fail the offset row at 1.25 V, which is how CI checks that the bench catches that slip.
 
 ### Buffer (bench/buffer.py)
 
-ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF each, the I buffer's prescaler and the Q buffer's dummy prescaler, and iq_detector, with the top level's wire estimates. vctrl is held at 0.472 of the supply, the band comes from the controller's search in the same deck, and the duty cycle of each output is averaged over eight cycles after 50 ns. duty_pct is the output further from 50%. The specification's duty row runs 20 mismatch samples at tt, and the project's own row runs 20 more at ss_hot, because the untrimmed duty cycle is widest there. Runs at commit e524cda.
+ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF each, the I buffer's prescaler and the Q buffer's dummy prescaler, and iq_detector, with the top level's wire estimates. vctrl is held at 0.472 of the supply, the band comes from the controller's search in the same deck, and the duty cycle of each output is averaged over eight cycles after 50 ns. duty_pct is the output further from 50%. The specification's duty row runs 20 mismatch samples at tt, and the project's own row runs 20 more at ss_hot, because the untrimmed duty cycle is widest there.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band | 10 | 17 | 6 |
-| duty cycle of clk_i / clk_q, no mismatch (%) | 49.20 / 49.22 | 50.54 / 50.54 | 49.27 / 49.24 |
-| power of one buffer (mW) | 1.38 | 1.30 | 1.54 |
-| CPU minutes of one run | 0.71 | 0.68 | 1.14 |
+| band | 3 | 8 | 2 |
+| duty cycle of clk_i / clk_q, no mismatch (%) | 48.71 / 48.73 | 50.10 / 50.11 | 48.84 / 48.86 |
+| power of one buffer (mW) | 1.38 | 1.30 | 1.59 |
+| CPU minutes of one run | 1.04 | 0.91 | 1.31 |
 
-With kit mismatch, 20 samples ran at tt and 20 at ss_hot, and one at each corner stopped in the bench before two fixes to its decks: sample 14 at ss_hot on a runaway first Newton step, cured by 1 TΩ node shunts, and sample 9 at tt on a band search window too short for its buffers' start-up, now 20 ns. Over the 19 samples of each run the worst output has a mean of 48.79% and a standard deviation of 0.66% at tt, so three sigma spans 46.82 to 50.76%, and a mean of 50.85% with 0.76% at ss_hot, which spans 48.57 to 53.13%. Both rows miss the 47.5 to 52.5% limit. The Q output spreads more than the I output (0.92% against 0.54% at tt). In the four worst samples of an earlier tt run, with the narrower output stage, a hand run that wrote the inner nodes showed the ring's own Q crossing 1.1 to 1.9% from 50%, which the buffer passed on.
+With kit mismatch, the 20 samples at ss_hot give a worst output with a mean of 49.96% and a standard deviation of 0.73%, so three sigma spans 47.77 to 52.15% and the project's own row is met. At tt, sample 6 stopped in the bench: its band search found no oscillation on band 8 within the 20 ns window, with the ring started from its I phase alone. The other 19 give a mean of 48.41% and 0.52%, so three sigma spans 46.85 to 50.0%, and the duty row misses on the low side. Hand runs of the 20 tt samples with the Q phase held at the start as well, and with a 32 ns search window, moved the failure to sample 14 (band 2, no edge by 32 ns), so whether the five-times ring can fail to start on a low band under mismatch is open and stands in the pending list. Neither change was kept. Before the ring core was scaled, 19 samples at tt spanned 46.82 to 50.76% with a Q output sigma of 0.92% (commit e524cda).
 
 ### Ring (bench/ring.py)
 
-ring_core with replica_bias and bias_gen, both buffers with 200 fF and their prescaler loads, and the top level's wire estimates. Every band from 0 to 31 runs at vctrl = 0.45 V and 1.25 V (64 runs of 25 ns, two at a time), and the frequency is the mean over 12 to 25 ns. The bench fails if a band gives no edges, has not settled, or does not rise with vctrl. band_overlap is the least overlap of adjacent bands that reach into 600 to 800 MHz, (f_k(1.25 V) − f_k+1(0.45 V)) over the mean of those two frequencies. Runs at commit fddd6a2 (the ring bench's own branch, before the buffer's output stage was widened), and `make tuning` gave the same figures.
+ring_core with replica_bias and bias_gen, both buffers with 200 fF and their prescaler loads, and the top level's wire estimates. Every band from 0 to 31 runs at vctrl = 0.45 V and 1.25 V (64 runs of 25 ns, two at a time), and the frequency is the mean over 12 to 25 ns. The bench fails if a band gives no edges, has not settled, or does not rise with vctrl. band_overlap is the least overlap of adjacent bands that reach into 600 to 800 MHz, (f_k(1.25 V) − f_k+1(0.45 V)) over the mean of those two frequencies.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0 at 0.45 V (MHz) | 339.9 | 336.0 | 295.0 |
-| band 31 at 1.25 V (MHz) | 1593.5 | 1166.0 | 2267.3 |
-| least overlap of judged bands (%), at band, meeting at (MHz) | 19.7, 11, 852 | 17.9, 15, 764 | 23.4, 3, 642 |
-| bands that reach 800 MHz | 8 to 13 | 14 to 21 | 4 to 8 |
-| band 0 at 1.25 V, band 31 at 0.45 V (MHz) | 542, 1320 | 483, 972 | 601, 1846 |
-| narrowest fine range (band 31, % of its centre) | 18.8 | 18.1 | 20.5 |
-| swing per side, band 0 at 0.45 / 1.25 V (mV) | 500 / 420 | 439 / 373 | 567 / 464 |
-| swing per side, band 31 at 0.45 / 1.25 V (mV) | 348 / 306 | 309 / 268 | 368 / 321 |
-| CPU minutes | 6.5 | 6.1 | 9.2 |
+| band 0 at 0.45 V (MHz) | 497.0 | 467.0 | 460.3 |
+| band 31 at 1.25 V (MHz) | 2032.7 | 1473.1 | 2856.1 |
+| least overlap of judged bands (%), at band, meeting at (MHz) | 24.2, 6, 932 | 18.5, 12, 908 | 26.6, 3, 924 |
+| bands that reach 800 MHz | 1 to 6 | 5 to 12 | 0 to 3 |
+| band 0 at 1.25 V, band 31 at 0.45 V (MHz) | 758, 1712 | 650, 1245 | 869, 2367 |
+| narrowest fine range (band 31, % of its centre) | 17.1 | 16.8 | 18.7 |
+| swing per side, band 0 at 0.45 / 1.25 V (mV) | 500 / 428 | 456 / 396 | 551 / 456 |
+| swing per side, band 31 at 0.45 / 1.25 V (mV) | 395 / 357 | 368 / 333 | 421 / 374 |
+| CPU minutes | 7.6 | 6.6 | 10.3 |
 
 ![tuning curves](tuning_curves.png)
 
-The top band at ss_hot reaches 1166 MHz, which leaves the range row met on the schematic but not the 1400 MHz that an extracted ring at 0.57 of its schematic speed needs to reach 800 MHz. The ring has not been re-sized for it yet.
+The ring core is five times the width of the first one at the same swing, with the band switches of bits 2 to 4 at the shortest channel of their device type (doc/notes/ring_core-charge-scaling.md). The top band at ss_hot reaches 1473 MHz, which leaves room for an extracted ring down to 0.54 of its schematic speed. The plot is drawn by bench/plot_tuning.py from the ring bench's folders of the same CI run.
 
 ### Model (bench/model.py)
 
-The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. doc/model_bench.md describes the method and its limits. Runs at commit 1110233 (the model bench's own branch); every figure is a model estimate on the schematics.
+The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. doc/model_bench.md describes the method and its limits. Every figure is a model estimate on the schematics. loop_gain is Icp Kvco / N against the filter's design point, with the pump's charge per code and the ring's local gain measured at the corner, and the project's own row holds it within ±20% at every N (review finding FL-2).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter, 10 kHz to 25 MHz (ps) | 36.2 | 41.0 | 34.2 |
-| of which ring / pump / filter / PFD / dividers / ref_buffer (ps) | 36.1 / 1.5 / 1.5 / 0.4 / 1.1 / 0.1 | 40.9 / 2.1 / 1.3 / 0.4 / 1.4 / 0.1 | 34.1 / 1.0 / 2.0 / 0.4 / 0.5 / 0.1 |
-| free-running ring at 1 MHz from 800 MHz (dBc/Hz) | −79.2 | −77.7 | −80.5 |
+| jitter, 10 kHz to 25 MHz (ps) | 20.3 | 22.7 | 21.6 |
+| of which ring / pump / filter / PFD / dividers / ref_buffer (ps) | 20.2 / 1.4 / 2.0 / 0.4 / 1.1 / 0.1 | 22.5 / 2.0 / 1.5 / 0.4 / 1.4 / 0.1 | 21.4 / 1.1 / 2.8 / 0.4 / 0.5 / 0.1 |
+| free-running ring at 1 MHz from 800 MHz (dBc/Hz) | −85.2 | −83.2 | −84.6 |
 | cold-start lock, worst over N (µs) | 19.10 | 19.10 | 19.10 |
-| closed-loop bandwidth, worst over N (MHz) | 2.51 | 3.13 | 2.73 |
-| phase margin, least over N (degrees) | 55.3 | 55.7 | 51.3 |
-| CPU minutes | 16.1 | 17.8 | 16.6 |
+| loop gain against the design point, worst over N (%) | −8.8 | +5.5 | +15.6 |
+| closed-loop bandwidth, worst over N (MHz) | 2.32 | 2.74 | 1.72 |
+| phase margin, least over N (degrees) | 54.9 | 56.6 | 48.4 |
+| CPU minutes | 15.8 | 15.2 | 17.0 |
 
 ![phase noise by source at ss_hot](phase_noise.png)
 
-The ring sets the jitter at every corner, and the other sources add 1 to 2 ps each, so the jitter row misses by a factor of three and the ring's noise misses its stretch row by about 20 dB. The bandwidth leaves its stretch window at every corner. The lock time is the controller's own sequence and hardly depends on the loop.
+The ring sets the jitter at every corner, and the other sources add 1 to 3 ps each. Scaling the ring five times lowered its noise by 5.5 to 6 dB, and the jitter row still misses by a factor of 1.7 to 1.9. The bandwidth leaves its stretch window at ss_hot, and the phase margin its stretch bound at ff_cold. The lock time is the controller's own sequence and hardly depends on the loop. A copy of charge_pump whose reference diode is drawn at half width (tests/faults/pump_reference_half.patch, a planted test bug) doubles every pump current and must fail the loop-gain row, which is how CI checks that the model catches a pump slip. The plot is drawn by bench/plot_noise.py from the model bench's folder at ss_hot of the same CI run.
 
 ### Quadrature (bench/quad.py)
 
-ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code. trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. Runs at commits 9aa9d11 (corners) and 0ddc28e (samples), on the quad bench's own branch.
+ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code. trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. The decks carry 1 TΩ shunts on every node.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, ring frequency (MHz) | 10, 803.5 | 16, 790.0 | 6, 809.5 |
-| untrimmed error (degrees) | 0.010 | −0.082 | −0.042 |
-| detector threshold, chop low / high (degrees) | +0.060 / −0.065 | +0.055 / −0.068 | +0.052 / −0.074 |
+| band, ring frequency (MHz) | 3, 781.9 | 8, 792.5 | 2, 817.2 |
+| untrimmed error (degrees) | −0.019 | +0.039 | +0.020 |
+| detector threshold, chop low / high (degrees) | +0.188 / −0.064 | +0.082 / −0.039 | +0.189 / −0.033 |
 | codes found, chop low / high / applied | 0 / 0 / 0 | 0 / 0 / 0 | −2 / 0 / −1 |
-| error after trim (degrees) | 0.0085 | 0.049 | 0.120 |
-| largest trim step at 800 MHz (degrees) | 0.234 | 0.405 | 0.226 |
-| trim full scale (degrees) | 25.6 | 37.5 | 15.8 |
-| CPU minutes | 4.8 | 4.5 | 5.5 |
+| error after trim (degrees) | −0.074 | −0.257 | +0.092 |
+| largest trim step at 800 MHz (degrees) | 0.307 | 0.399 | 0.220 |
+| trim full scale (degrees) | 22.7 | 33.9 | 14.6 |
+| CPU minutes | 5.2 | 4.8 | 5.5 |
 
-With kit mismatch, ten samples at tt end from −2.03° to +2.14° after trim, so two miss the ±2° limit. Their untrimmed errors span −2.15° to +3.87°, and the least bank margin is 6.7°. The mean of the detector's two chop thresholds spans −1.80° to +2.03°, against the 0.3° in the budget, and the error after trim follows it within 0.2°, so the detector's own offset under mismatch, which chopping leaves, sets the result. The review's finding on the detector's front-end chains (FL-5 in the design review) has not been repaired yet.
+iq_detector's chop now also sends clk_q down the I chain and clk_i down the Q chain (review finding FL-5, doc/notes/iq_detector-chop-chains.md), so a delay difference between the chains changes sign with the chop and the two searches cancel it. With kit mismatch, ten samples at tt end from −0.39° to +0.54° after trim, and all meet the ±2° limit. Their untrimmed errors span −3.04° to +2.93°, and the least bank margin is 6.3°. The mean of the detector's two chop thresholds still spans −0.35° to +0.71°, against the 0.3° in the budget. Most of it comes from the minimum transmission gates of the I chain's chop crossover, and widening them four times would overrun the detector's power budget, so the item stays in the pending list. Before the change the same ten samples spanned −2.03° to +2.14° (commit 0ddc28e).
 
 `make quad-timing CORNER=... N=...` adds one run on the controller's timing: the code jumps from a bank end in the chop-low state to a landing code in the chop-high state one flop delay after a reference edge, and the detector's decision 16 reference cycles later is compared with the settled one, which is the measured error at the landing code against the chop-high threshold. It was run by hand on 2026-12-22 at commit 9d6274e, and the 600 MHz run at 985641a, whose fix lets the bench search the band for its own N.
 
@@ -245,7 +248,7 @@ With kit mismatch, ten samples at tt end from −2.03° to +2.14° after trim, s
 | first cycle from which the decision stays settled | 6 | none within 16 | 4 | none within 16 |
 | CPU minutes | 10.6 | 10.4 | 11.0 | 9.1 |
 
-At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. The bench picks the landing code from the measured table, and a landing code further from the threshold is still to be chosen. Three mismatch samples at ff_cold with N = 12, for the trim's full scale, stopped in ngspice on a runaway first Newton step in their detector and table runs, the failure that the buffer bench's node shunts cure, so that case has no figure yet.
+These runs were made before the detector's chop swapped its chains. At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. A run at ss_hot with the new chop (commit 47620a9) landed 0.095° from the threshold on the other side, with the stale and settled decisions alike, which does not decide the case either. At ff_cold with N = 12, for the trim's full scale, every detector deck of the quad bench stops on an iteration-limit message after a gmin-stepped operating point. Five seeds replayed by hand from the waveforms put two at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale), so the full scale is short there, on the design before the ring was scaled. The case stays in the pending list.
 
 ## Cell characterisation
 
@@ -287,17 +290,17 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 
 ## Simulation cost
 
-One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The short runs of the loop bench hold 959 devices and cost 20.3 µs a device-step at tt and 33.2 µs at ff_cold in the runs above, with other benches sharing the machine.
+One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The short runs of the loop bench hold 979 devices and cost 29.6 µs a device-step at tt and 38.4 µs at ff_cold in the CI run, with other benches sharing the machine.
 
 | bench | runs in CI | CPU minutes of one run (tt, ss_hot, ff_cold) |
 |---|---|---|
-| loop | one a corner | 12.4, 10.6, 20.6 |
-| pump | one a corner | 2.2, 2.2, 2.4 |
-| buffer | one a corner, 20 samples at tt, 20 at ss_hot | 0.7, 0.7, 1.1 |
-| ring | one a corner | 6.5, 6.1, 9.2 |
-| model | one a corner | 16.1, 17.8, 16.6 |
-| quad | one a corner, 10 samples at tt | 4.8, 4.5, 5.5 |
-| logic | once | 0.9 |
-| whole-transistor settle (`make settle`, not in CI) | by hand | 20.4, 17.3, 32.4 |
+| loop | one a corner | 13.1, 11.6, 20.2 |
+| pump | one a corner | 2.6, 2.5, 2.8 |
+| buffer | one a corner, 20 samples at tt, 20 at ss_hot | 1.0, 0.9, 1.3 |
+| ring | one a corner | 7.6, 6.6, 10.3 |
+| model | one a corner | 15.8, 15.2, 17.0 |
+| quad | one a corner, 10 samples at tt | 5.2, 4.8, 5.5 |
+| logic | once | 1.1 |
+| whole-transistor settle (`make settle`, not in CI) | by hand, first ring | 20.4, 17.3, 32.4 |
 
-In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row at three corners and the logic bench once. Adding the runs above gives about 44 CPU minutes for the loop, 7 for the pump, 31 for the buffer, 22 for the ring, 51 for the model, 63 for the quad bench, 1 for the logic bench and 8 for the faults, about 227 in all. That is over the 150 CPU minutes that CI aims at. `.ci/run` on a fresh clone at commit 41b7028, with an empty HOME on this 8-core machine, took 35.5 minutes wall and 229 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list.
+In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row and the loop-gain row at three corners each, and the logic bench once. In the CI run above the benches' own CPU minutes add up to 45 for the loop, 8 for the pump, 42 for the buffer, 24 for the ring, 48 for the model, 68 for the quad bench and 1 for the logic bench, and the faults took 17 minutes of wall time, most of it the model bench re-run for the loop-gain fault. `.ci/run` on a fresh clone at commit bd7f25f, with an empty HOME on this 8-core machine, took 48.6 minutes wall and 287 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list. That is over the 30 minutes and 150 CPU minutes that CI aims at. The model bench runs its ring decks and noise points four at a time, which cut its own wall time from about 16 to about 10 minutes a corner.
