@@ -254,7 +254,7 @@ These runs were made before the detector's chop swapped its chains. At ss_hot bo
 
 The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner before the controller, the three-bit pump and the wider buffer output stage, on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
 
-The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump rows are from `make cells CORNER=...` runs at the commit that gave the pump DAC its fourth bit, with an ideal 10 µA reference into the pump.
+The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump rows are from `python3 bench/cells.py --corner CORNER charge_pump` runs at commit 70c9551, with the five-bit DAC at its design code and an ideal 10 µA reference into the pump. The ring rows are from the first ring, before it was scaled five times; the ring bench gives the present ring.
 
 | cell | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -265,10 +265,10 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 | ref_buffer | delay rising / falling (ps) | 263 / 294 | 304 / 318 | 228 / 265 |
 | ref_buffer | hysteresis (V) | 0.380 | 0.325 | 0.401 |
 | pfd | reset pulse width (ps) | 302 | 398 | 238 |
-| charge_pump | up / down current at icp = 7 (µA) | 24.07 / 24.14 | 24.12 / 24.13 | 24.08 / 24.24 |
-| charge_pump | up/down match at 0.6, 0.85, 1.1 V, icp = 7 (%) | +0.42, −0.30, −0.99 | +0.58, −0.06, −0.88 | +0.28, −0.64, −1.46 |
-| charge_pump | current change over 0.45 to 1.25 V, icp = 7 (%) | 1.10 | 1.67 | 1.37 |
-| pfd with charge_pump | zero-charge offset at 0.85 V, icp = 7 (ps) | 22.5 | 9.1 | 20.5 |
+| charge_pump | up / down current at icp = 19 (µA) | 24.06 / 24.14 | 24.12 / 24.12 | 24.07 / 24.25 |
+| charge_pump | up/down match at 0.6, 0.85, 1.1 V, icp = 19 (%) | +0.38, −0.33, −0.98 | +0.61, 0.00, −0.80 | +0.17, −0.73, −1.52 |
+| charge_pump | current change over 0.45 to 1.25 V, icp = 19 (%) | 1.09 | 1.69 | 1.37 |
+| pfd with charge_pump | zero-charge offset at 0.85 V, icp = 19 (ps) | 25.7 | 12.4 | 25.2 |
 | cml_to_cmos | duty cycle at 800 / 600 MHz, code 0 (%) | 49.88 / 49.87 | 51.35 / 51.17 | 49.52 / 49.59 |
 | cml_to_cmos | largest trim step at 800 MHz (ps, degrees) | 0.81, 0.23 | 1.24, 0.36 | 0.58, 0.17 |
 | cml_to_cmos | trim full scale (ps) | 44.3 | 65.6 | 27.3 |

@@ -61,29 +61,32 @@ The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and
 
 ## Results
 
-The figures below come from `signoff sim signoff/qpll.toml model --corner CORNER --out build/signoff/model_CORNER`, run on the schematics of this branch. Every one is a model estimate. tt and ff_cold were run again with `--out build/signoff/model_CORNER_final` after the last change to the bench and printed the same figures, at a different CPU time.
+The figures below come from the model bench in `.ci/run` on a fresh clone at commit bd7f25f, on the schematics with the ring core scaled five times and the five-bit pump DAC. Every one is a model estimate.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| jitter_ps | 36.2 | 41.0 | 34.2 | at most 12 |
-| jitter_ring_ps | 36.1 | 40.9 | 34.1 | |
+| jitter_ps | 20.3 | 22.7 | 21.6 | at most 12 |
+| jitter_ring_ps | 20.2 | 22.5 | 21.4 | |
 | lock_us | 19.10 | 19.10 | 19.10 | at most 25 |
-| bandwidth_mhz (worst over N) | 2.51 | 3.13 | 2.73 | 1.6 to 2.4 (stretch) |
-| phase_margin_deg (least over N) | 55.3 | 55.7 | 51.3 | at least 50 (stretch) |
-| ring_noise_dbc | −79.2 | −77.7 | −80.5 | at most −100 (stretch) |
-| cpu_minutes | 16.1, 15.2 | 17.8 | 16.6, 15.7 | |
+| loop_gain_pct (worst over N) | −8.8 | +5.5 | +15.6 | −20 to 20 (own row) |
+| bandwidth_mhz (worst over N) | 2.32 | 2.74 | 1.72 | 1.6 to 2.4 (stretch) |
+| phase_margin_deg (least over N) | 54.9 | 56.6 | 48.4 | at least 50 (stretch) |
+| ring_noise_dbc | −85.2 | −83.2 | −84.6 | at most −100 (stretch) |
+| cpu_minutes | 15.8 | 15.2 | 17.0 | |
 
-doc/phase_noise.png is drawn by `make phase-noise` from a hand run at ss_hot, the corner with the most jitter (build/model/ss_hot), which printed the same figures as the signoff run there.
+With the first ring the same bench gave 36.2 / 41.0 / 34.2 ps and −79.2 / −77.7 / −80.5 dBc/Hz (commit 1110233).
 
-The ring dominates the jitter at every corner, and the other sources add 1 to 2 ps each. The note on the ring's phase noise gives the cause. The bandwidth leaves its window at every corner, for the reasons in the note on the loop bandwidth over corners.
+doc/phase_noise.png is drawn by bench/plot_noise.py from the CI run's model folder at ss_hot, the corner with the most jitter. `make phase-noise` draws it from a hand run.
 
-The lock time is the controller's own sequence and hardly depends on the loop. In the plant of the tt run, scaling the pump current from 0.05 to 10 times, cutting the filter resistor to 1 Ω or raising C1 or C2 tenfold moved the cold start at N = 12 and 16 by at most one count window (19.09 to 20.38 µs). Only a pump whose down current fell to 5% of the up current kept N = 12 from locking within 40 µs.
+The ring dominates the jitter at every corner, and the other sources add 1 to 3 ps each. The notes on the ring's phase noise and on its five-times scaling give the cause and the first attempt. The bandwidth leaves its window at ss_hot, for the reasons in the note on the loop bandwidth over corners.
 
-The RTL's own choices in the cold starts can differ from the bench's set-up by one band or one pump code, because the RTL compares whole counts where the bench compares frequencies. At ss_hot the RTL chose code 6 at N = 13 (bench 5), band 12 and code 7 at N = 14 (bench 13 and 6) and code 6 at N = 15 (bench 7). The bandwidth and phase-margin rows use the bench's set-up.
+The lock time is the controller's own sequence and hardly depends on the loop. In the plant of a tt run with the first ring, scaling the pump current from 0.05 to 10 times, cutting the filter resistor to 1 Ω or raising C1 or C2 tenfold moved the cold start at N = 12 and 16 by at most one count window (19.09 to 20.38 µs). Only a pump whose down current fell to 5% of the up current kept N = 12 from locking within 40 µs.
+
+The RTL's own choices in the cold starts can differ from the bench's set-up by one band or one pump code, because the RTL compares whole counts where the bench compares frequencies. In a run with the first ring and the three-bit DAC, at ss_hot, the RTL chose code 6 at N = 13 (bench 5), band 12 and code 7 at N = 14 (bench 13 and 6) and code 6 at N = 15 (bench 7). The bandwidth, phase-margin and loop-gain rows use the bench's set-up.
 
 ## Cost
 
-A run takes 15 to 18 CPU minutes, in one ngspice process at a time. The ring runs of the band searches, the band ends and the N = 16 table (25 to 30 runs of about 12 s) take about 6 minutes, the ISF transient about 3 minutes, the eight ring noise points 5 to 7 minutes (each one .noise run and one operating point for every injected net), and the edge runs of the PFD, reference buffer and dividers about 2 minutes (ss_hot run, wall clock on a shared machine). The cold starts under cocotb take a few seconds.
+A run takes 15 to 18 CPU minutes. The ring decks after the band search and the eight noise points run four at a time, which took the wall time of a tt run from about 16 to about 10 minutes; the figures were the same to the printed digit. The ring runs of the band searches, the band ends and the N = 16 table (25 to 30 runs of about 12 s) take about 6 minutes, the ISF transient about 3 minutes, the eight ring noise points 5 to 7 minutes (each one .noise run and one operating point for every injected net), and the edge runs of the PFD, reference buffer and dividers about 2 minutes (ss_hot run, wall clock on a shared machine). The cold starts under cocotb take a few seconds.
 
 ## Printed figures
 
