@@ -17,7 +17,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - Jitter misses its limit at every corner: the model bench estimates 20.3 to 22.7 ps against 12 ps, almost all of it from the ring's own phase noise (−83 to −85 dBc/Hz at 1 MHz). The ring core was scaled five times for charge, which took the figure down from 34 to 41 ps, and about 5 dB more is needed.
 - Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 46.9 to 50.0% over 19 of 20 samples, against 47.5 to 52.5%. The 20th sample stopped in the bench's band search, where the ring gave no edge on a low band, and hand runs from other start states moved that failure to another sample, so a start-up failure of the re-sized ring under mismatch is not ruled out.
 - The quadrature detector's offset after chopping reaches 0.7° under mismatch against the 0.3° in its budget, although every sample meets the ±2° row after trim.
-- At ff_cold and N = 12, two of five mismatch samples replayed by hand end the trim search at a bank edge, and the quad bench can't yet run that case itself.
+- At ff_cold and N = 12, two of five mismatch samples replayed by hand end the trim search at a bank edge (on the design before the ring was re-sized), and the quad bench can't yet run that case itself.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
 - CI takes 49 minutes on 8 cores, over the 30 minutes aimed at.
