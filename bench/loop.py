@@ -276,11 +276,16 @@ def code_drivers(codes, vdd_node="vstim"):
     return "\n".join(lines)
 
 
+def icp_bits(code):
+    """The pump DAC's five code inputs."""
+    return {f"icp{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
 def controller_codes(band, icp, ports):
     """Every controller input of qpll_analog held at its value in lock; cp_en is driven apart."""
     values = {"en_bias": 1, "en_vco": 1, **band_bits(band),
               **{f"swallow{bit}": (SWALLOW >> bit) & 1 for bit in range(3)},
-              **{f"icp{bit}": (icp >> bit) & 1 for bit in range(5)}}
+              **icp_bits(icp)}
     inputs = [port for port in ports if port not in
               ("ref_in", "cp_en", "ref_clk", "fb_clk", "iq_late", "clk_i", "clk_q", "vdd", "vss")]
     return {port: values.get(port, 0) for port in inputs}

@@ -69,10 +69,6 @@ def instance(ports, name, cell, **nets):
     return f"{name} {' '.join(nets.get(port, port) for port in ports[cell])} {cell}"
 
 
-def icp_codes(code):
-    return {f"icp{bit}": (code >> bit) & 1 for bit in range(5)}
-
-
 def stretch_window(row):
     limits = tomllib.loads((ROOT / "signoff" / "qpll.limits.toml").read_text())
     for spec in limits["spec"]:
@@ -486,7 +482,7 @@ def white_and_flicker(vectors, instances):
 
 def pump_noise(bench, code, vlock):
     """Noise current into vctrl with up and dn both asserted, as during the reset pulse."""
-    codes = {"en_bias": 1, "up": 1, "up_b": 0, "dn": 1, "dn_b": 0, **icp_codes(code)}
+    codes = {"en_bias": 1, "up": 1, "up_b": 0, "dn": 1, "dn_b": 0, **loop.icp_bits(code)}
     lines = ["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", loop.code_drivers(codes),
              loop.top_instances(["bias_gen", "charge_pump"]), "rrep vdd ib_rep 60k",
              f"vhold vctrl 0 {vlock:.5f}", "hout out 0 vhold 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
@@ -498,7 +494,7 @@ def pump_noise(bench, code, vlock):
 
 def filter_noise(bench, code, vlock):
     """Open-circuit noise voltage of the filter on vctrl, with the pump idle."""
-    codes = {"en_bias": 1, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1, **icp_codes(code),
+    codes = {"en_bias": 1, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1, **loop.icp_bits(code),
              **{port: 0 for port in bench.ports["loop_filter"] if port.startswith("lf_preset")}}
     body = "\n".join(["vsup vdd 0 {vdd}", "vstim vstim 0 {vdd}", loop.code_drivers(codes),
                       loop.top_instances(["bias_gen", "charge_pump", "loop_filter"]), "rrep vdd ib_rep 60k",
@@ -596,7 +592,7 @@ def reference_edges(bench, code, vlock):
              f"vref ref_src 0 pwl({wave})", "rref ref_src ref_in 50", "cpad ref_in 0 200f",
              f"vfb fb_src 0 pwl({wave})", "rfb fb_src fb_in 50", "cfbpad fb_in 0 200f",
              "xfbbuf fb_in fb_clk vdd 0 ref_buffer", buffer_line, pfd_line, wire("ref_clk"), wire("fb_clk"),
-             loop.code_drivers({"cp_en": 1, **icp_codes(code)}),
+             loop.code_drivers({"cp_en": 1, **loop.icp_bits(code)}),
              instance(bench.ports, "xcp", "charge_pump", ib="ib_cp", vctrl="vctrl"), f"vhold vctrl 0 {vlock:.5f}"]
     for net in ("up", "up_b", "dn", "dn_b"):
         lines.append(wire(net))

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
 import pump_measure  # noqa: E402
 from loop import (CELLS as LOOP_CELLS, FREF, TARGET, Bench, BenchError, band_search,  # noqa: E402
-                  bias_levels, cell_library, code_drivers, gain_rule, library_text, resource_cpu,
+                  bias_levels, cell_library, code_drivers, gain_rule, icp_bits, library_text, resource_cpu,
                   ring_frequency, run_setting, top_level)
 
 CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core", "replica_bias", "cml_to_cmos",
@@ -50,7 +50,7 @@ def clock_pwl(name, edges, stop, vdd, width=0.5 * PERIOD, edge=200e-12):
 
 def detector_body(bench, code, ref_edges, fb_edges, stop, vctrl_line, extra=()):
     """Reference through ref_buffer, feedback through two kit inverters, into pfd, pump and filter."""
-    codes = {"en_bias": 1, **{f"icp{bit}": (code >> bit) & 1 for bit in range(5)},
+    codes = {"en_bias": 1, **icp_bits(code),
              "lf_preset": 0, "lf_preset_lo": 0, "lf_preset_hi": 0}
     enable = ref_edges[0] - 0.5 * PERIOD
     return "\n".join([
