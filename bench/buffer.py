@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
+from loop import replica_seed  # noqa: E402
 
 PDK_ROOT = os.environ["PDK_ROOT"]
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -118,7 +119,7 @@ def circuit(band, vdd, start):
         "riq iq_late 0 1meg",
         wire_estimates(RING_NETS + CLOCK_NETS + ["pre_out", "pre_dummy"]),
 
-        ".nodeset v(xrep.rep_rail)=1.3 v(xrep.rep_out)=0.8 v(vtail)=0.7 v(vhead)=1.45",
+        replica_seed(""),
         ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()),
     ])
 
