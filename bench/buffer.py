@@ -41,7 +41,7 @@ DUTY_CYCLES = 8
 # I buffer's gates in the ratio of its coupling divider, so that no coupling
 # capacitor starts with a charge that its bias resistor would take long to remove
 KICK = 0.01
-COUPLING = 0.87
+COUPLING = 0.72
 RING_PHASES = ["i_p", "i_n", "q_p", "q_n"]
 BUFFER_GATES = ["xbuf_i.gate_p", "xbuf_i.gate_n", "xbuf_q.gate_p", "xbuf_q.gate_n"]
 

@@ -25,7 +25,7 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -440 0 0 {name=Ccp model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -470 0 1 {name=l1 lab=in_p}
 C {devices/lab_pin.sym} -200 -410 0 1 {name=l2 lab=gate_p}
-T {21 ff: 0.87 of the swing reaches the gate} -300 -380 0 0 0.2 0.2 {}
+T {21 ff: 0.72 of the swing reaches the gate} -300 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -60 -440 0 0 {name=Rfbp
 L=150
 model=res_xhigh_po_0p35
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -80 -440 0 0 {name=l5 lab=vss}
 T {l: bias pole near 40 mhz} -100 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=Mp1p
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 120 -500 0 1 {name=l9 lab=vdd}
 T {w: twice mn1p, trip near mid supply} 80 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -380 0 0 {name=Mn1p
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -72,10 +72,10 @@ C {devices/lab_pin.sym} 120 -410 0 1 {name=l10 lab=amp_p}
 C {devices/lab_pin.sym} 80 -380 0 0 {name=l11 lab=gate_p}
 C {devices/lab_pin.sym} 120 -350 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 120 -380 0 1 {name=l13 lab=vss}
-T {w: 1 um holds duty sigma near 0.35%} 80 -330 0 0 0.2 0.2 {}
+T {w: 3 um, front end mismatch sets the duty spread} 80 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=Mp2p
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 320 -500 0 1 {name=l17 lab=vdd}
 T {w: matches mp1p, trips alike} 280 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=Mn2p
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 520 -380 0 1 {name=l29 lab=vss}
 T {w: minimum, weak against mn2p} 480 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=Mp3p
 L=0.15
-W=6
+W=6.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} -80 -40 0 0 {name=l42 lab=vss}
 T {l: copy of rfbp} -100 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=Mp1n
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 120 -100 0 1 {name=l46 lab=vdd}
 T {w: copy of mp1p} 80 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 20 0 0 {name=Mn1n
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 120 20 0 1 {name=l50 lab=vss}
 T {w: copy of mn1p} 80 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=Mp2n
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 320 -100 0 1 {name=l54 lab=vdd}
 T {w: copy of mp2p} 280 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=Mn2n
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 520 20 0 1 {name=l66 lab=vss}
 T {w: copy of mnkp} 480 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=Mp3n
 L=0.15
-W=6
+W=6.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -332,7 +332,7 @@ C {devices/lab_pin.sym} 720 -70 0 1 {name=l67 lab=pre}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l68 lab=latch_n}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l70 lab=vdd}
-T {w: fanout near 5 into mp4, mn4} 680 -160 0 0 0.2 0.2 {}
+T {w: 6.8 um puts duty at 49.1% at tt, 50.8% at ss_hot} 680 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 20 0 0 {name=Mn3n
 L=0.15
 W=3
