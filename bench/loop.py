@@ -291,20 +291,10 @@ def controller_codes(band, icp, ports):
     return {port: values.get(port, 0) for port in inputs}
 
 
-# taps of the ring's two lower band bits, each behind an xhigh poly resistor
-RING_TAPS = [f"{stage}_{bit}_{side}" for stage in "ab" for bit in ("lsb", "bit1") for side in "pn"]
-
-
 def replica_seed(path):
-    """Starting guesses for the replica's loops and the ring's band taps, which all admit a false DC solution.
-
-    The kit's xhigh poly model lowers its body resistance with the voltage across it until it turns
-    negative some 20 V across, so gmin stepping can leave a tap there, tens of volts out, with its
-    switch's junction lifting the ring's rail.
-    """
-    taps = " ".join(f"v({path}xring.{tap})=1.1" for tap in RING_TAPS)
+    """Starting guesses for the replica's loops, which also admit a false DC solution."""
     return (f".nodeset v({path}xrep.rep_rail)=1.3 v({path}xrep.rep_out)=0.8 "
-            f"v({path}vtail)=0.7 v({path}vhead)=1.45 v({path}xring.rail)=1.3 {taps}")
+            f"v({path}vtail)=0.7 v({path}vhead)=1.45")
 
 
 def band_bits(band):
