@@ -29,6 +29,8 @@ RING_START = 40e-9
 CODE_HOLD = 5e-9
 CODE_SETTLE = 1e-9
 FINAL_HOLD = 6e-9
+# the ring's start-up leaves a slow part that takes some 60 ns at tt and 90 ns at ss_hot to fade
+FINAL_START = 90e-9
 RING_STEP = 10e-12
 TRIM_EDGE = 50e-12
 
@@ -104,16 +106,16 @@ def ring_deck(band, vctrl, schedule, vdd, chop_time=None):
     ])
 
 
-def code_errors(bench, name, band, vctrl, codes, hold):
+def code_errors(bench, name, band, vctrl, codes, hold, first=RING_START):
     """Error of each code window of one transient that steps the trim codes, and the ring period."""
-    schedule = [(RING_START + k * hold if k else 0.0, code) for k, code in enumerate(codes)]
-    stop = RING_START + len(codes) * hold
+    schedule = [(first + k * hold if k else 0.0, code) for k, code in enumerate(codes)]
+    stop = first + len(codes) * hold
     data = bench.run(name, ring_deck(band, vctrl, schedule, bench.vdd),
                      f"tran {RING_STEP:.2e} {stop:.4e} 0 {RING_STEP:.2e}", ["v(clk_i)", "v(clk_q)", "v(i_p)", "v(i_n)"])
     crossings = clock_crossings(data, bench.vdd)
     errors, periods = [], []
     for k in range(len(codes)):
-        start = RING_START + k * hold
+        start = first + k * hold
         error, period = qm.window_error_deg(crossings, start + CODE_SETTLE, start + hold, least=2)
         errors.append(error)
         periods.append(period)
@@ -297,7 +299,7 @@ def main():
     thresholds, sources = detector_thresholds(bench, target, swing)
     detector = qm.MeasuredDetector(codes, table_errors, thresholds)
     applied, finals = qm.trim_search(detector)
-    final_errors, final_period, _ = code_errors(bench, "final", band, vmid, [applied], FINAL_HOLD)
+    final_errors, final_period, _ = code_errors(bench, "final", band, vmid, [applied], FINAL_HOLD, FINAL_START)
 
     print(f"vmid = {vmid:.4f}")
     print(f"band = {band}")
