@@ -31,8 +31,8 @@ The tt spread set the tt miss. Seeds 1 to 8 at tt (the buffer bench by hand with
 
 ## Change kept
 
-The front end is now three times wider (6 µm PMOS and 3 µm NMOS in both inverters of each side), and mp3n and mp3p are 6.8 µm. Without mismatch, the same bench gives 49.06% at tt and 50.83% at ss_hot. With the front end at three times and mp3 at 7 µm, seeds 1 to 8 gave a mean of 48.97% and a standard deviation of 0.49% at tt (three sigma 47.49 to 50.44%) and 51.31% and 0.28% at ss_hot (50.46 to 52.16%). The 6.8 µm chosen lowers both corners by about 0.2% and 0.25%, to keep the met ss_hot row away from its upper limit.
+The front end is now three times wider (6 µm PMOS and 3 µm NMOS in both inverters of each side), and mp3n and mp3p are 6.8 µm. Without mismatch, the same bench gives 49.06% at tt and 50.83% at ss_hot. With the front end at three times and mp3 at 7 µm, seeds 1 to 8 gave a mean of 48.97% and a standard deviation of 0.49% at tt (three sigma 47.49 to 50.44%) and 51.31% and 0.28% at ss_hot (50.46 to 52.16%). The 6.8 µm chosen lowers both corners by about 0.2% and 0.25%, to keep the met ss_hot row away from its upper limit. With it, the buffer bench's 20 samples (signoff sim, bench buffer, commit 9559607 with the ring's high poly taps) give three sigma of 47.25 to 50.41% at tt, which still misses the 47.5% limit, and 50.15 to 52.17% at ss_hot, which meets it.
 
 The wider front end loads each ring node with more capacitance (0.72 of the swing now reaches the gate, against 0.87), and the band search picks one band higher at tt and ss_hot. Each buffer draws 1.63 mW at tt, against 1.38 mW.
 
-The tt row stays missed after this third attempt, with its figure from the CI run of this design. Centring both corners needs a buffer whose edges do not depend on its P to N ratio, for example a final stage driven from both chains, which is a new topology rather than a sizing.
+The tt row stays missed after this third attempt. Centring both corners needs a buffer whose edges do not depend on its P to N ratio, for example a final stage driven from both chains, which is a new topology rather than a sizing.
