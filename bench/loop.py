@@ -7,12 +7,17 @@ settle instead of the settling run and the two short runs.
 """
 
 import argparse
+import atexit
+import concurrent.futures
 import functools
+import itertools
 import os
+import queue
 import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -64,9 +69,68 @@ WINDOW = (0.45, 1.25)
 RING_BIAS = "vtail vsteer vhead vmid"
 FILTER_NODE = "xqpll.xlf.mid"
 
+# ngspice processes of one bench at once, each on one thread
+PARALLEL = 4
+
 
 class BenchError(Exception):
     pass
+
+
+class Decks:
+    """ngspice runs, at most width at once, each giving its return code, output and errors.
+
+    Decks asked for by the main thread start before those of other threads, so the runs
+    that a bench makes beside its critical path never hold that path up in the queue.
+    """
+
+    def __init__(self, width):
+        self.width = width
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.lock = threading.Lock()
+        self.running = set()
+        self.workers = []
+        self.stopped = False
+
+    def submit(self, folder, deck):
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{deck} was not run, because the bench is stopping")
+            if not self.workers:
+                self.workers = [threading.Thread(target=self.work, daemon=True) for _ in range(self.width)]
+                for worker in self.workers:
+                    worker.start()
+                atexit.register(self.stop)
+        run = concurrent.futures.Future()
+        later = threading.current_thread() is not threading.main_thread()
+        self.queue.put((later, next(self.order), folder, deck, run))
+        return run
+
+    def work(self):
+        while True:
+            *_, folder, deck, run = self.queue.get()
+            with self.lock:
+                if self.stopped:
+                    run.set_exception(BenchError(f"{deck} was not run, because the bench is stopping"))
+                    continue
+                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                           stderr=subprocess.PIPE, text=True)
+                self.running.add(process)
+            output, errors = process.communicate()
+            with self.lock:
+                self.running.discard(process)
+            run.set_result((process.returncode, output, errors))
+
+    def stop(self):
+        """End the running decks and refuse the rest, after a failure."""
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.terminate()
+
+
+DECKS = Decks(PARALLEL)
 
 
 def subckts(text):
@@ -181,16 +245,15 @@ class Bench:
         started = []
         for name, body, analysis, outputs, *extra in jobs:
             deck, wave = self.deck(name, body, analysis, outputs, *extra)
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
-                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            started.append((name, process, wave))
+            started.append((name, DECKS.submit(self.folder, deck.name), wave))
         results = {}
-        for name, process, wave in started:
-            output, _ = process.communicate()
+        for name, run, wave in started:
+            returncode, output, errors = run.result()
+            output += errors
             log = self.folder / f"{name}.log"
             log.write_text(output)
             self.logs[name] = output
-            if process.returncode != 0 or not wave.exists():
+            if returncode != 0 or not wave.exists():
                 raise BenchError(f"ngspice failed on {name}; see {log}")
             # a transient paused by a stop and resumed is no error
             if re.search(r"^\s*(Error|doAnalyses:(?! pause requested))", output, re.M):
@@ -352,31 +415,46 @@ def ring_run_frequency(data, vdd, window=RING_WINDOW):
     return measure.mean_frequency(edges, *window)
 
 
+def ring_frequencies(bench, requests):
+    """Ring frequency by (band, vctrl) for (band, vctrl, tag) requests, run side by side."""
+    runs = bench.run_many([ring_job(band, level, tag) for band, level, tag in requests])
+    return {(band, level): ring_run_frequency(runs[f"ring_{tag}"], bench.vdd) for band, level, tag in requests}
+
+
 def ring_frequency(bench, band, vctrl, tag):
-    name, body, analysis, outputs = ring_job(band, vctrl, tag)
-    return ring_run_frequency(bench.run(name, body, analysis, outputs), bench.vdd)
+    return ring_frequencies(bench, [(band, vctrl, tag)])[band, vctrl]
+
+
+def band_searches(bench, vmid, targets, found=None):
+    """Successive approximation on the band code at vmid for several targets in lockstep, as the controller runs it.
+
+    Each step runs the trial bands of every target together, so the runs and decisions
+    are those of one search after another. found holds ring frequencies at vmid by band,
+    and gains the ones these searches measure. Returns the band code of every target.
+    """
+    found = {} if found is None else found
+
+    def measure_bands(bands):
+        missing = sorted(set(bands) - set(found))
+        measured = ring_frequencies(bench, [(band, vmid, f"b{band}") for band in missing])
+        found.update({band: frequency for (band, _), frequency in measured.items()})
+
+    codes = {target: 0 for target in targets}
+    for bit in range(4, -1, -1):
+        trials = {target: code | (1 << bit) for target, code in codes.items()}
+        measure_bands(trials.values())
+        codes = {target: trial if found[trial] <= target else codes[target] for target, trial in trials.items()}
+    measure_bands([*codes.values(), *(code + 1 for code in codes.values() if code < 31)])
+    for target, code in codes.items():
+        if code < 31 and abs(found[code + 1] - target) < abs(found[code] - target):
+            codes[target] = code + 1
+    return codes
 
 
 def band_search(bench, vmid, target=TARGET, found=None):
-    """Successive approximation on the band code at vmid, as the controller runs it.
-
-    found holds ring frequencies at vmid by band, and gains the ones this search measures.
-    """
-    code = 0
+    """The band code at vmid for one target and its frequency there."""
     found = {} if found is None else found
-    for bit in range(4, -1, -1):
-        trial = code | (1 << bit)
-        if trial not in found:
-            found[trial] = ring_frequency(bench, trial, vmid, f"b{trial}")
-        if found[trial] <= target:
-            code = trial
-    if code not in found:
-        found[code] = ring_frequency(bench, code, vmid, f"b{code}")
-    if code < 31:
-        if code + 1 not in found:
-            found[code + 1] = ring_frequency(bench, code + 1, vmid, f"b{code + 1}")
-        if abs(found[code + 1] - target) < abs(found[code] - target):
-            code += 1
+    code = band_searches(bench, vmid, [target], found)[target]
     return code, found[code]
 
 
@@ -388,7 +466,9 @@ def ring_table(bench, band, levels, f_mid, known=None):
     vmid = levels[0]
     known = {vmid: f_mid, **(known or {})}
     points = sorted([*levels, *RING_POINTS])
-    freq = [known[v] if v in known else ring_frequency(bench, band, v, f"f{v:.3f}") for v in points]
+    missing = [(band, v, f"f{v:.3f}") for v in points if v not in known]
+    known.update({v: f for (_, v), f in ring_frequencies(bench, missing).items()})
+    freq = [known[v] for v in points]
     if np.any(np.diff(freq) <= 0):
         raise BenchError(f"band {band} does not rise with vctrl: "
                          + ", ".join(f"{f / 1e6:.1f}" for f in freq) + " MHz")

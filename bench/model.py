@@ -9,13 +9,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 """
 
 import argparse
+import concurrent.futures
+import contextlib
 import csv
 import dataclasses
 import json
 import os
 import re
 import resource
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -49,7 +50,6 @@ KICK_SPACING = 6
 BIAS_POINTS = 8
 ISF_ORDER = 4
 INJECTION = 1e-9
-PARALLEL = 4
 LOGIC_CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 CELLS = [cell for cell in loop.CELLS if cell != "iq_detector"]
 
@@ -107,21 +107,20 @@ class ModelBench(loop.Bench):
         return self.simulate_many([(name, body, control, library)])[name]
 
     def simulate_many(self, jobs):
-        """Decks side by side, PARALLEL at a time, and their printed output by name."""
+        """Decks side by side, and their printed output by name."""
+        started = [(name, loop.DECKS.submit(self.folder, self.write(name, body, control, library)))
+                   for name, body, control, library in jobs]
         printed = {}
-        for first in range(0, len(jobs), PARALLEL):
-            started = [(name, self.start(name, body, control, library))
-                       for name, body, control, library in jobs[first:first + PARALLEL]]
-            for name, process in started:
-                output, errors = process.communicate()
-                text = output + errors
-                (self.folder / f"{name}.log").write_text(text)
-                if process.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
-                    raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
-                printed[name] = output
+        for name, run in started:
+            returncode, output, errors = run.result()
+            text = output + errors
+            (self.folder / f"{name}.log").write_text(text)
+            if returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
+                raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
+            printed[name] = output
         return printed
 
-    def start(self, name, body, control, library):
+    def write(self, name, body, control, library):
         deck = self.folder / f"{name}.spice"
         deck.write_text("\n".join([
             f"* qpll model bench: {name}",
@@ -141,8 +140,7 @@ class ModelBench(loop.Bench):
             ".endc",
             ".end",
         ]) + "\n")
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.PIPE, text=True)
+        return deck.name
 
     def printed(self, text, names):
         """Values of print lines, in order, for the names asked."""
@@ -211,17 +209,6 @@ def lock_point(grid, row, output):
 def local_gain(grid, row, vctrl, span=0.02):
     low, high = max(vctrl - span, grid[0]), min(vctrl + span, grid[-1])
     return float((np.interp(high, grid, row) - np.interp(low, grid, row)) / (high - low))
-
-
-def ring_frequencies(bench, requests):
-    """Ring frequency by (band, vctrl) for (band, vctrl, tag) requests, PARALLEL runs at a time."""
-    found = {}
-    for first in range(0, len(requests), PARALLEL):
-        group = requests[first:first + PARALLEL]
-        runs = bench.run_many([loop.ring_job(band, level, tag) for band, level, tag in group])
-        for (band, level, tag), (name, data) in zip(group, runs.items()):
-            found[band, level] = loop.ring_run_frequency(data, bench.vdd)
-    return found
 
 
 def plant_file(params, path):
@@ -540,14 +527,19 @@ def crossing(time, value, level, after, before):
     return found
 
 
-def held_noise(bench, tag, body, nets, data, moment, target, instances):
-    """Noise current into one held net and the current that slews it, every net of the block held."""
+def held_noise_job(tag, body, nets, data, moment, target):
+    """The deck for the noise current into one held net and the current that slews it, every net of the block held."""
     sources = [f"vh_{index} {net} 0 dc {np.interp(moment, data['time'], data[f'v({net})']):.6f}"
                for index, net in enumerate(nets)]
     index = nets.index(target)
     deck = "\n".join([body, *sources, f"hout out 0 vh_{index} 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
-    text = bench.simulate(tag, deck, [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw",
-                                      "op", f"print i(vh_{index})"])
+    return tag, deck, [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
+                       f"print i(vh_{index})"], "cells.spice"
+
+
+def held_noise(bench, tag, text, nets, target, instances):
+    """Noise of one held net from its run's printed output: frequency, white and flicker parts, slewing current."""
+    index = nets.index(target)
     current = bench.printed(text, {f"i(vh_{index})"})
     if len(current) != 1:
         raise BenchError(f"{tag} printed no slewing current")
@@ -558,22 +550,22 @@ def held_noise(bench, tag, body, nets, data, moment, target, instances):
 
 def edge_noise(bench, name, body, nets, data, windows, instances):
     """Timing noise (s^2/Hz) of a block's edge: every net that switches in its windows counts."""
-    total = None
-    count_nets = 0
-    for net in nets:
-        key = f"v({net})"
-        for after, before in windows:
-            for moment, slope in crossing(data["time"], data[key], bench.vdd / 2, after, before):
-                tag = f"{name}_{count_nets}"
-                frequency, white, slow, current = held_noise(bench, tag, body, nets, data, moment, net, instances)
-                window = (bench.vdd / 2) / slope
-                part = noise.edge_timing(frequency, float(np.interp(np.log10(1 / window), np.log10(frequency), white)),
-                                         slow, window, current, FREF)
-                total = part if total is None else total + part
-                count_nets += 1
-    if total is None:
+    switching = [(net, moment, slope) for net in nets for after, before in windows
+                 for moment, slope in crossing(data["time"], data[f"v({net})"], bench.vdd / 2, after, before)]
+    if not switching:
         raise BenchError(f"no net of {name} switches in its window")
-    return frequency, total, count_nets
+    jobs = [held_noise_job(f"{name}_{index}", body, nets, data, moment, net)
+            for index, (net, moment, _) in enumerate(switching)]
+    printed = bench.simulate_many(jobs)
+
+    total = None
+    for (net, _, slope), job in zip(switching, jobs):
+        frequency, white, slow, current = held_noise(bench, job[0], printed[job[0]], nets, net, instances)
+        window = (bench.vdd / 2) / slope
+        part = noise.edge_timing(frequency, float(np.interp(np.log10(1 / window), np.log10(frequency), white)),
+                                 slow, window, current, FREF)
+        total = part if total is None else total + part
+    return frequency, total, len(switching)
 
 
 def reference_edges(bench, code, vlock):
@@ -676,6 +668,22 @@ def divider_edges(bench, n):
     return frequency, pre_timing + pc_timing
 
 
+def dividers(bench):
+    """The divider's delay and its edge noise, one after the other, as both decks are named divider."""
+    return loop.divider_delay(bench, JITTER_N * FREF), divider_edges(bench, JITTER_N)
+
+
+@contextlib.contextmanager
+def beside():
+    """Threads for chains of runs beside the main one; a failure stops every deck, so none outlives the bench."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as side:
+        try:
+            yield side
+        except BaseException:
+            loop.DECKS.stop()
+            raise
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner")
@@ -689,34 +697,57 @@ def main():
     cells = loop.cell_library(netlist, [])
     bench = ModelBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
 
-    # band and pump code at every N
-    levels = loop.bias_levels(bench)
-    vmid, vlo, vhi = levels
-    at_vmid, settings = {}, {}
-    bands = {n: loop.band_search(bench, vmid, n * FREF, at_vmid)[0] for n in DIVIDES}
+    with beside() as side:
+        # filter and dividers, which need no band, beside the band search
+        filter_run = side.submit(loop.filter_values, bench)
+        dividers_run = side.submit(dividers, bench)
+        levels = loop.bias_levels(bench)
+        vmid, vlo, vhi = levels
+        at_vmid = {}
+        found = loop.band_searches(bench, vmid, [n * FREF for n in DIVIDES], at_vmid)
+        bands = {n: found[n * FREF] for n in DIVIDES}
 
-    # both gain presets of every band in use, and the table points of N = 16's band, side by side
-    requests = {(band, level, f"b{band}_{name}") for band in bands.values()
-                for level, name in ((vlo, "lo"), (vhi, "hi"))}
-    requests |= {(bands[JITTER_N], level, f"f{level:.3f}") for level in loop.RING_POINTS}
-    measured = ring_frequencies(bench, sorted(requests))
+        # the table of N = 16's band first, since its lock point starts the ring noise
+        locked_band = bands[JITTER_N]
+        table = [(locked_band, vlo, f"b{locked_band}_lo"), (locked_band, vhi, f"b{locked_band}_hi")]
+        table += [(locked_band, level, f"f{level:.3f}") for level in loop.RING_POINTS]
+        measured = loop.ring_frequencies(bench, table)
+        grid, row = loop.ring_table(bench, locked_band, levels, at_vmid[locked_band],
+                                    {level: f for (_, level), f in measured.items()})
+        vlock = lock_point(grid, row, JITTER_N * FREF)
+        locked_code = loop.gain_rule(measured[locked_band, vlo], measured[locked_band, vhi], JITTER_N * FREF)[0]
+
+        # both gain presets of the other bands, and the runs at the lock point, beside the ring noise
+        others = sorted({(band, level, f"b{band}_{name}") for band in set(bands.values()) - {locked_band}
+                         for level, name in ((vlo, "lo"), (vhi, "hi"))})
+        ends_run = side.submit(loop.ring_frequencies, bench, others)
+        pump_run = side.submit(loop.pump_figures, bench, vlock, locked_code)
+        pump_noise_run = side.submit(pump_noise, bench, locked_code, vlock)
+        filter_noise_run = side.submit(filter_noise, bench, locked_code, vlock)
+        edges_run = side.submit(reference_edges, bench, locked_code, vlock)
+        ring_part = ring_noise(bench, locked_band, vlock, float(np.interp(vlock, grid, row)))
+
+        measured.update(ends_run.result())
+        filter_rc = filter_run.result()
+        delay, (divider_f, divider_timing) = dividers_run.result()
+        pump = pump_run.result()
+        pump_f, (pump_white, pump_slow) = pump_noise_run.result()
+        filter_f, filter_voltage = filter_noise_run.result()
+        edge_f, reset, buffer_timing, pfd_timing = edges_run.result()
+
+    # band and pump code at every N
+    settings = {}
     for n, band in bands.items():
         code, difference = loop.gain_rule(measured[band, vlo], measured[band, vhi], n * FREF)
         settings[n] = {"band": band, "code": code, "difference": difference}
 
     # blocks at the lock point of N = 16
     locked = settings[JITTER_N]
-    grid, row = loop.ring_table(bench, locked["band"], levels, at_vmid[locked["band"]],
-                                {level: f for (band, level), f in measured.items() if band == locked["band"]})
     ends = {band: (measured[band, vlo], measured[band, vhi]) for band in set(bands.values())}
     rows = ring_rows(grid, levels, (locked["band"], row), at_vmid, ends)
-    vlock = lock_point(grid, rows[locked["band"]], JITTER_N * FREF)
-    filter_rc = loop.filter_values(bench)
-    pump = loop.pump_figures(bench, vlock, locked["code"])
     if not (pump[0] > 0 and pump[1] > 0):
         raise BenchError(f"the pump gives {pump[0] * 1e6:.2f} uA up and {pump[1] * 1e6:.2f} uA down, "
                          "so no loop can be modelled on it")
-    delay = loop.divider_delay(bench, JITTER_N * FREF)
     params = loop.model_params(vdd, levels, (grid, row), (locked["band"], locked["code"]), pump, filter_rc, delay)
     params.ring = loop_model.Ring(grid, rows)
     r, c1, c2 = filter_rc
@@ -764,8 +795,6 @@ def main():
     print(f"lock_us = {max(figures['lock_us'] for figures in cold.values()):.2f}")
 
     # free-running ring at the lock point of N = 16
-    f_lock = float(np.interp(vlock, grid, rows[locked["band"]]))
-    ring_part = ring_noise(bench, locked["band"], vlock, f_lock)
     f = ring_part["frequency"]
     carrier = (REFERENCE_CARRIER / ring_part["f_ring"]) ** 2
     ring_free = (ring_part["folded"] + ring_part["close"]) * carrier
@@ -778,10 +807,6 @@ def main():
     f_out = JITTER_N * FREF
     state = settings[JITTER_N]
     gain = loop_response.open_loop(f, state["icp"], state["kvco"], JITTER_N, r, c1, c2, FREF)
-    pump_f, (pump_white, pump_slow) = pump_noise(bench, state["code"], vlock)
-    filter_f, filter_voltage = filter_noise(bench, state["code"], vlock)
-    edge_f, reset, buffer_timing, pfd_timing = reference_edges(bench, state["code"], vlock)
-    divider_f, divider_timing = divider_edges(bench, JITTER_N)
     for other in (pump_f, filter_f, edge_f, divider_f):
         if len(other) != len(f) or not np.allclose(other, f):
             raise BenchError("noise runs do not share one frequency grid")

@@ -23,18 +23,34 @@ def test_worst_bandwidth_inside_the_window(values):
     assert model.worst_inside(values, 1.6, 2.4) == 2.39
 
 
+def counted_ring(calls):
+    def ring(bench, requests):
+        calls.append([band for band, _, _ in requests])
+        return {(band, vctrl): 400e6 + 31e6 * band for band, vctrl, _ in requests}
+    return ring
+
+
 def test_band_search_follows_the_output_frequency(monkeypatch):
     calls = []
-
-    def ring(bench, band, vctrl, tag):
-        calls.append(band)
-        return 400e6 + 31e6 * band
-
-    monkeypatch.setattr(loop, "ring_frequency", ring)
+    monkeypatch.setattr(loop, "ring_frequencies", counted_ring(calls))
     found = {}
     assert loop.band_search(None, 0.85, 800e6, found) == (13, 803e6)
     assert loop.band_search(None, 0.85, 600e6, found) == (6, 586e6)
-    assert len(calls) == len(set(calls)) == len(found)
+    bands = [band for step in calls for band in step]
+    assert len(bands) == len(set(bands)) == len(found)
+
+
+def test_band_searches_in_lockstep_match_one_after_another(monkeypatch):
+    targets = [n * 50e6 for n in range(12, 17)]
+    calls = []
+    monkeypatch.setattr(loop, "ring_frequencies", counted_ring(calls))
+    alone = {}
+    codes = [loop.band_search(None, 0.85, target, alone)[0] for target in targets]
+    calls.clear()
+    together = {}
+    assert list(loop.band_searches(None, 0.85, targets, together).values()) == codes
+    assert together == alone
+    assert len(calls) == 6
 
 
 def test_gain_rule_counts_at_the_output_frequency():
@@ -78,3 +94,26 @@ def test_element_lines_are_read_for_kit_devices_and_cells():
     assert model.parse_device("xff clk d q vss vss vdd vdd sky130_fd_sc_hd__dfxtp_1", set())[1][-1] == "vdd"
     with pytest.raises(model.BenchError):
         model.parse_device("xodd a b c unknown_cell", set())
+
+
+FAKE_NGSPICE = """#!/bin/sh
+touch running.$$
+ls running.* | wc -l > seen.$$
+sleep 0.2
+rm running.$$
+[ "$2" != bad.spice ]
+"""
+
+
+def test_decks_keep_to_their_width_and_pass_failures_on(tmp_path, monkeypatch):
+    (tmp_path / "ngspice").write_text(FAKE_NGSPICE)
+    (tmp_path / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    decks = loop.Decks(2)
+    runs = [decks.submit(tmp_path, name) for name in ("a.spice", "b.spice", "bad.spice", "c.spice", "d.spice")]
+    codes = [run.result()[0] for run in runs]
+    assert codes == [0, 0, 1, 0, 0]
+    assert max(int(seen.read_text()) for seen in tmp_path.glob("seen.*")) <= 2
+    decks.stop()
+    with pytest.raises(loop.BenchError):
+        decks.submit(tmp_path, "a.spice")
