@@ -668,6 +668,16 @@ def divider_edges(bench, n):
     return frequency, pre_timing + pc_timing
 
 
+def other_bands(bench, levels, found, locked_band):
+    """Bands of the other N, searched in lockstep after that of N = 16, and both gain presets of each."""
+    vmid, vlo, vhi = levels
+    codes = loop.band_searches(bench, vmid, [n * FREF for n in DIVIDES if n != JITTER_N], found)
+    bands = {n: codes[n * FREF] for n in DIVIDES if n != JITTER_N}
+    ends = sorted({(band, level, f"b{band}_{name}") for band in set(bands.values()) - {locked_band}
+                   for level, name in ((vlo, "lo"), (vhi, "hi"))})
+    return bands, loop.ring_frequencies(bench, ends)
+
+
 def dividers(bench):
     """The divider's delay and its edge noise, one after the other, as both decks are named divider."""
     return loop.divider_delay(bench, JITTER_N * FREF), divider_edges(bench, JITTER_N)
@@ -698,17 +708,16 @@ def main():
     bench = ModelBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
 
     with beside() as side:
-        # filter and dividers, which need no band, beside the band search
+        # filter and dividers, which need no band, beside the band search of N = 16
         filter_run = side.submit(loop.filter_values, bench)
         dividers_run = side.submit(dividers, bench)
         levels = loop.bias_levels(bench)
         vmid, vlo, vhi = levels
         at_vmid = {}
-        found = loop.band_searches(bench, vmid, [n * FREF for n in DIVIDES], at_vmid)
-        bands = {n: found[n * FREF] for n in DIVIDES}
+        locked_band = loop.band_search(bench, vmid, JITTER_N * FREF, at_vmid)[0]
 
-        # the table of N = 16's band first, since its lock point starts the ring noise
-        locked_band = bands[JITTER_N]
+        # the table of N = 16's band, whose lock point starts the ring noise, and the other searches beside it
+        others_run = side.submit(other_bands, bench, levels, at_vmid, locked_band)
         table = [(locked_band, vlo, f"b{locked_band}_lo"), (locked_band, vhi, f"b{locked_band}_hi")]
         table += [(locked_band, level, f"f{level:.3f}") for level in loop.RING_POINTS]
         measured = loop.ring_frequencies(bench, table)
@@ -717,17 +726,16 @@ def main():
         vlock = lock_point(grid, row, JITTER_N * FREF)
         locked_code = loop.gain_rule(measured[locked_band, vlo], measured[locked_band, vhi], JITTER_N * FREF)[0]
 
-        # both gain presets of the other bands, and the runs at the lock point, beside the ring noise
-        others = sorted({(band, level, f"b{band}_{name}") for band in set(bands.values()) - {locked_band}
-                         for level, name in ((vlo, "lo"), (vhi, "hi"))})
-        ends_run = side.submit(loop.ring_frequencies, bench, others)
+        # runs at the lock point beside the ring noise
         pump_run = side.submit(loop.pump_figures, bench, vlock, locked_code)
         pump_noise_run = side.submit(pump_noise, bench, locked_code, vlock)
         filter_noise_run = side.submit(filter_noise, bench, locked_code, vlock)
         edges_run = side.submit(reference_edges, bench, locked_code, vlock)
         ring_part = ring_noise(bench, locked_band, vlock, float(np.interp(vlock, grid, row)))
 
-        measured.update(ends_run.result())
+        other, other_ends = others_run.result()
+        bands = {n: locked_band if n == JITTER_N else other[n] for n in DIVIDES}
+        measured.update(other_ends)
         filter_rc = filter_run.result()
         delay, (divider_f, divider_timing) = dividers_run.result()
         pump = pump_run.result()
