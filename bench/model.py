@@ -685,7 +685,10 @@ def dividers(bench):
 
 @contextlib.contextmanager
 def beside():
-    """Threads for chains of runs beside the main one; a failure stops every deck, so none outlives the bench."""
+    """Threads for chains of runs beside the main one.
+
+    A failure anywhere stops every deck, so that no ngspice process outlives the bench.
+    """
     with concurrent.futures.ThreadPoolExecutor(max_workers=8) as side:
         try:
             yield side

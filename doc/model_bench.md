@@ -9,7 +9,7 @@ Phase noise and jitter are estimates from simulated sensitivities and device noi
 | step | how it is modelled |
 |---|---|
 | vmid, vlo, vhi | transient of bias_gen loaded by the filter's preset inputs (loop bench `bias_levels`) |
-| band | the controller's successive approximation on the band code (loop bench `band_search`) against N × 50 MHz, each band measured once at vmid and shared between the values of N |
+| band | the controller's successive approximation on the band code (loop bench `band_searches`) against N × 50 MHz, first for N = 16 and then for the other N in lockstep, each band measured once at vmid and shared between the values of N |
 | ring frequency | 35 ns run of ring_core, replica_bias, both buffers and the prescaler loads with vctrl held, wire estimates from qpll_analog (loop bench `ring_body`) |
 | pump code | counts over GAIN_WINDOW_CYCLES at vlo and vhi in the chosen band and the rule of rtl/qpll_ctrl.sv with its GAIN_TARGET (loop bench `gain_rule`) |
 | Icp | up and down gain of ref_buffer, pfd and charge_pump at the N = 16 code and lock point (loop bench `pump_figures`), and unit × (5 + code) at the other codes |
@@ -86,7 +86,21 @@ The RTL's own choices in the cold starts can differ from the bench's set-up by o
 
 ## Cost
 
-A run takes 15 to 18 CPU minutes. The ring decks after the band search and the eight noise points run four at a time, which took the wall time of a tt run from about 16 to about 10 minutes; the figures were the same to the printed digit. The ring runs of the band searches, the band ends and the N = 16 table (25 to 30 runs of about 12 s) take about 6 minutes, the ISF transient about 3 minutes, the eight ring noise points 5 to 7 minutes (each one .noise run and one operating point for every injected net), and the edge runs of the PFD, reference buffer and dividers about 2 minutes (ss_hot run, wall clock on a shared machine). The cold starts under cocotb take a few seconds.
+A run takes 13 to 18 CPU minutes at tt and ss_hot. Every deck goes through the loop bench's pool of four ngspice processes, in which the decks of the main chain go ahead of the others. That chain is the band search of N = 16, the table of its band, the ISF transient and the eight ring noise points, which run in two rounds of four. The searches of the other N, the band ends, the filter, pump and divider runs and the edge and noise runs go beside it. The ISF transient (2.5 to 3.3 minutes) and the ring noise points (0.9 to 1.4 minutes) take most of a run's wall time, and neither can start before the lock point of N = 16 is known. The cold starts under cocotb take a few seconds.
+
+The runs below were made on the schematics on an 8-core machine while other benches ran beside them, so their times move with the load, and the CPU minutes rise with it too. "signoff" is `signoff sim signoff/qpll.toml model --corner C` and "by hand" is `python3 bench/model.py --corner C`. Every tt run printed the same figures apart from cpu_minutes and wrote the same phase_noise.csv and the same decks, byte for byte apart from the paths they include, and both ss_hot runs printed the same figures.
+
+| corner | run | decks | wall (min) | CPU (min) |
+|---|---|---|---|---|
+| tt | signoff, commit 1539506 | one after another | 8.3 | 13.5 |
+| tt | signoff, commit 6b7d1ca | side by side, every N in lockstep | 5.6 | 13.1 |
+| ss_hot | signoff, commit 6b7d1ca | side by side, every N in lockstep | 5.5 | 13.6 |
+| tt | signoff, commit a332da9 | side by side, N = 16 first | 7.1 | 17.0 |
+| ss_hot | signoff, commit a332da9 | side by side, N = 16 first | 6.4 | 17.7 |
+| tt | by hand, commit 1539506 | one after another | 9.7 | 16.5 |
+| tt | by hand, commit a332da9 | side by side, N = 16 first | 6.3 | 15.0 |
+
+The two hand runs were made one after the other under about the same load (load average near 5).
 
 ## Printed figures
 
