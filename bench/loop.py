@@ -77,6 +77,16 @@ class BenchError(Exception):
     pass
 
 
+# ngspice can print the initial solution's failed first Newton try in place of a pause's own message
+STALE_PAUSE = re.compile(r"condition met: stop[^\n]*\n\s*doAnalyses: Too many iterations without convergence\s*\n"
+                         r"\s*tran simulation interrupted")
+
+
+def reported_error(output):
+    """Whether ngspice reported an error; a transient paused by a stop and resumed is none."""
+    return re.search(r"^\s*(Error|doAnalyses:(?! pause requested))", STALE_PAUSE.sub("", output), re.M) is not None
+
+
 class Decks:
     """ngspice runs, at most width at once, each giving its return code, output and errors.
 
@@ -256,7 +266,7 @@ class Bench:
             if returncode != 0 or not wave.exists():
                 raise BenchError(f"ngspice failed on {name}; see {log}")
             # a transient paused by a stop and resumed is no error
-            if re.search(r"^\s*(Error|doAnalyses:(?! pause requested))", output, re.M):
+            if reported_error(output):
                 raise BenchError(f"ngspice reported an error on {name}; see {log}")
             results[name] = measure.read_wrdata(wave, scale)
         return results
