@@ -47,7 +47,7 @@ quad-timing: netlists corners
 	$(PYTHON) bench/quad.py --timing --corner $(CORNER) --divide $(N) | tee build/quad_timing_$(CORNER)_n$(N).txt
 
 # phase noise by source, drawn from a hand run of the model bench
-NOISE_CORNER ?= ss_hot
+NOISE_CORNER ?= ff_cold
 
 phase-noise: netlists corners
 	$(PYTHON) bench/model.py --corner $(NOISE_CORNER)

@@ -139,12 +139,12 @@ The first loop on transistors was reviewed as a design review reads it: the top 
    * - FL-5
      - Chopping complemented clk_i only, so a delay difference between the detector's I and Q front-end chains kept one sign in both chop states (about 2° at three sigma after trim).
      - medium
-     - The chop-high state also sends clk_q down the I chain and clk_i down the Q chain, through a crossover of four transmission gates at the pins, so a chain delay difference changes sign with the chop and the average of the two searches cancels it. The remaining offset, up to 0.75° against the 0.3° budget, comes mostly from the minimum gates of the I chain's chop crossover; widening them four times cut it to 0.25° on the worst sample but draws 373 µW against the detector's 300 µW, so it is not applied and the item stays in the pending list.
-     - quad bench mismatch samples with the detector's own mismatch in the search (commit 47620a9): over ten samples at tt the mean of the two thresholds spans −0.29 to +0.75°, and the error after trim −0.25 to +0.74°, against −1.80 to +2.03° and −2.03 to +2.14° before.
+     - The chop-high state also sends clk_q down the I chain and clk_i down the Q chain, through a crossover of four transmission gates at the pins, so a chain delay difference changes sign with the chop and the average of the two searches cancels it. The remaining offset came mostly from the minimum gates of the chop crossover, which are now four times minimum width. The detector then draws 373 µW at tt, within the 0.8 mW that the plan gives bias_gen, ref_buffer and iq_detector together. The offset after chopping still reaches 0.47° against the 0.3° budget, so the item stays in the pending list.
+     - quad bench mismatch samples with the detector's own mismatch in the search (commit 47620a9): over ten samples at tt the mean of the two thresholds spans −0.29 to +0.75°, and the error after trim −0.25 to +0.74°, against −1.80 to +2.03° and −2.03 to +2.14° before. With the four-times crossover (CI at commit b5daebd) they span −0.17 to +0.47° and −0.28 to +0.55°.
    * - FL-6
      - Duty cycle at ss_hot was 51.35% without mismatch, and with the tt sigma it reached 52.4% at three sigma, while the mismatch row ran only at tt.
      - medium
-     - The output inverter is widened to 36/14 µm, which moves duty at ss_hot to 50.5% (49.2% at tt and ff_cold, buffer bench without mismatch). With 20 mismatch samples at ss_hot three sigma then still reached 53.1%, mostly from the ring's own crossing. After the ring core was scaled five times, the 20 samples at ss_hot span 47.8 to 52.2% at three sigma (CI run at commit bd7f25f), so the project's row is met there, while the duty row at tt still misses on the low side (46.9 to 50.0%).
+     - The output inverter is widened to 36/14 µm, which moves duty at ss_hot to 50.5% (49.2% at tt and ff_cold, buffer bench without mismatch). With 20 mismatch samples at ss_hot three sigma then still reached 53.1%, mostly from the ring's own crossing. After the ring core was scaled five times, the 20 samples at ss_hot span 47.8 to 52.2% at three sigma (CI run at commit bd7f25f), so the project's row is met there, while the duty row at tt still misses on the low side (46.9 to 50.0%). A third attempt widened the buffer's front end three times, which cut the tt spread, and set the pre-driver's PMOS to 6.8 µm. The CI run at commit b5daebd gives 47.25 to 50.41% at tt and 50.15 to 52.17% at ss_hot. Every sizing tried moves ss_hot 1.2 to 1.4 times as far as tt, so the tt row stays missed after three recorded attempts.
      - buffer bench: duty and duty_corners, and the project's own duty row with 20 mismatch samples at ss_hot.
    * - FL-7
      - The detector settled 9 reference cycles after a chop step at ss_hot against the controller's 8-cycle wait, and the program counter re-phased up to 1.28 ns after the reference edge at ss_hot against one input period.
@@ -180,7 +180,7 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
      - One trim search on the controller's timing is 336 reference cycles, too long for CI on transistors, and a search from a static threshold can't show the averager's settling.
      - high
      - Per sample, the error against code on ring and buffers in one code-stepping transient and the detector's threshold in each chop state; the search runs in the model and the final error is measured on transistors. The run on the controller's timing (a code jump with a chop change) runs by hand (`make quad-timing`). At tt and ff_cold the decision 16 cycles later matched the settled one, and at ss_hot, at 800 and 600 MHz, the landing code fell within 0.023° of the threshold, too close to decide.
-     - quad bench at every corner and ten samples at tt (about 5 CPU minutes a run).
+     - quad bench at every corner and ten samples at tt (about 6.6 CPU minutes a run).
    * - RP-4
      - A top band of 1300 MHz at ss_hot gives 780 MHz at 0.6 of its speed, and tables fitted to the schematic ring would all move with the extracted ring.
      - high
@@ -189,5 +189,5 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
    * - RP-5
      - Each chop-state search converges where the error equals plus or minus the detector's unchopped offset, so each must reach the untrimmed error plus that offset, worst at ff_cold and 600 MHz.
      - medium
-     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not done: the quad bench at ff_cold and N = 12 stops on an iteration-limit message that ngspice prints after each detector deck's gmin-stepped operating point, and five seeds replayed by hand from the waveforms put two of them at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). The item stays in the pending list.
+     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not done: the quad bench at ff_cold and N = 12 stopped on an iteration-limit message that ngspice prints at the first pause of each detector deck after a gmin-stepped initial solution, which the bench runner now accepts, but the case is not yet a bench row. Five seeds replayed by hand from the waveforms, on the design before the ring was re-sized, put two of them at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). The item stays in the pending list.
      - quad bench mismatch samples at ff_cold with N = 12 through both chop-state searches in the model, none at a bank edge.

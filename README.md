@@ -14,50 +14,51 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Known failures
 
-- Jitter misses its limit at every corner: the model bench estimates 20.3 to 22.7 ps against 12 ps, almost all of it from the ring's own phase noise (−83 to −85 dBc/Hz at 1 MHz). The ring core was scaled five times for charge, which took the figure down from 34 to 41 ps, and about 5 dB more is needed.
-- Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 46.9 to 50.0% over 19 of 20 samples, against 47.5 to 52.5%. The 20th sample stopped in the bench's band search, where the ring gave no edge on a low band, and hand runs from other start states moved that failure to another sample, so a start-up failure of the re-sized ring under mismatch is not ruled out.
-- The quadrature detector's offset after chopping reaches 0.7° under mismatch against the 0.3° in its budget, although every sample meets the ±2° row after trim.
-- At ff_cold and N = 12, two of five mismatch samples replayed by hand end the trim search at a bank edge (on the design before the ring was re-sized), and the quad bench can't yet run that case itself.
+- Jitter misses its limit at every corner: the model bench estimates 20.6 to 22.5 ps against 12 ps, almost all of it from the ring's own phase noise (−84 to −85 dBc/Hz at 1 MHz). Three recorded attempts, the five-times ring core, a filter on the ring's tail bias and a larger replica OTA, reached 18.4 ps at best, and the two bias-noise changes were not kept. Halving the ring's own noise needs about twice its charge, beyond its share of the power budget in the plan, so the row stays missed with its best figure.
+- Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 47.25 to 50.41% over 20 samples, against 47.5 to 52.5%. After three recorded attempts, every sizing of the buffer moves ss_hot 1.2 to 1.4 times as far as tt, so sizing cannot centre both corners, and the row stays missed with its best figure.
+- The quadrature detector's offset after chopping reaches 0.47° under mismatch against the 0.3° in its budget, although every sample meets the ±2° row after trim.
+- Under one seed, the decks of a quad bench sample each draw their own mismatch, so a band is searched on one ring and measured on another.
+- At ff_cold and N = 12, two of five mismatch samples replayed by hand ended the trim search at a bank edge, on the design before the ring was re-sized, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 49 minutes on 8 cores, over the 30 minutes aimed at.
+- CI takes 52 minutes on 8 cores, over the 30 minutes aimed at.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22; the datasheet (doc/datasheet.md) gives the block figures behind them.
+Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23; the datasheet, 'qpll datasheet', gives the block figures behind them.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 600 MHz | 497 | 467 | 460 | ring bench, band 0 at 0.45 V, schematic | met |
-| range_high | ≥ 800 MHz | 2033 | 1473 | 2856 | ring bench, band 31 at 1.25 V, schematic | met |
-| band_overlap | ≥ 5% | 24.2 | 18.5 | 26.6 | ring bench, schematic | met |
-| quad_error | within ±2°, 10 samples at tt | −0.39 to +0.54 | | | quad bench, schematic | met |
-| quad_error_corners | within ±2° | −0.074 | −0.257 | 0.092 | quad bench, schematic | met |
-| trim_step | ≤ 0.5° | 0.31 | 0.40 | 0.22 | quad bench, schematic | met |
-| duty | 47.5 to 52.5%, 3σ of 20 samples at tt | 46.9 to 50.0 | | | buffer bench, 19 of 20 samples, schematic | missed |
-| duty_corners | 47.5 to 52.5% | 48.7 | 50.1 | 48.8 | buffer bench, schematic | met |
-| duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 47.8 to 52.2 | | buffer bench, schematic | met |
+| range_low | ≤ 600 MHz | 475 | 449 | 436 | ring bench, band 0 at 0.45 V, schematic | met |
+| range_high | ≥ 800 MHz | 1997 | 1444 | 2812 | ring bench, band 31 at 1.25 V, schematic | met |
+| band_overlap | ≥ 5% | 22.6 | 19.2 | 27.0 | ring bench, schematic | met |
+| quad_error | within ±2°, 10 samples at tt | −0.28 to +0.55 | | | quad bench, schematic | met |
+| quad_error_corners | within ±2° | +0.207 | +0.297 | +0.108 | quad bench, schematic | met |
+| trim_step | ≤ 0.5° | 0.29 | 0.47 | 0.19 | quad bench, schematic | met |
+| duty | 47.5 to 52.5%, 3σ of 20 samples at tt | 47.25 to 50.41 | | | buffer bench, schematic | missed after three attempts |
+| duty_corners | 47.5 to 52.5% | 49.1 | 50.8 | 48.6 | buffer bench, schematic | met |
+| duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 50.15 to 52.17 | | buffer bench, schematic | met |
 | lock_tt, lock | locked | locked | locked | locked | loop bench, settling run and both short runs, schematic | met |
-| phase_error | within ±100 ps | +22.7 | −14.7 | −32.2 | loop bench, settling run, schematic | met |
-| power | ≤ 20 mW at tt | 7.13 | 6.77 | 8.34 | loop bench, short runs, schematic | met |
-| model_agreement | ≤ 20% | 7.0 | 6.2 | 15.8 | loop bench, model against the settling run and the short runs | met |
-| spur | ≤ −33 dBc | −68.5 | −69.8 | −54.1 | pump bench, schematic with the measured ring gain | met |
-| pump_offset_045, _085, _125 (own rows) | within ±100 ps | −5 / −9 / −42 | −42 / −36 / −31 | −62 / −76 / −60 | pump bench, schematic | met |
-| loop_gain (own row) | within ±20% over N = 12 to 16 | −8.8 | +5.5 | +15.6 | model bench, measured pump and ring | met |
-| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 20.3 | 22.7 | 21.6 | model bench, estimate | missed |
+| phase_error | within ±100 ps | +22.2 | −13.9 | −27.3 | loop bench, settling run, schematic | met |
+| power | ≤ 20 mW at tt | 8.12 | 7.30 | 9.05 | loop bench, short runs, schematic | met |
+| model_agreement | ≤ 20% | 8.3 | 5.4 | 7.0 | loop bench, model against the settling run and the short runs | met |
+| spur | ≤ −33 dBc | −66.7 | −70.4 | −62.5 | pump bench, schematic with the measured ring gain | met |
+| pump_offset_045, _085, _125 (own rows) | within ±100 ps | −7 / −9 / −41 | −40 / −36 / −31 | −62 / −76 / −60 | pump bench, schematic | met |
+| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.9 | +11.3 | −15.1 | model bench, measured pump and ring | met |
+| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 20.6 | 21.6 | 22.5 | model bench, estimate | missed after three attempts |
 | lock_time | ≤ 25 µs | 19.1 | 19.1 | 19.1 | model bench, RTL around the model | met |
 | logic_bench | 0 failures | 0 | | | logic bench, RTL around the model | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus | met |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow not built | pending |
-| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.32 | 2.74 | 1.72 | model bench, worst over N | printed only |
-| phase_margin (stretch) | ≥ 50° | 54.9 | 56.6 | 48.4 | model bench, least over N | printed only |
-| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −85.2 | −83.2 | −84.6 | model bench, estimate | printed only |
+| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.31 | 2.90 | 1.71 | model bench, worst over N | printed only |
+| phase_margin (stretch) | ≥ 50° | 55.4 | 56.3 | 48.3 | model bench, least over N | printed only |
+| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −84.7 | −83.9 | −85.1 | model bench, estimate | printed only |
 
 The three planted faults were caught in that run: the pump follower's swapped inputs fail pump_offset_125, the half-width pump reference fails loop_gain, and the drift sum cleared every window fails logic_bench.
 
-doc/design_review.rst keeps the reviews of the plan and of the first loop, with the test or run that covers each finding. Design failures met on the way are kept in doc/notes.
+The document 'Design review' keeps the reviews of the plan and of the first loop, with the test or run that covers each finding. Design failures met on the way are kept in doc/notes.
 
 ## Building and checking
 
@@ -66,7 +67,7 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 | command | what it does | time |
 |---|---|---|
 | `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 10.5 minutes wall and 13 CPU minutes on a fresh clone at commit e524cda, on a shared 8-core machine |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 48.6 minutes wall and 287 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit bd7f25f), over the 30 minutes aimed at |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 52.3 minutes wall and 340 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit b5daebd), over the 30 minutes aimed at |
 
 Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 

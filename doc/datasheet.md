@@ -8,16 +8,16 @@ qpll multiplies a 50 MHz reference by N = 12 to 16 and delivers quadrature clock
 | divide ratio N | 12 to 16 | 12 to 16 | 12 to 16 | | |
 | supply | 1.8 | 1.71 | 1.89 | V | |
 | output load, each phase | 200 | 200 | 200 | fF | |
-| ring range, band 0 at 0.45 V to band 31 at 1.25 V | 497 to 2033 | 467 to 1473 | 460 to 2856 | MHz | ring bench, schematic |
-| static phase error | +22.7 | −14.7 | −32.2 | ps | loop bench, settling run, schematic |
-| power of qpll_analog at 800 MHz | 7.13 | 6.77 | 8.34 | mW | loop bench, short runs, schematic |
-| reference spur | −68.5 | −69.8 | −54.1 | dBc | pump bench, schematic |
+| ring range, band 0 at 0.45 V to band 31 at 1.25 V | 475 to 1997 | 449 to 1444 | 436 to 2812 | MHz | ring bench, schematic |
+| static phase error | +22.2 | −13.9 | −27.3 | ps | loop bench, settling run, schematic |
+| power of qpll_analog at 800 MHz | 8.12 | 7.30 | 9.05 | mW | loop bench, short runs, schematic |
+| reference spur | −66.7 | −70.4 | −62.5 | dBc | pump bench, schematic |
 | cold-start lock time | 19.1 | 19.1 | 19.1 | µs | model bench, RTL around the model |
-| jitter, 10 kHz to 25 MHz | 20.3 | 22.7 | 21.6 | ps | model bench, estimate |
-| duty cycle before trim, no mismatch | 48.7 | 50.1 | 48.8 | % | buffer bench, schematic |
-| I/Q error after trim, no mismatch | −0.074 | −0.257 | 0.092 | degrees | quad bench, schematic |
+| jitter, 10 kHz to 25 MHz | 20.6 | 21.6 | 22.5 | ps | model bench, estimate |
+| duty cycle before trim, no mismatch | 49.1 | 50.8 | 48.6 | % | buffer bench, schematic |
+| I/Q error after trim, no mismatch | +0.207 | +0.297 | +0.108 | degrees | quad bench, schematic |
 
-Every figure in this table is from `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22.
+Every figure in this table is from `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23.
 
 ## Operation
 
@@ -113,26 +113,26 @@ The loop is locked when, over the last ten reference cycles, every PFD phase err
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vmid, vlo, vhi (V) | 0.849, 0.755, 0.944 | 0.807, 0.717, 0.896 | 0.892, 0.792, 0.991 |
-| band chosen at vmid | 3 | 8 | 2 |
-| ring at vmid (MHz) | 782.9 | 793.2 | 817.9 |
-| oscillator gain between vlo and vhi (MHz/V) | 658 | 435 | 1033 |
-| count difference D over 128 cycles, pump code | 20, 13 | 12, 24 | 33, 6 |
+| band chosen at vmid | 4 | 9 | 2 |
+| ring at vmid (MHz) | 817.1 | 802.5 | 786.9 |
+| oscillator gain between vlo and vhi (MHz/V) | 619 | 437 | 1017 |
+| count difference D over 128 cycles, pump code | 19, 14 | 13, 22 | 32, 6 |
 | filter R, C1, C2 from its impedance (kΩ, pF, pF) | 11.17, 28.07, 1.811 | 13.25, 31.49, 2.031 | 9.42, 24.83, 1.604 |
-| pump gain up / down near zero skew (µA) | 16.93 / 19.69 | 28.48 / 30.93 | 11.39 / 14.02 |
-| pump zero-charge offset (ps) | +1.4 | −15.4 | −58.6 |
-| PFD reset pulse (ps) | 384 | 480 | 327 |
-| settling run: cycles after the step to lock | 80 | 81 | 80 |
-| settling run: static phase error (ps) | +22.69 | −14.68 | −32.18 |
-| short runs: count, correction sign (cycles judged +, −) | N, right (10, 6) | N, right (5, 5) | N, right (10, 7) |
-| short runs: power (mW) | 7.129 | 6.769 | 8.341 |
-| model error against the settling run / short runs (%) | 6.99 / 1.43 | 6.21 / 4.66 | 15.84 / 10.68 |
-| loop bench CPU minutes | 13.1 | 11.6 | 20.2 |
+| pump gain up / down near zero skew (µA) | 18.62 / 20.41 | 26.97 / 28.21 | 11.31 / 10.92 |
+| pump zero-charge offset (ps) | +6.4 | −11.9 | −59.2 |
+| PFD reset pulse (ps) | 384 | 481 | 327 |
+| settling run: cycles after the step to lock | 80 | 92 | 81 |
+| settling run: static phase error (ps) | +22.22 | −13.89 | −27.33 |
+| short runs: count, correction sign (cycles judged +, −) | N, right (6, 5) | N, right (5, 6) | N, right (10, 7) |
+| short runs: power (mW) | 8.117 | 7.295 | 9.051 |
+| model error against the settling run / short runs (%) | 8.32 / 2.96 | 5.40 / 3.10 | 6.98 / 5.71 |
+| loop bench CPU minutes | 15.7 | 14.3 | 25.8 |
 
-These figures are from the schematic, in `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22. The pump's up and down gains near zero skew differ by up to 23% at ff_cold, although its currents match within 1.5% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 at its design point (24 µA at 508 MHz/V), with the zero at 0.4 of the crossover, and the controller's pump code holds the loop gain as the oscillator gain moves. The power rose from 4.8 to 7.1 mW at tt when the ring core was scaled five times for charge.
+These figures are from the schematic, in `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23. The pump's up and down gains near zero skew differ by up to 10% at tt, although its currents match within 1.5% in the pump deck, because the charge of short pulses is not proportional to their width. The filter is sized by model/filter_sizing.py for a 2.0 MHz closed-loop bandwidth at N = 16 at its design point (24 µA at 508 MHz/V), with the zero at 0.4 of the crossover, and the controller's pump code holds the loop gain as the oscillator gain moves. The power rose from 4.8 to 7.1 mW at tt when the ring core was scaled five times for charge, and to 8.1 mW with the buffers' wider front end and the detector's wider chop crossover.
 
 ![lock transient at tt](lock_transient.png)
 
-The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py from the loop bench's folder of `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22.
+The plot shows the PFD phase error per reference cycle and vctrl of the settling run at tt, drawn by bench/plot_lock.py from the loop bench's folder of `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23.
 
 ### Whole-transistor settle
 
@@ -150,7 +150,7 @@ At ss_hot and ff_cold the ten-cycle mean was still moving at the end of the run,
 
 ## Block benches
 
-Each block bench measures what it needs at its own corner and shares nothing with the others. The figures in this section are from the schematic, or from the model where a table says so, in `.ci/run` on a fresh clone at commit bd7f25f on 2026-12-22, unless a paragraph names another run.
+Each block bench measures what it needs at its own corner and shares nothing with the others. The figures in this section are from the schematic, or from the model where a table says so, in `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23, unless a paragraph names another run.
 
 ### Pump and detector (bench/pump.py)
 
@@ -158,14 +158,14 @@ pfd, charge_pump and loop_filter with bias_gen, the reference through ref_buffer
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, gain between vlo and vhi (MHz/V), pump code | 3, 658, 13 | 8, 435, 24 | 2, 1033, 6 |
-| charge gain near zero skew (µA) | 20.1 | 32.3 | 14.5 |
-| zero-charge offset at 0.45 / 0.85 / 1.25 V (ps) | −4.9 / −9.1 / −41.8 | −42.4 / −36.3 / −31.0 | −62.1 / −76.2 / −59.8 |
-| zero-charge offset at the lock point (ps) | −7.2 | −33.4 | −65.1 |
-| vctrl ripple, peak to peak (mV) | 2.53 | 2.06 | 3.71 |
-| reference spur (dBc) | −68.5 | −69.8 | −54.1 |
-| PFD reset pulse (ps) | 334 | 411 | 246 |
-| CPU minutes | 2.59 | 2.45 | 2.76 |
+| band, gain between vlo and vhi (MHz/V), pump code | 4, 619, 14 | 9, 437, 22 | 2, 1017, 6 |
+| charge gain near zero skew (µA) | 20.8 | 30.2 | 13.3 |
+| zero-charge offset at 0.45 / 0.85 / 1.25 V (ps) | −6.7 / −9.5 / −40.8 | −39.7 / −36.2 / −31.2 | −62.1 / −76.2 / −59.8 |
+| zero-charge offset at the lock point (ps) | −12.0 | −30.6 | −48.0 |
+| vctrl ripple, peak to peak (mV) | 2.80 | 2.17 | 4.19 |
+| reference spur (dBc) | −66.7 | −70.4 | −62.5 |
+| PFD reset pulse (ps) | 334 | 410 | 254 |
+| CPU minutes | 3.13 | 3.15 | 3.40 |
 
 A copy of charge_pump with the dummy follower's inputs swapped (tests/faults/follower_inputs_swapped.patch, a planted test bug) must fail the offset row at 1.25 V, which is how CI checks that the bench catches that slip.
 
@@ -175,12 +175,12 @@ ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF eac
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band | 3 | 8 | 2 |
-| duty cycle of clk_i / clk_q, no mismatch (%) | 48.71 / 48.73 | 50.10 / 50.11 | 48.84 / 48.86 |
-| power of one buffer (mW) | 1.38 | 1.30 | 1.59 |
-| CPU minutes of one run | 1.04 | 0.91 | 1.31 |
+| band | 4 | 9 | 2 |
+| duty cycle of clk_i / clk_q, no mismatch (%) | 49.06 / 49.07 | 50.81 / 50.83 | 48.61 / 48.59 |
+| power of one buffer (mW) | 1.64 | 1.49 | 1.85 |
+| CPU minutes of one run | 1.49 | 1.23 | 2.08 |
 
-With kit mismatch, the 20 samples at ss_hot give a worst output with a mean of 49.96% and a standard deviation of 0.73%, so three sigma spans 47.77 to 52.15% and the project's own row is met. At tt, sample 6 stopped in the bench: its band search found no oscillation on band 8 within the 20 ns window, with the ring started from its I phase alone. The other 19 give a mean of 48.41% and 0.52%, so three sigma spans 46.85 to 50.0%, and the duty row misses on the low side. Hand runs of the 20 tt samples with the Q phase held at the start as well, and with a 32 ns search window, moved the failure to sample 14 (band 2, no edge by 32 ns), so whether the five-times ring can fail to start on a low band under mismatch is open and stands in the pending list. Neither change was kept. Before the ring core was scaled, 19 samples at tt spanned 46.82 to 50.76% with a Q output sigma of 0.92% (commit e524cda).
+With kit mismatch, all 20 samples at tt ran, and the worse output has a mean of 48.83% and a standard deviation of 0.53%, so three sigma spans 47.25 to 50.41% and the duty row misses on the low side. The 20 samples at ss_hot give 51.16% and 0.34%, so three sigma spans 50.15 to 52.17% and the project's own row is met. The buffer's front end is three times the width it had, which took the tt spread from 0.75% to 0.49% over seeds 1 to 8, and the pre-driver's PMOS is 6.8 µm. Every sizing tried moved ss_hot 1.2 to 1.4 times as far as tt, so no sizing centres both corners (design note 'Duty cycle at tt and ss_hot cannot both be centred by sizing'), and the tt row stays missed after its third recorded attempt. In the CI run at commit bd7f25f, before these changes, one tt sample stopped in its band search, on a false DC solution of the kit's xhigh poly model in the ring's band taps (design note 'Ring gave no edge on a low band in some mismatch samples'). The taps are now high poly, and no sample stopped.
 
 ### Ring (bench/ring.py)
 
@@ -188,55 +188,55 @@ ring_core with replica_bias and bias_gen, both buffers with 200 fF and their pre
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0 at 0.45 V (MHz) | 497.0 | 467.0 | 460.3 |
-| band 31 at 1.25 V (MHz) | 2032.7 | 1473.1 | 2856.1 |
-| least overlap of judged bands (%), at band, meeting at (MHz) | 24.2, 6, 932 | 18.5, 12, 908 | 26.6, 3, 924 |
-| bands that reach 800 MHz | 1 to 6 | 5 to 12 | 0 to 3 |
-| band 0 at 1.25 V, band 31 at 0.45 V (MHz) | 758, 1712 | 650, 1245 | 869, 2367 |
-| narrowest fine range (band 31, % of its centre) | 17.1 | 16.8 | 18.7 |
-| swing per side, band 0 at 0.45 / 1.25 V (mV) | 500 / 428 | 456 / 396 | 551 / 456 |
-| swing per side, band 31 at 0.45 / 1.25 V (mV) | 395 / 357 | 368 / 333 | 421 / 374 |
-| CPU minutes | 7.6 | 6.6 | 10.3 |
+| band 0 at 0.45 V (MHz) | 474.9 | 448.7 | 435.8 |
+| band 31 at 1.25 V (MHz) | 1996.8 | 1444.5 | 2812.4 |
+| least overlap of judged bands (%), at band, meeting at (MHz) | 22.6, 7, 950 | 19.2, 13, 913 | 27.0, 3, 889 |
+| bands that reach 800 MHz | 2 to 7 | 6 to 13 | 0 to 4 |
+| band 0 at 1.25 V, band 31 at 0.45 V (MHz) | 732, 1677 | 629, 1218 | 838, 2320 |
+| narrowest fine range (band 31, % of its centre) | 17.4 | 17.0 | 19.2 |
+| swing per side, band 0 at 0.45 / 1.25 V (mV) | 502 / 428 | 457 / 395 | 555 / 457 |
+| swing per side, band 31 at 0.45 / 1.25 V (mV) | 393 / 354 | 366 / 330 | 419 / 372 |
+| CPU minutes | 8.5 | 7.5 | 13.0 |
 
 ![tuning curves](tuning_curves.png)
 
-The ring core is five times the width of the first one at the same swing, with the band switches of bits 2 to 4 at the shortest channel of their device type (doc/notes/ring_core-charge-scaling.md). The top band at ss_hot reaches 1473 MHz, which leaves room for an extracted ring down to 0.54 of its schematic speed. The plot is drawn by bench/plot_tuning.py from the ring bench's folders of the same CI run.
+The ring core is five times the width of the first one at the same swing, with the band switches of bits 2 to 4 at the shortest channel of their device type (design note 'Ring core scaled for charge and speed'). The band taps of bits 0 and 1 are high poly resistors (design note 'Ring gave no edge on a low band in some mismatch samples'). The top band at ss_hot reaches 1444 MHz with the buffers' wider front end as load, which leaves room for an extracted ring down to 0.55 of its schematic speed. The plot is drawn by bench/plot_tuning.py from the ring bench's folders of the same CI run.
 
 ### Model (bench/model.py)
 
-The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. doc/model_bench.md describes the method and its limits. Every figure is a model estimate on the schematics. loop_gain is Icp Kvco / N against the filter's design point, with the pump's charge per code and the ring's local gain measured at the corner, and the project's own row holds it within ±20% at every N (review finding FL-2).
+The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. The document 'Model bench' describes the method and its limits. Every figure is a model estimate on the schematics. loop_gain is Icp Kvco / N against the filter's design point, with the pump's charge per code and the ring's local gain measured at the corner, and the project's own row holds it within ±20% at every N (review finding FL-2).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter, 10 kHz to 25 MHz (ps) | 20.3 | 22.7 | 21.6 |
-| of which ring / pump / filter / PFD / dividers / ref_buffer (ps) | 20.2 / 1.4 / 2.0 / 0.4 / 1.1 / 0.1 | 22.5 / 2.0 / 1.5 / 0.4 / 1.4 / 0.1 | 21.4 / 1.1 / 2.8 / 0.4 / 0.5 / 0.1 |
-| free-running ring at 1 MHz from 800 MHz (dBc/Hz) | −85.2 | −83.2 | −84.6 |
+| jitter, 10 kHz to 25 MHz (ps) | 20.6 | 21.6 | 22.5 |
+| of which ring / pump / filter / PFD / dividers / ref_buffer (ps) | 20.4 / 1.5 / 2.0 / 0.4 / 1.1 / 0.1 | 21.4 / 2.0 / 1.6 / 0.4 / 1.4 / 0.1 | 22.3 / 1.1 / 2.8 / 0.4 / 0.4 / 0.1 |
+| free-running ring at 1 MHz from 800 MHz (dBc/Hz) | −84.7 | −83.9 | −85.1 |
 | cold-start lock, worst over N (µs) | 19.10 | 19.10 | 19.10 |
-| loop gain against the design point, worst over N (%) | −8.8 | +5.5 | +15.6 |
-| closed-loop bandwidth, worst over N (MHz) | 2.32 | 2.74 | 1.72 |
-| phase margin, least over N (degrees) | 54.9 | 56.6 | 48.4 |
-| CPU minutes | 15.8 | 15.2 | 17.0 |
+| loop gain against the design point, worst over N (%) | +4.9 | +11.3 | −15.1 |
+| closed-loop bandwidth, worst over N (MHz) | 2.31 | 2.90 | 1.71 |
+| phase margin, least over N (degrees) | 55.4 | 56.3 | 48.3 |
+| CPU minutes | 18.9 | 18.7 | 18.0 |
 
-![phase noise by source at ss_hot](phase_noise.png)
+![phase noise by source at ff_cold](phase_noise.png)
 
-The ring sets the jitter at every corner, and the other sources add 1 to 3 ps each. Scaling the ring five times lowered its noise by 5.5 to 6 dB, and the jitter row still misses by a factor of 1.7 to 1.9. The bandwidth leaves its stretch window at ss_hot, and the phase margin its stretch bound at ff_cold. The lock time is the controller's own sequence and hardly depends on the loop. A copy of charge_pump whose reference diode is drawn at half width (tests/faults/pump_reference_half.patch, a planted test bug) doubles every pump current and must fail the loop-gain row, which is how CI checks that the model catches a pump slip. The plot is drawn by bench/plot_noise.py from the model bench's folder at ss_hot of the same CI run.
+The ring sets the jitter at every corner, and the other sources add 1 to 3 ps each. Scaling the ring five times lowered its noise by 5.5 to 6 dB, and the jitter row still misses by a factor of 1.7 to 1.9. At tt about 43% of the ring's noise at 1 MHz is the replica's noise on vtail, and two further attempts on it (a filter on the ring's tail bias, 18.4 ps, and a larger replica OTA, 19.3 ps, both at tt by hand) were not kept (design note 'Replica noise on the ring's tail bias'), so the row stays missed after three recorded attempts. The bandwidth leaves its stretch window at ss_hot, and the phase margin its stretch bound at ff_cold. The lock time is the controller's own sequence and hardly depends on the loop. A copy of charge_pump whose reference diode is drawn at half width (tests/faults/pump_reference_half.patch, a planted test bug) doubles every pump current and must fail the loop-gain row, which is how CI checks that the model catches a pump slip. The plot is drawn by bench/plot_noise.py from the model bench's folder at ff_cold, the worst corner, of the same CI run.
 
 ### Quadrature (bench/quad.py)
 
-ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code. trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. The decks carry 1 TΩ shunts on every node.
+ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code, from 91 to 96 ns after the ring starts (design note 'Error after trim was not settled'). trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. The decks carry 1 TΩ shunts on every node.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, ring frequency (MHz) | 3, 781.9 | 8, 792.5 | 2, 817.2 |
-| untrimmed error (degrees) | −0.019 | +0.039 | +0.020 |
-| detector threshold, chop low / high (degrees) | +0.188 / −0.064 | +0.082 / −0.039 | +0.189 / −0.033 |
-| codes found, chop low / high / applied | 0 / 0 / 0 | 0 / 0 / 0 | −2 / 0 / −1 |
-| error after trim (degrees) | −0.074 | −0.257 | +0.092 |
-| largest trim step at 800 MHz (degrees) | 0.307 | 0.399 | 0.220 |
-| trim full scale (degrees) | 22.7 | 33.9 | 14.6 |
-| CPU minutes | 5.2 | 4.8 | 5.5 |
+| band, ring frequency (MHz) | 4, 816.6 | 9, 802.2 | 2, 786.0 |
+| untrimmed error (degrees) | +0.017 | −0.219 | −0.081 |
+| detector threshold, chop low / high (degrees) | −0.178 / +0.203 | −0.415 / +0.217 | −0.019 / +0.114 |
+| codes found, chop low / high / applied | 0 / −2 / −1 | 0 / −2 / −1 | 0 / −2 / −1 |
+| error after trim (degrees) | +0.207 | +0.297 | +0.108 |
+| largest trim step at 800 MHz (degrees) | 0.294 | 0.470 | 0.191 |
+| trim full scale (degrees) | 23.4 | 34.0 | 13.6 |
+| CPU minutes | 6.5 | 6.0 | 6.6 |
 
-iq_detector's chop now also sends clk_q down the I chain and clk_i down the Q chain (review finding FL-5, doc/notes/iq_detector-chop-chains.md), so a delay difference between the chains changes sign with the chop and the two searches cancel it. With kit mismatch, ten samples at tt end from −0.39° to +0.54° after trim, and all meet the ±2° limit. Their untrimmed errors span −3.04° to +2.93°, and the least bank margin is 6.3°. The mean of the detector's two chop thresholds still spans −0.35° to +0.71°, against the 0.3° in the budget. Most of it comes from the minimum transmission gates of the I chain's chop crossover, and widening them four times would overrun the detector's power budget, so the item stays in the pending list. Before the change the same ten samples spanned −2.03° to +2.14° (commit 0ddc28e).
+iq_detector's chop also sends clk_q down the I chain and clk_i down the Q chain (review finding FL-5, design note 'Chop swaps the I and Q chains'), so a delay difference between the chains changes sign with the chop and the two searches cancel it. The gates of the chop crossover are now four times minimum width, which draws 373 µW in the detector's characterisation deck at tt, against 297 µW, within the 0.8 mW that the plan gives bias_gen, ref_buffer and iq_detector together (184 µW and 18 µW for the other two). With kit mismatch, ten samples at tt end from −0.28° to +0.55° after trim, and all meet the ±2° limit. Their untrimmed errors span −2.28° to +0.95°, and the least bank margin is 6.5°. The mean of the detector's two chop thresholds spans −0.17° to +0.47°, against −0.35° to +0.71° with minimum gates (CI at commit bd7f25f) and the 0.3° in the budget, so the item stays in the pending list. Under one seed the band search, the code-stepping run and the detector deck each draw their own mismatch, because the decks place different drivers ahead of the ring (design note 'One seed gave a different ring in each deck'), and that stands in the pending list too.
 
 `make quad-timing CORNER=... N=...` adds one run on the controller's timing: the code jumps from a bank end in the chop-low state to a landing code in the chop-high state one flop delay after a reference edge, and the detector's decision 16 reference cycles later is compared with the settled one, which is the measured error at the landing code against the chop-high threshold. It was run by hand on 2026-12-22 at commit 9d6274e, and the 600 MHz run at 985641a, whose fix lets the bench search the band for its own N.
 
@@ -248,13 +248,13 @@ iq_detector's chop now also sends clk_q down the I chain and clk_i down the Q ch
 | first cycle from which the decision stays settled | 6 | none within 16 | 4 | none within 16 |
 | CPU minutes | 10.6 | 10.4 | 11.0 | 9.1 |
 
-These runs were made before the detector's chop swapped its chains. At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. A run at ss_hot with the new chop (commit 47620a9) landed 0.095° from the threshold on the other side, with the stale and settled decisions alike, which does not decide the case either. At ff_cold with N = 12, for the trim's full scale, every detector deck of the quad bench stops on an iteration-limit message after a gmin-stepped operating point. Five seeds replayed by hand from the waveforms put two at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale), so the full scale is short there, on the design before the ring was scaled. The case stays in the pending list.
+These runs were made before the detector's chop swapped its chains. At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. A run at ss_hot with the new chop (commit 47620a9) landed 0.095° from the threshold on the other side, with the stale and settled decisions alike, which does not decide the case either. At ff_cold with N = 12, for the trim's full scale, every detector deck of the quad bench stopped on ngspice's stale iteration-limit message at its first pause, which the bench runner now accepts (design note 'Paused detector run reported a convergence failure'). The case is not yet a bench row. Five seeds replayed by hand from the waveforms put two at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale), so the full scale is short there, on the design before the ring was scaled. The case stays in the pending list.
 
 ## Cell characterisation
 
 The figures in this section come from each cell's characterisation deck in bench/cells, run once per corner before the controller, the three-bit pump and the wider buffer output stage, on the schematic netlists with the kit models of that corner: the pump deck with `make cells CORNER=...`, the others with the same files in a scratch folder. These decks are not part of CI.
 
-The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump rows are from `python3 bench/cells.py --corner CORNER charge_pump` runs at commit 70c9551, with the five-bit DAC at its design code and an ideal 10 µA reference into the pump. The ring rows are from the first ring, before it was scaled five times; the ring bench gives the present ring.
+The ring figures carry 15 fF on each phase in place of the buffers, so they run somewhat slower than the ring inside the loop, whose own runs are in the Loop section. The pump rows are from `python3 bench/cells.py --corner CORNER charge_pump` runs at commit 70c9551, with the five-bit DAC at its design code and an ideal 10 µA reference into the pump. The ring rows are from the first ring, before it was scaled five times; the ring bench gives the present ring. The cml_to_cmos rows predate its three-times front end, and the iq_detector rows its four-times chop crossover, whose power at tt is 373 µW (`python3 bench/cells.py --corner tt iq_detector` at commit 129c94e, with a settling of 7 cycles after a phase or chop step); the buffer and quad benches give both cells as they are now.
 
 | cell | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -290,17 +290,17 @@ The ring figures carry 15 fF on each phase in place of the buffers, so they run 
 
 ## Simulation cost
 
-One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The short runs of the loop bench hold 979 devices and cost 29.6 µs a device-step at tt and 38.4 µs at ff_cold in the CI run, with other benches sharing the machine.
+One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The short runs of the loop bench hold 979 devices and cost 37.5 µs a device-step at tt and 32.4 µs at ff_cold in the CI run, with other benches sharing the machine.
 
 | bench | runs in CI | CPU minutes of one run (tt, ss_hot, ff_cold) |
 |---|---|---|
-| loop | one a corner | 13.1, 11.6, 20.2 |
-| pump | one a corner | 2.6, 2.5, 2.8 |
-| buffer | one a corner, 20 samples at tt, 20 at ss_hot | 1.0, 0.9, 1.3 |
-| ring | one a corner | 7.6, 6.6, 10.3 |
-| model | one a corner | 15.8, 15.2, 17.0 |
-| quad | one a corner, 10 samples at tt | 5.2, 4.8, 5.5 |
+| loop | one a corner | 15.7, 14.3, 25.8 |
+| pump | one a corner | 3.1, 3.2, 3.4 |
+| buffer | one a corner, 20 samples at tt, 20 at ss_hot | 1.5, 1.2, 2.1 |
+| ring | one a corner | 8.5, 7.5, 13.0 |
+| model | one a corner | 18.9, 18.7, 18.0 |
+| quad | one a corner, 10 samples at tt | 6.5, 6.0, 6.6 |
 | logic | once | 1.1 |
 | whole-transistor settle (`make settle`, not in CI) | by hand, first ring | 20.4, 17.3, 32.4 |
 
-In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row and the loop-gain row at three corners each, and the logic bench once. In the CI run above the benches' own CPU minutes add up to 45 for the loop, 8 for the pump, 42 for the buffer, 24 for the ring, 48 for the model, 68 for the quad bench and 1 for the logic bench, and the faults took 17 minutes of wall time, most of it the model bench re-run for the loop-gain fault. `.ci/run` on a fresh clone at commit bd7f25f, with an empty HOME on this 8-core machine, took 48.6 minutes wall and 287 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list. That is over the 30 minutes and 150 CPU minutes that CI aims at. The model bench runs its ring decks and noise points four at a time, which cut its own wall time from about 16 to about 10 minutes a corner.
+In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row and the loop-gain row at three corners each, and the logic bench once. In the CI run at commit b5daebd the benches' own CPU minutes add up to 56 for the loop, 10 for the pump, 50 for the buffer, 29 for the ring, 56 for the model and 85 for the quad bench, and the faults took 12 minutes of wall time, most of it the model bench re-run for the loop-gain fault. `.ci/run` on a fresh clone at that commit, with an empty HOME on this 8-core machine, took 52.3 minutes wall and 340 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list. That is over the 30 minutes and 150 CPU minutes that CI aims at. The model bench runs its decks through one pool of four ngspice processes, with the band searches of every N in lockstep, which cut its wall time at tt from 8.3 to about 6 minutes by hand ('Model bench', section 'Cost'). The quad bench's own cost per sample is about 6.6 CPU minutes, half of it the detector deck's fixed 10 ps steps, and its final run now lasts 96 ns so that its window is settled.

@@ -61,24 +61,24 @@ The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and
 
 ## Results
 
-The figures below come from the model bench in `.ci/run` on a fresh clone at commit bd7f25f, on the schematics with the ring core scaled five times and the five-bit pump DAC. Every one is a model estimate.
+The figures below come from the model bench in `.ci/run` on a fresh clone at commit b5daebd, on the schematics with the ring core scaled five times, the five-bit pump DAC, the buffers' three-times front end and the ring's high poly band taps. Every one is a model estimate.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| jitter_ps | 20.3 | 22.7 | 21.6 | at most 12 |
-| jitter_ring_ps | 20.2 | 22.5 | 21.4 | |
+| jitter_ps | 20.6 | 21.6 | 22.5 | at most 12 |
+| jitter_ring_ps | 20.4 | 21.4 | 22.3 | |
 | lock_us | 19.10 | 19.10 | 19.10 | at most 25 |
-| loop_gain_pct (worst over N) | −8.8 | +5.5 | +15.6 | −20 to 20 (own row) |
-| bandwidth_mhz (worst over N) | 2.32 | 2.74 | 1.72 | 1.6 to 2.4 (stretch) |
-| phase_margin_deg (least over N) | 54.9 | 56.6 | 48.4 | at least 50 (stretch) |
-| ring_noise_dbc | −85.2 | −83.2 | −84.6 | at most −100 (stretch) |
-| cpu_minutes | 15.8 | 15.2 | 17.0 | |
+| loop_gain_pct (worst over N) | +4.9 | +11.3 | −15.1 | −20 to 20 (own row) |
+| bandwidth_mhz (worst over N) | 2.31 | 2.90 | 1.71 | 1.6 to 2.4 (stretch) |
+| phase_margin_deg (least over N) | 55.4 | 56.3 | 48.3 | at least 50 (stretch) |
+| ring_noise_dbc | −84.7 | −83.9 | −85.1 | at most −100 (stretch) |
+| cpu_minutes | 18.9 | 18.7 | 18.0 | |
 
 With the first ring the same bench gave 36.2 / 41.0 / 34.2 ps and −79.2 / −77.7 / −80.5 dBc/Hz (commit 1110233).
 
-doc/phase_noise.png is drawn by bench/plot_noise.py from the CI run's model folder at ss_hot, the corner with the most jitter. `make phase-noise` draws it from a hand run.
+doc/phase_noise.png is drawn by bench/plot_noise.py from the CI run's model folder at ff_cold, the corner with the most jitter in the CI run at commit b5daebd. `make phase-noise` draws it from a hand run.
 
-The ring dominates the jitter at every corner, and the other sources add 1 to 3 ps each. The notes on the ring's phase noise and on its five-times scaling give the cause and the first attempt. The bandwidth leaves its window at ss_hot, for the reasons in the note on the loop bandwidth over corners.
+The ring dominates the jitter at every corner, and the other sources add 1 to 3 ps each. The notes on the ring's phase noise and on its five-times scaling give the cause and the first attempt, and the note on the replica's noise on the ring's tail bias the second and third. The bandwidth leaves its window at ss_hot, for the reasons in the note on the loop bandwidth over corners.
 
 The lock time is the controller's own sequence and hardly depends on the loop. In the plant of a tt run with the first ring, scaling the pump current from 0.05 to 10 times, cutting the filter resistor to 1 Ω or raising C1 or C2 tenfold moved the cold start at N = 12 and 16 by at most one count window (19.09 to 20.38 µs). Only a pump whose down current fell to 5% of the up current kept N = 12 from locking within 40 µs.
 
