@@ -189,5 +189,5 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
    * - RP-5
      - Each chop-state search converges where the error equals plus or minus the detector's unchopped offset, so each must reach the untrimmed error plus that offset, worst at ff_cold and 600 MHz.
      - medium
-     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not done: the quad bench at ff_cold and N = 12 stopped on an iteration-limit message that ngspice prints at the first pause of each detector deck after a gmin-stepped initial solution, which the bench runner now accepts, but the case is not yet a bench row. Five seeds replayed by hand from the waveforms, on the design before the ring was re-sized, put two of them at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). The item stays in the pending list.
+     - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not done: the quad bench at ff_cold and N = 12 stopped on an iteration-limit message that ngspice prints at the first pause of each detector deck after a gmin-stepped initial solution, which the bench runner now accepts, but the case is not yet a bench row. Five seeds replayed by hand from the waveforms, on the design before the ring was re-sized, put two of them at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). By hand at commit d4a9602, five seeds at ff_cold and N = 12 all ran, and seed 3 (untrimmed −5.04°) ended its chop-low search at the bank edge, 0.28° short, while the other four kept 1.5° to 4.1° of margin. The item stays in the pending list.
      - quad bench mismatch samples at ff_cold with N = 12 through both chop-state searches in the model, none at a bank edge.

@@ -248,7 +248,7 @@ iq_detector's chop also sends clk_q down the I chain and clk_i down the Q chain 
 | first cycle from which the decision stays settled | 6 | none within 16 | 4 | none within 16 |
 | CPU minutes | 10.6 | 10.4 | 11.0 | 9.1 |
 
-These runs were made before the detector's chop swapped its chains. At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. A run at ss_hot with the new chop (commit 47620a9) landed 0.095° from the threshold on the other side, with the stale and settled decisions alike, which does not decide the case either. At ff_cold with N = 12, for the trim's full scale, every detector deck of the quad bench stopped on ngspice's stale iteration-limit message at its first pause, which the bench runner now accepts (design note 'Paused detector run reported a convergence failure'). The case is not yet a bench row. Five seeds replayed by hand from the waveforms put two at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale), so the full scale is short there, on the design before the ring was scaled. The case stays in the pending list.
+These runs were made before the detector's chop swapped its chains. At ss_hot both runs landed within 0.023° of the threshold, which is inside the ±0.06° to which the threshold itself is resolved, so they do not decide whether the detector settles within the wait there. A run at ss_hot with the new chop (commit 47620a9) landed 0.095° from the threshold on the other side, with the stale and settled decisions alike, which does not decide the case either. At ff_cold with N = 12, for the trim's full scale, every detector deck of the quad bench stopped on ngspice's stale iteration-limit message at its first pause, which the bench runner now accepts (design note 'Paused detector run reported a convergence failure'). The case is not yet a bench row. By hand at commit d4a9602 (`python3 bench/quad.py --corner ff_cold --divide 12 --seed S`, seeds 1 to 5) every run finished, seed 3 (untrimmed −5.04°) ended its chop-low search at the bank edge, 0.28° short, and the other four kept 1.5° to 4.1° of bank margin, with every error after trim within 0.21°. Before the ring was scaled, five seeds replayed by hand from the waveforms put two at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). The full scale is still short there, and the case stays in the pending list.
 
 ## Cell characterisation
 
