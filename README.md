@@ -21,7 +21,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 52 minutes on 8 cores, over the 30 minutes aimed at.
+- CI takes 52 to 60 minutes on 8 cores, over the 30 minutes aimed at.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
@@ -67,7 +67,7 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 | command | what it does | time |
 |---|---|---|
 | `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 10.5 minutes wall and 13 CPU minutes on a fresh clone at commit e524cda, on a shared 8-core machine |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 52.3 minutes wall and 340 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit b5daebd), over the 30 minutes aimed at |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 52.3 minutes wall and 340 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit b5daebd), and 59.5 minutes and 359 CPU minutes at commit f4aa2e8 with the same figures, over the 30 minutes aimed at |
 
 Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 

@@ -303,4 +303,4 @@ One device-step is one device (transistor, resistor or capacitor, kit cells coun
 | logic | once | 1.1 |
 | whole-transistor settle (`make settle`, not in CI) | by hand, first ring | 20.4, 17.3, 32.4 |
 
-In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row and the loop-gain row at three corners each, and the logic bench once. In the CI run at commit b5daebd the benches' own CPU minutes add up to 56 for the loop, 10 for the pump, 50 for the buffer, 29 for the ring, 56 for the model and 85 for the quad bench, and the faults took 12 minutes of wall time, most of it the model bench re-run for the loop-gain fault. `.ci/run` on a fresh clone at that commit, with an empty HOME on this 8-core machine, took 52.3 minutes wall and 340 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list. That is over the 30 minutes and 150 CPU minutes that CI aims at. The model bench runs its decks through one pool of four ngspice processes, with the band searches of every N in lockstep, which cut its wall time at tt from 8.3 to about 6 minutes by hand ('Model bench', section 'Cost'). The quad bench's own cost per sample is about 6.6 CPU minutes, half of it the detector deck's fixed 10 ps steps, and its final run now lasts 96 ns so that its window is settled.
+In CI every corner and sample runs once, and each planted fault re-runs its own row: the pump offset row and the loop-gain row at three corners each, and the logic bench once. In the CI run at commit b5daebd the benches' own CPU minutes add up to 56 for the loop, 10 for the pump, 50 for the buffer, 29 for the ring, 56 for the model and 85 for the quad bench, and the faults took 12 minutes of wall time, most of it the model bench re-run for the loop-gain fault. `.ci/run` on a fresh clone at that commit, with an empty HOME on this 8-core machine, took 52.3 minutes wall and 340 CPU minutes (user), faults included, and ended SIGNOFF OPEN with every failed row in the pending list. A second run at commit f4aa2e8, which changed only documents and a Makefile default, printed the same figures and took 59.5 minutes wall and 359 CPU minutes. That is over the 30 minutes and 150 CPU minutes that CI aims at. The model bench runs its decks through one pool of four ngspice processes, with the band searches of every N in lockstep, which cut its wall time at tt from 8.3 to about 6 minutes by hand ('Model bench', section 'Cost'). The quad bench's own cost per sample is about 6.6 CPU minutes, half of it the detector deck's fixed 10 ps steps, and its final run now lasts 96 ns so that its window is settled.
