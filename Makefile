@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle quad-timing phase-noise tuning check test clean
+.PHONY: all netlists corners cells loop settle quad-timing phase-noise tuning cost check test clean
 
 all: netlists loop
 
@@ -62,6 +62,13 @@ tuning: netlists corners
 	$(PYTHON) bench/plot_tuning.py doc/tuning_curves.png \
 	    $(foreach corner,$(CORNERS),$(corner)=build/signoff/ring_$(corner)/spec/ring/$(corner)/tuning.csv) \
 	    --title "qpll ring bands over the vctrl window, schematic ring bench (signoff sim ring)"
+
+# cost of every bench and fault run of the last sign-off, from its own folder
+COST_RUN ?= build/signoff/qpll
+COST_TITLE ?= the last signoff run
+
+cost:
+	$(PYTHON) bench/cost_table.py $(COST_RUN) --title "$(COST_TITLE)" > doc/simulation_cost.md
 
 test:
 	$(PYTHON) -m pytest -q tests

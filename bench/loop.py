@@ -9,6 +9,7 @@ settle instead of the settling run and the two short runs.
 import argparse
 import atexit
 import concurrent.futures
+import contextlib
 import functools
 import itertools
 import os
@@ -141,6 +142,20 @@ class Decks:
 
 
 DECKS = Decks(PARALLEL)
+
+
+@contextlib.contextmanager
+def beside():
+    """Threads for chains of runs beside the main one.
+
+    A failure anywhere stops every deck, so that no ngspice process outlives the bench.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as side:
+        try:
+            yield side
+        except BaseException:
+            DECKS.stop()
+            raise
 
 
 def subckts(text):
@@ -746,6 +761,12 @@ def settling_run(bench, setting, vpreset, table, delay):
     return {"locked": 0, "cycles": SETTLE_CYCLES[-1], "detail": detail, "errors": errors, "first": first}
 
 
+def delay_and_settle(bench, setting, vpreset, table):
+    """The divider's delay, then the settling run that uses it."""
+    delay = divider_delay(bench, TARGET)
+    return settling_run(bench, setting, vpreset, table, delay), delay
+
+
 # short runs: qpll_analog whole on transistors from the settling run's state
 
 def whole_deck(setting, state, edges, en_time):
@@ -769,11 +790,12 @@ def check_preset(data, state, name):
             raise BenchError(f"{name} starts with {vector} at {data[vector][0]:.3f} V, not {level:.3f} V")
 
 
-def short_runs(bench, setting, state, reset):
+def short_runs(bench, setting, state):
     """Ten reference cycles each way from one preset, after an edge aligned to the divider's.
 
     A first run finds the divider's first edge after cp_en; the two runs then place the
     next reference edge on it, so they start in lock, and step the ten edges after it.
+    Returns cp_en's time and each run's waveforms.
     """
     edge0 = PERIOD + 2e-9
     en_time = edge0 + 0.4e-9
@@ -796,11 +818,10 @@ def short_runs(bench, setting, state, reset):
         stop = edges[-1] + 0.5 * PERIOD + 1e-9
         jobs.append((name, whole_deck(setting, state, edges, en_time), f"tran 25p {stop:.4e} 0 25p",
                      outputs + ["v(clk_i)", "i(vsup)"]))
-    results = {}
-    for name, data in bench.run_many(jobs).items():
+    results = bench.run_many(jobs)
+    for name, data in results.items():
         check_preset(data, state, name)
-        results[name] = judge_short(data, en_time, reset, bench.vdd)
-    return results
+    return en_time, results
 
 
 def judge_short(data, en_time, reset, vdd):
@@ -954,9 +975,17 @@ def main():
         print_cost(bench, "loop", "whole")
         return
 
-    filter_rc = filter_values(bench)
-    pump = pump_figures(bench, vlock, icp)
-    delay = divider_delay(bench, TARGET)
+    # the short runs start from the lock point of the measured band, which the settling run
+    # reached within 0.1 mV at every corner, so they run beside it on the critical path
+    state = (vlock, vlock)
+    with beside() as side:
+        filter_run = side.submit(filter_values, bench)
+        pump_run = side.submit(pump_figures, bench, vlock, icp)
+        settle_run = side.submit(delay_and_settle, bench, setting, vlock, table)
+        en_time, short_data = short_runs(bench, setting, state)
+        filter_rc = filter_run.result()
+        pump = pump_run.result()
+        settle, delay = settle_run.result()
     print(f"filter_r_kohm = {filter_rc[0] / 1e3:.2f}")
     print(f"filter_c1_pf = {filter_rc[1] * 1e12:.2f}")
     print(f"filter_c2_pf = {filter_rc[2] * 1e12:.3f}")
@@ -966,7 +995,6 @@ def main():
     print(f"pfd_reset_ps = {pump[3] * 1e12:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
 
-    settle = settling_run(bench, setting, vlock, table, delay)
     print(f"settle_locked = {settle['locked']}")
     print(f"settle_cycles = {settle['cycles']}")
     if not settle["locked"]:
@@ -974,13 +1002,12 @@ def main():
         print(f"loop bench: the settling run did not lock within {SETTLE_CYCLES[-1]} cycles after the step "
               f"(drift {detail['drift_ps']:.2f} ps, worst {detail['worst_error_ps']:.1f} ps, "
               f"frequency {detail['frequency_error_pct']:+.4f}%)", file=sys.stderr)
-        state = (vlock, vlock)
     else:
         print(f"settle_phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
-        state = settle["state"]
-    print(f"settle_vctrl = {state[0]:.4f}")
+        print(f"settle_vctrl = {settle['state'][0]:.4f}")
+        print(f"settle_vc1 = {settle['state'][1]:.4f}")
 
-    short = short_runs(bench, setting, state, pump[3])
+    short = {name: judge_short(data, en_time, pump[3], vdd) for name, data in short_data.items()}
     for name, run in short.items():
         print(f"{name}_count_ok = {run['count_ok']}")
         print(f"{name}_sign_ok = {run['sign_ok']}")

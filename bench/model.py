@@ -9,8 +9,6 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 """
 
 import argparse
-import concurrent.futures
-import contextlib
 import csv
 import dataclasses
 import json
@@ -19,6 +17,7 @@ import re
 import resource
 import sys
 import tomllib
+import types
 from pathlib import Path
 
 import numpy as np
@@ -209,6 +208,54 @@ def lock_point(grid, row, output):
 def local_gain(grid, row, vctrl, span=0.02):
     low, high = max(vctrl - span, grid[0]), min(vctrl + span, grid[-1])
     return float((np.interp(high, grid, row) - np.interp(low, grid, row)) / (high - low))
+
+
+def locked_table(bench, side):
+    """Bias levels, the band of N = 16 with its table over the window and lock point, and the pump code there.
+
+    The other N's band searches start on side as soon as the band of N = 16 is known;
+    setup.others gives their bands and the ends of each band they found.
+    """
+    levels = loop.bias_levels(bench)
+    vmid, vlo, vhi = levels
+    at_vmid = {}
+    locked_band = loop.band_search(bench, vmid, JITTER_N * FREF, at_vmid)[0]
+    others = side.submit(other_bands, bench, levels, at_vmid, locked_band)
+    table = [(locked_band, vlo, f"b{locked_band}_lo"), (locked_band, vhi, f"b{locked_band}_hi")]
+    table += [(locked_band, level, f"f{level:.3f}") for level in loop.RING_POINTS]
+    measured = loop.ring_frequencies(bench, table)
+    grid, row = loop.ring_table(bench, locked_band, levels, at_vmid[locked_band],
+                                {level: f for (_, level), f in measured.items()})
+    vlock = lock_point(grid, row, JITTER_N * FREF)
+    locked_code = loop.gain_rule(measured[locked_band, vlo], measured[locked_band, vhi], JITTER_N * FREF)[0]
+    return types.SimpleNamespace(levels=levels, at_vmid=at_vmid, locked_band=locked_band, others=others,
+                                 measured=measured, grid=grid, row=row, vlock=vlock, locked_code=locked_code)
+
+
+def loop_settings(setup, other, other_ends, pump):
+    """Band, pump code, lock point, ring gain, pump current and loop-gain error at every N, and every band's row."""
+    vmid, vlo, vhi = setup.levels
+    measured = {**setup.measured, **other_ends}
+    bands = {n: setup.locked_band if n == JITTER_N else other[n] for n in DIVIDES}
+    settings = {}
+    for n, band in bands.items():
+        code, difference = loop.gain_rule(measured[band, vlo], measured[band, vhi], n * FREF)
+        settings[n] = {"band": band, "code": code, "difference": difference}
+
+    ends = {band: (measured[band, vlo], measured[band, vhi]) for band in set(bands.values())}
+    rows = ring_rows(setup.grid, setup.levels, (setup.locked_band, setup.row), setup.at_vmid, ends)
+    if not (pump[0] > 0 and pump[1] > 0):
+        raise BenchError(f"the pump gives {pump[0] * 1e6:.2f} uA up and {pump[1] * 1e6:.2f} uA down, "
+                         "so no loop can be modelled on it")
+
+    # the pump's charge per code, scaled from its measured code as the model does
+    unit = 0.5 * (pump[0] + pump[1]) / (loop_model.DAC_BASE + settings[JITTER_N]["code"])
+    for n, state in settings.items():
+        state["vlock"] = lock_point(setup.grid, rows[state["band"]], n * FREF)
+        state["kvco"] = local_gain(setup.grid, rows[state["band"]], state["vlock"])
+        state["icp"] = unit * (loop_model.DAC_BASE + state["code"])
+        state["gain_error"] = state["icp"] * state["kvco"] / n / design_gain() - 1
+    return settings, rows
 
 
 def plant_file(params, path):
@@ -683,20 +730,6 @@ def dividers(bench):
     return loop.divider_delay(bench, JITTER_N * FREF), divider_edges(bench, JITTER_N)
 
 
-@contextlib.contextmanager
-def beside():
-    """Threads for chains of runs beside the main one.
-
-    A failure anywhere stops every deck, so that no ngspice process outlives the bench.
-    """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as side:
-        try:
-            yield side
-        except BaseException:
-            loop.DECKS.stop()
-            raise
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner")
@@ -710,35 +743,22 @@ def main():
     cells = loop.cell_library(netlist, [])
     bench = ModelBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
 
-    with beside() as side:
+    with loop.beside() as side:
         # filter and dividers, which need no band, beside the band search of N = 16
         filter_run = side.submit(loop.filter_values, bench)
         dividers_run = side.submit(dividers, bench)
-        levels = loop.bias_levels(bench)
-        vmid, vlo, vhi = levels
-        at_vmid = {}
-        locked_band = loop.band_search(bench, vmid, JITTER_N * FREF, at_vmid)[0]
-
-        # the table of N = 16's band, whose lock point starts the ring noise, and the other searches beside it
-        others_run = side.submit(other_bands, bench, levels, at_vmid, locked_band)
-        table = [(locked_band, vlo, f"b{locked_band}_lo"), (locked_band, vhi, f"b{locked_band}_hi")]
-        table += [(locked_band, level, f"f{level:.3f}") for level in loop.RING_POINTS]
-        measured = loop.ring_frequencies(bench, table)
-        grid, row = loop.ring_table(bench, locked_band, levels, at_vmid[locked_band],
-                                    {level: f for (_, level), f in measured.items()})
-        vlock = lock_point(grid, row, JITTER_N * FREF)
-        locked_code = loop.gain_rule(measured[locked_band, vlo], measured[locked_band, vhi], JITTER_N * FREF)[0]
+        setup = locked_table(bench, side)
+        vmid, vlo, vhi = setup.levels
+        grid, row, vlock, locked_code = setup.grid, setup.row, setup.vlock, setup.locked_code
 
         # runs at the lock point beside the ring noise
         pump_run = side.submit(loop.pump_figures, bench, vlock, locked_code)
         pump_noise_run = side.submit(pump_noise, bench, locked_code, vlock)
         filter_noise_run = side.submit(filter_noise, bench, locked_code, vlock)
         edges_run = side.submit(reference_edges, bench, locked_code, vlock)
-        ring_part = ring_noise(bench, locked_band, vlock, float(np.interp(vlock, grid, row)))
+        ring_part = ring_noise(bench, setup.locked_band, vlock, float(np.interp(vlock, grid, row)))
 
-        other, other_ends = others_run.result()
-        bands = {n: locked_band if n == JITTER_N else other[n] for n in DIVIDES}
-        measured.update(other_ends)
+        other = setup.others.result()
         filter_rc = filter_run.result()
         delay, (divider_f, divider_timing) = dividers_run.result()
         pump = pump_run.result()
@@ -746,20 +766,11 @@ def main():
         filter_f, filter_voltage = filter_noise_run.result()
         edge_f, reset, buffer_timing, pfd_timing = edges_run.result()
 
-    # band and pump code at every N
-    settings = {}
-    for n, band in bands.items():
-        code, difference = loop.gain_rule(measured[band, vlo], measured[band, vhi], n * FREF)
-        settings[n] = {"band": band, "code": code, "difference": difference}
-
-    # blocks at the lock point of N = 16
+    # band, pump code and gain at every N
+    settings, rows = loop_settings(setup, *other, pump)
     locked = settings[JITTER_N]
-    ends = {band: (measured[band, vlo], measured[band, vhi]) for band in set(bands.values())}
-    rows = ring_rows(grid, levels, (locked["band"], row), at_vmid, ends)
-    if not (pump[0] > 0 and pump[1] > 0):
-        raise BenchError(f"the pump gives {pump[0] * 1e6:.2f} uA up and {pump[1] * 1e6:.2f} uA down, "
-                         "so no loop can be modelled on it")
-    params = loop.model_params(vdd, levels, (grid, row), (locked["band"], locked["code"]), pump, filter_rc, delay)
+    params = loop.model_params(vdd, setup.levels, (grid, row), (locked["band"], locked["code"]), pump, filter_rc,
+                               delay)
     params.ring = loop_model.Ring(grid, rows)
     r, c1, c2 = filter_rc
     print(f"vmid = {vmid:.4f}")
@@ -773,15 +784,10 @@ def main():
     print(f"pump_offset_ps = {pump[2] * 1e12:.2f}")
     print(f"pfd_reset_ps = {pump[3] * 1e12:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
-    print(f"bands_measured = {len(at_vmid)}")
+    print(f"bands_measured = {len(setup.at_vmid)}")
 
     # loop dynamics over N
     for n, state in settings.items():
-        output = n * FREF
-        state["vlock"] = lock_point(grid, rows[state["band"]], output)
-        state["kvco"] = local_gain(grid, rows[state["band"]], state["vlock"])
-        state["icp"] = params.icp(state["code"])
-        state["gain_error"] = state["icp"] * state["kvco"] / n / design_gain() - 1
         state["bandwidth"], state["margin"], _ = loop_response.loop_figures(
             state["icp"], state["kvco"], n, r, c1, c2, FREF)
     cold = cold_starts(folder / "logic", params, corner)

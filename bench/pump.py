@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import pump_measure  # noqa: E402
-from loop import (CELLS as LOOP_CELLS, FREF, TARGET, Bench, BenchError, band_search,  # noqa: E402
+from loop import (CELLS as LOOP_CELLS, FREF, TARGET, Bench, BenchError, band_search, beside,  # noqa: E402
                   bias_levels, cell_library, code_drivers, gain_rule, icp_bits, library_text, resource_cpu,
-                  ring_frequency, run_setting, top_level)
+                  ring_frequencies, run_setting, top_level)
 
 CELLS = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "ring_core", "replica_bias", "cml_to_cmos",
          "prescaler"]
@@ -146,8 +146,8 @@ def main():
     # controller measures it; the pump code follows the controller's gain rule
     vmid, vlo, vhi = bias_levels(bench)
     band, f_mid = band_search(bench, vmid)
-    f_low = ring_frequency(bench, band, vlo, "kv_low")
-    f_high = ring_frequency(bench, band, vhi, "kv_high")
+    ends = ring_frequencies(bench, [(band, vlo, "kv_low"), (band, vhi, "kv_high")])
+    f_low, f_high = ends[band, vlo], ends[band, vhi]
     kvco = (f_high - f_low) / (vhi - vlo)
     if kvco <= 0:
         raise BenchError(f"ring gain is not positive ({kvco / 1e6:.1f} MHz/V)")
@@ -163,13 +163,11 @@ def main():
     code, _ = gain_rule(f_low, f_high)
 
     # zero-charge offset across the window and at the locked vctrl
-    offsets = {}
-    lead_errors = []
-    for name, level in LEVELS.items():
-        offsets[name], _, lead_error = held_offset(bench, code, level, name)
-        lead_errors.append(lead_error)
-    offset_lock, gain, lead_error = held_offset(bench, code, vlock, "lock")
-    lead_errors.append(lead_error)
+    with beside() as side:
+        runs = {name: side.submit(held_offset, bench, code, level, name) for name, level in LEVELS.items()}
+        offset_lock, gain, lead_error = held_offset(bench, code, vlock, "lock")
+        offsets = {name: run.result()[0] for name, run in runs.items()}
+    lead_errors = [run.result()[2] for run in runs.values()] + [lead_error]
 
     # locked run, with the source skew corrected for the measured path difference
     lead = FB_LEAD + sum(lead_errors) / len(lead_errors)

@@ -125,7 +125,7 @@ The first loop on transistors was reviewed as a design review reads it: the top 
      - At ss_hot the 1 ns step still moved the ten-cycle mean by 3.0 ps at cycle 82, and a fixed 25 µA pump spread the closed-loop bandwidth from 1.6 to 2.7 MHz over corners.
      - medium
      - The settling run lasts until the lock rule holds (100, 200, then 400 cycles, failing past that). The controller measures the oscillator gain from 128-cycle counts at vlo and vhi and sets the pump DAC from it. The first 3-bit DAC (15 to 36 µA) bottomed out at ff_cold, where the model bench's cold start at N = 12 had 24.4% more loop gain than the rule's target, and a 4-bit DAC of 2 µA steps did not reach low enough once the ring was scaled five times, so the DAC now has 5 bits, (5 + code) × 1 µA, 5 to 36 µA in steps of 20% or less, with the filter's design point at code 19.
-     - lock at every corner; the logic bench's cold-start cases print the loop-gain error against the rule's target (within ±20%); the model bench's project row loop_gain holds Icp Kvco / N over N = 12 to 16, with the pump and ring measured at the corner, within ±20% of the design point, and the planted fault tests/faults/pump_reference_half.patch must fail it.
+     - lock at every corner; the logic bench's cold-start cases print the loop-gain error against the rule's target (within ±20%); the project row loop_gain holds Icp Kvco / N over N = 12 to 16, with the pump and ring measured at the corner, within ±20% of the design point (gain bench, which repeats the model bench's band searches, band table and pump run without its noise runs and cold starts), and the planted fault tests/faults/pump_reference_half.patch must fail it.
    * - FL-3
      - At ss_hot the schematic top band reached 1130 MHz at the top of the window with 15 fF loads, so an extracted ring meets range_high only at 0.71 of its schematic speed.
      - high

@@ -204,7 +204,7 @@ The ring core is five times the width of the first one at the same swing, with t
 
 ### Model (bench/model.py)
 
-The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. The document 'Model bench' describes the method and its limits. Every figure is a model estimate on the schematics. loop_gain is Icp Kvco / N against the filter's design point, with the pump's charge per code and the ring's local gain measured at the corner, and the project's own row holds it within ±20% at every N (review finding FL-2).
+The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. The document 'Model bench' describes the method and its limits. Every figure is a model estimate on the schematics. loop_gain is Icp Kvco / N against the filter's design point, with the pump's charge per code and the ring's local gain measured at the corner, and the project's own row holds it within ±20% at every N (review finding FL-2). The row reads the gain bench (bench/gain.py), which runs the model bench's band searches, band table and pump run alone and so gives the same figure at a third of the cost, and the loop-gain fault re-runs that bench.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

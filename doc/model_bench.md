@@ -68,7 +68,7 @@ The figures below come from the model bench in `.ci/run` on a fresh clone at com
 | jitter_ps | 20.6 | 21.6 | 22.5 | at most 12 |
 | jitter_ring_ps | 20.4 | 21.4 | 22.3 | |
 | lock_us | 19.10 | 19.10 | 19.10 | at most 25 |
-| loop_gain_pct (worst over N) | +4.9 | +11.3 | −15.1 | −20 to 20 (own row) |
+| loop_gain_pct (worst over N) | +4.9 | +11.3 | −15.1 | −20 to 20 (own row, judged on the gain bench) |
 | bandwidth_mhz (worst over N) | 2.31 | 2.90 | 1.71 | 1.6 to 2.4 (stretch) |
 | phase_margin_deg (least over N) | 55.4 | 56.3 | 48.3 | at least 50 (stretch) |
 | ring_noise_dbc | −84.7 | −83.9 | −85.1 | at most −100 (stretch) |
