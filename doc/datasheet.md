@@ -106,7 +106,7 @@ The bench printed failures = 0 and reset_unknowns = 0. A copy of the RTL with th
 
 The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because a whole-transistor settle costs 17 to 32 CPU minutes a corner. It first measures the blocks at its corner: vmid, vlo and vhi of bias_gen; the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V; the pump code from the controller's gain rule on the frequencies at vlo and vhi; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
 
-The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started from the settling run's vctrl and C1 node. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next ten reference edges are moved by +300 ps in one run and by −300 ps in the other. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). locked is 1 only when the settling run and both short runs pass.
+The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started with vctrl and the C1 node at the same lock point as the settling run. The settling run ended within 0.1 mV of that point at every corner in a sign-off run at commit 23722c9, where the short runs still started from its end, so the short runs now run beside it, and the filter and pump runs beside both. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next ten reference edges are moved by +300 ps in one run and by −300 ps in the other. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). locked is 1 only when the settling run and both short runs pass.
 
 The loop is locked when, over the last ten reference cycles, every PFD phase error is within ±250 ps, the mean of those ten is within 2 ps of the mean of the ten before, and the ring's mean frequency is 800 MHz within 0.1%, at least 80 cycles after the step. The static phase error is the mean of those last ten cycles (positive when the feedback edge is late). Power is the mean supply power of qpll_analog over the ten stepped cycles of the short runs, without the controller. model_error compares the sampled loop model (model/loop_model.py), with the parameters measured in the same run, against the settling run's errors over the 80 cycles after the step (as a share of 1 ns) and against half the difference of the two short runs (as a share of 300 ps), and the larger is judged.
 
