@@ -21,13 +21,13 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 52 to 60 minutes on 8 cores, over the 30 minutes aimed at.
+- CI takes 48 minutes and 331 CPU minutes on 8 cores, over the 30 minutes and 150 CPU minutes aimed at; the loop bench at ff_cold alone runs 27 minutes.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23; the datasheet, 'qpll datasheet', gives the block figures behind them.
+Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23, and `.ci/run` at commit 63393f3 on 2026-12-24 gave the same figures; the datasheet, 'qpll datasheet', gives the block figures behind them.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Figures come from schematics with estimated wire loads, since no block is drawn 
 | model_agreement | ≤ 20% | 8.3 | 5.4 | 7.0 | loop bench, model against the settling run and the short runs | met |
 | spur | ≤ −33 dBc | −66.7 | −70.4 | −62.5 | pump bench, schematic with the measured ring gain | met |
 | pump_offset_045, _085, _125 (own rows) | within ±100 ps | −7 / −9 / −41 | −40 / −36 / −31 | −62 / −76 / −60 | pump bench, schematic | met |
-| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.9 | +11.3 | −15.1 | model bench, measured pump and ring | met |
+| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.9 | +11.3 | −15.1 | gain bench, measured pump and ring | met |
 | jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 20.6 | 21.6 | 22.5 | model bench, estimate | missed after three attempts |
 | lock_time | ≤ 25 µs | 19.1 | 19.1 | 19.1 | model bench, RTL around the model | met |
 | logic_bench | 0 failures | 0 | | | logic bench, RTL around the model | met |
@@ -66,10 +66,10 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 
 | command | what it does | time |
 |---|---|---|
-| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 10.5 minutes wall and 13 CPU minutes on a fresh clone at commit e524cda, on a shared 8-core machine |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 52.3 minutes wall and 340 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit b5daebd), and 59.5 minutes and 359 CPU minutes at commit f4aa2e8 with the same figures, over the 30 minutes aimed at |
+| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 47.8 minutes wall and 331 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 63393f3), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
 
-Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
+Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 
 ## Layout of the repository
 
