@@ -767,7 +767,7 @@ def delay_and_settle(bench, setting, vpreset, table):
     return settling_run(bench, setting, vpreset, table, delay), delay
 
 
-# short runs: qpll_analog whole on transistors from the settling run's state
+# short runs: qpll_analog whole on transistors from the lock point
 
 def whole_deck(setting, state, edges, en_time):
     """qpll_analog driven by the reference edges given, from vctrl and the C1 node preset."""
@@ -851,6 +851,11 @@ def judge_short(data, en_time, reset, vdd):
 
 # model against the transistor runs
 
+def pump_unit(pump, code):
+    """The pump's current per DAC step, from its mean gain measured at code."""
+    return 0.5 * (pump[0] + pump[1]) / (loop_model.DAC_BASE + code)
+
+
 def model_params(vdd, levels, table, setting, pump, filter_rc, delay):
     up, down, offset, reset = pump
     icp = 0.5 * (up + down)
@@ -858,7 +863,7 @@ def model_params(vdd, levels, table, setting, pump, filter_rc, delay):
     ring = loop_model.Ring(table[0], {band: table[1]})
     params = loop_model.Params(
         fref=FREF, vdd=vdd, vmid=levels[0], vlo=levels[1], vhi=levels[2], ring=ring,
-        icp_unit=icp / (loop_model.DAC_BASE + code), up_ratio=up / icp, down_ratio=down / icp,
+        icp_unit=pump_unit(pump, code), up_ratio=up / icp, down_ratio=down / icp,
         pump_low=WINDOW[0], pump_high=WINDOW[1], offset=0.0, reset=reset,
         r=filter_rc[0], c1=filter_rc[1], c2=filter_rc[2], divider_delay=delay)
     # the measured offset holds the mismatch over the reset pulse, which the model adds itself

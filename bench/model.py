@@ -248,8 +248,7 @@ def loop_settings(setup, other, other_ends, pump):
         raise BenchError(f"the pump gives {pump[0] * 1e6:.2f} uA up and {pump[1] * 1e6:.2f} uA down, "
                          "so no loop can be modelled on it")
 
-    # the pump's charge per code, scaled from its measured code as the model does
-    unit = 0.5 * (pump[0] + pump[1]) / (loop_model.DAC_BASE + settings[JITTER_N]["code"])
+    unit = loop.pump_unit(pump, settings[JITTER_N]["code"])
     for n, state in settings.items():
         state["vlock"] = lock_point(setup.grid, rows[state["band"]], n * FREF)
         state["kvco"] = local_gain(setup.grid, rows[state["band"]], state["vlock"])
