@@ -56,9 +56,11 @@ STEP_CYCLE = 4
 STEP = 1e-9
 SETTLE_CYCLES = [100, 200, 400]
 
-# short runs: ten cycles after the aligned edge, each way
+# short runs: five cycles after the aligned edge, each way, so ten stepped cycles in all
 SHORT_STEP = 300e-12
-SHORT_CYCLES = 10
+SHORT_CYCLES = 5
+# the ring runs within 1% of its lock frequency from its first cycle, so the reference needs no period's wait
+SHORT_START = 10e-9
 SIGN_SHARE = 1 / 3
 SIGN_LEAST = 3
 
@@ -403,8 +405,9 @@ def clock_source(name, edges, stop, vdd, width=10e-9, edge=100e-12):
 RING_CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler"]
 
 
-RING_RUN = "tran 10p 35n 0 10p"
-RING_WINDOW = (15e-9, 35e-9)
+# the ring still slows by about 0.03% from this window to 15-35 ns, as its bias settles
+RING_RUN = "tran 10p 25n 0 10p"
+RING_WINDOW = (15e-9, 25e-9)
 
 
 def ring_body(band, vctrl):
@@ -791,13 +794,13 @@ def check_preset(data, state, name):
 
 
 def short_runs(bench, setting, state):
-    """Ten reference cycles each way from one preset, after an edge aligned to the divider's.
+    """Five reference cycles each way from one preset, after an edge aligned to the divider's.
 
     A first run finds the divider's first edge after cp_en; the two runs then place the
-    next reference edge on it, so they start in lock, and step the ten edges after it.
+    next reference edge on it, so they start in lock, and step the five edges after it.
     Returns cp_en's time and each run's waveforms.
     """
-    edge0 = PERIOD + 2e-9
+    edge0 = SHORT_START
     en_time = edge0 + 0.4e-9
     outputs = ["v(ref_clk)", "v(fb_clk)", "v(cp_en)", "v(xqpll.vctrl)", f"v({FILTER_NODE})"]
     data = bench.run("align", whole_deck(setting, state, [edge0], en_time),

@@ -26,27 +26,44 @@ SWING_BANDS = [0, BANDS - 1]
 # for band 0 at 0.45 V and band 31 at 1.25 V at tt, ss_hot and ff_cold
 RUN = "tran 20p 25n 0 20p"
 MEASURE_WINDOW = (12e-9, 25e-9)
+OUTPUTS = ("v(clk_i)", "v(i_p)")
+
+
+def band_job(band):
+    """One deck per band that runs the low end of the window, then alters vctrl to the high end and runs again.
+
+    The second run starts from its own operating point, so it gives the same waveform as a
+    deck of its own, and the deck saves one netlist expansion.
+    """
+    low, high = WINDOW
+    first = f"ring_b{band}_{low * 100:.0f}.dat"
+    analysis = "\n".join([RUN, f"wrdata {first} {' '.join(OUTPUTS)}", f"alter vctl dc = {high:.4f}", RUN])
+    name, body, *_ = ring_job(band, low, f"b{band}")
+    return (name, body, analysis, list(OUTPUTS)), first
 
 
 def run_bands(bench):
     """Frequency at both ends of the window for every band, and the swing of i_p in the runs that keep it."""
-    jobs = [(band, vctrl) for band in range(BANDS) for vctrl in WINDOW]
     frequency, swing = {}, {}
-    for first in range(0, len(jobs), PARALLEL):
-        group = jobs[first:first + PARALLEL]
-        decks = {}
-        for band, vctrl in group:
-            job = ring_job(band, vctrl, f"b{band}_{vctrl * 100:.0f}", ("v(clk_i)", "v(i_p)"), RUN)
-            decks[job[0]] = (band, vctrl, job)
-        for name, data in bench.run_many([job for *_, job in decks.values()]).items():
-            band, vctrl, _ = decks[name]
-            edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
-            try:
-                frequency[band, vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
-            except ring_measure.RingMeasureError as error:
-                raise BenchError(f"band {band} at vctrl = {vctrl:.2f} V: {error}") from None
-            if band in SWING_BANDS:
-                swing[band, vctrl] = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
+    for start in range(0, BANDS, PARALLEL):
+        group = range(start, min(start + PARALLEL, BANDS))
+        jobs = {band: band_job(band) for band in group}
+        for path in (bench.folder / first for _, first in jobs.values()):
+            path.unlink(missing_ok=True)
+        results = bench.run_many([job for job, _ in jobs.values()])
+        for band, (job, first) in jobs.items():
+            path = bench.folder / first
+            if not path.exists():
+                raise BenchError(f"ngspice wrote no {first}; see {job[0]}.log")
+            runs = {WINDOW[0]: measure.read_wrdata(path, "time"), WINDOW[1]: results[job[0]]}
+            for vctrl, data in runs.items():
+                edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
+                try:
+                    frequency[band, vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
+                except ring_measure.RingMeasureError as error:
+                    raise BenchError(f"band {band} at vctrl = {vctrl:.2f} V: {error}") from None
+                if band in SWING_BANDS:
+                    swing[band, vctrl] = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
     return frequency, swing
 
 

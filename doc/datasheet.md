@@ -104,11 +104,11 @@ The bench printed failures = 0 and reset_unknowns = 0. A copy of the RTL with th
 
 ## Loop
 
-The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because a whole-transistor settle costs 17 to 32 CPU minutes a corner. It first measures the blocks at its corner: vmid, vlo and vhi of bias_gen; the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V; the pump code from the controller's gain rule on the frequencies at vlo and vhi; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
+The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because a whole-transistor settle costs 17 to 32 CPU minutes a corner. It first measures the blocks at its corner: vmid, vlo and vhi of bias_gen; the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V, each the mean over 15 to 25 ns of a 25 ns run (15 to 35 ns of a 35 ns run until commit d9f1a4d, which read the ring about 0.03% slower); the pump code from the controller's gain rule on the frequencies at vlo and vhi; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
 
-The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started with vctrl and the C1 node at the same lock point as the settling run. The settling run ended within 0.1 mV of that point at every corner in a sign-off run at commit 23722c9, where the short runs still started from its end, so the short runs now run beside it, and the filter and pump runs beside both. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next ten reference edges are moved by +300 ps in one run and by −300 ps in the other. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). locked is 1 only when the settling run and both short runs pass.
+The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started with vctrl and the C1 node at the same lock point as the settling run. The settling run ended within 0.1 mV of that point at every corner in a sign-off run at commit 23722c9, where the short runs still started from its end, so the short runs now run beside it, and the filter and pump runs beside both. The first reference edge comes 10 ns after the start, because the ring runs within 1% of its lock frequency from its first cycle. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next five reference edges are moved by +300 ps in one run and by −300 ps in the other, so the two runs step ten reference cycles in all. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). Each run stepped ten cycles and waited a reference period before its first edge until commit d9f1a4d. At ff_cold the −300 ps run drifts towards zero error within five cycles, so it judges three cycles, the least the rule allows, as the first five cycles of the ten-cycle run did. locked is 1 only when the settling run and both short runs pass.
 
-The loop is locked when, over the last ten reference cycles, every PFD phase error is within ±250 ps, the mean of those ten is within 2 ps of the mean of the ten before, and the ring's mean frequency is 800 MHz within 0.1%, at least 80 cycles after the step. The static phase error is the mean of those last ten cycles (positive when the feedback edge is late). Power is the mean supply power of qpll_analog over the ten stepped cycles of the short runs, without the controller. model_error compares the sampled loop model (model/loop_model.py), with the parameters measured in the same run, against the settling run's errors over the 80 cycles after the step (as a share of 1 ns) and against half the difference of the two short runs (as a share of 300 ps), and the larger is judged.
+The loop is locked when, over the last ten reference cycles, every PFD phase error is within ±250 ps, the mean of those ten is within 2 ps of the mean of the ten before, and the ring's mean frequency is 800 MHz within 0.1%, at least 80 cycles after the step. The static phase error is the mean of those last ten cycles (positive when the feedback edge is late). Power is the mean supply power of qpll_analog over the five stepped cycles of each short run, averaged over the two runs, without the controller. model_error compares the sampled loop model (model/loop_model.py), with the parameters measured in the same run, against the settling run's errors over the 80 cycles after the step (as a share of 1 ns) and against half the difference of the two short runs (as a share of 300 ps), and the larger is judged.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -184,7 +184,7 @@ With kit mismatch, all 20 samples at tt ran, and the worse output has a mean of 
 
 ### Ring (bench/ring.py)
 
-ring_core with replica_bias and bias_gen, both buffers with 200 fF and their prescaler loads, and the top level's wire estimates. Every band from 0 to 31 runs at vctrl = 0.45 V and 1.25 V (64 runs of 25 ns, two at a time), and the frequency is the mean over 12 to 25 ns. The bench fails if a band gives no edges, has not settled, or does not rise with vctrl. band_overlap is the least overlap of adjacent bands that reach into 600 to 800 MHz, (f_k(1.25 V) − f_k+1(0.45 V)) over the mean of those two frequencies.
+ring_core with replica_bias and bias_gen, both buffers with 200 fF and their prescaler loads, and the top level's wire estimates. Every band from 0 to 31 runs at vctrl = 0.45 V and 1.25 V (64 runs of 25 ns), and the frequency is the mean over 12 to 25 ns. Each band's two runs share one deck, which alters vctrl between them, and two decks run at a time. The second run starts from its own operating point, and both gave the same frequencies as decks of their own in a `signoff sim` of the ring bench at tt. The bench fails if a band gives no edges, has not settled, or does not rise with vctrl. band_overlap is the least overlap of adjacent bands that reach into 600 to 800 MHz, (f_k(1.25 V) − f_k+1(0.45 V)) over the mean of those two frequencies.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
