@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle quad-timing phase-noise tuning cost check test clean
+.PHONY: all netlists corners cells loop settle quad-timing phase-noise tuning cost figures check test clean
 
 all: netlists loop
 
@@ -69,6 +69,14 @@ COST_TITLE ?= the last signoff run
 
 cost:
 	$(PYTHON) bench/cost_table.py $(COST_RUN) --title "$(COST_TITLE)" > doc/simulation_cost.md
+
+# row figures of an earlier sign-off beside those of the last one
+FIGURES_BEFORE ?= build/signoff/before/spec/values.csv
+FIGURES_NOW ?= build/signoff/qpll/spec/values.csv
+FIGURES_TITLE ?= Row figures of two signoff runs
+
+figures:
+	$(PYTHON) bench/figure_changes.py $(FIGURES_BEFORE) $(FIGURES_NOW) --title "$(FIGURES_TITLE)" > doc/figure_changes.md
 
 test:
 	$(PYTHON) -m pytest -q tests
