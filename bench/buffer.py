@@ -31,8 +31,10 @@ CLOCK_NETS = ["clk_i", "clk_q"]
 LOAD = "200f"
 
 # one mismatch sample's buffers needed 14 ns to recover from the ring's start-up kick
-SEARCH_STOP = 20e-9
 SEARCH_FROM = 12e-9
+# a trial ends once a ring at 667 MHz or more has given its three edges; a slower one runs again to 20 ns
+SEARCH_STOP = 16.5e-9
+SEARCH_LONG = 20e-9
 STEP = 20e-12
 DUTY_STOP = 60e-9
 DUTY_CYCLES = 8
@@ -157,6 +159,14 @@ foreach weight 16 8 4 2 1 0 1
     let last = -1
     meas tran first when v(clk_i)=$&half rise=1 from={SEARCH_FROM:.3e}
     meas tran last when v(clk_i)=$&half rise=3 from={SEARCH_FROM:.3e}
+    if last < 0
+      echo "search band $&trial runs on"
+      tran {STEP:.3e} {SEARCH_LONG:.3e} 0 {STEP:.3e}
+      let first = -1
+      let last = -1
+      meas tran first when v(clk_i)=$&half rise=1 from={SEARCH_FROM:.3e}
+      meas tran last when v(clk_i)=$&half rise=3 from={SEARCH_FROM:.3e}
+    end
     let freq = 0
     if first > 0
       if last > first
@@ -205,6 +215,15 @@ def start_conditions(balance):
     return start
 
 
+# a trial too slow for its short run leaves these two measures without an edge
+SHORT_TRIAL = re.compile(r"^Error: measure\s+(first|last)\s+when\(WHEN\) : out of interval\s*$", re.M)
+
+
+def reported_error(output):
+    """Whether ngspice reported an error other than a short trial's missing edge."""
+    return re.search(r"^\s*(Error|doAnalyses:)", SHORT_TRIAL.sub("", output), re.M) is not None
+
+
 class Bench:
     def __init__(self, header, library, folder, vdd, environment=None):
         self.header = header
@@ -237,7 +256,7 @@ class Bench:
         log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {name}; see {log}")
-        if re.search(r"^\s*(Error|doAnalyses:)", result.stdout + result.stderr, re.M):
+        if reported_error(result.stdout + result.stderr):
             raise BenchError(f"ngspice reported an error on {name}; see {log}")
         return result.stdout
 
@@ -326,7 +345,7 @@ def kit_init(folder):
     The kit's file sets the HSPICE compatibility mode that its models need for W and nf,
     as signoff does, and a run without it gives another ring frequency.
     """
-    init = Path(folder) / "init"
+    init = Path(folder).resolve() / "init"
     init.mkdir(parents=True, exist_ok=True)
     kit = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
     (init / ".spiceinit").write_text(kit.read_text() + "set num_threads=1\n")
