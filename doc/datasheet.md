@@ -171,7 +171,7 @@ A copy of charge_pump with the dummy follower's inputs swapped (tests/faults/fol
 
 ### Buffer (bench/buffer.py)
 
-ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF each, the I buffer's prescaler and the Q buffer's dummy prescaler, and iq_detector, with the top level's wire estimates. vctrl is held at 0.472 of the supply, the band comes from the controller's search in the same deck, and the duty cycle of each output is averaged over eight cycles after 50 ns. duty_pct is the output further from 50%. The specification's duty row runs 20 mismatch samples at tt, and the project's own row runs 20 more at ss_hot, because the untrimmed duty cycle is widest there.
+ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF each, the I buffer's prescaler and the Q buffer's dummy prescaler, and iq_detector, with the top level's wire estimates. vctrl is held at 0.472 of the supply, the band comes from the controller's search in the same deck, and the duty cycle of each output is averaged over eight cycles after 50 ns. Each band trial of the search ends at 16.5 ns, once the three clk_i edges after 12 ns that give its frequency have passed, and a trial whose ring runs below 667 MHz runs again to 20 ns (design note 'Band search of the buffer bench'). duty_pct is the output further from 50%. The specification's duty row runs 20 mismatch samples at tt, and the project's own row runs 20 more at ss_hot, because the untrimmed duty cycle is widest there.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -181,6 +181,18 @@ ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF eac
 | CPU minutes of one run | 1.49 | 1.23 | 2.08 |
 
 With kit mismatch, all 20 samples at tt ran, and the worse output has a mean of 48.83% and a standard deviation of 0.53%, so three sigma spans 47.25 to 50.41% and the duty row misses on the low side. The 20 samples at ss_hot give 51.16% and 0.34%, so three sigma spans 50.15 to 52.17% and the project's own row is met. The buffer's front end is three times the width it had, which took the tt spread from 0.75% to 0.49% over seeds 1 to 8, and the pre-driver's PMOS is 6.8 µm. Every sizing tried moved ss_hot 1.2 to 1.4 times as far as tt, so no sizing centres both corners (design note 'Duty cycle at tt and ss_hot cannot both be centred by sizing'), and the tt row stays missed after its third recorded attempt. In the CI run at commit bd7f25f, before these changes, one tt sample stopped in its band search, on a false DC solution of the kit's xhigh poly model in the ring's band taps (design note 'Ring gave no edge on a low band in some mismatch samples'). The taps are now high poly, and no sample stopped.
+
+The band trials end earlier since commit 2a93812, and the decks are otherwise unchanged. The first five samples at tt, run by hand at that commit (`python3 bench/buffer.py --corner tt --seed S`), give every printed figure of the CI run at commit 63393f3, as do tt, ss_hot, ff_cold and ss_hot sample 10, the sample with the slowest trial (692.7 MHz). Their worse outputs are:
+
+| tt sample | duty_pct, CI at 63393f3 (%) | duty_pct, by hand at 2a93812 (%) |
+|---|---|---|
+| 1 | 48.507 | 48.507 |
+| 2 | 49.074 | 49.074 |
+| 3 | 48.856 | 48.856 |
+| 4 | 49.173 | 49.173 |
+| 5 | 48.592 | 48.592 |
+
+The CI run's search deck of tt took 46.6 CPU seconds as it was and 41.0 s with its trials ending at 16.5 ns, run side by side by hand, and those five samples took 0.80 to 0.90 CPU minutes a run, against 0.88 to 1.03 in the CI run. Both shared the machine with other simulations, so the times compare only roughly. A start of the duty run from the band trial's state was tried to shorten the run and was not kept (design note 'Duty run started from the band trial's state did not settle sooner').
 
 ### Ring (bench/ring.py)
 
@@ -310,4 +322,4 @@ The table gives every bench's CPU minutes in `.ci/run` on a fresh clone at commi
 
 The run at 63393f3 took 47.8 minutes wall and 331 CPU minutes (user and system time of `.ci/run` and everything it started), and ended SIGNOFF OPEN with every failed row in the pending list. Its spec group took 42.8 minutes and its faults 4.9, against about 14 minutes of faults in the run at 23722c9, because the loop-gain fault now re-runs the gain bench, a third of the model bench, in place of the model bench. Every row's figure in its values.csv equals that of the run at 23722c9, and the rows whose runs stopped there equal CI at b5daebd in the tables above. That is still over the 30 minutes and 150 CPU minutes that CI aims at. Each bench's `minutes` is at least twice its longest run in this CI run, so that a machine at half the speed still passes.
 
-signoff starts the benches in the order of the rows they hold, so the loop bench starts about 16 minutes into the spec group, behind the ring, quad and buffer runs, and its ff_cold run (26.9 minutes wall, most of it the two short runs of 19 296 timepoints each) ends last. The loop bench now runs its short runs from the lock point beside the settling run, and the filter and pump runs beside both, and the pump bench runs its four held runs and its two gain runs side by side. Those changes left every figure as it was. Two cuts were tried and not kept, because they moved figures: a larger step ceiling in the quad bench's detector deck (design note 'Detector deck thresholds move with its step ceiling') and a shorter duty run in the buffer bench (design note 'Duty window still drifting at the end of the buffer deck'). The whole-transistor settle stays outside CI as `make settle`.
+signoff starts the benches in the order of the rows they hold, so the loop bench starts about 16 minutes into the spec group, behind the ring, quad and buffer runs, and its ff_cold run (26.9 minutes wall, most of it the two short runs of 19 296 timepoints each) ends last. The loop bench now runs its short runs from the lock point beside the settling run, and the filter and pump runs beside both, and the pump bench runs its four held runs and its two gain runs side by side. Those changes left every figure as it was. Two cuts were tried and not kept, because they moved figures: a larger step ceiling in the quad bench's detector deck (design note 'Detector deck thresholds move with its step ceiling') and a shorter duty run in the buffer bench (design note 'Duty window still drifting at the end of the buffer deck'). The buffer bench's band trials now end after the edges they are measured on, which left every figure as it was and saves about a tenth of a run (design note 'Band search of the buffer bench'). The whole-transistor settle stays outside CI as `make settle`.
