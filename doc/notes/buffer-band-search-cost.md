@@ -27,6 +27,6 @@ A trial's frequency at 12 ns differs from the settled ring's by up to 0.2% (819.
 | I phase, 8 ns | 789.88 / 808.56 | 8 | 778.41 / 818.96 | 5 |
 | I phase, 10 ns | 790.73 / 809.96 | 7 | 778.47 / 819.25 | 5 |
 
-Every earlier clk_i window moves ss_hot sample 10 to band 8, and every measure on the ring's phase moves tt sample 6 to band 5, the band its settled ring (778.36 MHz on band 4 in the duty run) would pick. So no shorter trial keeps both bands, and the trial's measure was left as it is.
+Every earlier clk_i window moves ss_hot sample 10 to band 8, and every measure on the ring's phase moves tt sample 6 to band 5. The duty run's settled ring on band 4 of that sample (778.36 MHz) lies 0.24% below its trial, as the measures on the ring's phase do. So no shorter trial keeps both bands, and the trial's measure was left as it is.
 
-The operating point of each trial is a further cost that was left alone. In 27 of the 43 runs every operating point of the search needed true gmin stepping (about 830 iterations and 1.4 s on the tt duty deck), in 14 none did, and every duty deck did. A full nodeset of the tt duty deck's own solution gave the same point in 52 iterations (0.2 s), but a nodeset can only come from a run before it, and skipping the first Newton try (noopiter) would slow the 14 runs whose first try converges.
+The operating point of each trial is a further cost that was left alone. In 27 of the 43 runs every operating point of the search went to gmin stepping (about 830 iterations and 1.4 s on the tt duty deck), in 2 one did, in 14 none did, and every duty deck did. A full nodeset of the tt duty deck's own solution gave the same point in 52 iterations (0.2 s), but a nodeset can only come from a run before it, and skipping the first Newton try (noopiter) would slow the 14 runs whose first try converges.

@@ -8,12 +8,12 @@ The attempts started the duty run from the state of the chosen band's search tri
 
 | start of the duty run | clk_i, windows ending at 15 / 20 / 25 ns (%) | clk_q (%) |
 |---|---|---|
-| the reference run's own state at 101.3 ns (ring, gates, first inverters, bias nodes and the I buffer's trim banks) | 49.049 / 49.050 / 49.051 | 49.010 / 49.036 / 49.048 |
+| the reference run's own state at 101.3 ns (ring, gates, first inverters and bias nodes, with the I buffer's trim banks set near their level) | 49.049 / 49.050 / 49.051 | 49.010 / 49.036 / 49.048 |
 | balanced ring with the 10 mV kick, gates at the reference run's settled means | 48.787 / 48.826 / 48.886 | 48.982 / 48.973 / 49.003 |
 | trial state, gates extrapolated, an 8 ns settling run, gates extrapolated again | 48.788 / 48.887 / 48.952 | 48.629 / 48.793 / 48.886 |
 | trial state, each buffer's two gates at their DC switching points plus the extrapolated shift of their common mode | 48.961 / 48.998 / 49.026 | 48.073 / 48.445 / 48.672 |
 | trial ring phases, gates at their switching points plus the extrapolated common-mode shift and 0.72 of the ring's swing | 49.323 / 49.243 / 49.179 | 48.261 / 48.572 / 48.765 |
 
-Only the reference run's own state started settled. The search trial starts with a 0.2 V kick on the I phase, which leaves the Q buffer's gates 40 to 50 mV from their settled mean at 18 ns. So far from settling, the offset between gate and inverter is not a straight function of the gate's mean, and the extrapolated levels were off by up to 4 mV, with opposite signs on the two gates of one buffer. The duty cycle follows that difference, so every extrapolated start read 0.1 to 1% away from the reference and approached it as slowly as the present start does. No run shorter than the present one gave a settled state to start from.
+Only the reference run's own state started settled. The search trial starts with a 0.2 V kick on the I phase, which leaves the Q buffer's gates 26 and 43 mV from their settled means at 18 ns. So far from settling, the offset between gate and inverter is not a straight function of the gate's mean, and the extrapolated levels were off by up to 4.6 mV, with opposite signs on the two gates of one buffer. The duty cycle follows that difference, so every extrapolated start read up to 1% from the reference at 15 ns and still 0.04 to 0.4% from it at 25 ns, approaching it no faster than the present start does. No run shorter than the present one gave a settled state to start from.
 
 Two further changes were tried on the same deck. A 40 or 60 ps step ceiling over the first 40 ns gave 1505 and 1478 time points (13.3 and 15.8 CPU seconds) against about 2100 at 20 ps, because the truncation error still sets most steps, and it moved the window ending at 40 ns to 49.201 / 49.110% and 49.252 / 49.345%, against 49.119 / 49.131% at 20 ps. A nodeset of every node of the search's operating point in the duty deck, to spare it the gmin stepping, did not spare it, and it moved tt's figures to 49.062 / 49.080%. None of these was kept, and the duty run keeps its start and its 60 ns.
