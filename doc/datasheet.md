@@ -182,7 +182,7 @@ ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF eac
 
 With kit mismatch, all 20 samples at tt ran, and the worse output has a mean of 48.83% and a standard deviation of 0.53%, so three sigma spans 47.25 to 50.41% and the duty row misses on the low side. The 20 samples at ss_hot give 51.16% and 0.34%, so three sigma spans 50.15 to 52.17% and the project's own row is met. The buffer's front end is three times the width it had, which took the tt spread from 0.75% to 0.49% over seeds 1 to 8, and the pre-driver's PMOS is 6.8 µm. Every sizing tried moved ss_hot 1.2 to 1.4 times as far as tt, so no sizing centres both corners (design note 'Duty cycle at tt and ss_hot cannot both be centred by sizing'), and the tt row stays missed after its third recorded attempt. In the CI run at commit bd7f25f, before these changes, one tt sample stopped in its band search, on a false DC solution of the kit's xhigh poly model in the ring's band taps (design note 'Ring gave no edge on a low band in some mismatch samples'). The taps are now high poly, and no sample stopped.
 
-The band trials end earlier since commit 2a93812, and the decks are otherwise unchanged. The first five samples at tt, run by hand at that commit (`python3 bench/buffer.py --corner tt --seed S`), give every printed figure of the CI run at commit 63393f3, as do tt, ss_hot, ff_cold and ss_hot sample 10, the sample with the slowest trial (692.7 MHz). Their worse outputs are:
+The band trials end earlier since commit 2a93812, and the decks are otherwise unchanged. The first five samples at tt, run by hand at that commit (`python3 bench/buffer.py --corner tt --seed S`), give every printed figure of the CI run at commit 63393f3. Their worse outputs are:
 
 | tt sample | duty_pct, CI at 63393f3 (%) | duty_pct, by hand at 2a93812 (%) |
 |---|---|---|
@@ -192,7 +192,9 @@ The band trials end earlier since commit 2a93812, and the decks are otherwise un
 | 4 | 49.173 | 49.173 |
 | 5 | 48.592 | 48.592 |
 
-The CI run's search deck of tt took 46.6 CPU seconds as it was and 41.0 s with its trials ending at 16.5 ns, run side by side by hand, and those five samples took 0.80 to 0.90 CPU minutes a run, against 0.88 to 1.03 in the CI run. Both shared the machine with other simulations, so the times compare only roughly. A start of the duty run from the band trial's state was tried to shorten the run and was not kept (design note 'Duty run started from the band trial's state did not settle sooner').
+All 43 runs were made by hand at 2a93812, and every one chose the CI run's band with the same trial frequencies. Of those, 38 gave every figure of the CI run. Five (tt sample 10 and ss_hot samples 4, 12, 14 and 15) differed by up to 0.004% in a duty figure and 0.03 MHz in ring_mhz, and the unchanged bench run by hand gave the same as the new one in those samples. By hand, ngspice prints the operating point to seven digits where signoff prints eleven, which moves the duty run's start by 1 µV.
+
+The CI run's search deck of tt took 46.6 CPU seconds as it was and 41.0 s with its trials ending at 16.5 ns, run side by side by hand, so the change saves about a tenth of a run. Whole runs by hand varied more than that with the load from other simulations on the machine (49.2 CPU minutes for the 43 runs, against 44.8 in the CI run). A start of the duty run from the band trial's state was tried to shorten the run and was not kept (design note 'Duty run started from the band trial's state did not settle sooner').
 
 ### Ring (bench/ring.py)
 
