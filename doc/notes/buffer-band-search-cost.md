@@ -1,6 +1,6 @@
 # Band search of the buffer bench
 
-The buffer bench finds its band with the controller's successive approximation, five trials of the ring from a 0.2 V kick, each measured between the first and the third rising edge of clk_i after 12 ns. The search is most of a run's cost: the CI run's search deck of tt at commit 63393f3, run by hand, took 46.6 CPU seconds of the run's 58. Each trial ran to 20 ns, and everything after its third edge went unused.
+The buffer bench finds its band with the controller's successive approximation, five trials of the ring from a 0.2 V kick, each measured between the first and the third rising edge of clk_i after 12 ns. The search is most of a run's cost: the CI run's search deck of tt at commit 63393f3, run by hand, took 46.6 CPU seconds, against about 58 for a whole run by hand. Each trial ran to 20 ns, and everything after its third edge went unused.
 
 A trial now stops at 16.5 ns, by which a ring at 667 MHz or more has given those edges. A slower trial runs again to 20 ns, and the bench ignores the missing-edge message of its first try. The lowest trial frequency of the 43 runs at 63393f3 was 692.7 MHz (ss_hot sample 10, band 4), so none of them would run again. The waveforms up to 16.5 ns are those of the 20 ns run, and every figure that the bench printed at tt, ss_hot and ff_cold and for tt samples 1 to 5 and ss_hot sample 10, run by hand at commit 2a93812, was that of the CI run to its last digit.
 
