@@ -20,3 +20,13 @@ The quad bench's detector deck runs the detector's two successive-approximation 
 Above 15 ps the searches end up to 0.625° away, ten times their last step of 0.0625°. The 15 ps ceiling, the cheapest that kept sample 1, was then run on samples 2 to 5: samples 3 and 4 kept both thresholds, but sample 2's chop-low threshold moved from +1.9375 to +1.8125 and sample 5's from +1.9375 to +2.1875. A decision that a 5 ps change of ceiling flips lies within about 0.25° of the detector's threshold, so the deck's thresholds are repeatable only to about 0.25° against a step change, not to their 0.0625° step.
 
 The 10 ps ceiling was kept, since no cheaper setting held every threshold of the five samples. The times were taken with other simulations running on the same machine, so they compare settings with each other only.
+
+## Time points at the clock edges
+
+Steps placed at the edges were tried next, on a copy of the same sample 1 deck. Two pulse sources with no load set a breakpoint pair 30 ps before and 10 ps after each clk_i and clk_q crossing of that deck (their delay after the sine's zero crossing read from its waveform), and the clk_q pair followed each change of skew through `alter`, with a 40 ps ceiling between. The run took 54 223 time points against 83 856 at 10 ps, and ended at −1.8125 / +3.5625 at the source (−2.449° / +3.045° at the pins, against −1.995° / +2.625°), further off than the plain 50 ps ceiling.
+
+The detector's edges are not confined to a few instants. The four clock edges of each 1.25 ns period, the chain and XOR edges behind them and the slow rise of the 200 fF loads cover most of the period. Even with the breakpoints and a 40 ps ceiling the deck took some 15 ps a step, and the 50 ps and 100 ps ceilings above cost about as much CPU as 20 ps, so the truncation error alone holds the search near 50 000 points. No placement of steps can then save much more than a third against 10 ps, and the settings above that come near that count already moved the thresholds. The KLU solver (`.option klu`) and `bypass=1` were also tried on the first 100 ns of the deck: device evaluation took 13.4 s of 18.2 s with KLU, the solver changed the rest by about a second, and bypass changed nothing.
+
+## 12.5 ps kept
+
+The bench now steps the detector deck at 12.5 ps, and holds the last search's skew for 6 ns, long enough to measure it at the pins, instead of two reference cycles. That takes the search from 83 856 to about 64 500 time points. In `signoff sim` runs on the schematic at commit 7fa8750 (`--corner tt --samples 5 -j 2` and `--corner ss_hot,ff_cold --samples 0 -j 2`), every search ended where the 10 ps deck of the CI run at 63393f3 ended, at the three corners and for the first five samples. The thresholds at the pins, which are measured and not searched, moved by 0.001° to 0.046° (the largest at ff_cold in the chop-high state), within the 0.0625° of the search's last step, and every code found and error after trim stayed as it was. A copy of sample 2's CI deck at 12.5 ps with the old hold (67 470 points) ended at the same skews.
