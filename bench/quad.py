@@ -44,7 +44,7 @@ JUMP_EDGE = 10
 FLOP_DELAY = 1e-9
 REF_FIRST = 10e-9
 READ_DELAY = 2e-9
-# 12.5 ps kept the search thresholds of 10 ps (design note 'Detector deck thresholds move with its step ceiling')
+# at 15 ps and above some searches end elsewhere than at 10 ps
 DETECTOR_STEP = 12.5e-12
 
 
