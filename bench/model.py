@@ -436,8 +436,11 @@ def ring_point_job(tag, body, gains, injections, cells, top_nets):
     for index, node in enumerate(RING_NODES):
         chain.append(f"hphi{index} phi{index} {previous} vhold_{node} {gains[node]:.6e}")
         previous = f"phi{index}"
+    # with the ring nodes held the prescalers' dynamic nodes have no DC level, so every operating
+    # point falls back to gmin stepping, and three fixed steps with no Newton try first take a
+    # quarter of the iterations of the dynamic stepping
     body = "\n".join([body, *chain, "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
-                      *[f"iinj_top_{net} 0 {net} dc 0" for net in top_nets]])
+                      *[f"iinj_top_{net} 0 {net} dc 0" for net in top_nets], ".option noopiter gminsteps=3"])
     control = [f"noise v({previous}) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
                f"print v({previous})"]
     sources = [(f"i.{cells[cell]}.iinj_{net}", (cell, net)) for cell, nets in injections.items() for net in nets]
@@ -573,25 +576,33 @@ def crossing(time, value, level, after, before):
     return found
 
 
-def held_noise_job(tag, body, nets, data, moment, target):
-    """The deck for the noise current into one held net and the current that slews it, every net of the block held."""
-    sources = [f"vh_{index} {net} 0 dc {np.interp(moment, data['time'], data[f'v({net})']):.6f}"
-               for index, net in enumerate(nets)]
-    index = nets.index(target)
-    deck = "\n".join([body, *sources, f"hout out 0 vh_{index} 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
-    return tag, deck, [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
-                       f"print i(vh_{index})"], "cells.spice"
+def held_noise_runs(bench, name, body, nets, data, crossings):
+    """Noise current into each crossing net and the current that slews it, every net of the block held.
 
+    The crossings run one after another in a single ngspice process, which saves the start-up
+    and model parsing of a deck each. Returns each crossing's raw file and slewing current.
+    """
+    def held(moment):
+        return [float(np.interp(moment, data["time"], data[f"v({net})"])) for net in nets]
 
-def held_noise(bench, tag, text, nets, target, instances):
-    """Noise of one held net from its run's printed output: frequency, white and flicker parts, slewing current."""
-    index = nets.index(target)
-    current = bench.printed(text, {f"i(vh_{index})"})
-    if len(current) != 1:
-        raise BenchError(f"{tag} printed no slewing current")
-    vectors = noise.read_raw(bench.folder / f"{tag}.raw")
-    white, slow = white_and_flicker(vectors, instances)
-    return vectors["frequency"], white, slow, abs(current[0][1])
+    targets = sorted({nets.index(net) for net, _ in crossings})
+    lines = [body, *[f"vh_{index} {net} 0 dc {value:.6f}"
+                     for index, (net, value) in enumerate(zip(nets, held(crossings[0][1])))],
+             *[f"hout_{index} out_{index} 0 vh_{index} 1" for index in targets],
+             "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    control = []
+    for run, (net, moment) in enumerate(crossings):
+        index = nets.index(net)
+        control += [f"alter vh_{held_index} dc = {value:.6f}" for held_index, value in enumerate(held(moment))]
+        # every noise analysis adds two plots, the spectra and their integrals
+        control += [f"noise v(out_{index}) vnin {SWEEP} 1", f"setplot noise{2 * run + 1}",
+                    f"write {name}_{run}.raw", "op", f"print i(vh_{index})"]
+    text = bench.simulate(name, "\n".join(lines), control)
+    currents = [abs(value) for _, value in bench.printed(text, {f"i(vh_{index})" for index in targets})]
+    if len(currents) != len(crossings):
+        raise BenchError(f"{name} printed {len(currents)} slewing currents for {len(crossings)} crossings")
+    return {crossing: (bench.folder / f"{name}_{run}.raw", current)
+            for run, (crossing, current) in enumerate(zip(crossings, currents))}
 
 
 def edge_noise(bench, name, body, nets, data, windows, instances):
@@ -600,13 +611,16 @@ def edge_noise(bench, name, body, nets, data, windows, instances):
                  for moment, slope in crossing(data["time"], data[f"v({net})"], bench.vdd / 2, after, before)]
     if not switching:
         raise BenchError(f"no net of {name} switches in its window")
-    jobs = [held_noise_job(f"{name}_{index}", body, nets, data, moment, net)
-            for index, (net, moment, _) in enumerate(switching)]
-    printed = bench.simulate_many(jobs)
+    # a crossing inside two windows is simulated once and counted in both
+    runs = held_noise_runs(bench, name, body, nets, data,
+                           list(dict.fromkeys((net, moment) for net, moment, _ in switching)))
 
     total = None
-    for (net, _, slope), job in zip(switching, jobs):
-        frequency, white, slow, current = held_noise(bench, job[0], printed[job[0]], nets, net, instances)
+    for net, moment, slope in switching:
+        raw, current = runs[net, moment]
+        vectors = noise.read_raw(raw)
+        frequency = vectors["frequency"]
+        white, slow = white_and_flicker(vectors, instances)
         window = (bench.vdd / 2) / slope
         part = noise.edge_timing(frequency, float(np.interp(np.log10(1 / window), np.log10(frequency), white)),
                                  slow, window, current, FREF)
@@ -668,7 +682,7 @@ def divider_edges(bench, n):
     """prescaler and program_counter at N: the timing noise of the fb_clk edge."""
     f_out = n * FREF
     period = 1 / f_out
-    stop = 4 / FREF
+    stop = 3 / FREF
     cycles = int(stop / period) + 1
     points = ["0 0"]
     for cycle in range(cycles):
