@@ -48,11 +48,15 @@ KICKS_PER_NODE = 8
 KICK_SPACING = 6
 BIAS_POINTS = 8
 ISF_ORDER = 4
-INJECTION = 1e-9
 LOGIC_CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 CELLS = [cell for cell in loop.CELLS if cell != "iq_detector"]
 
 BenchError = loop.BenchError
+
+# .sens moves every kit model parameter in turn, and a zero length or width offset moved by its
+# absolute step of 1 um leaves the device without a channel, which BSIM4 reports and sens skips
+SENSITIVITY_MESSAGES = re.compile(r"^(GET ERROR: .*|Fatal error: BSIM4\w*: mosfet .*: Effective channel "
+                                  r"(length|width)[^:]*<= 0)$\n?", re.M)
 
 
 def ports_of(library):
@@ -107,12 +111,16 @@ class ModelBench(loop.Bench):
 
     def simulate_many(self, jobs):
         """Decks side by side, and their printed output by name."""
-        started = [(name, loop.DECKS.submit(self.folder, self.write(name, body, control, library)))
+        started = [(name, loop.DECKS.submit(self.folder, self.write(name, body, control, library)),
+                    any(line.startswith("sens ") for line in control))
                    for name, body, control, library in jobs]
         printed = {}
-        for name, run in started:
+        for name, run, sensitivity in started:
             returncode, output, errors = run.result()
             text = output + errors
+            if sensitivity:
+                text, dropped = SENSITIVITY_MESSAGES.subn("", text)
+                text += f"{dropped} messages of the .sens parameter moves left out\n"
             (self.folder / f"{name}.log").write_text(text)
             if returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
                 raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
@@ -436,27 +444,25 @@ def ring_point_job(tag, body, gains, injections, cells, top_nets):
     for index, node in enumerate(RING_NODES):
         chain.append(f"hphi{index} phi{index} {previous} vhold_{node} {gains[node]:.6e}")
         previous = f"phi{index}"
-    # with the ring nodes held the prescalers' dynamic nodes have no DC level, so every operating
-    # point falls back to gmin stepping, and three fixed steps with no Newton try first take a
-    # quarter of the iterations of the dynamic stepping
     body = "\n".join([body, *chain, "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
-                      *[f"iinj_top_{net} 0 {net} dc 0" for net in top_nets], ".option noopiter gminsteps=3"])
-    control = [f"noise v({previous}) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
-               f"print v({previous})"]
+                      *[f"iinj_top_{net} 0 {net} dc 0" for net in top_nets]])
     sources = [(f"i.{cells[cell]}.iinj_{net}", (cell, net)) for cell, nets in injections.items() for net in nets]
     sources += [(f"iinj_top_{net}", ("top", net)) for net in top_nets]
-    for source, _ in sources:
-        control += [f"alter {source} dc = {INJECTION:.3e}", "op", f"print v({previous})",
-                    f"alter {source} dc = 0"]
-    return (tag, body, control, "cells_probed.spice"), sources, previous
+    # one sensitivity run gives every transfer from a single operating point, because an operating
+    # point per source needs its own gmin stepping of about 0.5 s
+    control = [f"noise v({previous}) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", f"sens v({previous})"]
+    for first in range(0, len(sources), 8):
+        control.append("print " + " ".join(source for source, _ in sources[first:first + 8]))
+    return (tag, body, control, "cells_probed.spice"), sources
 
 
-def ring_point_result(bench, tag, text, sources, previous):
+def ring_point_result(bench, tag, text, sources):
     """Noise vectors and DC transfers of one point from its printed output."""
-    values = [value for _, value in bench.printed(text, {f"v({previous})"})]
-    if len(values) != len(sources) + 1:
-        raise BenchError(f"{tag} printed {len(values)} transfers for {len(sources) + 1} runs")
-    transfer = {key: (value - values[0]) / INJECTION for (_, key), value in zip(sources, values[1:])}
+    found = dict(bench.printed(text, {source.lower() for source, _ in sources}))
+    missing = [source for source, _ in sources if source.lower() not in found]
+    if missing:
+        raise BenchError(f"{tag} printed no DC transfer from {', '.join(missing[:3])}")
+    transfer = {key: found[source.lower()] for source, key in sources}
     return noise.read_raw(bench.folder / f"{tag}.raw"), transfer
 
 
@@ -484,11 +490,11 @@ def ring_noise(bench, band, vlock, f_lock):
                           - set(RING_NODES) - {"vdd", "0", "vctrl", "vstim"})
         prepared.append((gains, outer, *ring_point_job(f"ringnoise_{index}", body, gains, injections, cells,
                                                         top_nets)))
-    printed = bench.simulate_many([job for _, _, job, _, _ in prepared])
+    printed = bench.simulate_many([job for _, _, job, _ in prepared])
 
     points = []
-    for gains, outer, job, sources, previous in prepared:
-        vectors, transfer = ring_point_result(bench, job[0], printed[job[0]], sources, previous)
+    for gains, outer, job, sources in prepared:
+        vectors, transfer = ring_point_result(bench, job[0], printed[job[0]], sources)
 
         def through(cell, net):
             if net in outer[cell]:
