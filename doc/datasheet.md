@@ -215,11 +215,12 @@ The model bench measures the blocks at its corner with the loop bench's function
 | loop gain against the design point, worst over N (%) | +4.9 | +11.3 | −15.1 |
 | closed-loop bandwidth, worst over N (MHz) | 2.31 | 2.90 | 1.71 |
 | phase margin, least over N (degrees) | 55.4 | 56.3 | 48.3 |
-| CPU minutes | 18.9 | 18.7 | 18.0 |
+| CPU minutes, CI at b5daebd | 18.9 | 18.7 | 18.0 |
+| CPU minutes, signoff run at 9ea32cd with other benches beside it | 13.5 | 14.0 | 13.5 |
 
 ![phase noise by source at ff_cold](phase_noise.png)
 
-The ring sets the jitter at every corner, and the other sources add 1 to 3 ps each. Scaling the ring five times lowered its noise by 5.5 to 6 dB, and the jitter row still misses by a factor of 1.7 to 1.9. At tt about 43% of the ring's noise at 1 MHz is the replica's noise on vtail, and two further attempts on it (a filter on the ring's tail bias, 18.4 ps, and a larger replica OTA, 19.3 ps, both at tt by hand) were not kept (design note 'Replica noise on the ring's tail bias'), so the row stays missed after three recorded attempts. The bandwidth leaves its stretch window at ss_hot, and the phase margin its stretch bound at ff_cold. The lock time is the controller's own sequence and hardly depends on the loop. A copy of charge_pump whose reference diode is drawn at half width (tests/faults/pump_reference_half.patch, a planted test bug) doubles every pump current and must fail the loop-gain row, which is how CI checks that the model catches a pump slip. The plot is drawn by bench/plot_noise.py from the model bench's folder at ff_cold, the worst corner, of the same CI run.
+The ring sets the jitter at every corner, and the other sources add 1 to 3 ps each. Scaling the ring five times lowered its noise by 5.5 to 6 dB, and the jitter row still misses by a factor of 1.7 to 1.9. At tt about 43% of the ring's noise at 1 MHz is the replica's noise on vtail, and two further attempts on it (a filter on the ring's tail bias, 18.4 ps, and a larger replica OTA, 19.3 ps, both at tt by hand) were not kept (design note 'Replica noise on the ring's tail bias'), so the row stays missed after three recorded attempts. The bandwidth leaves its stretch window at ss_hot, and the phase margin its stretch bound at ff_cold. The lock time is the controller's own sequence and hardly depends on the loop. A copy of charge_pump whose reference diode is drawn at half width (tests/faults/pump_reference_half.patch, a planted test bug) doubles every pump current and must fail the loop-gain row, which is how CI checks that the model catches a pump slip. The plot is drawn by bench/plot_noise.py from the model bench's folder at ff_cold, the worst corner, of the same CI run. Since commit 9ea32cd each ring noise point takes its DC transfers from one sensitivity run in place of 86 operating points, and each block's held noise runs share one ngspice process. A signoff run at tt then took 13.5 CPU minutes against 17.6 at commit d9f1a4d on the same machine, and every figure at the three corners stayed as in the CI run at 63393f3 apart from jitter_ps at ss_hot (21.549 against 21.550 ps). The document 'Model bench' gives the cost by deck.
 
 ### Quadrature (bench/quad.py)
 

@@ -28,7 +28,7 @@ The controller RTL (rtl/qpll_ctrl.sv) runs under cocotb and Icarus around the sa
 
 The ring's phase noise follows the impulse sensitivity function (ISF) of Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998). One transient of the ring deck, in the band of N = 16 and with vctrl at its lock point, carries 32 charge kicks of 0.4 fC, eight on each of i_p, i_n, q_p and q_n, six cycles apart. The phase step each kick leaves gives the ISF at that phase. Each stage's ISF is a fourth-order Fourier fit over its two nodes, with the n node taken half a cycle away from the p node.
 
-Eight operating points along one clean cycle of the same run are then frozen. The four ring nodes are held at their voltages by sources, vctrl is driven without its series resistor, and the rest of the circuit (replica and bias_gen included) finds its own operating point. At each point one .noise run gives the noise of every device of ring_core, replica_bias and bias_gen on dphi/dt = Σ h_k i_k, where i_k is the current into held node k. A set of operating points with a 1 nA injection on every other net gives the sign of each device's DC transfer.
+Eight operating points along one clean cycle of the same run are then frozen. The four ring nodes are held at their voltages by sources, vctrl is driven without its series resistor, and the rest of the circuit (replica and bias_gen included) finds its own operating point. At each point one .noise run gives the noise of every device of ring_core, replica_bias and bias_gen on dphi/dt = Σ h_k i_k, where i_k is the current into held node k. A DC sensitivity analysis (.sens) at the same point gives the transfer of a current injected at every other net, and so the sign of each device's DC transfer.
 
 | part | source | how it adds over the cycle |
 |---|---|---|
@@ -48,7 +48,7 @@ Every other source is taken at its locked bias at N = 16 and shaped by its own t
 | loop filter | open-circuit voltage on vctrl with the pump idle | (2π Kvco / s) / (1 + G) |
 | PFD, dividers, reference buffer | timing of every net that switches between the block's input edge and its output edge | 2π f_out G / (1 + G) |
 
-The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and the pump with aligned inputs. For a switching net, every net of the cell is held at its voltage at the moment the net crosses vdd/2, and .noise gives the noise current into it. White charge noise over the slewing time gives each edge an independent error sampled at 50 MHz, and slow noise moves the edge by its current times the slewing time over the slewing current. `jitter_ps` integrates the sum of all sources from 10 kHz to 25 MHz.
+The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and the pump with aligned inputs. For a switching net, every net of the cell is held at its voltage at the moment the net crosses vdd/2, and .noise gives the noise current into it. The held runs of one block go one after another in a single ngspice process, one run for each crossing. White charge noise over the slewing time gives each edge an independent error sampled at 50 MHz, and slow noise moves the edge by its current times the slewing time over the slewing current. `jitter_ps` integrates the sum of all sources from 10 kHz to 25 MHz.
 
 ## Limits of the estimate
 
@@ -58,6 +58,7 @@ The reset duty is the overlap of up and dn in a transient of ref_buffer, pfd and
 - The output buffers (cml_to_cmos) add their own jitter after the loop, which is not counted.
 - The sign of each device's transfer is taken at DC and applied to its noise at every offset.
 - The pump is measured at the N = 16 code and lock point alone, and the divider delay at N = 16 alone.
+- With aligned inputs the PFD's two windows (ref_clk to up and fb_clk to dn) overlap, so a net that crosses inside both counts in both. At tt 9 of the PFD's 10 crossings do.
 
 ## Results
 
@@ -73,6 +74,9 @@ The figures below come from the model bench in `.ci/run` on a fresh clone at com
 | phase_margin_deg (least over N) | 55.4 | 56.3 | 48.3 | at least 50 (stretch) |
 | ring_noise_dbc | −84.7 | −83.9 | −85.1 | at most −100 (stretch) |
 | cpu_minutes | 18.9 | 18.7 | 18.0 | |
+| cpu_minutes, signoff run at commit 9ea32cd | 13.5 | 14.0 | 13.5 | |
+
+A signoff run of each corner at commit 9ea32cd, after the cuts in the cost section, printed the same figures apart from cpu_minutes and a jitter_ps of 21.549 against 21.550 ps at ss_hot, with other benches sharing the machine.
 
 With the first ring the same bench gave 36.2 / 41.0 / 34.2 ps and −79.2 / −77.7 / −80.5 dBc/Hz (commit 1110233).
 
@@ -86,9 +90,21 @@ The RTL's own choices in the cold starts can differ from the bench's set-up by o
 
 ## Cost
 
-A run takes 13 to 18 CPU minutes at tt and ss_hot. Every deck goes through the loop bench's pool of four ngspice processes, in which the decks of the main chain go ahead of the others. That chain is the band search of N = 16, the table of its band, the ISF transient and the eight ring noise points, which run in two rounds of four. The searches of the other N, the band ends, the filter, pump and divider runs and the edge and noise runs go beside it. The ISF transient (2.5 to 3.3 minutes) and the ring noise points (0.9 to 1.4 minutes) take most of a run's wall time, and neither can start before the lock point of N = 16 is known. The cold starts under cocotb take a few seconds.
+Every deck goes through the loop bench's pool of four ngspice processes, in which the decks of the main chain go ahead of the others. That chain is the band search of N = 16, the table of its band, the ISF transient and the eight ring noise points, which run in two rounds of four. The searches of the other N, the band ends, the filter, pump and divider runs and the edge and noise runs go beside it. Neither the ISF transient nor the ring noise points can start before the lock point of N = 16 is known. The cold starts under cocotb take a few seconds.
 
-The runs below were made on the schematics on an 8-core machine while other benches ran beside them, so their times move with the load, and the CPU minutes rise with it too. "signoff" is `signoff sim signoff/qpll.toml model --corner C` and "by hand" is `python3 bench/model.py --corner C`. Every tt run printed the same figures apart from cpu_minutes and wrote the same phase_noise.csv and the same decks, byte for byte apart from the paths they include, and both ss_hot runs printed the same figures.
+The CPU seconds of each group of decks in a signoff run at tt, before and after the cuts of commits 7895aae and 9ea32cd, are given below. They were read from each ngspice process once a second, so a deck shorter than a second is missed and the sums are low by a few seconds. The divider's edge run now ends after three reference periods in place of four, with a quarter fewer timepoints and the same timing noise.
+
+| decks | commit d9f1a4d | commit 9ea32cd | change |
+|---|---|---|---|
+| ring runs of the band searches, band ends and band table (loop bench functions) | 303 (20 of the 21 runs) | 288 | none |
+| ISF transient | 177 | 181 | none |
+| ring noise points (8) | 400 | 199 | one .sens run in place of 86 operating points each |
+| held noise runs of ref_buffer, pfd, prescaler and program_counter | 27 (35 decks) | 12 (4 decks) | one ngspice process a block, and a crossing inside two windows run once |
+| whole run (cpu_minutes × 60) | 1057 | 811 | |
+
+The ring noise points spent nearly all their time in gmin stepping, as the design note 'Ring noise transfers spent their time in gmin stepping' describes with the attempts that were not kept. The ISF transient and the ring runs of the loop bench are now more than half of a run's CPU time. A 10 ps step ceiling would halve the ISF transient but moved the ring's noise by 0.5 dB (design note 'A 10 ps step ceiling moved the model bench's noise figures'), so it keeps 5 ps. The ring runs come from the loop bench's shared functions, whose results the gain bench also relies on, and were left as they are.
+
+The runs below were made on the schematics on an 8-core machine while other benches ran beside them, so their times move with the load, and the CPU minutes rise with it too. "signoff" is `signoff sim signoff/qpll.toml model --corner C` and "by hand" is `python3 bench/model.py --corner C`. Every tt run up to commit a332da9 printed the same figures apart from cpu_minutes and wrote the same phase_noise.csv and the same decks, byte for byte apart from the paths they include, and both ss_hot runs of those commits printed the same figures. Commit 9ea32cd printed the same figures as the CI run at commit 63393f3 at every corner apart from cpu_minutes and jitter_ps at ss_hot, 21.549 against 21.550 ps.
 
 | corner | run | decks | wall (min) | CPU (min) |
 |---|---|---|---|---|
@@ -99,8 +115,12 @@ The runs below were made on the schematics on an 8-core machine while other benc
 | ss_hot | signoff, commit a332da9 | side by side, N = 16 first | 6.4 | 17.7 |
 | tt | by hand, commit 1539506 | one after another | 9.7 | 16.5 |
 | tt | by hand, commit a332da9 | side by side, N = 16 first | 6.3 | 15.0 |
+| tt | signoff, commit d9f1a4d | side by side, N = 16 first | 7.9 | 17.6 |
+| tt | signoff, commit 9ea32cd | side by side, .sens transfers, held runs in one process a block | 5.9 | 13.5 |
+| ss_hot | signoff, commit 9ea32cd | side by side, .sens transfers, held runs in one process a block | 5.6 | 14.0 |
+| ff_cold | signoff, commit 9ea32cd | side by side, .sens transfers, held runs in one process a block | 6.4 | 13.5 |
 
-The two hand runs were made one after the other under about the same load (load average near 5).
+The two hand runs were made one after the other under about the same load (load average near 5). The runs at d9f1a4d and 9ea32cd were made on 2026-12-24 with a load average between 2 and 14 from other benches, and the CI run at 63393f3 took 18.4, 20.7 and 20.0 CPU minutes and 15.3, 15.5 and 16.4 minutes wall at tt, ss_hot and ff_cold with the whole sign-off beside it.
 
 ## Printed figures
 
