@@ -48,11 +48,15 @@ KICKS_PER_NODE = 8
 KICK_SPACING = 6
 BIAS_POINTS = 8
 ISF_ORDER = 4
-INJECTION = 1e-9
 LOGIC_CORNERS = ROOT / "tests" / "cases" / "logic_corners.json"
 CELLS = [cell for cell in loop.CELLS if cell != "iq_detector"]
 
 BenchError = loop.BenchError
+
+# .sens moves every kit model parameter in turn, and a zero length or width offset moved by its
+# absolute step of 1 um leaves the device without a channel, which BSIM4 reports and sens skips
+SENSITIVITY_MESSAGES = re.compile(r"^(GET ERROR: .*|Fatal error: BSIM4\w*: mosfet .*: Effective channel "
+                                  r"(length|width)[^:]*<= 0)$\n?", re.M)
 
 
 def ports_of(library):
@@ -107,12 +111,16 @@ class ModelBench(loop.Bench):
 
     def simulate_many(self, jobs):
         """Decks side by side, and their printed output by name."""
-        started = [(name, loop.DECKS.submit(self.folder, self.write(name, body, control, library)))
+        started = [(name, loop.DECKS.submit(self.folder, self.write(name, body, control, library)),
+                    any(line.startswith("sens ") for line in control))
                    for name, body, control, library in jobs]
         printed = {}
-        for name, run in started:
+        for name, run, sensitivity in started:
             returncode, output, errors = run.result()
             text = output + errors
+            if sensitivity:
+                text, dropped = SENSITIVITY_MESSAGES.subn("", text)
+                text += f"{dropped} messages of the .sens parameter moves left out\n"
             (self.folder / f"{name}.log").write_text(text)
             if returncode != 0 or re.search(r"^\s*(Error|doAnalyses:|Fatal)", text, re.M | re.I):
                 raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
@@ -438,22 +446,23 @@ def ring_point_job(tag, body, gains, injections, cells, top_nets):
         previous = f"phi{index}"
     body = "\n".join([body, *chain, "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
                       *[f"iinj_top_{net} 0 {net} dc 0" for net in top_nets]])
-    control = [f"noise v({previous}) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
-               f"print v({previous})"]
     sources = [(f"i.{cells[cell]}.iinj_{net}", (cell, net)) for cell, nets in injections.items() for net in nets]
     sources += [(f"iinj_top_{net}", ("top", net)) for net in top_nets]
-    for source, _ in sources:
-        control += [f"alter {source} dc = {INJECTION:.3e}", "op", f"print v({previous})",
-                    f"alter {source} dc = 0"]
-    return (tag, body, control, "cells_probed.spice"), sources, previous
+    # one sensitivity run gives every transfer from a single operating point, because an operating
+    # point per source needs its own gmin stepping of about 0.5 s
+    control = [f"noise v({previous}) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", f"sens v({previous})"]
+    for first in range(0, len(sources), 8):
+        control.append("print " + " ".join(source for source, _ in sources[first:first + 8]))
+    return (tag, body, control, "cells_probed.spice"), sources
 
 
-def ring_point_result(bench, tag, text, sources, previous):
+def ring_point_result(bench, tag, text, sources):
     """Noise vectors and DC transfers of one point from its printed output."""
-    values = [value for _, value in bench.printed(text, {f"v({previous})"})]
-    if len(values) != len(sources) + 1:
-        raise BenchError(f"{tag} printed {len(values)} transfers for {len(sources) + 1} runs")
-    transfer = {key: (value - values[0]) / INJECTION for (_, key), value in zip(sources, values[1:])}
+    found = dict(bench.printed(text, {source.lower() for source, _ in sources}))
+    missing = [source for source, _ in sources if source.lower() not in found]
+    if missing:
+        raise BenchError(f"{tag} printed no DC transfer from {', '.join(missing[:3])}")
+    transfer = {key: found[source.lower()] for source, key in sources}
     return noise.read_raw(bench.folder / f"{tag}.raw"), transfer
 
 
@@ -481,11 +490,11 @@ def ring_noise(bench, band, vlock, f_lock):
                           - set(RING_NODES) - {"vdd", "0", "vctrl", "vstim"})
         prepared.append((gains, outer, *ring_point_job(f"ringnoise_{index}", body, gains, injections, cells,
                                                         top_nets)))
-    printed = bench.simulate_many([job for _, _, job, _, _ in prepared])
+    printed = bench.simulate_many([job for _, _, job, _ in prepared])
 
     points = []
-    for gains, outer, job, sources, previous in prepared:
-        vectors, transfer = ring_point_result(bench, job[0], printed[job[0]], sources, previous)
+    for gains, outer, job, sources in prepared:
+        vectors, transfer = ring_point_result(bench, job[0], printed[job[0]], sources)
 
         def through(cell, net):
             if net in outer[cell]:
@@ -573,25 +582,33 @@ def crossing(time, value, level, after, before):
     return found
 
 
-def held_noise_job(tag, body, nets, data, moment, target):
-    """The deck for the noise current into one held net and the current that slews it, every net of the block held."""
-    sources = [f"vh_{index} {net} 0 dc {np.interp(moment, data['time'], data[f'v({net})']):.6f}"
-               for index, net in enumerate(nets)]
-    index = nets.index(target)
-    deck = "\n".join([body, *sources, f"hout out 0 vh_{index} 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"])
-    return tag, deck, [f"noise v(out) vnin {SWEEP} 1", "setplot noise1", f"write {tag}.raw", "op",
-                       f"print i(vh_{index})"], "cells.spice"
+def held_noise_runs(bench, name, body, nets, data, crossings):
+    """Noise current into each crossing net and the current that slews it, every net of the block held.
 
+    The crossings run one after another in a single ngspice process, which saves the start-up
+    and model parsing of a deck each. Returns each crossing's raw file and slewing current.
+    """
+    def held(moment):
+        return [float(np.interp(moment, data["time"], data[f"v({net})"])) for net in nets]
 
-def held_noise(bench, tag, text, nets, target, instances):
-    """Noise of one held net from its run's printed output: frequency, white and flicker parts, slewing current."""
-    index = nets.index(target)
-    current = bench.printed(text, {f"i(vh_{index})"})
-    if len(current) != 1:
-        raise BenchError(f"{tag} printed no slewing current")
-    vectors = noise.read_raw(bench.folder / f"{tag}.raw")
-    white, slow = white_and_flicker(vectors, instances)
-    return vectors["frequency"], white, slow, abs(current[0][1])
+    targets = sorted({nets.index(net) for net, _ in crossings})
+    lines = [body, *[f"vh_{index} {net} 0 dc {value:.6f}"
+                     for index, (net, value) in enumerate(zip(nets, held(crossings[0][1])))],
+             *[f"hout_{index} out_{index} 0 vh_{index} 1" for index in targets],
+             "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    control = []
+    for run, (net, moment) in enumerate(crossings):
+        index = nets.index(net)
+        control += [f"alter vh_{held_index} dc = {value:.6f}" for held_index, value in enumerate(held(moment))]
+        # every noise analysis adds two plots, the spectra and their integrals
+        control += [f"noise v(out_{index}) vnin {SWEEP} 1", f"setplot noise{2 * run + 1}",
+                    f"write {name}_{run}.raw", "op", f"print i(vh_{index})"]
+    text = bench.simulate(name, "\n".join(lines), control)
+    currents = [abs(value) for _, value in bench.printed(text, {f"i(vh_{index})" for index in targets})]
+    if len(currents) != len(crossings):
+        raise BenchError(f"{name} printed {len(currents)} slewing currents for {len(crossings)} crossings")
+    return {crossing: (bench.folder / f"{name}_{run}.raw", current)
+            for run, (crossing, current) in enumerate(zip(crossings, currents))}
 
 
 def edge_noise(bench, name, body, nets, data, windows, instances):
@@ -600,13 +617,16 @@ def edge_noise(bench, name, body, nets, data, windows, instances):
                  for moment, slope in crossing(data["time"], data[f"v({net})"], bench.vdd / 2, after, before)]
     if not switching:
         raise BenchError(f"no net of {name} switches in its window")
-    jobs = [held_noise_job(f"{name}_{index}", body, nets, data, moment, net)
-            for index, (net, moment, _) in enumerate(switching)]
-    printed = bench.simulate_many(jobs)
+    # a crossing inside two windows is simulated once and counted in both
+    runs = held_noise_runs(bench, name, body, nets, data,
+                           list(dict.fromkeys((net, moment) for net, moment, _ in switching)))
 
     total = None
-    for (net, _, slope), job in zip(switching, jobs):
-        frequency, white, slow, current = held_noise(bench, job[0], printed[job[0]], nets, net, instances)
+    for net, moment, slope in switching:
+        raw, current = runs[net, moment]
+        vectors = noise.read_raw(raw)
+        frequency = vectors["frequency"]
+        white, slow = white_and_flicker(vectors, instances)
         window = (bench.vdd / 2) / slope
         part = noise.edge_timing(frequency, float(np.interp(np.log10(1 / window), np.log10(frequency), white)),
                                  slow, window, current, FREF)
@@ -668,7 +688,7 @@ def divider_edges(bench, n):
     """prescaler and program_counter at N: the timing noise of the fb_clk edge."""
     f_out = n * FREF
     period = 1 / f_out
-    stop = 4 / FREF
+    stop = 3 / FREF
     cycles = int(stop / period) + 1
     points = ["0 0"]
     for cycle in range(cycles):
