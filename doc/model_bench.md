@@ -116,6 +116,8 @@ The runs below were made on the schematics on an 8-core machine while other benc
 | tt | by hand, commit 1539506 | one after another | 9.7 | 16.5 |
 | tt | by hand, commit a332da9 | side by side, N = 16 first | 6.3 | 15.0 |
 | tt | signoff, commit d9f1a4d | side by side, N = 16 first | 7.9 | 17.6 |
+| ss_hot | signoff, commit d9f1a4d | side by side, N = 16 first | 6.3 | 18.2 |
+| ff_cold | signoff, commit d9f1a4d | side by side, N = 16 first | 7.0 | 16.9 |
 | tt | signoff, commit 9ea32cd | side by side, .sens transfers, held runs in one process a block | 5.9 | 13.5 |
 | ss_hot | signoff, commit 9ea32cd | side by side, .sens transfers, held runs in one process a block | 5.6 | 14.0 |
 | ff_cold | signoff, commit 9ea32cd | side by side, .sens transfers, held runs in one process a block | 6.4 | 13.5 |
