@@ -38,14 +38,11 @@ TRIM_EDGE = 50e-12
 SKEW_MOVES = [4.0, 2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
 SKEW_WAITS = [[5, 3, 3, 2, 2, 2, 2], [4, 3, 3, 2, 2, 2, 2]]
 PIN_WAIT = 2
-# nothing follows the last search, so its skew is held only long enough to be measured
-LAST_HOLD = 6e-9
 JUMP_EDGE = 10
 FLOP_DELAY = 1e-9
 REF_FIRST = 10e-9
 READ_DELAY = 2e-9
-# at 15 ps and above some searches end elsewhere than at 10 ps
-DETECTOR_STEP = 12.5e-12
+DETECTOR_STEP = 10e-12
 
 
 class ShuntedBench(loop.Bench):
@@ -177,9 +174,8 @@ def detector_control(vdd):
     """Successive approximation on the skew in each chop state, decided by iq_late itself.
 
     The transient stops 2 ns after a reference edge, reads iq_late and moves the skew, so every
-    decision sees the averager settled for its wait. The last skew of a search is held for
-    PIN_WAIT cycles, or LAST_HOLD after the last search, over which the skew at the detector's
-    pins is measured.
+    decision sees the averager settled for its wait. The last skew is held for PIN_WAIT cycles,
+    over which the skew at the detector's pins is measured.
     """
     lines = ["let s = 0"]
     cycle = 0
@@ -214,11 +210,8 @@ def detector_control(vdd):
                 "alter vskew dc = $&s",
             ]
         start = REF_FIRST + cycle / FREF + READ_DELAY
-        if chop < len(SKEW_WAITS) - 1:
-            cycle += PIN_WAIT
-            end = stop_at(cycle)
-        else:
-            end = start + LAST_HOLD
+        cycle += PIN_WAIT
+        end = stop_at(cycle)
         holds.append((start, end))
         lines.append(f"echo \"threshold chop{chop} = $&s\"")
     lines += ["delete all", "resume"]
@@ -226,8 +219,8 @@ def detector_control(vdd):
 
 
 def detector_stop():
-    cycles = sum(sum(waits) for waits in SKEW_WAITS) + PIN_WAIT * (len(SKEW_WAITS) - 1)
-    return REF_FIRST + cycles / FREF + READ_DELAY + LAST_HOLD + 1e-9
+    cycles = sum(sum(waits) + PIN_WAIT for waits in SKEW_WAITS)
+    return REF_FIRST + cycles / FREF + READ_DELAY + 1e-9
 
 
 def detector_thresholds(bench, frequency, swing):

@@ -238,34 +238,18 @@ The ring sets the jitter at every corner, and the other sources add 1 to 3 ps ea
 
 ### Quadrature (bench/quad.py)
 
-ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. That deck steps at no more than 12.5 ps, and the last search's skew is held for 6 ns, over which it is measured at the detector's pins. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code, from 91 to 96 ns after the ring starts (design note 'Error after trim was not settled'). trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. The decks carry 1 TΩ shunts on every node.
+ring_core with replica_bias and bias_gen, both buffers with their prescaler loads, and iq_detector, with the top level's wire estimates and vctrl held at vmid on the band from the controller's search. One transient steps the trim code through 0, ±1, ±15, ±16, ±31, ±32, ±62 and ±63, holding each for 5 ns after a 40 ns start, and gives the I/Q error against code as the mean of the rising-edge and falling-edge errors. The detector's threshold in each chop state comes from iq_detector alone, driven through two cml_to_cmos cells by sines with the ring's measured swing, with a search on the skew decided by iq_late. The controller's search (one per chop state, 16 cycles' wait, 8 votes, the two codes averaged) then runs in the model on the measured table and thresholds, and error_deg is measured on transistors at the chosen code, from 91 to 96 ns after the ring starts (design note 'Error after trim was not settled'). trim_step_deg is the largest change between adjacent codes among those stepped, scaled to 800 MHz. The decks carry 1 TΩ shunts on every node.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, ring frequency (MHz) | 4, 816.6 | 9, 802.2 | 2, 786.0 |
 | untrimmed error (degrees) | +0.017 | −0.219 | −0.081 |
-| detector threshold, chop low / high, 10 ps deck (degrees) | −0.178 / +0.203 | −0.415 / +0.217 | −0.019 / +0.114 |
-| the same, 12.5 ps deck (commit 7fa8750, table below) | −0.182 / +0.196 | −0.423 / +0.207 | −0.054 / +0.068 |
+| detector threshold, chop low / high (degrees) | −0.178 / +0.203 | −0.415 / +0.217 | −0.019 / +0.114 |
 | codes found, chop low / high / applied | 0 / −2 / −1 | 0 / −2 / −1 | 0 / −2 / −1 |
 | error after trim (degrees) | +0.207 | +0.297 | +0.108 |
 | largest trim step at 800 MHz (degrees) | 0.294 | 0.470 | 0.191 |
 | trim full scale (degrees) | 23.4 | 34.0 | 13.6 |
 | CPU minutes | 6.5 | 6.0 | 6.6 |
-
-The detector deck stepped at a fixed 10 ps until commit 7fa8750, which raised its ceiling to 12.5 ps and shortened the last hold from two reference cycles to 6 ns, to cut the bench's cost. The table below sets the figures that moved beside those of the CI run at 63393f3, for the three corners and the first five mismatch samples at tt. The new figures are from `signoff sim signoff/qpll.toml quad --corner tt --samples 5 -j 2` and `signoff sim signoff/qpll.toml quad --corner ss_hot,ff_cold --samples 0 -j 2` at commit 7fa8750 on 2026-12-24, on the schematic. Every search ended at the skew it ended at with 10 ps, so the codes found and the errors after trim are unchanged, and every other figure of these runs equals that of the CI run. Only the thresholds measured at the pins moved, by at most 0.046°, less than the search's last step of 0.0625° (design note 'Detector deck thresholds move with its step ceiling').
-
-| run | search end, chop low / high (degrees at the source) | threshold at the pins, chop low / high, 10 ps (degrees) | the same, 12.5 ps | mean of the two, 10 ps / 12.5 ps (degrees) | bank margin, 10 ps / 12.5 ps (degrees) | code applied, error after trim, 10 ps / 12.5 ps (degrees) | CPU minutes, 10 ps / 12.5 ps |
-|---|---|---|---|---|---|---|---|
-| tt | −0.1875 / +0.1875 | −0.178 / +0.203 | −0.182 / +0.196 | +0.012 / +0.007 | 11.487 / 11.495 | −1, +0.2066 / +0.2066 | 5.9 / 7.0 |
-| ss_hot | −0.4375 / +0.1875 | −0.415 / +0.217 | −0.423 / +0.207 | −0.099 / −0.108 | 16.670 / 16.663 | −1, +0.2967 / +0.2967 | 5.6 / 5.3 |
-| ff_cold | −0.0625 / +0.0625 | −0.019 / +0.114 | −0.054 / +0.068 | +0.047 / +0.007 | 6.662 / 6.708 | −1, +0.1081 / +0.1081 | 6.3 / 5.6 |
-| tt, seed 1 | −1.5625 / +3.0625 | −1.995 / +2.625 | −2.000 / +2.613 | +0.315 / +0.306 | 7.748 / 7.760 | −8, +0.2663 / +0.2663 | 6.1 / 6.1 |
-| tt, seed 2 | +1.9375 / −0.9375 | +1.538 / −1.333 | +1.539 / −1.319 | +0.102 / +0.110 | 9.648 / 9.662 | 1, +0.1014 / +0.1014 | 6.1 / 5.9 |
-| tt, seed 3 | +0.9375 / −0.9375 | +1.094 / −0.787 | +1.097 / −0.790 | +0.154 / +0.154 | 10.140 / 10.137 | −3, +0.1910 / +0.1910 | 6.1 / 8.1 |
-| tt, seed 4 | −3.0625 / +2.6875 | −2.488 / +3.261 | −2.483 / +3.258 | +0.386 / +0.388 | 6.498 / 6.501 | −12, +0.4522 / +0.4522 | 6.0 / 8.0 |
-| tt, seed 5 | +1.9375 / −1.4375 | +1.515 / −1.853 | +1.520 / −1.838 | −0.169 / −0.159 | 8.512 / 8.526 | 6, −0.2795 / −0.2795 | 6.2 / 7.1 |
-
-The search takes about 64 500 time points against 83 856, 23% fewer, which is the whole of the saving. The CPU minutes of the new runs were taken with other simulations filling the 8-core machine (load average near 14), so they do not show that saving, and they vary by a third between runs of the same decks. Starting the run after trim from a point saved in the table run, or running its first 90 ns at a coarser step, gave other errors after trim or no saving, and was not kept (design note 'Run after trim gave another error when started from a saved point').
 
 iq_detector's chop also sends clk_q down the I chain and clk_i down the Q chain (review finding FL-5, design note 'Chop swaps the I and Q chains'), so a delay difference between the chains changes sign with the chop and the two searches cancel it. The gates of the chop crossover are now four times minimum width, which draws 373 µW in the detector's characterisation deck at tt, against 297 µW, within the 0.8 mW that the plan gives bias_gen, ref_buffer and iq_detector together (184 µW and 18 µW for the other two). With kit mismatch, ten samples at tt end from −0.28° to +0.55° after trim, and all meet the ±2° limit. Their untrimmed errors span −2.28° to +0.95°, and the least bank margin is 6.5°. The mean of the detector's two chop thresholds spans −0.17° to +0.47°, against −0.35° to +0.71° with minimum gates (CI at commit bd7f25f) and the 0.3° in the budget, so the item stays in the pending list. Under one seed the band search, the code-stepping run and the detector deck each draw their own mismatch, because the decks place different drivers ahead of the ring (design note 'One seed gave a different ring in each deck'), and that stands in the pending list too.
 

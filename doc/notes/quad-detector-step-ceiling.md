@@ -27,6 +27,8 @@ Steps placed at the edges were tried next, on a copy of the same sample 1 deck. 
 
 The detector's edges are not confined to a few instants. The four clock edges of each 1.25 ns period, the chain and XOR edges behind them and the slow rise of the 200 fF loads cover most of the period. Even with the breakpoints and a 40 ps ceiling the deck took some 15 ps a step, and the 50 ps and 100 ps ceilings above cost about as much CPU as 20 ps, so the truncation error alone holds the search near 50 000 points. No placement of steps can then save much more than a third against 10 ps, and the settings above that come near that count already moved the thresholds. The KLU solver (`.option klu`) and `bypass=1` were also tried on the first 100 ns of the deck: device evaluation took 13.4 s of 18.2 s with KLU, the solver changed the rest by about a second, and bypass changed nothing.
 
-## 12.5 ps kept
+## 12.5 ps tried in CI, not kept
 
-The bench now steps the detector deck at 12.5 ps, and holds the last search's skew for 6 ns, long enough to measure it at the pins, instead of two reference cycles. That takes the search from 83 856 to about 64 500 time points. In `signoff sim` runs on the schematic at commit 7fa8750 (`--corner tt --samples 5 -j 2` and `--corner ss_hot,ff_cold --samples 0 -j 2`), every search ended where the 10 ps deck of the CI run at 63393f3 ended, at the three corners and for the first five samples. The thresholds at the pins, which are measured and not searched, moved by 0.001° to 0.046° (the largest at ff_cold in the chop-high state), within the 0.0625° of the search's last step, and every code found and error after trim stayed as it was. A copy of sample 2's CI deck at 12.5 ps with the old hold (67 470 points) ended at the same skews.
+The bench then stepped the detector deck at 12.5 ps, and held the last search's skew for 6 ns, long enough to measure it at the pins, instead of two reference cycles. That takes the search from 83 856 to about 64 500 time points. In `signoff sim` runs on the schematic at commit 7fa8750 (`--corner tt --samples 5 -j 2` and `--corner ss_hot,ff_cold --samples 0 -j 2`), every search ended where the 10 ps deck of the CI run at 63393f3 ended, at the three corners and for the first five samples, and the thresholds at the pins moved by 0.001° to 0.046°.
+
+The `.ci/run` at commit 22f28ac then ran all ten samples at 12.5 ps. Samples 6 and 8, which had not been run by hand, ended elsewhere: sample 6's chop-high search at −1.8125° in place of −1.6875°, and sample 8's chop-low search at −3.5625° in place of −3.3125°, two and four times the last step. Their codes moved from −7 to −6 and from −11 to −10, and their errors after trim from +0.261° to +0.078° and from +0.033° to −0.168°. The ring table and the swing fed to the detector deck were those of the earlier run, so the step alone moved them. The bench was put back to the 10 ps step and the two-cycle hold, and the quad figures are again those of the run at 63393f3. Five samples were too few to show that a step holds every threshold.
