@@ -14,20 +14,20 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Known failures
 
-- Jitter misses its limit at every corner: the model bench estimates 20.6 to 22.5 ps against 12 ps, almost all of it from the ring's own phase noise (−84 to −85 dBc/Hz at 1 MHz). Three recorded attempts, the five-times ring core, a filter on the ring's tail bias and a larger replica OTA, reached 18.4 ps at best, and the two bias-noise changes were not kept. Halving the ring's own noise needs about twice its charge, beyond its share of the power budget in the plan, so the row stays missed with its best figure.
+- Jitter misses its limit at every corner: the model bench estimates 20.8 to 22.2 ps against 12 ps, almost all of it from the ring's own phase noise (−84 to −85 dBc/Hz at 1 MHz). Three recorded attempts, the five-times ring core, a filter on the ring's tail bias and a larger replica OTA, reached 18.4 ps at best, and the two bias-noise changes were not kept. Halving the ring's own noise needs about twice its charge, beyond its share of the power budget in the plan, so the row stays missed with its best figure.
 - Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 47.25 to 50.41% over 20 samples, against 47.5 to 52.5%. After three recorded attempts, every sizing of the buffer moves ss_hot 1.2 to 1.4 times as far as tt, so sizing cannot centre both corners, and the row stays missed with its best figure.
 - The quadrature detector's offset after chopping reaches 0.47° under mismatch against the 0.3° in its budget, although every sample meets the ±2° row after trim.
 - Under one seed, the decks of a quad bench sample each draw their own mismatch, so a band is searched on one ring and measured on another.
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 48 minutes and 331 CPU minutes on 8 cores, over the 30 minutes and 150 CPU minutes aimed at; the loop bench at ff_cold alone runs 27 minutes.
+- CI takes 41 minutes and 282 CPU minutes on 8 cores, over the 30 minutes and 150 CPU minutes aimed at; the loop bench at ff_cold alone runs 19 minutes.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit b5daebd on 2026-12-23, and `.ci/run` at commit 63393f3 on 2026-12-24 gave the same figures; the datasheet, 'qpll datasheet', gives the block figures behind them.
+Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit 7d68357 on 2026-12-24; where a figure differs from the run at commit b5daebd, whose figures the run at 63393f3 repeated, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the two runs side by side. The datasheet, 'qpll datasheet', gives the block figures behind them.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -41,20 +41,20 @@ Figures come from schematics with estimated wire loads, since no block is drawn 
 | duty_corners | 47.5 to 52.5% | 49.1 | 50.8 | 48.6 | buffer bench, schematic | met |
 | duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 50.15 to 52.17 | | buffer bench, schematic | met |
 | lock_tt, lock | locked | locked | locked | locked | loop bench, settling run and both short runs, schematic | met |
-| phase_error | within ±100 ps | +22.2 | −13.9 | −27.3 | loop bench, settling run, schematic | met |
-| power | ≤ 20 mW at tt | 8.12 | 7.30 | 9.05 | loop bench, short runs, schematic | met |
-| model_agreement | ≤ 20% | 8.3 | 5.4 | 7.0 | loop bench, model against the settling run and the short runs | met |
-| spur | ≤ −33 dBc | −66.7 | −70.4 | −62.5 | pump bench, schematic with the measured ring gain | met |
+| phase_error | within ±100 ps | +22.2 | −13.9 | −27.9 (−27.3) | loop bench, settling run, schematic | met |
+| power | ≤ 20 mW at tt | 8.12 | 7.29 (7.30) | 9.05 | loop bench, short runs, schematic | met |
+| model_agreement | ≤ 20% | 8.1 (8.3) | 5.1 (5.4) | 7.2 (7.0) | loop bench, model against the settling run and the short runs | met |
+| spur | ≤ −33 dBc | −66.7 | −70.4 | −57.8 (−62.5) | pump bench, schematic with the measured ring gain | met |
 | pump_offset_045, _085, _125 (own rows) | within ±100 ps | −7 / −9 / −41 | −40 / −36 / −31 | −62 / −76 / −60 | pump bench, schematic | met |
-| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.9 | +11.3 | −15.1 | gain bench, measured pump and ring | met |
-| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 20.6 | 21.6 | 22.5 | model bench, estimate | missed after three attempts |
+| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.9 | +11.4 (+11.3) | −14.7 (−15.1) | gain bench, measured pump and ring | met |
+| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 20.8 (20.6) | 21.6 | 22.2 (22.5) | model bench, estimate | missed after three attempts |
 | lock_time | ≤ 25 µs | 19.1 | 19.1 | 19.1 | model bench, RTL around the model | met |
 | logic_bench | 0 failures | 0 | | | logic bench, RTL around the model | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus | met |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow not built | pending |
-| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.31 | 2.90 | 1.71 | model bench, worst over N | printed only |
+| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.31 | 2.91 (2.90) | 1.71 | model bench, worst over N | printed only |
 | phase_margin (stretch) | ≥ 50° | 55.4 | 56.3 | 48.3 | model bench, least over N | printed only |
-| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −84.7 | −83.9 | −85.1 | model bench, estimate | printed only |
+| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −84.6 (−84.7) | −83.9 | −85.2 (−85.1) | model bench, estimate | printed only |
 
 The three planted faults were caught in that run: the pump follower's swapped inputs fail pump_offset_125, the half-width pump reference fails loop_gain, and the drift sum cleared every window fails logic_bench.
 
@@ -66,10 +66,10 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 
 | command | what it does | time |
 |---|---|---|
-| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 47.8 minutes wall and 331 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 63393f3), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
+| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 11.5 minutes wall and 12.2 CPU minutes inside `.ci/run` at commit 7d68357 |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 41.1 minutes wall and 282 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 7d68357), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
 
-Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
+Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 
 ## Layout of the repository
 

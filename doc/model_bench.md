@@ -102,7 +102,7 @@ The CPU seconds of each group of decks in a signoff run at tt, before and after 
 | held noise runs of ref_buffer, pfd, prescaler and program_counter | 27 (35 decks) | 12 (4 decks) | one ngspice process a block, and a crossing inside two windows run once |
 | whole run (cpu_minutes × 60) | 1057 | 811 | |
 
-The ring noise points spent nearly all their time in gmin stepping, as the design note 'Ring noise transfers spent their time in gmin stepping' describes with the attempts that were not kept. The ISF transient and the ring runs of the loop bench are now more than half of a run's CPU time. A 10 ps step ceiling would halve the ISF transient but moved the ring's noise by 0.5 dB (design note 'A 10 ps step ceiling moved the model bench's noise figures'), so it keeps 5 ps. The ring runs come from the loop bench's shared functions, whose results the gain bench also relies on, and were left as they are.
+The ring noise points spent nearly all their time in gmin stepping, as the design note 'Ring noise transfers spent their time in gmin stepping' describes with the attempts that were not kept. The ISF transient and the ring runs of the loop bench are now more than half of a run's CPU time. A 10 ps step ceiling would halve the ISF transient but moved the ring's noise by 0.5 dB (design note 'A 10 ps step ceiling moved the model bench's noise figures'), so it keeps 5 ps. The ring runs come from the loop bench's shared functions, which since commit 5a5300c run 25 ns in place of 35 ns and read the frequency over 15 to 25 ns, for every bench that uses them. The runs by deck above predate that change.
 
 The runs below were made on the schematics on an 8-core machine while other benches ran beside them, so their times move with the load, and the CPU minutes rise with it too. "signoff" is `signoff sim signoff/qpll.toml model --corner C` and "by hand" is `python3 bench/model.py --corner C`. Every tt run up to commit a332da9 printed the same figures apart from cpu_minutes and wrote the same phase_noise.csv and the same decks, byte for byte apart from the paths they include, and both ss_hot runs of those commits printed the same figures. Commit 9ea32cd printed the same figures as the CI run at commit 63393f3 at every corner apart from cpu_minutes and jitter_ps at ss_hot, 21.549 against 21.550 ps.
 
