@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
-from loop import replica_seed  # noqa: E402
+from loop import WALK_START, replica_seed  # noqa: E402
 
 PDK_ROOT = os.environ["PDK_ROOT"]
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -126,30 +126,26 @@ def circuit(band, vdd, start):
     ])
 
 
-def search_control(vdd):
-    """Band search as the controller runs it, then the balanced operating point of the band found.
+def search_control(vdd, start):
+    """Band search to the controller's code, then the balanced operating point of the band found.
 
-    Successive approximation keeps each trial bit whose ring runs at or below the
-    target, and the nearer of the result and the band above it is taken.
+    The controller's successive approximation keeps the highest band whose ring runs at or
+    below the target (band 0 if none does), and then the nearer of that band and the one
+    above. The deck reaches the same two bands by a walk from the start band, one band at a
+    time, while the frequency rises with the band code, and fails on a band that breaks
+    that rise. From the right start it runs two bands in place of five or six.
     """
     probes = " ".join(f"v({node})" for node in RING_PHASES + BUFFER_GATES)
     return f"""
 let half = {vdd / 2}
 let found = vector(32)*0
-let code = 0
-let count = 0
-foreach weight 16 8 4 2 1 0 1
-  let trial = code + $weight
-  let run = 1
-  if trial > 31
-    let run = 0
-  else
-    let freq = found[$&trial]
-    if freq > 0
-      let run = 0
-    end
-  end
-  if run
+let code = {start}
+let trial = code
+let way = 0
+let done = 0
+while done = 0
+  let freq = found[$&trial]
+  if freq = 0
     foreach bit 0 1 2 3 4
       let level = (1 - (floor(trial/2^$bit) - 2*floor(trial/2^($bit + 1))))*2*half
       alter vset_band{{$bit}} dc = $&level
@@ -179,14 +175,54 @@ foreach weight 16 8 4 2 1 0 1
       echo "search failed"
       quit 1
     end
-  end
-  if count < 5
-    let freq = found[$&trial]
-    if freq <= {TARGET}
-      let code = trial
+    if trial > 0
+      let below = found[$&trial - 1]
+      if below >= freq
+        echo "search not rising at band $&trial"
+        quit 1
+      end
+    end
+    if trial < 31
+      let above = found[$&trial + 1]
+      if above > 0
+        if freq >= above
+          echo "search not rising at band $&trial"
+          quit 1
+        end
+      end
     end
   end
-  let count = count + 1
+  if way = 0
+    if freq <= {TARGET}
+      let way = 1
+    else
+      let way = -1
+    end
+  end
+  if way = 1
+    if freq <= {TARGET}
+      let code = trial
+      if code < 31
+        let trial = code + 1
+      else
+        let done = 1
+      end
+    else
+      let done = 1
+    end
+  else
+    if freq > {TARGET}
+      let code = trial
+      if code > 0
+        let trial = code - 1
+      else
+        let done = 1
+      end
+    else
+      let code = trial
+      let done = 1
+    end
+  end
 end
 if code < 31
   let above = code + 1
@@ -260,10 +296,10 @@ class Bench:
             raise BenchError(f"ngspice reported an error on {name}; see {log}")
         return result.stdout
 
-    def search(self):
+    def search(self, start):
         """Band nearest the target at vmid, its frequency and its balanced node voltages."""
         kick = {"i_p": 1.1, "i_n": 0.9}
-        output = self.run("search", 16, search_control(self.vdd), kick)
+        output = self.run("search", start, search_control(self.vdd, start), kick)
         return search_result(output)
 
     def duty_run(self, band, start):
@@ -286,6 +322,9 @@ def search_result(output):
     """Band, its frequency and the operating point from the search deck's printout."""
     if re.search(r"^search failed", output, re.M):
         raise BenchError("the ring did not run in a band trial of the search")
+    falling = re.search(r"^search not rising at band (\d+)", output, re.M)
+    if falling:
+        raise BenchError(f"band {falling.group(1)} breaks the rise of frequency with band code at vmid")
     trials = {int(band): float(freq)
               for band, freq in re.findall(r"^search band (\d+) = (\S+)\s*$", output, re.M)}
     chosen = re.search(r"^band = (\d+)\s*$", output, re.M)
@@ -379,7 +418,8 @@ def main():
         environment = None
 
     bench = Bench(header, cell_library(netlist), folder, vdd, environment)
-    band, trials, balance = bench.search()
+    corner = args.corner or os.environ["SIGNOFF_CORNER"]
+    band, trials, balance = bench.search(WALK_START[corner])
     data = bench.duty_run(band, start_conditions(balance))
 
     time = data["time"]

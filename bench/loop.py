@@ -11,6 +11,7 @@ import atexit
 import concurrent.futures
 import contextlib
 import functools
+import hashlib
 import itertools
 import os
 import queue
@@ -19,6 +20,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -106,7 +108,8 @@ class Decks:
         self.workers = []
         self.stopped = False
 
-    def submit(self, folder, deck):
+    def submit(self, folder, deck, shared=None):
+        """Queue a deck; shared is (SharedRuns, key, wave name) for a deck that another bench may run too."""
         with self.lock:
             if self.stopped:
                 raise BenchError(f"{deck} was not run, because the bench is stopping")
@@ -117,23 +120,34 @@ class Decks:
                 atexit.register(self.stop)
         run = concurrent.futures.Future()
         later = threading.current_thread() is not threading.main_thread()
-        self.queue.put((later, next(self.order), folder, deck, run))
+        self.queue.put((later, next(self.order), folder, deck, shared, run))
         return run
 
     def work(self):
         while True:
-            *_, folder, deck, run = self.queue.get()
-            with self.lock:
-                if self.stopped:
-                    run.set_exception(BenchError(f"{deck} was not run, because the bench is stopping"))
-                    continue
-                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
-                                           stderr=subprocess.PIPE, text=True)
-                self.running.add(process)
-            output, errors = process.communicate()
-            with self.lock:
-                self.running.discard(process)
-            run.set_result((process.returncode, output, errors))
+            *_, folder, deck, shared, run = self.queue.get()
+            try:
+                if shared is None:
+                    result = self.simulate(folder, deck)
+                else:
+                    runs, key, wave = shared
+                    result = runs.run(key, Path(folder), wave, lambda: self.simulate(folder, deck))
+            except BaseException as error:  # noqa: BLE001 - handed to the waiting thread
+                run.set_exception(error)
+            else:
+                run.set_result(result)
+
+    def simulate(self, folder, deck):
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{deck} was not run, because the bench is stopping")
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True)
+            self.running.add(process)
+        output, errors = process.communicate()
+        with self.lock:
+            self.running.discard(process)
+        return process.returncode, output, errors
 
     def stop(self):
         """End the running decks and refuse the rest, after a failure."""
@@ -144,6 +158,105 @@ class Decks:
 
 
 DECKS = Decks(PARALLEL)
+
+
+class SharedRuns:
+    """Runs of one deck shared by the benches of one sign-off run.
+
+    Several benches run the same ring, pump and bias decks at a corner: the gain bench's
+    band searches, band tables and pump run are the model bench's, and the loop and pump
+    benches run some of them again. A deck is known by a hash of all that ngspice reads
+    for it: its text, the corner header's text and every subcircuit that it reaches, and
+    only a deck whose control block runs analyses and writes its one waveform is shared. The
+    first bench to start such a deck runs it and keeps its waveform and log under the
+    sign-off run's folder; a bench that asks for it later takes those, and one that asks
+    while it runs waits for it. Only a run that ngspice ended without error is kept. A
+    hand run, or a run with mismatch, shares nothing.
+    """
+
+    POLL = 2.0
+    # a deck whose control block holds anything else may write or print more than its waveform
+    COMMANDS = {"set", "tran", "op", "alter", "wrdata", "rusage"}
+
+    def __init__(self, root):
+        self.root = Path(root)
+        self.root.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def for_run(cls, header):
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder or "MC_MM_SWITCH=0" not in Path(header).read_text():
+            return None
+        return cls(Path(folder).resolve().parent.parent / "shared_runs")
+
+    @staticmethod
+    def key(header, library, deck_text, wave):
+        """Hash of the deck with its header and the subcircuits that it reaches; None if it writes other files."""
+        lines = deck_text.splitlines()[1:]
+        text = "\n".join(line for line in lines if not line.startswith(".include "))
+        control = re.search(r"^\.control\s*$(.*?)^\.endc", text, re.S | re.M)
+        words = [line.split()[0] for line in control.group(1).splitlines() if line.strip()] if control else []
+        if not set(words) <= SharedRuns.COMMANDS or words.count("wrdata") != 1:
+            return None
+        text = text.replace(wave, "WAVE")
+        cells = subckts(library)
+        reached, pending = set(), set(re.findall(r"[\w.]+", text.lower())) & set(cells)
+        while pending:
+            name = pending.pop()
+            reached.add(name)
+            pending |= (set(re.findall(r"[\w.]+", cells[name].lower())) & set(cells)) - reached
+        parts = [Path(header).read_text(), STDCELLS, *(cells[name] for name in sorted(reached)),
+                 *(line for line in lines if line.startswith(".include ") and "cells.spice" not in line
+                   and "header" not in line), text]
+        return hashlib.sha256("\n\x00".join(parts).encode()).hexdigest()
+
+    def run(self, key, folder, wave, simulate):
+        """(return code, output, errors) of the deck, with its waveform written into folder as wave."""
+        kept = self.root / key
+        claim = self.root / f"{key}.claim"
+        while True:
+            if (kept / "done").exists():
+                shutil.copyfile(kept / "wave.dat", folder / wave)
+                source = (kept / "done").read_text().strip()
+                return 0, f"* output of the same deck, run for {source}\n" + (kept / "output.log").read_text(), ""
+            try:
+                handle = os.open(claim, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+            except FileExistsError:
+                if not self.alive(claim):
+                    claim.unlink(missing_ok=True)
+                    continue
+                time.sleep(self.POLL)
+                continue
+            with os.fdopen(handle, "w") as file:
+                file.write(str(os.getpid()))
+            try:
+                returncode, output, errors = simulate()
+                if returncode == 0 and (folder / wave).exists() and not reported_error(output + errors):
+                    staging = self.root / f"{key}.{os.getpid()}"
+                    staging.mkdir(exist_ok=True)
+                    shutil.copyfile(folder / wave, staging / "wave.dat")
+                    (staging / "output.log").write_text(output + errors)
+                    (staging / "done").write_text(str(folder) + "\n")
+                    os.replace(staging, kept)
+                return returncode, output, errors
+            finally:
+                claim.unlink(missing_ok=True)
+
+    @staticmethod
+    def alive(claim):
+        try:
+            pid = int(claim.read_text() or "0")
+        except (FileNotFoundError, ValueError):
+            return True
+        if pid <= 0:
+            return True
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            return False
+        except PermissionError:
+            return True
+        return True
 
 
 @contextlib.contextmanager
@@ -239,6 +352,7 @@ class Bench:
         self.library = library
         self.vdd = vdd
         self.logs = {}
+        self.shared = SharedRuns.for_run(header)
 
     def deck(self, name, body, analysis, outputs, extra=""):
         wave = self.folder / f"{name}.dat"
@@ -272,7 +386,11 @@ class Bench:
         started = []
         for name, body, analysis, outputs, *extra in jobs:
             deck, wave = self.deck(name, body, analysis, outputs, *extra)
-            started.append((name, DECKS.submit(self.folder, deck.name), wave))
+            shared = None
+            if self.shared is not None:
+                key = SharedRuns.key(self.header, self.library, deck.read_text(), wave.name)
+                shared = None if key is None else (self.shared, key, wave.name)
+            started.append((name, DECKS.submit(self.folder, deck.name, shared), wave))
         results = {}
         for name, run, wave in started:
             returncode, output, errors = run.result()
@@ -483,6 +601,53 @@ def band_search(bench, vmid, target=TARGET, found=None):
     """The band code at vmid for one target and its frequency there."""
     found = {} if found is None else found
     code = band_searches(bench, vmid, [target], found)[target]
+    return code, found[code]
+
+
+# the band that each corner's search reached in the CI run at commit 7d68357; only the first
+# band of a walk, so a ring that has moved since costs runs, never another code
+WALK_START = {"tt": 4, "ss_hot": 9, "ff_cold": 2}
+
+
+def run_corner(corner):
+    """The corner of a run: the hand run's, or the one signoff set."""
+    name = corner or os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise BenchError("no corner given and no SIGNOFF_CORNER set")
+    return name
+
+
+def band_walk(bench, vmid, target, start):
+    """The code of band_search, walked one band at a time from a start band.
+
+    The successive approximation keeps the highest band whose ring runs at or below the
+    target (band 0 if none does) and then the nearer of that band and the one above. While
+    the frequency rises with the band code, as the ring bench shows at every corner, a walk
+    from any start reaches the same two bands; from the right start it runs two bands in
+    place of five or six. A band that runs slower than the one below it fails the walk.
+    Returns the code and its frequency at vmid.
+    """
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            found[band] = ring_frequency(bench, band, vmid, f"b{band}")
+            measured = sorted(found)
+            if any(found[high] <= found[low] for low, high in zip(measured, measured[1:]) if high == low + 1):
+                raise BenchError(f"band {band} breaks the rise of frequency with band code at vmid: "
+                                 + ", ".join(f"{b}: {found[b] / 1e6:.1f}" for b in measured) + " MHz")
+        return found[band]
+
+    code = min(max(start, 0), 31)
+    if frequency(code) <= target:
+        while code < 31 and frequency(code + 1) <= target:
+            code += 1
+    else:
+        while code > 0 and frequency(code - 1) > target:
+            code -= 1
+        code = max(code - 1, 0)
+    if code < 31 and abs(frequency(code + 1) - target) < abs(frequency(code) - target):
+        code += 1
     return code, found[code]
 
 

@@ -17,7 +17,8 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import quad_measure as qm  # noqa: E402
 from buffer import header_with_seed  # noqa: E402
-from loop import BenchError, band_bits, band_search, bias_levels, code_drivers, replica_seed, top_instances  # noqa: E402
+from loop import (WALK_START, BenchError, band_bits, band_walk, bias_levels, code_drivers, replica_seed,  # noqa: E402
+                  run_corner, top_instances)
 
 CELLS = ["bias_gen", "replica_bias", "ring_core", "cml_to_cmos", "prescaler", "iq_detector"]
 FREF = loop.FREF
@@ -284,7 +285,7 @@ def main():
     cells = loop.cell_library(netlist, [])
     bench = ShuntedBench(header, loop.library_text(cells, CELLS) + "\n" + loop.top_level(), folder, vdd)
     vmid = bias_levels(bench)[0]
-    band, f_mid = band_search(bench, vmid, target)
+    band, f_mid = band_walk(bench, vmid, target, WALK_START[run_corner(args.corner)])
 
     errors, period, data = code_errors(bench, "table", band, vmid, TABLE_CODES, CODE_HOLD)
     swing = ring_swing(data, RING_START)
