@@ -171,7 +171,8 @@ class SharedRuns:
     first bench to start such a deck runs it and keeps its waveform and log under the
     sign-off run's folder; a bench that asks for it later takes those, and one that asks
     while it runs waits for it. Only a run that ngspice ended without error is kept. A
-    hand run, or a run with mismatch, shares nothing.
+    planted fault's run takes the decks that its patch did not change, since a changed
+    subcircuit changes the hash. A hand run, or a run with mismatch, shares nothing.
     """
 
     POLL = 2.0
@@ -184,10 +185,19 @@ class SharedRuns:
 
     @classmethod
     def for_run(cls, header):
+        """The shared runs of the sign-off run that this bench runs in, or None.
+
+        A bench runs in RUN/spec/BENCH/CORNER[_sample_K], and a planted fault's run in
+        TOP/faults/NAME/run/spec/..., so the faults take the decks that their patch leaves
+        as they were from the run that holds them.
+        """
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder or "MC_MM_SWITCH=0" not in Path(header).read_text():
             return None
-        return cls(Path(folder).resolve().parent.parent / "shared_runs")
+        top = Path(folder).resolve().parents[2]
+        if top.parent.parent.name == "faults":
+            top = top.parents[2]
+        return cls(top / "shared_runs")
 
     @staticmethod
     def key(header, library, deck_text, wave):

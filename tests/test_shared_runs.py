@@ -67,7 +67,14 @@ def test_mismatch_runs_share_nothing(tmp_path, monkeypatch):
     assert loop.SharedRuns.for_run(sample) is None
     nominal = tmp_path / "nominal.spice"
     nominal.write_text(".param MC_MM_SWITCH=0\n")
-    assert loop.SharedRuns.for_run(nominal).root == (tmp_path / "spec" / "shared_runs").resolve()
+    assert loop.SharedRuns.for_run(nominal).root == (tmp_path / "shared_runs").resolve()
+
+
+def test_a_fault_run_shares_the_runs_of_the_whole_sign_off_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "faults" / "pump_reference_half" / "run" / "spec" / "gain" / "tt"))
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text(".param MC_MM_SWITCH=0\n")
+    assert loop.SharedRuns.for_run(nominal).root == (tmp_path / "shared_runs").resolve()
 
 
 def test_second_bench_takes_the_first_run_and_a_failed_run_is_not_kept(tmp_path):
