@@ -10,6 +10,7 @@ import argparse
 import atexit
 import concurrent.futures
 import contextlib
+import fcntl
 import functools
 import hashlib
 import itertools
@@ -138,15 +139,16 @@ class Decks:
                 run.set_result(result)
 
     def simulate(self, folder, deck):
-        with self.lock:
-            if self.stopped:
-                raise BenchError(f"{deck} was not run, because the bench is stopping")
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
-                                       stderr=subprocess.PIPE, text=True)
-            self.running.add(process)
-        output, errors = process.communicate()
-        with self.lock:
-            self.running.discard(process)
+        with CORES.held():
+            with self.lock:
+                if self.stopped:
+                    raise BenchError(f"{deck} was not run, because the bench is stopping")
+                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                           stderr=subprocess.PIPE, text=True)
+                self.running.add(process)
+            output, errors = process.communicate()
+            with self.lock:
+                self.running.discard(process)
         return process.returncode, output, errors
 
     def stop(self):
@@ -157,6 +159,69 @@ class Decks:
                 process.terminate()
 
 
+def signoff_top():
+    """The folder of the sign-off run that this bench runs in, or None for a hand run.
+
+    A bench runs in RUN/spec/BENCH/CORNER[_sample_K], and a planted fault's run in
+    TOP/faults/NAME/run/spec/..., so a fault's run belongs to the run that holds it.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    top = Path(folder).resolve().parents[2]
+    if top.parent.parent.name == "faults":
+        top = top.parents[2]
+    return top
+
+
+class CoreSlots:
+    """At most one ngspice a core at once over all the benches of one sign-off run.
+
+    signoff runs eight benches at once and several of them run decks side by side, so
+    without a bound twice as many ngspice processes as cores shared the machine, and the
+    same deck took up to 1.6 times its CPU time alone. A run takes one of the lock files
+    core_slots/K, K below the core count, for as long as its ngspice runs; the kernel
+    frees the lock of a process that ends. The loop bench, whose run at ff_cold ends the
+    sign-off, asks for a free slot ten times as often as the others. A hand run has no bound.
+    """
+
+    def __init__(self, root, count, poll):
+        self.root = root
+        self.count = count
+        self.poll = poll
+
+    @classmethod
+    def for_run(cls):
+        top = signoff_top()
+        poll = 0.05 if Path(sys.argv[0]).name == "loop.py" else 0.5
+        if top is None:
+            return cls(None, 0, poll)
+        (top / "core_slots").mkdir(parents=True, exist_ok=True)
+        return cls(top / "core_slots", len(os.sched_getaffinity(0)), poll)
+
+    @contextlib.contextmanager
+    def held(self):
+        if self.root is None:
+            yield
+            return
+        while True:
+            for slot in range(self.count):
+                handle = open(self.root / str(slot), "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    yield
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(self.poll)
+
+
+CORES = CoreSlots.for_run()
 DECKS = Decks(PARALLEL)
 
 
@@ -185,18 +250,10 @@ class SharedRuns:
 
     @classmethod
     def for_run(cls, header):
-        """The shared runs of the sign-off run that this bench runs in, or None.
-
-        A bench runs in RUN/spec/BENCH/CORNER[_sample_K], and a planted fault's run in
-        TOP/faults/NAME/run/spec/..., so the faults take the decks that their patch leaves
-        as they were from the run that holds them.
-        """
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder or "MC_MM_SWITCH=0" not in Path(header).read_text():
+        """The shared runs of the sign-off run that this bench runs in, or None."""
+        top = signoff_top()
+        if top is None or "MC_MM_SWITCH=0" not in Path(header).read_text():
             return None
-        top = Path(folder).resolve().parents[2]
-        if top.parent.parent.name == "faults":
-            top = top.parents[2]
         return cls(top / "shared_runs")
 
     @staticmethod

@@ -138,3 +138,34 @@ def test_a_claim_left_by_a_dead_process_is_taken_over(tmp_path):
     assert runs.run("k", folder, "w.dat", simulate)[0] == 0
     assert not (runs.root / "k.claim").exists() and (runs.root / "k" / "done").exists()
     assert os.path.exists(folder / "w.dat")
+
+
+def test_core_slots_hold_at_most_their_count_at_once(tmp_path):
+    slots = loop.CoreSlots(tmp_path, 2, 0.01)
+    inside, most, lock = [0], [0], threading.Lock()
+    release = threading.Event()
+
+    def hold():
+        with slots.held():
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            release.wait()
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=hold) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    while inside[0] < 2:
+        pass
+    release.set()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+
+
+def test_a_hand_run_has_no_core_bound(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with loop.CoreSlots.for_run().held():
+        pass
