@@ -179,10 +179,11 @@ class CoreSlots:
 
     signoff runs eight benches at once and several of them run decks side by side, so
     without a bound twice as many ngspice processes as cores shared the machine, and the
-    same deck took up to 1.6 times its CPU time alone. A run takes one of the lock files
-    core_slots/K, K below the core count, for as long as its ngspice runs; the kernel
-    frees the lock of a process that ends. The loop bench, whose run at ff_cold ends the
-    sign-off, asks for a free slot ten times as often as the others. A hand run has no bound.
+    loop bench at ff_cold took 1.6 times the CPU time of the same decks in a run with
+    less load. A run takes one of the lock files core_slots/K, K below the core count,
+    for as long as its ngspice runs; the kernel frees the lock of a process that ends.
+    The loop bench, whose run at ff_cold ends the sign-off, asks for a free slot ten
+    times as often as the others. A hand run has no bound.
     """
 
     def __init__(self, root, count, poll):
