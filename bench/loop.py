@@ -1189,7 +1189,7 @@ def main():
     bench = Bench(header, library_text(cells, CELLS) + "\n" + top_level(), folder, vdd)
     levels = bias_levels(bench)
     vmid, vlo, vhi = levels
-    band, f_mid = band_search(bench, vmid)
+    band, f_mid = band_walk(bench, vmid, TARGET, WALK_START[run_corner(args.corner)])
     table = ring_table(bench, band, levels, f_mid)
     vlock = float(np.interp(TARGET, table[1], table[0]))
     f_low, f_high = np.interp([vlo, vhi], *table)

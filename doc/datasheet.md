@@ -104,7 +104,7 @@ The bench printed failures = 0 and reset_unknowns = 0. A copy of the RTL with th
 
 ## Loop
 
-The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because a whole-transistor settle costs 17 to 32 CPU minutes a corner. It first measures the blocks at its corner: vmid, vlo and vhi of bias_gen; the controller's band search on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V, each the mean over 15 to 25 ns of a 25 ns run (15 to 35 ns of a 35 ns run until commit d9f1a4d, which read the ring about 0.03% slower); the pump code from the controller's gain rule on the frequencies at vlo and vhi; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
+The loop bench (bench/loop.py) is judged at every corner in two kinds of run, because a whole-transistor settle costs 17 to 32 CPU minutes a corner. It first measures the blocks at its corner: vmid, vlo and vhi of bias_gen; the band that the controller's band search reaches on the ring with its replica, both buffers, their prescaler loads and the top level's wire estimates at vmid, found since commit 6952e36 by a walk from the corner's usual band as in the quad and buffer benches; the chosen band's frequency at seven vctrl points from 0.45 to 1.25 V, each the mean over 15 to 25 ns of a 25 ns run (15 to 35 ns of a 35 ns run until commit d9f1a4d, which read the ring about 0.03% slower); the pump code from the controller's gain rule on the frequencies at vlo and vhi; the filter's R, C1 and C2 from its impedance; the pump's gain each way, its zero-charge offset and the PFD reset pulse at feedback skews of 0 and ±300 ps, with the reference through ref_buffer; and the divider's delay on transistors.
 
 The settling run has transistor bias_gen, ref_buffer, pfd, charge_pump and loop_filter around a behavioural ring and divider fitted to those measurements (a count of feedback cycles whose rate is the measured f(vctrl), which drives two kit inverters). It starts with vctrl and the C1 node at the value where the measured curve gives 800 MHz, the reference is delayed by 1 ns after four cycles, and it runs until the lock rule holds: 100 cycles after the step, then 200 and 400, and it fails past that. The two short runs are qpll_analog whole on transistors, started with vctrl and the C1 node at the same lock point as the settling run. The settling run ended within 0.1 mV of that point at every corner in a sign-off run at commit 23722c9, where the short runs still started from its end, so the short runs now run beside it, and the filter and pump runs beside both. The first reference edge comes 10 ns after the start, because the ring runs within 1% of its lock frequency from its first cycle. A first run finds the divider's first edge after cp_en, the reference edge after it is placed on that edge, and the next five reference edges are moved by +300 ps in one run and by −300 ps in the other, so the two runs step ten reference cycles in all. Each must show N = 16 ring cycles between feedback edges, and a vctrl step across each PFD event whose sign is that of the measured phase error wherever that error exceeds 100 ps (three such cycles at least). Each run stepped ten cycles and waited a reference period before its first edge until commit d9f1a4d. At ff_cold the −300 ps run drifts towards zero error within five cycles, so it judges three cycles, the least the rule allows, as the first five cycles of the ten-cycle run did. locked is 1 only when the settling run and both short runs pass.
 
@@ -331,7 +331,7 @@ The table gives every bench's CPU minutes in `.ci/run` on a fresh clone at commi
 | quad | one a corner, 10 samples at tt | 81.5 in all, 5.7 to 7.4 a run | 78.3 in all, 5.4 to 6.6 a run | 78.8 in all, 5.6 to 6.5 a run | 7.7 | 28 |
 | buffer | one a corner, 20 samples at tt and 20 at ss_hot | 33.5 in all, 0.6 to 1.2 a run | 42.5 in all, 0.7 to 2.1 a run | 44.8 in all | 1.6 | 8 |
 | loop | one a corner | 11.4, 10.2, 23.6 | 12.2, 11.0, 20.0 | 16.7, 14.5, 32.9 | 12.7 (ff_cold) | 48 |
-| pump | one a corner | 1.2, 1.2, 1.3 | 3.1, 3.1, 3.2 | 2.9, 2.9, 3.2 | 8.0 | 16 |
+| pump | one a corner | 1.2, 1.2, 1.3 | 3.1, 3.1, 3.2 | 2.9, 2.9, 3.2 | 8.0 | 22 |
 | model | one a corner | 8.2, 8.3, 8.9 | 14.1, 14.2, 13.1 | 18.4, 20.7, 20.0 | 10.7 | 32 |
 | gain | one a corner | 1.5, 2.5, 0.2 | 5.0, 5.5, 4.1 | 6.1, 7.2, 5.3 | 5.3 | 14 |
 | logic | once | 1.1 | 1.1 | 1.0 | 1.2 | 8 |
@@ -341,12 +341,12 @@ The table gives every bench's CPU minutes in `.ci/run` on a fresh clone at commi
 
 The run at f24d817 took 30.4 minutes wall and 234 CPU minutes (user and system time of `.ci/run` and everything it started), against 41.1 and 282 at 7d68357 and 47.8 and 331 at 63393f3. It ended SIGNOFF OPEN with the same rows met and the same rows pending, and every row figure equal to that of the run at 7d68357. Its spec group took 28.9 minutes and its faults 1.2. That is still over the 30 minutes and 150 CPU minutes that CI aims at, and the loop bench at ff_cold, at 12.7 minutes, is still over the 12 minutes that one run may take. doc/figure_changes.md, generated by bench/figure_changes.py (`make figures`), sets every row figure of this run beside the run at 63393f3. 17 of the 75 moved by more than their last printed digit, all through the shorter ring runs and short runs of commit 5a5300c, and the tables of this datasheet give the moved figures with their earlier values.
 
-Each bench's `minutes` is at least twice its longest run in this run and in `.ci/run` at commit b0a01fb, which held the shared runs and band walk below but not the bound on ngspice processes, so that a machine at half the speed still passes. That run printed the same row figures in 40.3 minutes wall and 262 CPU minutes, and its loop bench at ff_cold took 23.2 minutes wall and 32.3 CPU minutes, against 20.0 at 7d68357 for the same decks.
+A second `.ci/run` on a fresh clone at commit 6952e36, which changed only documents and two benches' `minutes` after f24d817, printed the same row figures in 36.0 minutes wall and 270 CPU minutes. Its loop bench at ff_cold took 17.1 minutes wall and 30.4 CPU minutes, against 12.7 and 23.6, and its quad bench 89.8 CPU minutes against 81.5. So the cost of one commit moves by some 15% from run to run on this machine, and the 12 minutes of one run are not met at either. Each bench's `minutes` is at least twice its longest run in both runs and in `.ci/run` at commit b0a01fb, which held the shared runs and band walk below but not the bound on ngspice processes, so that a machine at half the speed still passes. The pump bench's longest run, 10.4 minutes wall for 1.2 CPU minutes at 6952e36, is mostly waiting for cores and for ring runs that other benches hold. The run at b0a01fb printed the same row figures in 40.3 minutes wall and 262 CPU minutes, and its loop bench at ff_cold took 23.2 minutes wall and 32.3 CPU minutes, against 20.0 at 7d68357 for the same decks.
 
 These cuts were made since 7d68357 (design note 'Benches ran the same decks again, and twice as many ngspice processes as cores'). None changes a deck that a figure comes from:
 
 - The benches of one sign-off run share the runs of identical nominal decks, known by a hash of the deck, the corner header and every subcircuit it reaches. The gain bench takes the model bench's band searches, band tables and pump run, or the model bench takes the gain bench's, and the loop and pump benches share theirs too. A planted fault's run takes the decks that its patch leaves unchanged, so the loop-gain fault runs only its pump and bias decks.
-- The quad and buffer benches walk one band at a time from the band that the corner's search reached, which gives the successive approximation's code while the frequency rises with the band code. That is two or three ring runs in place of five or six, for each of the 56 runs of the two benches.
+- The quad and buffer benches walk one band at a time from the band that the corner's search reached, which gives the successive approximation's code while the frequency rises with the band code. That is two or three ring runs in place of five or six, for each of the 56 runs of the two benches. After 6952e36 the loop bench walks too, which takes three serial ring runs, about 40 seconds at ff_cold in the run at f24d817, off the path that ends the sign-off; its decks are those of the successive approximation's bands, so the model and gain benches run the ones that the loop bench no longer runs. `signoff sim` of the loop bench at ff_cold with the walk, alone on the machine, chose band 2 from two ring runs and printed every figure of the loop bench in the CI run at 6952e36, in 10.6 minutes wall and 21.0 CPU minutes; its cost in CI is not measured yet.
 - No more ngspice processes run at once than the machine has cores, over all the benches of a sign-off run. Before, the load stood at 16 to 18 on 8 cores for much of the run at b0a01fb, and there the loop bench at ff_cold took 1.6 times the CPU time of the same decks at 7d68357. Under the bound, the loop bench asks for a free core ten times as often as the others, because its ff_cold run ends the sign-off.
 
 These cuts were made between 63393f3 and 7d68357:
@@ -357,6 +357,6 @@ These cuts were made between 63393f3 and 7d68357:
 - The model bench takes each ring noise point's DC transfers from one sensitivity run in place of 86 operating points, runs each block's held noise runs in one ngspice process, and ends its divider edge run after three reference periods (design note 'Ring noise transfers spent their time in gmin stepping').
 - The buffer bench's band trials end once their three edges have passed (design note 'Band search of the buffer bench').
 
-The CPU minutes of a run move with the load on the machine and from run to run: a second `.ci/run` at d37db32, which changed only documents after 7d68357, took 300 CPU minutes against 282. Under the bound the quad bench, which shares nothing, took 81.5 CPU minutes against 78.3, and the ring bench 29.4 against 27.1. The quad bench's runs now cost most, and half of each is its detector deck on a fixed 10 ps step. A 12.5 ps step held the searches of the corners and of five samples by hand, but in `.ci/run` at 22f28ac two other samples ended their searches elsewhere, so it was not kept (design note 'Detector deck thresholds move with its step ceiling'). Other cuts tried and not kept are a larger step in the loop bench's settling run (design note 'Settling run's static phase error moves with its step ceiling'), a shorter duty run and a duty run started from the band trial's state in the buffer bench, a saved start for the quad bench's run after trim (design note 'Run after trim gave another error when started from a saved point'), and a 10 ps step in the model bench's ISF run (design note 'A 10 ps step ceiling moved the model bench's noise figures').
+The CPU minutes of a run move with the load on the machine and from run to run: a second `.ci/run` at d37db32, which changed only documents after 7d68357, took 300 CPU minutes against 282, and the run at 6952e36 took 270 against 234 at f24d817. Under the bound the quad bench, which shares nothing, took 81.5 CPU minutes against 78.3, and the ring bench 29.4 against 27.1. The quad bench's runs now cost most, and half of each is its detector deck on a fixed 10 ps step. A 12.5 ps step held the searches of the corners and of five samples by hand, but in `.ci/run` at 22f28ac two other samples ended their searches elsewhere, so it was not kept (design note 'Detector deck thresholds move with its step ceiling'). Other cuts tried and not kept are a larger step in the loop bench's settling run (design note 'Settling run's static phase error moves with its step ceiling'), a shorter duty run and a duty run started from the band trial's state in the buffer bench, a saved start for the quad bench's run after trim (design note 'Run after trim gave another error when started from a saved point'), and a 10 ps step in the model bench's ISF run (design note 'A 10 ps step ceiling moved the model bench's noise figures').
 
 signoff starts the benches in the order of the rows they hold, so the loop bench starts about 16 minutes into the spec group, behind the ring, quad and buffer runs, and its ff_cold run (12.7 minutes wall, most of it the aligning run and the two short runs) ends last. The whole-transistor settle stays outside CI as `make settle`.

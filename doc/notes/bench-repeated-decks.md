@@ -14,4 +14,4 @@ The fix has two parts:
 
 The fix: every ngspice run of a sign-off run now holds one of as many lock files as the machine has cores, for as long as it runs (`CoreSlots` in bench/loop.py). The kernel frees the lock of a process that ends. The loop bench asks for a free core ten times as often as the others, because its ff_cold run ends the sign-off.
 
-`.ci/run` at commit f24d817, which added the bound, printed every row figure of the run at 7d68357 again. It took 30.4 minutes wall and 234 CPU minutes, and the load, read three times during the run, stood near 8. Its loop bench at ff_cold took 23.6 CPU minutes and 12.7 minutes wall. The quad bench, which shares no decks, took 81.5 CPU minutes against 78.3 at 7d68357, so the bound did not lower the cost of a deck that ran in both. What it saved came from the load: the loop bench's runs got their cores when they asked, and the wall time fell from 40.3 to 30.4 minutes.
+`.ci/run` at commit f24d817, which added the bound, printed every row figure of the run at 7d68357 again. It took 30.4 minutes wall and 234 CPU minutes, and the load, read three times during the run, stood near 8. Its loop bench at ff_cold took 23.6 CPU minutes and 12.7 minutes wall. The quad bench, which shares no decks, took 81.5 CPU minutes against 78.3 at 7d68357, so the bound did not lower the cost of a deck that ran in both. What it saved came from the load: the loop bench's runs got their cores when they asked, and the wall time fell from 40.3 to 30.4 minutes. A second run of the same benches, at commit 6952e36, took 36.0 minutes wall and 270 CPU minutes, with the loop bench at ff_cold at 17.1 minutes wall and the quad bench at 89.8 CPU minutes. So the machine itself moves a run's cost by some 15%, and the share of the fall that the bound made is not known to better than that.
