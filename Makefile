@@ -4,6 +4,13 @@ CORNERS := tt ss_hot ff_cold
 CORNER ?= tt
 
 PYTHON ?= python3
+
+# ngspice runs of one bench at once, and signoff's jobs, whose product stays within the cores
+CORES := $(shell nproc)
+BENCH_WIDTH ?= 1
+export BENCH_WIDTH
+JOBS := $(shell w=$(BENCH_WIDTH); c=$(CORES); j=$$((c / w)); echo $$((j > 0 ? j : 1)))
+
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -84,7 +91,7 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlists test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

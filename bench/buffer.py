@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
-from loop import CORES, WALK_START, replica_seed  # noqa: E402
+from loop import WALK_START, replica_seed  # noqa: E402
 
 PDK_ROOT = os.environ["PDK_ROOT"]
 STDCELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -286,9 +286,8 @@ class Bench:
             ".endc",
             ".end",
         ]) + "\n")
-        with CORES.held():
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                                    env=self.environment)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+                                env=self.environment)
         log = self.folder / f"{name}.log"
         log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:

@@ -10,9 +10,7 @@ import argparse
 import atexit
 import concurrent.futures
 import contextlib
-import fcntl
 import functools
-import hashlib
 import itertools
 import os
 import queue
@@ -21,7 +19,6 @@ import shutil
 import subprocess
 import sys
 import threading
-import time
 from pathlib import Path
 
 import numpy as np
@@ -75,8 +72,11 @@ WINDOW = (0.45, 1.25)
 RING_BIAS = "vtail vsteer vhead vmid"
 FILTER_NODE = "xqpll.xlf.mid"
 
-# ngspice processes of one bench at once, each on one thread
-PARALLEL = 4
+# ngspice processes of one bench at once, each on one thread; the Makefile sets it and runs
+# signoff with the cores divided by it, and a run outside make takes one
+WIDTH = int(os.environ.get("BENCH_WIDTH", "1"))
+if WIDTH < 1:
+    raise SystemExit(f"BENCH_WIDTH is {WIDTH}; a bench runs at least one ngspice")
 
 
 class BenchError(Exception):
@@ -109,8 +109,8 @@ class Decks:
         self.workers = []
         self.stopped = False
 
-    def submit(self, folder, deck, shared=None):
-        """Queue a deck; shared is (SharedRuns, key, wave name) for a deck that another bench may run too."""
+    def submit(self, folder, deck):
+        """Queue a deck and return the future of its run."""
         with self.lock:
             if self.stopped:
                 raise BenchError(f"{deck} was not run, because the bench is stopping")
@@ -121,34 +121,29 @@ class Decks:
                 atexit.register(self.stop)
         run = concurrent.futures.Future()
         later = threading.current_thread() is not threading.main_thread()
-        self.queue.put((later, next(self.order), folder, deck, shared, run))
+        self.queue.put((later, next(self.order), folder, deck, run))
         return run
 
     def work(self):
         while True:
-            *_, folder, deck, shared, run = self.queue.get()
+            *_, folder, deck, run = self.queue.get()
             try:
-                if shared is None:
-                    result = self.simulate(folder, deck)
-                else:
-                    runs, key, wave = shared
-                    result = runs.run(key, Path(folder), wave, lambda: self.simulate(folder, deck))
+                result = self.simulate(folder, deck)
             except BaseException as error:  # noqa: BLE001 - handed to the waiting thread
                 run.set_exception(error)
             else:
                 run.set_result(result)
 
     def simulate(self, folder, deck):
-        with CORES.held():
-            with self.lock:
-                if self.stopped:
-                    raise BenchError(f"{deck} was not run, because the bench is stopping")
-                process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
-                                           stderr=subprocess.PIPE, text=True)
-                self.running.add(process)
-            output, errors = process.communicate()
-            with self.lock:
-                self.running.discard(process)
+        with self.lock:
+            if self.stopped:
+                raise BenchError(f"{deck} was not run, because the bench is stopping")
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.PIPE, text=True)
+            self.running.add(process)
+        output, errors = process.communicate()
+        with self.lock:
+            self.running.discard(process)
         return process.returncode, output, errors
 
     def stop(self):
@@ -159,172 +154,7 @@ class Decks:
                 process.terminate()
 
 
-def signoff_top():
-    """The folder of the sign-off run that this bench runs in, or None for a hand run.
-
-    A bench runs in RUN/spec/BENCH/CORNER[_sample_K], and a planted fault's run in
-    TOP/faults/NAME/run/spec/..., so a fault's run belongs to the run that holds it.
-    """
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        return None
-    top = Path(folder).resolve().parents[2]
-    if top.parent.parent.name == "faults":
-        top = top.parents[2]
-    return top
-
-
-class CoreSlots:
-    """At most one ngspice a core at once over all the benches of one sign-off run.
-
-    signoff runs eight benches at once and several of them run decks side by side, so
-    without a bound twice as many ngspice processes as cores shared the machine, and the
-    loop bench at ff_cold took 1.6 times the CPU time of the same decks in a run with
-    less load. A run takes one of the lock files core_slots/K, K below the core count,
-    for as long as its ngspice runs; the kernel frees the lock of a process that ends.
-    The loop bench, whose run at ff_cold ends the sign-off, asks for a free slot ten
-    times as often as the others. A hand run has no bound.
-    """
-
-    def __init__(self, root, count, poll):
-        self.root = root
-        self.count = count
-        self.poll = poll
-
-    @classmethod
-    def for_run(cls):
-        top = signoff_top()
-        poll = 0.05 if Path(sys.argv[0]).name == "loop.py" else 0.5
-        if top is None:
-            return cls(None, 0, poll)
-        (top / "core_slots").mkdir(parents=True, exist_ok=True)
-        return cls(top / "core_slots", len(os.sched_getaffinity(0)), poll)
-
-    @contextlib.contextmanager
-    def held(self):
-        if self.root is None:
-            yield
-            return
-        while True:
-            for slot in range(self.count):
-                handle = open(self.root / str(slot), "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                try:
-                    yield
-                finally:
-                    fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
-            time.sleep(self.poll)
-
-
-CORES = CoreSlots.for_run()
-DECKS = Decks(PARALLEL)
-
-
-class SharedRuns:
-    """Runs of one deck shared by the benches of one sign-off run.
-
-    Several benches run the same ring, pump and bias decks at a corner: the gain bench's
-    band searches, band tables and pump run are the model bench's, and the loop and pump
-    benches run some of them again. A deck is known by a hash of all that ngspice reads
-    for it: its text, the corner header's text and every subcircuit that it reaches, and
-    only a deck whose control block runs analyses and writes its one waveform is shared. The
-    first bench to start such a deck runs it and keeps its waveform and log under the
-    sign-off run's folder; a bench that asks for it later takes those, and one that asks
-    while it runs waits for it. Only a run that ngspice ended without error is kept. A
-    planted fault's run takes the decks that its patch did not change, since a changed
-    subcircuit changes the hash. A hand run, or a run with mismatch, shares nothing.
-    """
-
-    POLL = 2.0
-    # a deck whose control block holds anything else may write or print more than its waveform
-    COMMANDS = {"set", "tran", "op", "alter", "wrdata", "rusage"}
-
-    def __init__(self, root):
-        self.root = Path(root)
-        self.root.mkdir(parents=True, exist_ok=True)
-
-    @classmethod
-    def for_run(cls, header):
-        """The shared runs of the sign-off run that this bench runs in, or None."""
-        top = signoff_top()
-        if top is None or "MC_MM_SWITCH=0" not in Path(header).read_text():
-            return None
-        return cls(top / "shared_runs")
-
-    @staticmethod
-    def key(header, library, deck_text, wave):
-        """Hash of the deck with its header and the subcircuits that it reaches; None if it writes other files."""
-        lines = deck_text.splitlines()[1:]
-        text = "\n".join(line for line in lines if not line.startswith(".include "))
-        control = re.search(r"^\.control\s*$(.*?)^\.endc", text, re.S | re.M)
-        words = [line.split()[0] for line in control.group(1).splitlines() if line.strip()] if control else []
-        if not set(words) <= SharedRuns.COMMANDS or words.count("wrdata") != 1:
-            return None
-        text = text.replace(wave, "WAVE")
-        cells = subckts(library)
-        reached, pending = set(), set(re.findall(r"[\w.]+", text.lower())) & set(cells)
-        while pending:
-            name = pending.pop()
-            reached.add(name)
-            pending |= (set(re.findall(r"[\w.]+", cells[name].lower())) & set(cells)) - reached
-        parts = [Path(header).read_text(), STDCELLS, *(cells[name] for name in sorted(reached)),
-                 *(line for line in lines if line.startswith(".include ") and "cells.spice" not in line
-                   and "header" not in line), text]
-        return hashlib.sha256("\n\x00".join(parts).encode()).hexdigest()
-
-    def run(self, key, folder, wave, simulate):
-        """(return code, output, errors) of the deck, with its waveform written into folder as wave."""
-        kept = self.root / key
-        claim = self.root / f"{key}.claim"
-        while True:
-            if (kept / "done").exists():
-                shutil.copyfile(kept / "wave.dat", folder / wave)
-                source = (kept / "done").read_text().strip()
-                return 0, f"* output of the same deck, run for {source}\n" + (kept / "output.log").read_text(), ""
-            try:
-                handle = os.open(claim, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
-            except FileExistsError:
-                if not self.alive(claim):
-                    claim.unlink(missing_ok=True)
-                    continue
-                time.sleep(self.POLL)
-                continue
-            with os.fdopen(handle, "w") as file:
-                file.write(str(os.getpid()))
-            try:
-                returncode, output, errors = simulate()
-                if returncode == 0 and (folder / wave).exists() and not reported_error(output + errors):
-                    staging = self.root / f"{key}.{os.getpid()}"
-                    staging.mkdir(exist_ok=True)
-                    shutil.copyfile(folder / wave, staging / "wave.dat")
-                    (staging / "output.log").write_text(output + errors)
-                    (staging / "done").write_text(str(folder) + "\n")
-                    os.replace(staging, kept)
-                return returncode, output, errors
-            finally:
-                claim.unlink(missing_ok=True)
-
-    @staticmethod
-    def alive(claim):
-        try:
-            pid = int(claim.read_text() or "0")
-        except (FileNotFoundError, ValueError):
-            return True
-        if pid <= 0:
-            return True
-        try:
-            os.kill(pid, 0)
-        except ProcessLookupError:
-            return False
-        except PermissionError:
-            return True
-        return True
+DECKS = Decks(WIDTH)
 
 
 @contextlib.contextmanager
@@ -420,7 +250,6 @@ class Bench:
         self.library = library
         self.vdd = vdd
         self.logs = {}
-        self.shared = SharedRuns.for_run(header)
 
     def deck(self, name, body, analysis, outputs, extra=""):
         wave = self.folder / f"{name}.dat"
@@ -454,11 +283,7 @@ class Bench:
         started = []
         for name, body, analysis, outputs, *extra in jobs:
             deck, wave = self.deck(name, body, analysis, outputs, *extra)
-            shared = None
-            if self.shared is not None:
-                key = SharedRuns.key(self.header, self.library, deck.read_text(), wave.name)
-                shared = None if key is None else (self.shared, key, wave.name)
-            started.append((name, DECKS.submit(self.folder, deck.name, shared), wave))
+            started.append((name, DECKS.submit(self.folder, deck.name), wave))
         results = {}
         for name, run, wave in started:
             returncode, output, errors = run.result()

@@ -14,11 +14,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import ring_measure  # noqa: E402
-from loop import (RING_CELLS, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
+from loop import (RING_CELLS, WIDTH, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
                   resource_cpu, ring_job, run_setting, top_level)
 
 BANDS = 32
-PARALLEL = 2
 TARGET = 800e6
 SWING_BANDS = [0, BANDS - 1]
 
@@ -45,8 +44,8 @@ def band_job(band):
 def run_bands(bench):
     """Frequency at both ends of the window for every band, and the swing of i_p in the runs that keep it."""
     frequency, swing = {}, {}
-    for start in range(0, BANDS, PARALLEL):
-        group = range(start, min(start + PARALLEL, BANDS))
+    for start in range(0, BANDS, WIDTH):
+        group = range(start, min(start + WIDTH, BANDS))
         jobs = {band: band_job(band) for band in group}
         for path in (bench.folder / first for _, first in jobs.values()):
             path.unlink(missing_ok=True)
