@@ -81,9 +81,11 @@ cost:
 FIGURES_BEFORE ?= build/signoff/before/spec/values.csv
 FIGURES_NOW ?= build/signoff/qpll/spec/values.csv
 FIGURES_TITLE ?= Row figures of two signoff runs
+FIGURES_SOURCE ?= each run's spec/values.csv
 
 figures:
-	$(PYTHON) bench/figure_changes.py $(FIGURES_BEFORE) $(FIGURES_NOW) --title "$(FIGURES_TITLE)" > doc/figure_changes.md
+	$(PYTHON) bench/figure_changes.py $(FIGURES_BEFORE) $(FIGURES_NOW) --title "$(FIGURES_TITLE)" \
+	    --source "$(FIGURES_SOURCE)" > doc/figure_changes.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -59,6 +59,13 @@ def test_table_counts_the_moved_figures(tmp_path):
     assert text.rstrip().endswith("1 of 2 figures moved.")
 
 
+def test_table_names_where_the_figures_came_from(tmp_path):
+    old = values(tmp_path / "a.csv", ["power,tt,8.117,mW"])
+    rows = figure_changes.compare(figure_changes.read_values(old), figure_changes.read_values(old))
+    assert "from each run's spec/values.csv." in figure_changes.table(rows, "t")
+    assert "from an earlier table's figures." in figure_changes.table(rows, "t", "an earlier table's figures")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(figure_changes.FigureError):
         figure_changes.read_values(tmp_path / "none.csv")
