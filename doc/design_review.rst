@@ -191,3 +191,48 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
      - medium
      - The trim full scale is to be sized against the untrimmed error plus the unchopped detector offset at ff_cold and N = 12. Not done: the quad bench at ff_cold and N = 12 stopped on an iteration-limit message that ngspice prints at the first pause of each detector deck after a gmin-stepped initial solution, which the bench runner now accepts, but the case is not yet a bench row. Five seeds replayed by hand from the waveforms, on the design before the ring was re-sized, put two of them at the bank edge in both chop states (untrimmed +9.4° and −10.1° against a 9.4° full scale). By hand at commit d4a9602, five seeds at ff_cold and N = 12 all ran, and seed 3 (untrimmed −5.04°) ended its chop-low search at the bank edge, 0.28° short, while the other four kept 1.5° to 4.1° of margin. The item stays in the pending list.
      - quad bench mismatch samples at ff_cold with N = 12 through both chop-state searches in the model, none at a bank edge.
+
+Review of the benches
+---------------------
+
+The benches, the sign-off configuration and the tests were read after the work on CI time, with no circuit changed since the review of the revised plan. Two CI runs of one commit were compared, one with the shared runs switched off, and the settling run and a pump sweep were run by hand at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RB-1
+     - Benches of one sign-off run shared ngspice results, keyed by a hash of the deck, its header and the subcircuits it reached, and a planted fault's run took the clean run's waveforms for the decks its patch left alone. The gain bench at ff_cold spent 0.18 CPU minutes, so its loop_gain figure came from the model bench's waveforms. The key missed the run's .spiceinit, files included by path and ngspice itself, and two benches waiting on one deck could both run it and fail on the second rename.
+     - high
+     - The shared runs are gone. Every bench runs every deck it reads in its own run folder, and a fault's run shares nothing with the main run.
+     - `.ci/run` at commit 1da4ded, whose cost table is doc/simulation_cost.md and whose row figures doc/figure_changes.md sets beside those of the run at f24d817.
+   * - RB-2
+     - The core slots found the sign-off run's folder by climbing the parents of $SIGNOFF_DIR, so a change in signoff's folder layout, a stale SIGNOFF_DIR or a `signoff sim` beside CI bound the wrong runs or broke every bench's import.
+     - medium
+     - The slots are gone and a bench writes nothing outside its run folder. A bench runs at most BENCH_WIDTH ngspice processes at once, and `make check` runs signoff with the cores divided by that width, so the product stays within the cores.
+     - tests/test_decks.py (the runner holds at most its width at once); `.ci/run` at commit 1da4ded with width 1 and eight jobs on 8 cores.
+   * - RB-3
+     - The loop, quad and buffer benches walk from the corner's usual band to the controller's, which reaches the controller's code only if every band is faster than the one below it, and no row checks that. Bands have run out of order before (design notes 'Band carries lost their margin at ss_hot' and 'Odd band codes ran slower than the even code below them').
+     - medium
+     - The ring bench prints bands_rising from the runs it already makes, judged by a project row with min 1 at every corner.
+     - Comes with the next part: bands_rising at every corner, and a unit test on a table with one band out of order.
+   * - RB-4
+     - loop_gain is judged at N = 12 to 15 with an ideal DAC step from the one pump run at N = 16's code and a three-point secant for the ring's gain, up to 12% off the local gain at ff_cold, where the row sits at −14.7% against −20%.
+     - medium
+     - The gain bench measures the pump at each N's code and lock point and the ring's local slope (±20 mV) at each N's lock point in that N's band.
+     - Comes with the next part: the gain bench at every corner, with the half-reference fault still failing loop_gain.
+   * - RB-5
+     - The loop bench's short runs start at a preset that the settling run is said to reach, but the settled state is never compared with it.
+     - low
+     - The bench fails when the settled state and the preset differ by more than 1 mV.
+     - Comes with the next part: the loop bench at every corner.
+   * - RB-6
+     - The static phase error is not converged in its simulation. The settling run's figure at tt moves 9 ps when its step ceiling is halved and 49 ps when it is doubled, and the pump bench's zero-charge skew at the lock point reads 17 to 34 ps below the loop's figure at every corner.
+     - low
+     - The settling run's step ceiling is lowered until phase_error moves by less than 5 ps at half the ceiling, and the loop's and the pump's figures are set side by side with the cause of their difference.
+     - Comes with the next part: hand runs at every corner in a design note, and the loop bench's phase_error at every corner.

@@ -21,13 +21,13 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 30.4 to 36.0 minutes and 234 to 270 CPU minutes on 8 cores in two runs of one commit, over the 30 minutes and 150 CPU minutes aimed at; the loop bench at ff_cold alone runs 12.7 to 17.1 minutes, over the 12 minutes a run is allowed.
+- CI takes 37.7 minutes wall and 232 CPU minutes on 8 cores, over the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and takes 17.1 minutes, over the 15 minutes that one run is allowed.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit 7d68357 on 2026-12-24, and the runs at b0a01fb and f24d817 on the same day printed every row figure again; where a figure differs from the run at commit b5daebd, whose figures the run at 63393f3 repeated, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the run at 63393f3 beside that of the run at f24d817. The datasheet, 'qpll datasheet', gives the block figures behind them.
+Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit 7d68357 on 2026-12-24, and the runs at b0a01fb and f24d817 on the same day and at 1da4ded on 2026-12-25 printed every row figure again; where a figure differs from the run at commit b5daebd, whose figures the run at 63393f3 repeated, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the run at f24d817 beside that of the run at 1da4ded. The datasheet, 'qpll datasheet', gives the block figures behind them.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Figures come from schematics with estimated wire loads, since no block is drawn 
 
 The three planted faults were caught in that run: the pump follower's swapped inputs fail pump_offset_125, the half-width pump reference fails loop_gain, and the drift sum cleared every window fails logic_bench.
 
-The document 'Design review' keeps the reviews of the plan and of the first loop, with the test or run that covers each finding. Design failures met on the way are kept in doc/notes.
+The document 'Design review' keeps the reviews of the plan, of the first loop and of the benches, with the test or run that covers each finding. Design failures met on the way are kept in doc/notes.
 
 ## Building and checking
 
@@ -66,8 +66,10 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 
 | command | what it does | time |
 |---|---|---|
-| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 6.3 minutes wall and 11.4 CPU minutes inside `.ci/run` at commit f24d817 |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 30.4 minutes wall and 234 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit f24d817), and 36.0 and 270 in a second run at 6952e36, over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
+| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 9.6 minutes wall and 9.5 CPU minutes inside `.ci/run` at commit 1da4ded, one deck at a time |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 37.7 minutes wall and 232 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 1da4ded), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
+
+A bench runs at most `BENCH_WIDTH` ngspice processes at once (1 unless given, as in `make check BENCH_WIDTH=2`), and `make check` runs signoff with the machine's cores divided by that width, so the two never ask for more than the cores.
 
 Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
 

@@ -4,14 +4,20 @@ Two causes of CI cost lay outside any one deck.
 
 **The same decks ran more than once.** At each corner the gain bench ran the model bench's band searches, band tables and pump run, deck for deck, and the loop and pump benches ran some of them a third time. The loop-gain fault ran the gain bench's ring decks once more, although its patch changes only charge_pump. Every quad and buffer run also found its band with the controller's successive approximation, five or six ring trials, although the band it reaches is nearly always the corner's usual one.
 
-The fix has two parts:
-- **Shared runs.** The benches of one sign-off run now share the runs of identical nominal decks (`SharedRuns` in bench/loop.py). A deck is known by a hash of its text, the corner header's text and every subcircuit that it reaches. The first bench to start it runs it, and the others take its waveform and log, or wait while it runs. A fault's patch changes the hash of every deck that reaches the patched cell, so a fault run takes only the decks that its patch leaves as they were.
-- **Band walk.** The quad and buffer benches walk one band at a time from the band that the corner's search reached in CI (`band_walk` in bench/loop.py and the buffer bench's search deck). While the frequency rises with the band code, the walk ends on the code of the successive approximation, and it fails on a band that breaks that rise.
+**The machine was oversubscribed.** signoff runs eight benches at once, and the loop, model, gain, pump and ring benches each ran up to four decks side by side, so the load stood at 16 to 18 on 8 cores for much of the run at b0a01fb. There the loop bench at ff_cold ran the same decks as at 7d68357 and took 32.3 CPU minutes against 20.0. By hand, one ring deck of the gain bench took 9 to 10 CPU seconds alone, and 9 to 13 with up to seven copies beside it on the 8 cores.
 
-`.ci/run` at commit b0a01fb printed every row figure of the run at 7d68357, the run before these changes. Its buffer bench took 34.4 CPU minutes against 42.5, its gain bench 2.6 against 14.6, and the loop-gain fault 1.2 against 12.4.
+## First fix, since taken out
 
-**The machine was oversubscribed.** The same run still took 262 CPU minutes against 282, because other benches grew. Its loop bench at ff_cold ran the same decks as at 7d68357 and took 32.3 CPU minutes against 20.0, and 23.2 minutes wall against 18.6. signoff runs eight benches at once, and the loop, model, gain, pump and ring benches each run up to four decks side by side. So the load stood at 16 to 18 on 8 cores for much of the run. By hand, one ring deck of the gain bench took 9 to 10 CPU seconds alone, and 9 to 13 with up to seven copies beside it on the 8 cores. In the run at 7d68357 the gain bench's decks, nearly all ring decks, took about 12.5 CPU seconds each.
+- **Shared runs.** The benches of one sign-off run shared the runs of identical nominal decks, known by a hash of the deck, the corner header and every subcircuit that it reached. The first bench to start a deck ran it, and the others took its waveform and log.
+- **Core slots.** Every ngspice run of a sign-off run held one of as many lock files as the machine has cores, found by climbing from $SIGNOFF_DIR to the sign-off run's folder.
+- **Band walk.** The quad, buffer and loop benches walk one band at a time from the band that the corner's search reached in CI (`band_walk` in bench/loop.py and the buffer bench's search deck). While the frequency rises with the band code, the walk ends on the code of the successive approximation, and it fails on a band that breaks that rise. This part is kept.
 
-The fix: every ngspice run of a sign-off run now holds one of as many lock files as the machine has cores, for as long as it runs (`CoreSlots` in bench/loop.py). The kernel frees the lock of a process that ends. The loop bench asks for a free core ten times as often as the others, because its ff_cold run ends the sign-off.
+`.ci/run` at commit f24d817 printed every row figure of the run at 7d68357 in 30.4 minutes wall and 234 CPU minutes. But a shared result was judged under the name of a bench that never ran it: the gain bench at ff_cold spent 0.18 CPU minutes, so its loop_gain figure came from the model bench's waveforms, and a planted fault's run took the clean run's waveforms for the decks its patch left alone. The hash also missed the .spiceinit that signoff writes, files included by path and ngspice itself. The core slots tied the benches together through files outside their own folders, so a change in signoff's folder layout or a `signoff sim` beside CI would have bound the wrong runs.
 
-`.ci/run` at commit f24d817, which added the bound, printed every row figure of the run at 7d68357 again. It took 30.4 minutes wall and 234 CPU minutes, and the load, read three times during the run, stood near 8. Its loop bench at ff_cold took 23.6 CPU minutes and 12.7 minutes wall. The quad bench, which shares no decks, took 81.5 CPU minutes against 78.3 at 7d68357, so the bound did not lower the cost of a deck that ran in both. What it saved came from the load: the loop bench's runs got their cores when they asked, and the wall time fell from 40.3 to 30.4 minutes. A second run of the same benches, at commit 6952e36, took 36.0 minutes wall and 270 CPU minutes, with the loop bench at ff_cold at 17.1 minutes wall and the quad bench at 89.8 CPU minutes. So the machine itself moves a run's cost by some 15%, and the share of the fall that the bound made is not known to better than that.
+## Fix
+
+Both were taken out at commit 9bd1c5a. Every bench runs every deck it reads in its own run folder and shares nothing. A bench runs at most BENCH_WIDTH ngspice processes at once, and `make check` runs signoff with the cores divided by that width.
+
+CI runs at width 1 with eight jobs. `.ci/run` at commit 1da4ded printed every row figure of the run at f24d817 in 37.7 minutes wall and 232 CPU minutes. Each deck costs less CPU time than under the oversubscribed runs: the quad bench, which never shared a deck, took 71.2 CPU minutes against 81.5 at f24d817 and 78.3 at 7d68357.
+
+Width 1 runs the loop bench's decks one after another, so its run at ff_cold took 17.1 minutes wall, of which the two short runs took 10.8 CPU minutes. By hand with `signoff sim` on the benches of commit 9bd1c5a, that run took 11.0 minutes wall and 19.5 CPU minutes at width 2 and 21.9 minutes wall at width 1, with other benches on the machine. Width 2 would need four jobs. The quad and buffer runs are chains in which each deck waits for the one before, so four jobs of width 2 leave four cores idle while they run, and a schedule of the same run times on four jobs in signoff's order ends after about 48 minutes. Width 1 was kept, and the loop bench's run over 15 minutes stays in the pending list.
