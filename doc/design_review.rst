@@ -195,7 +195,7 @@ The plan as revised after the first loop was reviewed by hand calculation and a 
 Review of the benches
 ---------------------
 
-The benches, the sign-off configuration and the tests were read after the work on CI time, with no circuit changed since the review of the revised plan. Two CI runs of one commit were compared, one with the shared runs switched off, and the settling run and a pump sweep were run by hand at tt.
+The benches, the sign-off configuration and the tests as landed at commit 54ce261 were read against those of commit 23722c9, between which no circuit had changed. Two CI runs of one commit were compared, one with the shared runs switched off, and the settling run and a pump sweep were run by hand at tt.
 
 .. list-table::
    :header-rows: 1
