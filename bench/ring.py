@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import ring_measure  # noqa: E402
-from loop import (RING_CELLS, WIDTH, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
+from loop import (RING_CELLS, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
                   resource_cpu, ring_job, run_setting, top_level)
 
 BANDS = 32
@@ -44,25 +44,23 @@ def band_job(band):
 def run_bands(bench):
     """Frequency at both ends of the window for every band, and the swing of i_p in the runs that keep it."""
     frequency, swing = {}, {}
-    for start in range(0, BANDS, WIDTH):
-        group = range(start, min(start + WIDTH, BANDS))
-        jobs = {band: band_job(band) for band in group}
-        for path in (bench.folder / first for _, first in jobs.values()):
-            path.unlink(missing_ok=True)
-        results = bench.run_many([job for job, _ in jobs.values()])
-        for band, (job, first) in jobs.items():
-            path = bench.folder / first
-            if not path.exists():
-                raise BenchError(f"ngspice wrote no {first}; see {job[0]}.log")
-            runs = {WINDOW[0]: measure.read_wrdata(path, "time"), WINDOW[1]: results[job[0]]}
-            for vctrl, data in runs.items():
-                edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
-                try:
-                    frequency[band, vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
-                except ring_measure.RingMeasureError as error:
-                    raise BenchError(f"band {band} at vctrl = {vctrl:.2f} V: {error}") from None
-                if band in SWING_BANDS:
-                    swing[band, vctrl] = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
+    jobs = {band: band_job(band) for band in range(BANDS)}
+    for path in (bench.folder / first for _, first in jobs.values()):
+        path.unlink(missing_ok=True)
+    results = bench.run_many([job for job, _ in jobs.values()])
+    for band, (job, first) in jobs.items():
+        path = bench.folder / first
+        if not path.exists():
+            raise BenchError(f"ngspice wrote no {first}; see {job[0]}.log")
+        runs = {WINDOW[0]: measure.read_wrdata(path, "time"), WINDOW[1]: results[job[0]]}
+        for vctrl, data in runs.items():
+            edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
+            try:
+                frequency[band, vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
+            except ring_measure.RingMeasureError as error:
+                raise BenchError(f"band {band} at vctrl = {vctrl:.2f} V: {error}") from None
+            if band in SWING_BANDS:
+                swing[band, vctrl] = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
     return frequency, swing
 
 
