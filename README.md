@@ -21,7 +21,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 37.7 minutes wall and 232 CPU minutes on 8 cores, over the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and takes 17.1 minutes, over the 15 minutes that one run is allowed.
+- CI takes 37.7 minutes wall and 232 CPU minutes on 8 cores (`.ci/run` at commit 1da4ded), over the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 17.1 minutes there, over the 15 minutes that one run is allowed.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
