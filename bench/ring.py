@@ -106,6 +106,10 @@ def main():
         print(f"band_800_highest = {covering[1]}")
     print(f"f_band0_125_mhz = {f_high[0] / 1e6:.2f}")
     print(f"f_band31_045_mhz = {f_low[-1] / 1e6:.2f}")
+    rising, step_band, step = ring_measure.bands_rising(f_low, f_high)
+    print(f"bands_rising = {rising}")
+    print(f"band_step_min_pct = {step * 100:.2f}")
+    print(f"band_step_min_band = {step_band}")
     print(f"fine_range_min_pct = {fine.min() * 100:.2f}")
     print(f"fine_range_min_band = {int(fine.argmin())}")
 

@@ -77,6 +77,30 @@ def bands_covering(f_low, f_high, frequency):
     return int(covering[0]), int(covering[-1])
 
 
+def band_steps(f_low, f_high):
+    """Step from each band to the next at both ends of the window, as a share of the lower band's frequency.
+
+    Returns an array of shape (bands - 1, 2): row k holds (f[k + 1] - f[k]) / f[k] at the low
+    end and at the high end of the window.
+    """
+    f_low, f_high = tuning_table(f_low, f_high, len(f_low))
+    ends = np.stack([f_low, f_high], axis=1)
+    return (ends[1:] - ends[:-1]) / ends[:-1]
+
+
+def bands_rising(f_low, f_high):
+    """1 when every band k + 1 runs faster than band k at both ends of the window, else 0.
+
+    The band walk of the loop, quad and buffer benches reaches the controller's code only
+    while this holds. Returns (rising, k, step) with (k, step) the least step of band_steps,
+    from band k to band k + 1.
+    """
+    steps = band_steps(f_low, f_high)
+    k = int(np.argmin(steps.min(axis=1)))
+    step = float(steps[k].min())
+    return int(bool(np.all(steps > 0))), k, step
+
+
 def settled_frequency(edges, t0, t1, tolerance=SETTLE_TOLERANCE):
     """Mean frequency of the rising edges within [t0, t1], whose first and last period must agree.
 

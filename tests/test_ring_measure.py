@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-from ring_measure import (RingMeasureError, band_overlaps, bands_covering, judged_bands,  # noqa: E402
-                          peak_to_peak, settled_frequency, tuning_table, worst_overlap)
+from ring_measure import (RingMeasureError, band_overlaps, band_steps, bands_covering, bands_rising,  # noqa: E402
+                          judged_bands, peak_to_peak, settled_frequency, tuning_table, worst_overlap)
 
 MHZ = 1e6
 
@@ -127,3 +127,29 @@ def test_peak_to_peak():
         peak_to_peak(t, v[:-1], 12e-9, 25e-9)
     with pytest.raises(RingMeasureError):
         peak_to_peak(t, v, 30e-9, 40e-9)
+
+
+def test_bands_rising_on_ordered_bands():
+    f_low, f_high = geometric_bands()
+    rising, k, step = bands_rising(f_low, f_high)
+    assert rising == 1
+    assert step == pytest.approx(0.05)
+    assert band_steps(f_low, f_high).shape == (31, 2)
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_one_band_out_of_order(end):
+    """Band 24 runs below band 23 at one end of the window only, as code 24 once did at ss_hot."""
+    f_low, f_high = geometric_bands()
+    ends = [f_low, f_high]
+    ends[end][24] = ends[end][23] * 0.99
+    rising, k, step = bands_rising(f_low, f_high)
+    assert rising == 0
+    assert k == 23
+    assert step == pytest.approx(-0.01)
+
+
+def test_equal_neighbours_are_not_rising():
+    f_low, f_high = geometric_bands()
+    f_low[10] = f_low[9]
+    assert bands_rising(f_low, f_high)[0] == 0
