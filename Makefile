@@ -14,7 +14,7 @@ JOBS := $(shell w=$(BENCH_WIDTH); c=$(CORES); j=$$((c / w)); echo $$((j > 0 ? j 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle quad-timing phase-noise tuning cost figures check test clean
+.PHONY: all netlists corners cells loop settle settle-ceilings quad-timing phase-noise tuning cost figures check test clean
 
 all: netlists loop
 
@@ -46,6 +46,13 @@ loop: netlists
 # whole-transistor settle, over 30 minutes a corner, so kept out of CI
 settle: netlists corners
 	$(PYTHON) bench/loop.py --whole --corner $(CORNER) | tee build/settle_$(CORNER).txt
+
+# the settling run alone at several step ceilings, kept out of CI
+CEILINGS ?= 50,25
+
+settle-ceilings: netlists corners
+	$(PYTHON) bench/loop.py --settle-ceilings $(CEILINGS) --corner $(CORNER) --dir build/settle-ceilings/$(CORNER) \
+		| tee build/settle_ceilings_$(CORNER).txt
 
 # quad bench with the trim code jump and chop change on the controller's timing, kept out of CI
 N ?= 16

@@ -55,6 +55,14 @@ RTL = ROOT / "rtl" / "qpll_ctrl.sv"
 STEP_CYCLE = 4
 STEP = 1e-9
 SETTLE_CYCLES = [100, 200, 400]
+# step ceiling of the settling run; halving it moved phase_error by less than 5 ps at every
+# corner (design note 'Settling run's static phase error moves with its step ceiling')
+SETTLE_CEILING = 50e-12
+
+# ngspice's default charge tolerance, 10 fC, lets its timestep control pass over the pump's
+# femtocoulomb charge per cycle, so every deck whose figure is that charge runs with this one
+# (design note 'Pump charge passed over by the default charge tolerance')
+CHARGE_OPTION = ".option chgtol=1e-17"
 
 # short runs: five cycles after the aligned edge, each way, so ten stepped cycles in all
 SHORT_STEP = 300e-12
@@ -661,7 +669,7 @@ def filter_values(bench):
     return r, c1, c2
 
 
-def pump_figures(bench, vctrl, icp, skew=300e-12):
+def pump_figures(bench, vctrl, icp, skew=300e-12, name="pump"):
     """Pump gain each way, its offset and the PFD reset pulse, with vctrl held.
 
     The reference reaches the PFD through ref_buffer and the feedback through the same
@@ -691,7 +699,8 @@ def pump_figures(bench, vctrl, icp, skew=300e-12):
         "rrep vdd ib_rep 60k",
         f"vhold vctrl 0 {vctrl:.4f}",
     ])
-    data = bench.run("pump", body, f"tran 10p {stop:.4e} 0 50p", ["i(vhold)", "v(up)", "v(ref_clk)", "v(fb_clk)"])
+    data = bench.run(name, body, f"tran 10p {stop:.4e} 0 50p", ["i(vhold)", "v(up)", "v(ref_clk)", "v(fb_clk)"],
+                     CHARGE_OPTION)
     t, into = data["time"], data["i(vhold)"]
     ref = measure.crossings(t, data["v(ref_clk)"], bench.vdd / 2, "rise")
     fb = measure.crossings(t, data["v(fb_clk)"], bench.vdd / 2, "rise")
@@ -788,13 +797,13 @@ def settle_deck(setting, vpreset, table, delay, cycles, vdd):
     return body, stop, en_time, edges
 
 
-def settling_run(bench, setting, vpreset, table, delay):
+def settling_run(bench, setting, vpreset, table, delay, ceiling=SETTLE_CEILING, tag=""):
     """Settling runs of growing length until the lock rule holds; fails past the cap."""
     for cycles in SETTLE_CYCLES:
         body, stop, en_time, edges = settle_deck(setting, vpreset, table, delay, cycles, bench.vdd)
-        data = bench.run(f"settle_{cycles}", body, f"tran 10p {stop:.4e} 0 50p",
+        data = bench.run(f"settle_{cycles}{tag}", body, f"tran 10p {stop:.4e} 0 {ceiling:.3e}",
                          ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xlf.mid)", "v(xosc.count)"],
-                         oscillator_divider(table, delay, bench.vdd))
+                         oscillator_divider(table, delay, bench.vdd) + "\n" + CHARGE_OPTION)
         if abs(data["v(vctrl)"][0] - vpreset) > 0.02 or abs(data["v(xlf.mid)"][0] - vpreset) > 0.02:
             raise BenchError(f"the settling run starts away from its preset {vpreset:.3f} V")
         closed = data["time"] >= en_time
@@ -818,8 +827,9 @@ def settling_run(bench, setting, vpreset, table, delay):
             state = (float(np.interp(cycle_times[last], data["time"], data["v(vctrl)"])),
                      float(np.interp(cycle_times[last], data["time"], data["v(xlf.mid)"])))
             return {"locked": 1, "cycles": settled, "phase_error": phase_error, "state": state,
-                    "errors": errors, "first": first}
-    return {"locked": 0, "cycles": SETTLE_CYCLES[-1], "detail": detail, "errors": errors, "first": first}
+                    "errors": errors, "first": first, "run": f"settle_{cycles}{tag}"}
+    return {"locked": 0, "cycles": SETTLE_CYCLES[-1], "detail": detail, "errors": errors, "first": first,
+            "run": f"settle_{cycles}{tag}"}
 
 
 def delay_and_settle(bench, setting, vpreset, table):
@@ -829,6 +839,9 @@ def delay_and_settle(bench, setting, vpreset, table):
 
 
 # short runs: qpll_analog whole on transistors from the lock point
+
+# the settling run must end this close to the short runs' preset, in vctrl and on the C1 node
+PRESET_TOLERANCE = 1e-3
 
 def whole_deck(setting, state, edges, en_time):
     """qpll_analog driven by the reference edges given, from vctrl and the C1 node preset."""
@@ -849,6 +862,11 @@ def check_preset(data, state, name):
     for vector, level in (("v(xqpll.vctrl)", state[0]), (f"v({FILTER_NODE})", state[1])):
         if abs(data[vector][0] - level) > 0.02:
             raise BenchError(f"{name} starts with {vector} at {data[vector][0]:.3f} V, not {level:.3f} V")
+
+
+def preset_distance(settled, preset):
+    """Largest difference between the settled (vctrl, C1 node) and the preset the short runs start from."""
+    return max(abs(a - b) for a, b in zip(settled, preset))
 
 
 def short_runs(bench, setting, state):
@@ -988,6 +1006,25 @@ def whole_settle(bench, setting, vlock, cycles=82):
     return measure.analyse_loop(data, step_time, N, FREF, bench.vdd, supply="i(vsup)")
 
 
+def settle_ceilings(bench, setting, vlock, table, ceilings):
+    """The settling run at each step ceiling, side by side, with its phase error and cost."""
+    delay = divider_delay(bench, TARGET)
+    with beside() as side:
+        runs = {ceiling: side.submit(settling_run, bench, setting, vlock, table, delay, ceiling,
+                                     f"_c{ceiling * 1e12:g}") for ceiling in ceilings}
+        results = {ceiling: run.result() for ceiling, run in runs.items()}
+    for ceiling, settle in results.items():
+        tag = f"c{ceiling * 1e12:g}".replace(".", "p")
+        print(f"{tag}_settle_locked = {settle['locked']}")
+        print(f"{tag}_settle_cycles = {settle['cycles']}")
+        if settle["locked"]:
+            print(f"{tag}_phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
+            print(f"{tag}_settle_vctrl = {settle['state'][0]:.5f}")
+        points, seconds = bench.run_cost(settle["run"])
+        print(f"{tag}_timepoints = {points}")
+        print(f"{tag}_seconds = {seconds:.1f}")
+
+
 def print_cost(bench, run, prefix):
     """Devices and timepoints of a whole-transistor run, its cost per device-step, and the bench's CPU time."""
     points, seconds = bench.run_cost(run)
@@ -1004,6 +1041,8 @@ def main():
     parser.add_argument("--dir", help="run folder when run by hand")
     parser.add_argument("--stand-in", default="", help="cells replaced by behavioural models, or 'all'")
     parser.add_argument("--whole", action="store_true", help="run the whole-transistor settle instead")
+    parser.add_argument("--settle-ceilings", help="run the settling run alone at these step ceilings in ps, "
+                        "side by side, instead of the bench")
     args = parser.parse_args()
 
     kind = "settle" if args.whole else "loop"
@@ -1041,8 +1080,13 @@ def main():
         print_cost(bench, "loop", "whole")
         return
 
+    if args.settle_ceilings:
+        settle_ceilings(bench, setting, vlock, table, [float(c) * 1e-12 for c in args.settle_ceilings.split(",")])
+        return
+
     # the short runs start from the lock point of the measured band, which the settling run
-    # reached within 0.1 mV at every corner, so they run beside it on the critical path
+    # reached within 0.1 mV at every corner, so they run beside it on the critical path; the
+    # settled state is compared with that preset below, and the bench fails if they part
     state = (vlock, vlock)
     with beside() as side:
         filter_run = side.submit(filter_values, bench)
@@ -1072,6 +1116,8 @@ def main():
         print(f"settle_phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
         print(f"settle_vctrl = {settle['state'][0]:.4f}")
         print(f"settle_vc1 = {settle['state'][1]:.4f}")
+        apart = preset_distance(settle["state"], state)
+        print(f"settle_preset_distance_mv = {apart * 1e3:.3f}")
 
     short = {name: judge_short(data, en_time, pump[3], vdd) for name, data in short_data.items()}
     for name, run in short.items():
@@ -1097,6 +1143,10 @@ def main():
         print(f"model_error_pct = {max(settle_error, short_error) * 100:.2f}")
 
     print_cost(bench, "short_plus", "short")
+    if settle["locked"] and apart > PRESET_TOLERANCE:
+        raise BenchError(f"the settling run ended {apart * 1e3:.2f} mV from the preset {vlock:.4f} V that the "
+                         f"short runs start from, more than {PRESET_TOLERANCE * 1e3:.0f} mV, so they judge a state "
+                         "that the loop does not reach")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import pump_measure  # noqa: E402
-from loop import (CELLS as LOOP_CELLS, FREF, TARGET, Bench, BenchError, band_search, beside,  # noqa: E402
+from loop import (CELLS as LOOP_CELLS, CHARGE_OPTION, FREF, TARGET, Bench, BenchError, band_search, beside,  # noqa: E402
                   bias_levels, cell_library, code_drivers, gain_rule, icp_bits, library_text, resource_cpu,
                   ring_frequencies, run_setting, top_level)
 
@@ -104,7 +104,7 @@ def held_offset(bench, code, vctrl, tag, lead=FB_LEAD):
     body = detector_body(bench, code, ref_edges, fb_edges, stop, f"vhold vctrl 0 {vctrl:.4f}",
                          [f".ic v(xcp.vdum)={vctrl:.4f}"])
     data = bench.run(f"held_{tag}", body, f"tran 10p {stop:.4e} 0 50p",
-                     ["v(ref_clk)", "v(fb_clk)", "i(vhold)"])
+                     ["v(ref_clk)", "v(fb_clk)", "i(vhold)"], CHARGE_OPTION)
     ref, skew = skews_at_pins(data, bench.vdd, count)
 
     # the pump's current leaves vctrl through the holding source; the first cycle of each skew settles
@@ -128,7 +128,7 @@ def locked_run(bench, code, vlock, skew):
     ic = f".ic v(vctrl)={vlock:.4f} v(xlf.mid)={vlock:.4f} v(xcp.vdum)={vlock:.4f}"
     body = detector_body(bench, code, ref_edges, fb_edges, stop, "* vctrl free", [ic])
     data = bench.run("locked", body, f"tran 10p {stop:.4e} 0 50p",
-                     ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xpfd.rst_b)"])
+                     ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xpfd.rst_b)"], CHARGE_OPTION)
     return data
 
 

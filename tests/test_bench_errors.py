@@ -29,3 +29,12 @@ def test_other_message_at_a_pause_is_an_error():
 
 def test_error_line_is_an_error():
     assert loop.reported_error("Error: measure  first  when(WHEN) : out of interval\n")
+
+
+def test_settled_state_at_the_preset():
+    assert loop.preset_distance((0.8004, 0.7996), (0.8, 0.8)) <= loop.PRESET_TOLERANCE
+
+
+def test_settled_state_away_from_the_preset():
+    """A settling run that ends 1.5 mV off on the C1 node alone is beyond the short runs' preset."""
+    assert loop.preset_distance((0.8, 0.8015), (0.8, 0.8)) > loop.PRESET_TOLERANCE
