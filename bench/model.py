@@ -240,8 +240,8 @@ def locked_table(bench, side):
                                  measured=measured, grid=grid, row=row, vlock=vlock, locked_code=locked_code)
 
 
-def loop_settings(setup, other, other_ends, pump):
-    """Band, pump code, lock point, ring gain, pump current and loop-gain error at every N, and every band's row."""
+def loop_codes(setup, other, other_ends):
+    """Band and pump code at every N as the controller sets them, and every band's row."""
     vmid, vlo, vhi = setup.levels
     measured = {**setup.measured, **other_ends}
     bands = {n: setup.locked_band if n == JITTER_N else other[n] for n in DIVIDES}
@@ -252,6 +252,16 @@ def loop_settings(setup, other, other_ends, pump):
 
     ends = {band: (measured[band, vlo], measured[band, vhi]) for band in set(bands.values())}
     rows = ring_rows(setup.grid, setup.levels, (setup.locked_band, setup.row), setup.at_vmid, ends)
+    return settings, rows
+
+
+def loop_settings(setup, other, other_ends, pump):
+    """Band, pump code, lock point, ring gain, pump current and loop-gain error at every N, and every band's row.
+
+    The ring's gain and the pump's current at N other than 16 come from the band rows and
+    the pump run at N = 16's code; the gain bench measures both at every N.
+    """
+    settings, rows = loop_codes(setup, other, other_ends)
     if not (pump[0] > 0 and pump[1] > 0):
         raise BenchError(f"the pump gives {pump[0] * 1e6:.2f} uA up and {pump[1] * 1e6:.2f} uA down, "
                          "so no loop can be modelled on it")
