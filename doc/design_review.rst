@@ -220,19 +220,19 @@ The benches, the sign-off configuration and the tests as landed at commit 54ce26
      - The loop, quad and buffer benches walk from the corner's usual band to the controller's, which reaches the controller's code only if every band is faster than the one below it, and no row checks that. Bands have run out of order before (design notes 'Band carries lost their margin at ss_hot' and 'Odd band codes ran slower than the even code below them').
      - medium
      - The ring bench prints bands_rising from the runs it already makes, judged by a project row with min 1 at every corner.
-     - Comes with the next part: bands_rising at every corner, and a unit test on a table with one band out of order.
+     - tests/test_ring_measure.py (a table with band 24 below band 23 at either end of the window gives 0); the ring bench at every corner in `.ci/run`. The row is met at tt and ff_cold and missed at ss_hot, where band 24 runs 0.09% below band 23, so it stands in the pending list (design note 'Band 24 runs below band 23 at ss_hot').
    * - RB-4
      - loop_gain is judged at N = 12 to 15 with an ideal DAC step from the one pump run at N = 16's code and a three-point secant for the ring's gain, up to 12% off the local gain at ff_cold, where the row sits at −14.7% against −20%.
      - medium
-     - The gain bench measures the pump at each N's code and lock point and the ring's local slope (±20 mV) at each N's lock point in that N's band.
-     - Comes with the next part: the gain bench at every corner, with the half-reference fault still failing loop_gain.
+     - The gain bench measures the pump at each N's code and lock point and the ring's local slope (±20 mV) at each N's lock point in that N's band. Its first runs showed the pump run's charge passed over by ngspice's default charge tolerance, which every deck that measures the pump's charge now tightens (design note 'Pump charge passed over by the default charge tolerance').
+     - tests/test_gain_bench.py (lock point and slope from a pair of ring runs); the gain bench at every corner in `.ci/run`, with the half-reference fault failing loop_gain.
    * - RB-5
      - The loop bench's short runs start at a preset that the settling run is said to reach, but the settled state is never compared with it.
      - low
      - The bench fails when the settled state and the preset differ by more than 1 mV.
-     - Comes with the next part: the loop bench at every corner.
+     - tests/test_bench_errors.py (the distance and its 1 mV bound); the loop bench at every corner in `.ci/run`, which prints settle_preset_distance_mv.
    * - RB-6
      - The static phase error is not converged in its simulation. The settling run's figure at tt moves 9 ps when its step ceiling is halved and 49 ps when it is doubled, and the pump bench's zero-charge skew at the lock point reads 17 to 34 ps below the loop's figure at every corner.
      - low
-     - The settling run's step ceiling is lowered until phase_error moves by less than 5 ps at half the ceiling, and the loop's and the pump's figures are set side by side with the cause of their difference.
-     - Comes with the next part: hand runs at every corner in a design note, and the loop bench's phase_error at every corner.
+     - The settling run's step ceiling is lowered until phase_error moves by less than 5 ps at half the ceiling, and the loop's and the pump's figures are set side by side with the cause of their difference. The hand runs found the cause in ngspice's charge tolerance, so the ceiling stays at 50 ps with `chgtol` at 1e-17.
+     - `make settle-ceilings` at every corner, before and after the option, in the design note 'Settling run's static phase error moves with its step ceiling' (halving the ceiling moves phase_error by 0.2 ps at most); the loop bench's phase_error at every corner in `.ci/run`, beside the pump bench's figures in the datasheet.
