@@ -14,26 +14,28 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 
 ## Known failures
 
-- Jitter misses its limit at every corner: the model bench estimates 20.8 to 22.2 ps against 12 ps, almost all of it from the ring's own phase noise (−84 to −85 dBc/Hz at 1 MHz). Three recorded attempts, the five-times ring core, a filter on the ring's tail bias and a larger replica OTA, reached 18.4 ps at best, and the two bias-noise changes were not kept. Halving the ring's own noise needs about twice its charge, beyond its share of the power budget in the plan, so the row stays missed with its best figure.
+- Jitter misses its limit at every corner: the model bench estimates 21.0 to 22.6 ps against 12 ps, almost all of it from the ring's own phase noise (−84 to −85 dBc/Hz at 1 MHz). Three recorded attempts, the five-times ring core, a filter on the ring's tail bias and a larger replica OTA, reached 18.4 ps at best, and the two bias-noise changes were not kept. Halving the ring's own noise needs about twice its charge, beyond its share of the power budget in the plan, so the row stays missed with its best figure.
 - Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 47.25 to 50.41% over 20 samples, against 47.5 to 52.5%. After three recorded attempts, every sizing of the buffer moves ss_hot 1.2 to 1.4 times as far as tt, so sizing cannot centre both corners, and the row stays missed with its best figure.
 - The quadrature detector's offset after chopping reaches 0.47° under mismatch against the 0.3° in its budget, although every sample meets the ±2° row after trim.
 - Under one seed, the decks of a quad bench sample each draw their own mismatch, so a band is searched on one ring and measured on another.
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
+- At ss_hot band 24 runs 0.09% below band 23, so the bands_rising row misses there. The carry into bit 4 of the band bank lost its margin when the ring was scaled for charge, and the fix needs a new ring sizing. The bands that reach 600 to 800 MHz at ss_hot are 0 to 13, below that carry.
 - The ring core is not drawn, and the controller has not been through the flow.
-- CI takes 37.7 minutes wall and 232 CPU minutes on 8 cores (`.ci/run` at commit 1da4ded), over the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 17.1 minutes there, over the 15 minutes that one run is allowed.
+- CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), over the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit 7d68357 on 2026-12-24, and the runs at b0a01fb and f24d817 on the same day and at 1da4ded on 2026-12-25 printed every row figure again; where a figure differs from the run at commit b5daebd, whose figures the run at 63393f3 repeated, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the run at f24d817 beside that of the run at 1da4ded. The datasheet, 'qpll datasheet', gives the block figures behind them.
+Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25. Where a figure differs from the run at commit 606b43d on the same day, which printed every row figure of the runs at 7d68357, f24d817 and 1da4ded, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the two runs side by side. The figures moved because the decks that measure the pump's charge now run with a tighter charge tolerance, and because the gain bench measures the pump and the ring at every N. The datasheet, 'qpll datasheet', gives the block figures behind them.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
 | range_low | ≤ 600 MHz | 475 | 449 | 436 | ring bench, band 0 at 0.45 V, schematic | met |
 | range_high | ≥ 800 MHz | 1997 | 1444 | 2812 | ring bench, band 31 at 1.25 V, schematic | met |
 | band_overlap | ≥ 5% | 22.6 | 19.2 | 27.0 | ring bench, schematic | met |
+| bands_rising (own row) | 1, every band faster than the one below | 1 | 0 | 1 | ring bench, schematic | missed at ss_hot |
 | quad_error | within ±2°, 10 samples at tt | −0.28 to +0.55 | | | quad bench, schematic | met |
 | quad_error_corners | within ±2° | +0.207 | +0.297 | +0.108 | quad bench, schematic | met |
 | trim_step | ≤ 0.5° | 0.29 | 0.47 | 0.19 | quad bench, schematic | met |
@@ -41,20 +43,20 @@ Figures come from schematics with estimated wire loads, since no block is drawn 
 | duty_corners | 47.5 to 52.5% | 49.1 | 50.8 | 48.6 | buffer bench, schematic | met |
 | duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 50.15 to 52.17 | | buffer bench, schematic | met |
 | lock_tt, lock | locked | locked | locked | locked | loop bench, settling run and both short runs, schematic | met |
-| phase_error | within ±100 ps | +22.2 | −13.9 | −27.9 (−27.3) | loop bench, settling run, schematic | met |
-| power | ≤ 20 mW at tt | 8.12 | 7.29 (7.30) | 9.05 | loop bench, short runs, schematic | met |
-| model_agreement | ≤ 20% | 8.1 (8.3) | 5.1 (5.4) | 7.2 (7.0) | loop bench, model against the settling run and the short runs | met |
-| spur | ≤ −33 dBc | −66.7 | −70.4 | −57.8 (−62.5) | pump bench, schematic with the measured ring gain | met |
-| pump_offset_045, _085, _125 (own rows) | within ±100 ps | −7 / −9 / −41 | −40 / −36 / −31 | −62 / −76 / −60 | pump bench, schematic | met |
-| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.9 | +11.4 (+11.3) | −14.7 (−15.1) | gain bench, measured pump and ring | met |
-| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 20.8 (20.6) | 21.6 | 22.2 (22.5) | model bench, estimate | missed after three attempts |
+| phase_error | within ±100 ps | +14.9 (+22.2) | −2.4 (−13.9) | −0.2 (−27.9) | loop bench, settling run, schematic | met |
+| power | ≤ 20 mW at tt | 8.12 | 7.29 | 9.05 | loop bench, short runs, schematic | met |
+| model_agreement | ≤ 20% | 6.5 (8.1) | 6.2 (5.1) | 6.4 (7.2) | loop bench, model against the settling run and the short runs | met |
+| spur | ≤ −33 dBc | −69.1 (−66.7) | −70.6 (−70.4) | −65.2 (−57.8) | pump bench, schematic with the measured ring gain | met |
+| pump_offset_045, _085, _125 (own rows) | within ±100 ps | −11 / +3 / −44 (−7 / −9 / −41) | −31 / −30 / −41 (−40 / −36 / −31) | −16 / −26 / −55 (−62 / −76 / −60) | pump bench, schematic | met |
+| loop_gain (own row) | within ±20% over N = 12 to 16 | +4.5 (+4.9) | +15.1 (+11.4) | −10.0 (−14.7) | gain bench, pump and ring measured at every N | met |
+| jitter | ≤ 12 ps rms, 10 kHz to 25 MHz | 21.0 (20.8) | 21.4 (21.6) | 22.6 (22.2) | model bench, estimate | missed after three attempts |
 | lock_time | ≤ 25 µs | 19.1 | 19.1 | 19.1 | model bench, RTL around the model | met |
 | logic_bench | 0 failures | 0 | | | logic bench, RTL around the model | met |
 | reset_unknowns | 0 | 0 | | | logic bench, Icarus | met |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns, ≥ 0 ns, 0 | | | | flow not built | pending |
-| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.31 | 2.91 (2.90) | 1.71 | model bench, worst over N | printed only |
-| phase_margin (stretch) | ≥ 50° | 55.4 | 56.3 | 48.3 | model bench, least over N | printed only |
-| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −84.6 (−84.7) | −83.9 | −85.2 (−85.1) | model bench, estimate | printed only |
+| bandwidth (stretch) | 1.6 to 2.4 MHz | 2.26 (2.31) | 2.97 (2.91) | 1.66 (1.71) | model bench, worst over N | printed only |
+| phase_margin (stretch) | ≥ 50° | 55.3 (55.4) | 56.1 (56.3) | 47.9 (48.3) | model bench, least over N | printed only |
+| ring_noise (stretch) | ≤ −100 dBc/Hz at 1 MHz | −84.6 | −83.9 | −85.2 | model bench, estimate | printed only |
 
 The three planted faults were caught in that run: the pump follower's swapped inputs fail pump_offset_125, the half-width pump reference fails loop_gain, and the drift sum cleared every window fails logic_bench.
 
@@ -66,12 +68,12 @@ The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Veri
 
 | command | what it does | time |
 |---|---|---|
-| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 9.6 minutes wall and 9.5 CPU minutes inside `.ci/run` at commit 1da4ded, one deck at a time |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 37.7 minutes wall and 232 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 1da4ded), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
+| `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 8.8 minutes wall and 8.7 CPU minutes inside `.ci/run` at commit 5bc232d, one deck at a time |
+| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 39.3 minutes wall and 219.5 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 5bc232d), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
 
 A bench runs at most `BENCH_WIDTH` ngspice processes at once (1 unless given, as in `make check BENCH_WIDTH=2`), and `make check` runs signoff with the machine's cores divided by that width, so the two never ask for more than the cores.
 
-Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) and `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes).
+Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes) and `make settle-ceilings CORNER=tt CEILINGS=50,25` (the loop bench's settling run alone at each step ceiling, side by side).
 
 ## Layout of the repository
 

@@ -78,6 +78,8 @@ The figures below come from the model bench in `.ci/run` on a fresh clone at com
 
 A signoff run of each corner at commit 9ea32cd, after the cuts in the cost section, printed the same figures apart from cpu_minutes and a jitter_ps of 21.549 against 21.550 ps at ss_hot, with other benches sharing the machine.
 
+Since commit fd152f7 the pump run carries `.option chgtol=1e-17` (design note 'Pump charge passed over by the default charge tolerance'), which moved the model's figures, and since commit 1c32dea the gain bench measures the pump and the ring at every N, so the loop_gain row no longer equals the model's loop_gain_pct. The datasheet gives the figures of `.ci/run` at commit 5bc232d for both benches.
+
 With the first ring the same bench gave 36.2 / 41.0 / 34.2 ps and −79.2 / −77.7 / −80.5 dBc/Hz (commit 1110233).
 
 doc/phase_noise.png is drawn by bench/plot_noise.py from the CI run's model folder at ff_cold, the corner with the most jitter in the CI run at commit b5daebd. `make phase-noise` draws it from a hand run.
