@@ -20,7 +20,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - Under one seed, the decks of a quad bench sample each draw their own mismatch, so a band is searched on one ring and measured on another.
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
-- At ss_hot band 24 runs 0.09% below band 23, so the bands_rising row misses there. The carry into bit 4 of the band bank lost its margin when the ring was scaled for charge, and the fix needs a new ring sizing. The bands that reach 600 to 800 MHz at ss_hot are 0 to 13, below that carry.
+- At ss_hot band 24 runs 0.09% below band 23, so the bands_rising row misses there. Band 24 sets bits 4 and 3 and band 23 bits 4, 2, 1 and 0, and with bit 4 set the MOS bit 3 no longer outweighs the bits below it there, so the fix needs a new ring sizing with bits 2 and 3 further above binary. The bands that reach 600 to 800 MHz at ss_hot are 0 to 13, below that carry.
 - The ring core is not drawn, and the controller has not been through the flow.
 - CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), 43.5 and 221.7 in a second run at bebd996, and 50.8 and 277.7 in a third at 28df35b, where every deck ran about a quarter slower, over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
 

@@ -234,7 +234,7 @@ ring_core with replica_bias and bias_gen, both buffers with 200 fF and their pre
 
 The ring core is five times the width of the first one at the same swing, with the band switches of bits 2 to 4 at the shortest channel of their device type (design note 'Ring core scaled for charge and speed'). The band taps of bits 0 and 1 are high poly resistors (design note 'Ring gave no edge on a low band in some mismatch samples'). The top band at ss_hot reaches 1444 MHz with the buffers' wider front end as load, which leaves room for an extracted ring down to 0.55 of its schematic speed. The plot is drawn by bench/plot_tuning.py from the ring bench's folders of the same CI run.
 
-The bands_rising row and the CPU minutes are from `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25, which printed every other figure of the table again. The row is missed at ss_hot, where band 24 runs 0.09% below band 23 at both ends of the window. Every carry into bits 2 to 4 is a short step there (2.9% from band 3, 1.9% from 7, 2.6% from 15 and −0.09% from 23, against 5 to 7% within the low bits), because the MOS bits lose more of their weight at ss_hot than the poly bits, and bit 4 no longer outweighs bits 0 to 3 since the ring was scaled for charge (design note 'Band 24 runs below band 23 at ss_hot'). The bands that reach into 600 to 800 MHz at ss_hot are 0 to 13, below that carry. The row stands in the pending list until the ring core is sized again.
+The bands_rising row and the CPU minutes are from `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25, which printed every other figure of the table again. The row is missed at ss_hot, where band 24 runs 0.09% below band 23 at both ends of the window. Every carry into bits 2 and 3 is a short step there, and shorter as more of the bank conducts (into bit 2 from bands 3, 11, 19 and 27: 2.9, 1.8, 0.8 and 0.4%; into bit 3 from bands 7 and 23: 1.9 and −0.09%), because the MOS bits lose more of their weight at ss_hot than the poly bits 0 and 1, so with bit 4 set bit 3 no longer outweighs bits 0 to 2 (design note 'Band 24 runs below band 23 at ss_hot'). The bands that reach into 600 to 800 MHz at ss_hot are 0 to 13, below that carry. The row stands in the pending list until the ring core is sized again.
 
 ### Model (bench/model.py)
 
