@@ -4,6 +4,8 @@ CORNERS := tt ss_hot ff_cold
 CORNER ?= tt
 
 PYTHON ?= python3
+# an interpreter with KLayout's module, for the layout plot
+PYTHON_EXE ?= $(PYTHON)
 
 # ngspice runs of one bench at once, and signoff's jobs, whose product stays within the cores
 CORES := $(shell nproc)
@@ -14,7 +16,7 @@ JOBS := $(shell w=$(BENCH_WIDTH); c=$(CORES); j=$$((c / w)); echo $$((j > 0 ? j 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists corners cells loop settle settle-ceilings quad-timing phase-noise tuning cost figures check test clean
+.PHONY: all netlists layout layout-plot corners cells loop settle settle-ceilings quad-timing phase-noise tuning cost figures check test clean
 
 all: netlists loop
 
@@ -26,6 +28,24 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# ring core drawn by its Magic script; its LVS schematic is ring_core's netlist without the
+# wire estimates, which the drawing replaces
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring_core.gds build/netlist/ring_core_drawn.spice
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl > build/layout/ring_core.log 2>&1 \
+	    || { tail -20 build/layout/ring_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/ring_core.log"; exit 1; }
+
+build/netlist/ring_core_drawn.spice: build/netlist/ring_core.spice
+	grep -v '^cw_' $< > $@
+
+layout-plot: build/layout/ring_core.gds
+	$(PYTHON_EXE) bench/plot_layout.py $< doc/ring_core_layout.png --width 700
 
 # model header of each corner for the cell characterisation decks
 corners: $(CORNERS:%=build/corner/%.spice)
@@ -99,7 +119,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists test
+check: netlists layout test
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

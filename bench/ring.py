@@ -1,7 +1,9 @@
 """Ring bench of qpll: every band at both ends of the vctrl window.
 
 Runs as a signoff command bench, or by hand with --corner, which takes the header
-from build/corner and the cells from build/netlist.
+from build/corner and the cells from build/netlist. --top runs band 31 alone, for the
+drawn core's own configuration, where signoff gives the extracted ring_core and the
+blocks around it come from build/netlist.
 """
 
 import argparse
@@ -15,7 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
 import ring_measure  # noqa: E402
 from loop import (RING_CELLS, WINDOW, Bench, BenchError, cell_library, library_text,  # noqa: E402
-                  resource_cpu, ring_job, run_setting, top_level)
+                  resource_cpu, ring_job, run_setting, subckts, top_level)
 
 BANDS = 32
 TARGET = 800e6
@@ -64,6 +66,29 @@ def run_bands(bench):
     return frequency, swing
 
 
+def top_band(bench):
+    """The top band at both ends of the window, and its swing."""
+    band = BANDS - 1
+    job, first = band_job(band)
+    (bench.folder / first).unlink(missing_ok=True)
+    runs = {WINDOW[1]: bench.run_many([job])[job[0]]}
+    if not (bench.folder / first).exists():
+        raise BenchError(f"ngspice wrote no {first}; see {job[0]}.log")
+    runs[WINDOW[0]] = measure.read_wrdata(bench.folder / first, "time")
+    frequency = {}
+    for vctrl in WINDOW:
+        data = runs[vctrl]
+        edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
+        frequency[vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
+        swing = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
+        print(f"f_band{band}_{vctrl * 100:03.0f}_mhz = {frequency[vctrl] / 1e6:.2f}")
+        print(f"swing_band{band}_{vctrl * 100:03.0f}_mv = {swing * 1e3:.1f}")
+    if not frequency[WINDOW[1]] > frequency[WINDOW[0]]:
+        raise BenchError(f"band {band} runs no faster at {WINDOW[1]:.2f} V than at {WINDOW[0]:.2f} V")
+    print(f"f_high_mhz = {frequency[WINDOW[1]] / 1e6:.2f}")
+    print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
+
+
 def write_table(folder, f_low, f_high):
     lines = ["band,f_045_mhz,f_125_mhz"]
     lines += [f"{band},{low / 1e6:.3f},{high / 1e6:.3f}" for band, (low, high) in enumerate(zip(f_low, f_high))]
@@ -74,13 +99,25 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner")
     parser.add_argument("--dir", help="run folder when run by hand")
+    parser.add_argument("--top", action="store_true", help="the top band alone, for the drawn core's configuration")
+    parser.add_argument("--core", help="a hand run's ring_core netlist in place of the schematic, such as the "
+                        "extracted build/extracted/ring_core.spice")
     args = parser.parse_args()
 
     header, folder, netlist, vdd = run_setting(args.corner, args.dir or ROOT / "build" / "ring" / str(args.corner),
                                                RING_CELLS)
 
     cells = cell_library(netlist, [])
+    if args.core:
+        cells["ring_core"] = subckts(Path(args.core).read_text())["ring_core"]
+    # the drawn core's configuration gives ring_core alone; bias, replica and buffers stay schematics
+    for cell in RING_CELLS:
+        if cell not in cells:
+            cells.update(subckts((ROOT / "build" / "netlist" / f"{cell}.spice").read_text()))
     bench = Bench(header, library_text(cells, RING_CELLS) + "\n" + top_level(), folder, vdd)
+    if args.top:
+        top_band(bench)
+        return
     frequency, swing = run_bands(bench)
 
     # band table
