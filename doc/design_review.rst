@@ -236,3 +236,43 @@ The benches, the sign-off configuration and the tests as landed at commit 54ce26
      - low
      - The settling run's step ceiling is lowered until phase_error moves by less than 5 ps at half the ceiling, and the loop's and the pump's figures are set side by side with the cause of their difference. The hand runs found the cause in ngspice's charge tolerance, so the ceiling stays at 50 ps with `chgtol` at 1e-17.
      - `make settle-ceilings` at every corner, before and after the option, in the design note 'Settling run's static phase error moves with its step ceiling' (halving the ceiling moves phase_error by 0.2 ps at most); the loop bench's phase_error at every corner in `.ci/run`, beside the pump bench's figures in the datasheet.
+
+Review of the drawn ring core
+-----------------------------
+
+The first drawing of ring_core was read against its schematic: Magic's extracted netlist net by net, the DRC and LVS reports of its own configuration, and band 31 of the ring bench on the extracted core at every corner beside the schematic's. Nothing else was simulated on the extracted core yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RL-1
+     - Each ring node carries 114 to 119 fF of wiring, most of it coupling to its own stage's tail and latch nets and to the other stage's nodes, against 13 fF estimated in the schematic. Band 31 keeps 0.72 to 0.76 of its schematic speed (1034 MHz at ss_hot and 1.25 V), so every row that the ring touches moves.
+     - high
+     - The loop's benches move to the extracted core, and its bands are re-centred there if range, overlap or bands_rising fail, cutting node capacitance before adding current.
+     - range_high on the extracted core in signoff/ring_core.toml at every corner (met); every other row on the extracted core comes with the loop on the extracted ring, and stands in the pending list as ring_core_layout until then.
+   * - RL-2
+     - The i pair carries about 3 fF (2.7%) less wiring than the q pair, because its inner-channel tracks run beside other neighbours.
+     - medium
+     - The quadrature trim is judged on the extracted core, and the channel order is revisited when the ring is sized again.
+     - The quad bench's rows on the extracted core, with the loop on the extracted ring (pending as ring_core_layout).
+   * - RL-3
+     - Magic's extraction gives one device per finger, 551 in all against 86 in the schematic, so a ring deck on the extracted core runs three times as long (30.1 against 9.9 s for band 31 at tt). With every bench on the extracted core, CI would grow by about that factor on its ring decks.
+     - high
+     - The benches' cost on the extracted core is measured before the loop moves to it, and the fingers of each drawn device are merged in the netlist that the benches simulate where the match and the capacitance allow it.
+     - The cost table of the CI run that moves the loop to the extracted ring (pending as ring_core_layout).
+   * - RL-4
+     - Bit 4's switch fingers fall off the 5 nm grid, so its NMOS is drawn 4.70 µm wide (4.71) and its PMOS 7.68 µm (7.70), and the kit draws bit 3's PMOS 3.52 µm wide (3.50).
+     - low
+     - The next ring sizing, which also weights bits 2 and 3 further above binary for bands_rising, puts every switch width on the grid.
+     - LVS in signoff/ring_core.toml (within 1%).
+   * - RL-5
+     - Writing the GDS from the flattened layout, or painting the PMOS wells in the top cell, makes Magic fill the inside of each n-tap ring with n+ implant, and LVS then finds no PMOS at all.
+     - medium
+     - The script paints each well inside its device cell and writes the GDS cell by cell (design note 'N+ implant filled the PMOS well rings').
+     - LVS in signoff/ring_core.toml, and the planted band-gate slip (tests/faults/layout_band_gate_open.patch) caught by it.

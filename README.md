@@ -21,14 +21,15 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - At ss_hot band 24 runs 0.09% below band 23, so the bands_rising row misses there. Band 24 sets bits 4 and 3 and band 23 bits 4, 2, 1 and 0, and with bit 4 set the MOS bit 3 no longer outweighs the bits below it there, so the fix needs a new ring sizing with bits 2 and 3 further above binary. The bands that reach 600 to 800 MHz at ss_hot are 0 to 13, below that carry.
-- The ring core is not drawn, and the controller has not been through the flow.
+- The ring core is drawn and signed off in its own configuration, but the loop's benches still simulate its schematic, so no other row has its extracted figure yet. On the extracted core band 31 keeps 0.72 to 0.76 of its schematic speed, and a ring deck runs three times as long, because Magic extracts one device per finger.
+- The controller has not been through the flow.
 - CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), 43.5 and 221.7 in a second run at bebd996, and 50.8 and 277.7 in a third at 28df35b, where every deck ran about a quarter slower, over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
 ## Results
 
-Figures come from schematics with estimated wire loads, since no block is drawn yet, or from the model where the row says so. All of them are from one run of `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25. Where a figure differs from the run at commit 606b43d on the same day, which printed every row figure of the runs at 7d68357, f24d817 and 1da4ded, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the two runs side by side. The figures moved because the decks that measure the pump's charge now run with a tighter charge tolerance, and because the gain bench measures the pump and the ring at every N. The datasheet, 'qpll datasheet', gives the block figures behind them.
+Figures come from schematics with estimated wire loads, or from the model where the row says so. The drawn ring core's own row is in the second table. All of them are from one run of `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25. Where a figure differs from the run at commit 606b43d on the same day, which printed every row figure of the runs at 7d68357, f24d817 and 1da4ded, the earlier one follows in parentheses, and doc/figure_changes.md sets every row figure of the two runs side by side. The figures moved because the decks that measure the pump's charge now run with a tighter charge tolerance, and because the gain bench measures the pump and the ring at every N. The datasheet, 'qpll datasheet', gives the block figures behind them.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -60,20 +61,26 @@ Figures come from schematics with estimated wire loads, since no block is drawn 
 
 The three planted faults were caught in that run: the pump follower's swapped inputs fail pump_offset_125, the half-width pump reference fails loop_gain, and the drift sum cleared every window fails logic_bench.
 
+The ring core is drawn by layout/ring_core.tcl (97.7 × 204.9 µm) and signed off on its own by signoff/ring_core.toml, which ends in SIGNOFF PASS: zero DRC errors in Magic's and KLayout's rules, an LVS match, capacitance-only extraction, and range_high on the extracted core with its replica, bias and buffer loads as schematics. A band switch gate left unstrapped in a copy of the script is caught by its LVS. The figures below are from `signoff run signoff/ring_core.toml` at commit b05d4f3.
+
+| row | limit | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|---|
+| range_high (ring core) | ≥ 800 MHz | 1472 | 1034 | 2145 | ring bench, band 31 at 1.25 V, extracted ring core | met |
+
 The document 'Design review' keeps the reviews of the plan, of the first loop and of the benches, with the test or run that covers each finding. Design failures met on the way are kept in doc/notes.
 
 ## Building and checking
 
-The project needs ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with numpy, pytest, matplotlib and cocotb, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, xschem, Magic, the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with numpy, pytest, matplotlib and cocotb, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does | time |
 |---|---|---|
 | `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 8.8 minutes wall and 8.7 CPU minutes inside `.ci/run` at commit 5bc232d, one deck at a time |
-| `make check` | everything CI runs: netlists, the unit tests, and `signoff run` on `signoff/qpll.toml` at every corner, then prints `signoff/pending` | 39.3 minutes wall and 219.5 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 5bc232d), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
+| `make check` | everything CI runs: netlists, the ring core's layout, the unit tests, and `signoff run` on `signoff/qpll.toml` and `signoff/ring_core.toml` at every corner, then prints `signoff/pending` | 39.3 minutes wall and 219.5 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 5bc232d), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
 
 A bench runs at most `BENCH_WIDTH` ngspice processes at once (1 unless given, as in `make check BENCH_WIDTH=2`), and `make check` runs signoff with the machine's cores divided by that width, so the two never ask for more than the cores.
 
-Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes) and `make settle-ceilings CORNER=tt CEILINGS=50,25` (the loop bench's settling run alone at each step ceiling, side by side).
+Other targets: `make netlists`, `make layout` (the ring core's GDS and its LVS netlist), `make layout-plot` (`doc/ring_core_layout.png`, drawn with KLayout's module from `$PYTHON_EXE`), `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes) and `make settle-ceilings CORNER=tt CEILINGS=50,25` (the loop bench's settling run alone at each step ceiling, side by side).
 
 ## Layout of the repository
 
@@ -81,6 +88,7 @@ Other targets: `make netlists`, `make cells CORNER=tt` (each leaf cell's charact
 |---|---|
 | xschem/ | leaf cells, one schematic each |
 | netlist/ | qpll_analog, the hand-written top level with its wire estimates |
+| layout/ | the ring core's Magic drawing script |
 | rtl/ | the controller qpll_ctrl |
 | bench/ | the block and loop benches, the cell characterisation decks and the behavioural stand-ins |
 | model/ | the sampled loop model, the noise model, the detector model and the filter sizing |

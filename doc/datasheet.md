@@ -1,6 +1,6 @@
 # qpll datasheet
 
-qpll multiplies a 50 MHz reference by N = 12 to 16 and delivers quadrature clocks at 600 to 800 MHz on SKY130 at 1.8 V. This edition covers the analog blocks as schematics with estimated wire loads, since no block is drawn yet, and the controller as RTL. Every figure below names the run that made it and says whether it comes from the schematic or the model. The analog benches hold the controller's codes static at the values it would set in lock.
+qpll multiplies a 50 MHz reference by N = 12 to 16 and delivers quadrature clocks at 600 to 800 MHz on SKY130 at 1.8 V. This edition covers the analog blocks as schematics with estimated wire loads and the controller as RTL. The ring core is drawn and signed off in its own configuration (Ring core layout), while the loop's benches still simulate its schematic. Every figure below names the run that made it and says whether it comes from the schematic or the model. The analog benches hold the controller's codes static at the values it would set in lock.
 
 | parameter | tt | ss_hot | ff_cold | unit | run |
 |---|---|---|---|---|---|
@@ -235,6 +235,38 @@ ring_core with replica_bias and bias_gen, both buffers with 200 fF and their pre
 The ring core is five times the width of the first one at the same swing, with the band switches of bits 2 to 4 at the shortest channel of their device type (design note 'Ring core scaled for charge and speed'). The band taps of bits 0 and 1 are high poly resistors (design note 'Ring gave no edge on a low band in some mismatch samples'). The top band at ss_hot reaches 1444 MHz with the buffers' wider front end as load, which leaves room for an extracted ring down to 0.55 of its schematic speed. The plot is drawn by bench/plot_tuning.py from the ring bench's folders of the same CI run.
 
 The bands_rising row and the CPU minutes are from `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25, which printed every other figure of the table again. The row is missed at ss_hot, where band 24 runs 0.09% below band 23 at both ends of the window. Every carry into bits 2 and 3 is a short step there, and shorter as more of the bank conducts (into bit 2 from bands 3, 11, 19 and 27: 2.9, 1.8, 0.8 and 0.4%; into bit 3 from bands 7 and 23: 1.9 and −0.09%), because the MOS bits lose more of their weight at ss_hot than the poly bits 0 and 1, so with bit 4 set bit 3 no longer outweighs bits 0 to 2 (design note 'Band 24 runs below band 23 at ss_hot'). The bands that reach into 600 to 800 MHz at ss_hot are 0 to 13, below that carry. The row stands in the pending list until the ring core is sized again.
+
+### Ring core layout (layout/ring_core.tcl)
+
+layout/ring_core.tcl draws ring_core in Magic from the kit's own device procedures and draws only the wires between them. Every size sits in one table at the top of the script, so the script is re-run when the ring is sized again. `make layout` writes build/layout/ring_core.gds, and build/netlist/ring_core_drawn.spice, the schematic netlist without its wire estimates, is what LVS compares it with.
+
+Stage A is drawn above the horizontal axis and stage B as its mirror image below it, and the left half of each stage (i_p or q_p) mirrors the right half. Each stage has six rows from the axis out: the input pair with its tail in the middle, the latch with its tail, the NMOS band switches, the PMOS band switches in a well tied to rail, the poly resistors, and the steering PMOS with its source device in the middle. A routing channel lies between the first two rows, one between the switch rows and one between the resistor and steering rows. In the inner channel each ring node reaches across to the far pair device, so the four ring nodes run the same length. Every device row ends in a two-finger dummy and every resistor row in a shorted resistor, a substrate tap ring surrounds the core, and each PMOS has its own well ring. The band inverters, the rail follower (nfet_03v3_nvt with its thick-oxide marker) and the 30 by 30 µm MIM decoupling capacitor on rail sit below stage B. Rails are 2 µm of metal1 and metal2 on every row, with 2 µm metal3 spines for vdd and rail, against about 1 mA drawn by the core. Every port is labelled on metal3 or metal4 in the top cell, with the internal nets rail, a_tail, b_tail, a_latch, b_latch, a_steer, b_steer and band0_n to band4_n.
+
+| figure | value |
+|---|---|
+| area | 97.7 × 204.9 µm, 20 027 µm² |
+| DRC, Magic's full rules and the kit's KLayout deck | 0 errors (antenna and density rules not run) |
+| LVS against the schematic | match, every dummy dropped |
+| extraction | capacitance only, 551 device instances (one per finger, dummies included) against 86 in the schematic |
+| wiring capacitance of i_p, i_n, q_p, q_n (of which to ground) | 115.3 (29.2), 113.9 (28.8), 118.4 (27.6), 118.8 (27.7) fF |
+| wiring capacitance of rail (of which to ground) | 442.5 (231.0) fF |
+
+Three switch widths are drawn off the schematic's by the kit's 5 nm grid, all within LVS's 1%: bit 4's NMOS 4.70 µm (4.71) and PMOS 7.68 µm (7.70), and bit 3's PMOS 3.52 µm (3.50). The i pair carries about 3 fF (2.7%) less wiring than the q pair, because its inner-channel tracks run beside other neighbours. Most of each ring node's wiring capacitance couples to its own stage's tail and latch nets and to the other stage's nodes, against 13 fF per node that the schematic estimates.
+
+signoff/ring_core.toml signs the drawn core off on its own. It runs DRC, LVS and the extraction, and its ring bench (`bench/ring.py --top`) runs the extracted core with the schematic replica_bias, bias_gen, buffers and prescaler loads, band 31 at both ends of the vctrl window, for the row range_high. A planted slip, one band switch gate left unstrapped (tests/faults/layout_band_gate_open.patch), is caught by its LVS in 5 seconds.
+
+| band 31 (MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| extracted core, 1.25 V (range_high, at least 800) | 1472.4 | 1034.4 | 2145.4 |
+| extracted core, 0.45 V | 1232.7 | 868.5 | 1766.3 |
+| schematic, 1.25 V | 1996.8 | 1444.5 | 2812.4 |
+| extracted against schematic, 1.25 V | 0.737 | 0.716 | 0.763 |
+
+The extracted figures are from `signoff run signoff/ring_core.toml` at commit b05d4f3 (SIGNOFF PASS). The schematic figures are the ring bench's in `.ci/run` at commit 5bc232d, and `bench/ring.py --top` by hand on the schematic gave the same ones. A ring deck on the extracted core took three times as long as on the schematic (30.1 against 9.9 seconds of transient analysis for band 31 at tt, one deck after the other by hand), because every finger is a device of its own.
+
+![ring core layout](ring_core_layout.png)
+
+The plot is drawn by bench/plot_layout.py (`make layout-plot`) from the GDS of that commit.
 
 ### Model (bench/model.py)
 
