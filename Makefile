@@ -16,7 +16,7 @@ JOBS := $(shell w=$(BENCH_WIDTH); c=$(CORES); j=$$((c / w)); echo $$((j > 0 ? j 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout layout-plot corners cells loop settle settle-ceilings quad-timing phase-noise tuning cost figures check test clean
+.PHONY: all netlists layout layout-plot tuning-extracted corners cells loop settle settle-ceilings quad-timing phase-noise tuning cost figures check test clean
 
 all: netlists loop
 
@@ -43,6 +43,33 @@ build/layout/ring_core.gds: layout/ring_core.tcl
 
 build/netlist/ring_core_drawn.spice: build/netlist/ring_core.spice
 	grep -v '^cw_' $< > $@
+
+# Magic's extraction of the drawn core, and the same with each device's fingers merged
+build/extracted/ring_core.spice: build/layout/ring_core.gds build/netlist/ring_core_drawn.spice
+	signoff extract signoff/ring_core.toml ring_core
+
+build/extracted/ring_core_merged.spice: build/extracted/ring_core.spice bench/merge_fingers.py
+	$(PYTHON) bench/merge_fingers.py $< > $@
+
+# ring bench by hand on the schematic and on the extracted core at three corners, their
+# band table side by side and the extracted core's tuning curves
+EXTRACTED_CORE ?= build/extracted/ring_core_merged.spice
+TUNING_SOURCE ?= the ring bench run by hand (make tuning-extracted)
+
+tuning-extracted: netlists corners $(EXTRACTED_CORE)
+	for corner in $(CORNERS); do \
+	    $(PYTHON) bench/ring.py --corner $$corner --dir build/ring_schematic/$$corner \
+	        > build/ring_schematic_$$corner.txt || exit 1; \
+	    $(PYTHON) bench/ring.py --corner $$corner --core $(EXTRACTED_CORE) --dir build/ring_extracted/$$corner \
+	        > build/ring_extracted_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) bench/slowdown_table.py --title "Ring bands of the extracted ring core against its schematic" \
+	    --source "$(TUNING_SOURCE)" \
+	    $(foreach corner,$(CORNERS),$(corner)=build/ring_schematic/$(corner)/tuning.csv,build/ring_extracted/$(corner)/tuning.csv) \
+	    > doc/ring_extracted.md
+	$(PYTHON) bench/plot_tuning.py doc/tuning_curves_extracted.png \
+	    $(foreach corner,$(CORNERS),$(corner)=build/ring_extracted/$(corner)/tuning.csv) \
+	    --title "qpll ring bands over the vctrl window, extracted ring core (bench/ring.py --core)"
 
 layout-plot: build/layout/ring_core.gds
 	$(PYTHON_EXE) bench/plot_layout.py $< doc/ring_core_layout.png --width 700
