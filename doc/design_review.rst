@@ -240,7 +240,7 @@ The benches, the sign-off configuration and the tests as landed at commit 54ce26
 Review of the drawn ring core
 -----------------------------
 
-The first drawing of ring_core was read against its schematic: Magic's extracted netlist net by net, the DRC and LVS reports of its own configuration, and band 31 of the ring bench on the extracted core at every corner beside the schematic's. Nothing else was simulated on the extracted core yet.
+The first drawing of ring_core was read against its schematic: Magic's extracted netlist net by net, the DRC and LVS reports of its own configuration, band 31 of the ring bench on the extracted core at every corner beside the schematic's, and the whole ring bench on the extracted core at every corner (`make tuning-extracted` at commit 8c62f08). No other bench has run the extracted core yet.
 
 .. list-table::
    :header-rows: 1
@@ -262,10 +262,10 @@ The first drawing of ring_core was read against its schematic: Magic's extracted
      - The quadrature trim is judged on the extracted core, and the channel order is revisited when the ring is sized again.
      - The quad bench's rows on the extracted core, with the loop on the extracted ring (pending as ring_core_layout).
    * - RL-3
-     - Magic's extraction gives one device per finger, 551 in all against 86 in the schematic, so a ring deck on the extracted core runs three times as long (30.1 against 9.9 s for band 31 at tt). With every bench on the extracted core, CI would grow by about that factor on its ring decks.
+     - Magic's extraction gives one device per finger, 530 transistors against 69 in the schematic, so a ring deck on the extracted core runs three times as long (30.1 against 9.9 s for band 31 at tt). With every bench on the extracted core, CI would grow by about that factor on its ring decks.
      - high
-     - The benches' cost on the extracted core is measured before the loop moves to it, and the fingers of each drawn device are merged in the netlist that the benches simulate where the match and the capacitance allow it.
-     - The cost table of the CI run that moves the loop to the extracted ring (pending as ring_core_layout).
+     - bench/merge_fingers.py merges the fingers of each device into one instance of the finger's width with m and mult set to their count. The ring bench on that netlist cost what it costs on the schematic, and band 31 came within 0.01% of Magic's netlist at every corner.
+     - tests/test_merge_fingers.py; `make tuning-extracted` at 8c62f08 (CPU minutes of the ring bench on the schematic and on the merged netlist, in the datasheet); the cost table of the CI run that moves the loop to the extracted ring (pending as ring_core_layout).
    * - RL-4
      - Bit 4's switch fingers fall off the 5 nm grid, so its NMOS is drawn 4.70 µm wide (4.71) and its PMOS 7.68 µm (7.70), and the kit draws bit 3's PMOS 3.52 µm wide (3.50).
      - low
@@ -276,3 +276,18 @@ The first drawing of ring_core was read against its schematic: Magic's extracted
      - medium
      - The script paints each well inside its device cell and writes the GDS cell by cell (design note 'N+ implant filled the PMOS well rings').
      - LVS in signoff/ring_core.toml, and the planted band-gate slip (tests/faults/layout_band_gate_open.patch) caught by it.
+   * - RL-6
+     - On the extracted core at ss_hot every carry into bits 2 and 3 runs backwards at the low end of the window (band 4 2.4% below band 3, band 8 2.4% below band 7, band 12 0.8% below band 11, band 20 0.1% below band 19, band 24 0.7% below band 23), and bands 18 to 26, which reach 800 MHz there, hold two of those carries. At ff_cold the same carries are the largest steps. The switch wiring loads the MOS bits 2 to 4 more than the poly bits 0 and 1, and their weights move against the poly bits with the corner.
+     - high
+     - The band bank is re-weighted on the extracted core before the loop moves to it, so that every carry rises at every corner, cutting node capacitance first.
+     - bands_rising on the extracted core at every corner (`make tuning-extracted` now; the ring bench in CI once the loop runs the extracted core), pending as qpll:spec:bands_rising and ring_core_layout.
+   * - RL-7
+     - The pair and latch devices put their drains, the ring nodes, on the outer diffusion strips, 11 of 21, where the schematic's junction areas count 10, so each ring node carries about one strip more junction than its schematic.
+     - low
+     - The drawing script puts the tail and latch-tail nets on the outer strips when the ring is drawn again.
+     - LVS in signoff/ring_core.toml; the extracted netlist's junction areas (ad 6.38 against 5.8 µm² on the ring node of each pair device).
+   * - RL-8
+     - The kit's corner shift of the threshold voltage scales with the instance's whole width, so a multi-finger instance of the summed width takes less shift than its drawn fingers (1.6% more current at ss_hot and 1.7% less at ff_cold for a 20-finger LVT device). Merging the extracted fingers that way moved band 31 by 1.8% at both corners, and the schematics of every block take that smaller shift.
+     - medium
+     - Merged fingers keep their own width with m and mult (design note 'Fingers merged into nf instances took a smaller corner shift'). The blocks that stay schematics keep their nf instances, and the difference is stated wherever their figures are set beside an extracted block.
+     - The operating-point comparison in that design note; band 31 on the merged and on Magic's netlist at every corner.

@@ -21,9 +21,9 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
 - The whole-transistor settle (`make settle`) did not meet its settling rule within its 82 cycles at ss_hot and ff_cold, on the design before the ring was re-sized.
 - At ss_hot band 24 runs 0.09% below band 23, so the bands_rising row misses there. Band 24 sets bits 4 and 3 and band 23 bits 4, 2, 1 and 0, and with bit 4 set the MOS bit 3 no longer outweighs the bits below it there, so the fix needs a new ring sizing with bits 2 and 3 further above binary. The bands that reach 600 to 800 MHz at ss_hot are 0 to 13, below that carry.
-- The ring core is drawn and signed off in its own configuration, but the loop's benches still simulate its schematic, so no other row has its extracted figure yet. On the extracted core band 31 keeps 0.72 to 0.76 of its schematic speed, and a ring deck runs three times as long, because Magic extracts one device per finger.
+- The ring core is drawn and signed off in its own configuration, but the loop's benches still simulate its schematic, so no other row has its extracted figure yet. Run by hand on the extracted core (`make tuning-extracted`), the ring keeps 0.64 to 0.78 of its schematic speed, and at ss_hot every carry into bits 2 and 3 runs backwards at the low end of the window, so the band bank must be re-weighted before the loop moves to the extracted core.
 - The controller has not been through the flow.
-- CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), 43.5 and 221.7 in a second run at bebd996, and 50.8 and 277.7 in a third at 28df35b, where every deck ran about a quarter slower, over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
+- CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), 43.5 and 221.7 in a second run at bebd996, and 50.8 and 277.7 in a third at 28df35b, where every deck ran about a quarter slower, over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at. With the ring core's own configuration added, `.ci/run` at 1584aeb took 46.0 minutes and 254.7 CPU minutes. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
@@ -76,11 +76,11 @@ The project needs ngspice, xschem, Magic, the SKY130 PDK under `$PDK_ROOT`, Icar
 | command | what it does | time |
 |---|---|---|
 | `make` | netlists every leaf cell from its xschem schematic, runs the loop bench at tt with `signoff sim` and draws `doc/lock_transient.png` | 5.6 minutes wall and 11.3 CPU minutes at commit 8d29ede, netlists already built, on an otherwise idle 8-core machine; not timed since, and the loop bench at tt took 8.8 minutes wall and 8.7 CPU minutes inside `.ci/run` at commit 5bc232d, one deck at a time |
-| `make check` | everything CI runs: netlists, the ring core's layout, the unit tests, and `signoff run` on `signoff/qpll.toml` and `signoff/ring_core.toml` at every corner, then prints `signoff/pending` | 39.3 minutes wall and 219.5 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 5bc232d), over the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
+| `make check` | everything CI runs: netlists, the ring core's layout, the unit tests, and `signoff run` on `signoff/qpll.toml` and `signoff/ring_core.toml` at every corner, then prints `signoff/pending` | 46.0 minutes wall and 254.7 CPU minutes on a fresh clone on 8 cores (`.ci/run` at commit 1584aeb, 1.3 minutes of it the ring core's configuration), over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at; the datasheet's 'Simulation cost' gives each bench |
 
 A bench runs at most `BENCH_WIDTH` ngspice processes at once (1 unless given, as in `make check BENCH_WIDTH=2`), and `make check` runs signoff with the machine's cores divided by that width, so the two never ask for more than the cores.
 
-Other targets: `make netlists`, `make layout` (the ring core's GDS and its LVS netlist), `make layout-plot` (`doc/ring_core_layout.png`, drawn with KLayout's module from `$PYTHON_EXE`), `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes) and `make settle-ceilings CORNER=tt CEILINGS=50,25` (the loop bench's settling run alone at each step ceiling, side by side).
+Other targets: `make netlists`, `make layout` (the ring core's GDS and its LVS netlist), `make layout-plot` (`doc/ring_core_layout.png`, drawn with KLayout's module from `$PYTHON_EXE`), `make tuning-extracted` (the ring bench by hand on the schematic and on the extracted core with its fingers merged, at three corners, with `doc/ring_extracted.md` and `doc/tuning_curves_extracted.png`), `make cells CORNER=tt` (each leaf cell's characterisation deck), `make tuning` (the ring bench at three corners and `doc/tuning_curves.png`), `make cost COST_TITLE="..."` (doc/simulation_cost.md, the CPU and wall minutes of every run of the last `signoff run`, from its folder), `make figures FIGURES_BEFORE=... FIGURES_TITLE="..."` (doc/figure_changes.md, the row figures of an earlier `signoff run` beside the last one's), `make phase-noise` (the model bench at the worst corner and `doc/phase_noise.png`) `make settle CORNER=tt` (the whole-transistor settle, 17 to 32 CPU minutes) and `make settle-ceilings CORNER=tt CEILINGS=50,25` (the loop bench's settling run alone at each step ceiling, side by side).
 
 ## Layout of the repository
 

@@ -268,6 +268,27 @@ The extracted figures are from `signoff run signoff/ring_core.toml` at commit b0
 
 The plot is drawn by bench/plot_layout.py (`make layout-plot`) from the GDS of that commit.
 
+#### Every band on the extracted core
+
+`make tuning-extracted` runs the ring bench by hand at each corner on the schematic and on the extracted core, and writes the band-by-band table doc/ring_extracted.md and the plot below. The loop's benches do not run the extracted core yet, so these figures are not rows. The extracted netlist that it runs is Magic's with each device's fingers merged into one instance with m and mult set to their count (bench/merge_fingers.py), which gave band 31 within 0.01% of Magic's own netlist at every corner in less than half the time a deck (14.1 against 30.1 s of transient analysis for band 31 at tt, the merged deck beside two others and Magic's alone) (design note 'Fingers merged into nf instances took a smaller corner shift').
+
+| figure, extracted core | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0 at 0.45 V (MHz), and against the schematic | 307.6 (0.648) | 291.8 (0.650) | 278.9 (0.640) |
+| band 31 at 1.25 V (MHz), and against the schematic | 1472.4 (0.737) | 1034.4 (0.716) | 2145.2 (0.763) |
+| extracted against schematic over every band and both ends | 0.648 to 0.748 | 0.650 to 0.722 | 0.640 to 0.778 |
+| bands that reach 800 MHz (schematic) | 9 to 14 (2 to 7) | 18 to 26 (6 to 13) | 4 to 9 (0 to 4) |
+| least overlap of judged bands (%), at band | 20.4, 13 | 16.4, 25 | 25.8, 7 |
+| bands_rising, and the least step (%, from band) | 1, +0.66 (30) | 0, −2.44 (7) | 1, +0.30 (30) |
+| swing per side, band 0 and band 31 at 0.45 V (mV) | 491, 379 | 441, 361 | 553, 392 |
+| CPU minutes of the bench at width 8 (schematic) | 8.0 (8.1) | 6.6 (6.1) | 10.0 (10.0) |
+
+The extracted core runs at 0.64 to 0.78 of its schematic speed, the low bands slowest, so the loop locks at 800 MHz eight to twelve bands higher than on the schematic. At ss_hot every carry into bits 2 and 3 now runs backwards at the low end of the window: band 4 runs 2.4% below band 3, band 8 2.4% below band 7, band 12 0.8% below band 11, band 20 0.1% below band 19 and band 24 0.7% below band 23. Bands 18 to 26, which reach 800 MHz there, hold two of those carries. At ff_cold the same carries are the largest steps (6 to 16%). The switch wiring loads the MOS bits 2 to 4 more than the poly bits 0 and 1, and their weights move against the poly bits with the corner, so the bands are re-weighted when the loop moves to the extracted core.
+
+![extracted ring tuning curves](tuning_curves_extracted.png)
+
+The figures are from `make tuning-extracted` at commit 8c62f08 on 2026-12-25, with eight decks at a time, which is also where doc/ring_extracted.md and the plot (bench/slowdown_table.py and bench/plot_tuning.py) come from. Its schematic runs printed the CI figures of the ring bench at 5bc232d at every corner.
+
 ### Model (bench/model.py)
 
 The model bench measures the blocks at its corner with the loop bench's functions, repeats the controller's band search and gain rule for every N from 12 to 16, and derives the loop's dynamics and the locked loop's noise from those measurements. lock_us is the cold start of the RTL under cocotb around the sampled model with that corner's measured band table, pump and filter. Jitter is an estimate from simulated sensitivities and device noise: the ring's from its impulse sensitivity (charge kicks in one transient) and .noise at eight points of its cycle, and the pump, filter resistor, PFD, dividers and reference buffer from .noise at their locked bias, each shaped by the loop. The document 'Model bench' describes the method and its limits. Every figure is a model estimate on the schematics. The model takes the pump's current at every N from its one pump run at N = 16's code with an ideal DAC step, and the ring's gain from the band rows, so its loop dynamics at N other than 16 are estimates. The loop_gain row reads the gain bench below, which measures the pump and the ring at every N.
@@ -391,7 +412,7 @@ Every bench runs every deck it reads in its own run folder and shares no result 
 
 One device-step is one device (transistor, resistor or capacitor, kit cells counted by their transistors) solved at one accepted timepoint. The short runs of the loop bench hold 979 devices and cost 16.8, 15.2 and 30.4 µs a device-step at tt, ss_hot and ff_cold in `.ci/run` at 5bc232d, against 21.8, 20.4 and 35.0 µs at 1da4ded. Most of that is iq_detector and the program counter, which hold 385 of the devices (design note 'Short runs spend most of their time in the detector and the program counter').
 
-The table gives every bench's CPU minutes in `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25, on this 8-core machine with an empty HOME, beside those of `.ci/run` at 1da4ded, before the gain bench measured every N and before the pump's decks had their tighter charge tolerance, and at f24d817, whose benches shared runs. doc/simulation_cost.md, generated by bench/cost_table.py (`make cost`) from the first run's folder, lists every run with its start, wall and CPU minutes.
+The table gives every bench's CPU minutes in `.ci/run` on a fresh clone at commit 5bc232d on 2026-12-25, on this 8-core machine with an empty HOME, beside those of `.ci/run` at 1da4ded, before the gain bench measured every N and before the pump's decks had their tighter charge tolerance, and at f24d817, whose benches shared runs. doc/simulation_cost.md, generated by bench/cost_table.py (`make cost`) from the folders of the later run at 1584aeb, lists every run of both configurations with its start, wall and CPU minutes.
 
 | bench | runs | CPU minutes, 5bc232d | CPU minutes, 1da4ded | CPU minutes, f24d817 | longest run, wall minutes, 5bc232d | `minutes` |
 |---|---|---|---|---|---|---|
@@ -408,6 +429,8 @@ The table gives every bench's CPU minutes in `.ci/run` on a fresh clone at commi
 | fault: drift sum cleared (logic bench) | once | 0.8 | 1.0 | 1.1 | 0.8 | |
 
 The run at 5bc232d took 39.3 minutes wall and 219.5 CPU minutes (user and system time of `.ci/run` and everything it started), against 37.7 and 232 at 1da4ded and 30.4 and 234 at f24d817. Its spec group took 27.0 minutes and its faults 12.2. It ended SIGNOFF OPEN with all three faults caught and the rows of the run at 1da4ded met and pending, and the new bands_rising row missed at ss_hot and pending. doc/figure_changes.md (generated by bench/figure_changes.py with `make figures`) sets its 78 row figures beside the 75 of the run at 606b43d. 29 moved, every one through the pump's charge tolerance or the gain bench's measurements at every N. The gain bench's five pump runs and ten ring runs took its runs from about 4 to about 6.5 minutes. Each fault's corners run two at a time, so the half-reference fault's third gain run starts when its first ends, and the fault group's tail grew from 6.6 to 12.2 minutes. The other benches cost less CPU time than at 1da4ded with the same decks, which is the spread from one run to the next. A second `.ci/run`, at bebd996, which changed only documents after 5bc232d, printed all 78 row figures again and took 43.5 minutes wall and 221.7 CPU minutes. Its runs were slower, the loop bench at ff_cold 17.1 minutes and the half-reference fault's gain runs up to 8.6, so the fault group took 16.1 minutes. The gain bench's `minutes` is 18, twice that fault run. A third `.ci/run`, at 28df35b, which changed only that, printed all 78 row figures again in 50.8 minutes wall and 277.7 CPU minutes, over the 45 minutes that CI may take. Every deck ran about a quarter slower than at 5bc232d: the loop bench at ff_cold took 19.9 minutes, the spec group 34.2 and the fault group 16.3. Every bench's `minutes` is at least twice its longest run in all three runs.
+
+`.ci/run` at 1584aeb, which adds the drawn ring core's own configuration after qpll's, took 46.0 minutes wall and 254.7 CPU minutes, over the 45 minutes that CI may take. Every qpll row figure equals that of the run at 5bc232d. signoff/qpll.toml took 45 minutes of it, with its spec group at 31.2 and its faults at 13.6, and signoff/ring_core.toml 1.3 minutes (DRC 9 s, LVS 3 s, extraction 3 s, the ring bench 61 s and the layout fault 5 s). Its decks ran about 15% slower than at 5bc232d (quad 67.4 CPU minutes against 57.7), and the loop bench at ff_cold took 18.1 minutes. Every bench's `minutes` is at least twice its longest run there.
 
 At width 1 the loop bench runs its decks one after another. Its run at ff_cold, 15.9 minutes wall, is over the 15 minutes that one run may take: the transient analyses of its two short runs took 10.6 CPU minutes, its aligning run 1.1 and its settling run, now with the tighter charge tolerance, 1.9. At width 2 with four jobs the same bench took 11.0 minutes wall at 1da4ded in a `signoff sim` by hand. But the quad and buffer runs are chains of decks that each wait for the one before, so four jobs of width 2 leave four cores idle while they run. Placed on four jobs in signoff's order, with the run times of the CI run at 1da4ded and of `signoff sim` runs at width 2 by hand, the same runs end after about 48 minutes.
 
