@@ -23,7 +23,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 - At ss_hot band 24 runs 0.09% below band 23, so the bands_rising row misses there. Band 24 sets bits 4 and 3 and band 23 bits 4, 2, 1 and 0, and with bit 4 set the MOS bit 3 no longer outweighs the bits below it there, so the fix needs a new ring sizing with bits 2 and 3 further above binary. The bands that reach 600 to 800 MHz at ss_hot are 0 to 13, below that carry.
 - The ring core is drawn and signed off in its own configuration, but the loop's benches still simulate its schematic, so no other row has its extracted figure yet. Run by hand on the extracted core (`make tuning-extracted`), the ring keeps 0.64 to 0.78 of its schematic speed, and at ss_hot every carry into bits 2 and 3 runs backwards at the low end of the window, so the band bank must be re-weighted before the loop moves to the extracted core.
 - The controller has not been through the flow.
-- CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), 43.5 and 221.7 in a second run at bebd996, and 50.8 and 277.7 in a third at 28df35b, where every deck ran about a quarter slower, over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at. With the ring core's own configuration added, `.ci/run` at 1584aeb took 46.0 minutes and 254.7 CPU minutes. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
+- CI takes 39.3 minutes wall and 219.5 CPU minutes on 8 cores (`.ci/run` at commit 5bc232d), 43.5 and 221.7 in a second run at bebd996, and 50.8 and 277.7 in a third at 28df35b, where every deck ran about a quarter slower, over the 45 minutes that CI may take and the 30 minutes and 150 CPU minutes aimed at. With the ring core's own configuration added, `.ci/run` at 1584aeb took 46.0 minutes and 254.7 CPU minutes, and at 1fd0717 45.1 and 244.9, with the loop bench at ff_cold at 17.5 minutes. Each bench runs one ngspice at a time, so the loop bench at ff_cold runs its decks one after another and took 15.9 minutes there, over the 15 minutes that one run is allowed.
 
 Each stands in `signoff/pending`, which CI prints, with its figure and reason.
 
