@@ -43,10 +43,10 @@ def band_job(band):
     return (name, body, analysis, list(OUTPUTS)), first
 
 
-def run_bands(bench):
-    """Frequency at both ends of the window for every band, and the swing of i_p in the runs that keep it."""
+def run_bands(bench, bands=range(BANDS)):
+    """Frequency at both ends of the window for each band, and the swing of i_p in the runs that keep it."""
     frequency, swing = {}, {}
-    jobs = {band: band_job(band) for band in range(BANDS)}
+    jobs = {band: band_job(band) for band in bands}
     for path in (bench.folder / first for _, first in jobs.values()):
         path.unlink(missing_ok=True)
     results = bench.run_many([job for job, _ in jobs.values()])
@@ -69,23 +69,13 @@ def run_bands(bench):
 def top_band(bench):
     """The top band at both ends of the window, and its swing."""
     band = BANDS - 1
-    job, first = band_job(band)
-    (bench.folder / first).unlink(missing_ok=True)
-    runs = {WINDOW[1]: bench.run_many([job])[job[0]]}
-    if not (bench.folder / first).exists():
-        raise BenchError(f"ngspice wrote no {first}; see {job[0]}.log")
-    runs[WINDOW[0]] = measure.read_wrdata(bench.folder / first, "time")
-    frequency = {}
+    frequency, swing = run_bands(bench, [band])
     for vctrl in WINDOW:
-        data = runs[vctrl]
-        edges = measure.crossings(data["time"], data["v(clk_i)"], bench.vdd / 2, "rise")
-        frequency[vctrl] = ring_measure.settled_frequency(edges, *MEASURE_WINDOW)
-        swing = ring_measure.peak_to_peak(data["time"], data["v(i_p)"], *MEASURE_WINDOW)
-        print(f"f_band{band}_{vctrl * 100:03.0f}_mhz = {frequency[vctrl] / 1e6:.2f}")
-        print(f"swing_band{band}_{vctrl * 100:03.0f}_mv = {swing * 1e3:.1f}")
-    if not frequency[WINDOW[1]] > frequency[WINDOW[0]]:
+        print(f"f_band{band}_{vctrl * 100:03.0f}_mhz = {frequency[band, vctrl] / 1e6:.2f}")
+        print(f"swing_band{band}_{vctrl * 100:03.0f}_mv = {swing[band, vctrl] * 1e3:.1f}")
+    if not frequency[band, WINDOW[1]] > frequency[band, WINDOW[0]]:
         raise BenchError(f"band {band} runs no faster at {WINDOW[1]:.2f} V than at {WINDOW[0]:.2f} V")
-    print(f"f_high_mhz = {frequency[WINDOW[1]] / 1e6:.2f}")
+    print(f"f_high_mhz = {frequency[band, WINDOW[1]] / 1e6:.2f}")
     print(f"cpu_minutes = {resource_cpu() / 60:.2f}")
 
 
