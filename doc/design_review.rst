@@ -291,3 +291,8 @@ The first drawing of ring_core was read against its schematic: Magic's extracted
      - medium
      - Merged fingers keep their own width with m and mult (design note 'Fingers merged into nf instances took a smaller corner shift'). The blocks that stay schematics keep their nf instances, and the difference is stated wherever their figures are set beside an extracted block.
      - The operating-point comparison in that design note; band 31 on the merged and on Magic's netlist at every corner.
+   * - RL-9
+     - At ss_hot, kit mismatch samples run by hand on the extracted core put clk_q's three sigma above 52.5%.
+     - medium
+     - None; the duty row stays missed.
+     - Buffer bench on the extracted core (pending as ring_core_layout).

@@ -15,7 +15,7 @@ qpll is an 800 MHz quadrature clock PLL for a multi-lane serial receiver on SKY1
 ## Known failures
 
 - Jitter misses its limit at every corner: the model bench estimates 21.0 to 22.6 ps against 12 ps, almost all of it from the ring's own phase noise (−84 to −85 dBc/Hz at 1 MHz). Three recorded attempts, the five-times ring core, a filter on the ring's tail bias and a larger replica OTA, reached 18.4 ps at best, and the two bias-noise changes were not kept. Halving the ring's own noise needs about twice its charge, beyond its share of the power budget in the plan, so the row stays missed with its best figure.
-- Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 47.25 to 50.41% over 20 samples, against 47.5 to 52.5%. After three recorded attempts, every sizing of the buffer moves ss_hot 1.2 to 1.4 times as far as tt, so sizing cannot centre both corners, and the row stays missed with its best figure.
+- Duty cycle before trim under mismatch misses at tt: three sigma of the worse output spans 47.25 to 50.41% over 20 samples, against 47.5 to 52.5%. After three recorded attempts, every sizing of the buffer moves ss_hot 1.2 to 1.4 times as far as tt, so sizing cannot centre both corners, and the row stays missed with its best figure. These figures are from the schematic ring. On the extracted ring core the ss_hot samples fail the row.
 - The quadrature detector's offset after chopping reaches 0.47° under mismatch against the 0.3° in its budget, although every sample meets the ±2° row after trim.
 - Under one seed, the decks of a quad bench sample each draw their own mismatch, so a band is searched on one ring and measured on another.
 - At ff_cold and N = 12, one of five mismatch samples run by hand ends a chop-state trim search at the bank edge, so the trim's full scale is short there, and that case is not yet a bench row.
@@ -42,7 +42,7 @@ Figures come from schematics with estimated wire loads, or from the model where 
 | trim_step | ≤ 0.5° | 0.29 | 0.47 | 0.19 | quad bench, schematic | met |
 | duty | 47.5 to 52.5%, 3σ of 20 samples at tt | 47.25 to 50.41 | | | buffer bench, schematic | missed after three attempts |
 | duty_corners | 47.5 to 52.5% | 49.1 | 50.8 | 48.6 | buffer bench, schematic | met |
-| duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 50.15 to 52.17 | | buffer bench, schematic | met |
+| duty_ss_hot (own row) | 47.5 to 52.5%, 3σ of 20 samples at ss_hot | | 50.15 to 52.17 | | buffer bench, schematic | met on the schematic ring, fails on the extracted ring core |
 | lock_tt, lock | locked | locked | locked | locked | loop bench, settling run and both short runs, schematic | met |
 | phase_error | within ±100 ps | +14.9 (+22.2) | −2.4 (−13.9) | −0.2 (−27.9) | loop bench, settling run, schematic | met |
 | power | ≤ 20 mW at tt | 8.12 | 7.29 | 9.05 | loop bench, short runs, schematic | met |

@@ -195,7 +195,7 @@ ring_core with replica_bias and bias_gen drives both cml_to_cmos with 200 fF eac
 | power of one buffer (mW) | 1.64 | 1.49 | 1.85 |
 | CPU minutes of one run | 1.49 | 1.23 | 2.08 |
 
-With kit mismatch, all 20 samples at tt ran, and the worse output has a mean of 48.83% and a standard deviation of 0.53%, so three sigma spans 47.25 to 50.41% and the duty row misses on the low side. The 20 samples at ss_hot give 51.16% and 0.34%, so three sigma spans 50.15 to 52.17% and the project's own row is met. The buffer's front end is three times the width it had, which took the tt spread from 0.75% to 0.49% over seeds 1 to 8, and the pre-driver's PMOS is 6.8 µm. Every sizing tried moved ss_hot 1.2 to 1.4 times as far as tt, so no sizing centres both corners (design note 'Duty cycle at tt and ss_hot cannot both be centred by sizing'), and the tt row stays missed after its third recorded attempt. In the CI run at commit bd7f25f, before these changes, one tt sample stopped in its band search, on a false DC solution of the kit's xhigh poly model in the ring's band taps (design note 'Ring gave no edge on a low band in some mismatch samples'). The taps are now high poly, and no sample stopped.
+With kit mismatch, all 20 samples at tt ran, and the worse output has a mean of 48.83% and a standard deviation of 0.53%, so three sigma spans 47.25 to 50.41% and the duty row misses on the low side. The 20 samples at ss_hot give 51.16% and 0.34%, so three sigma spans 50.15 to 52.17% and the project's own row is met on the schematic ring. It fails on the extracted ring core. The buffer's front end is three times the width it had, which took the tt spread from 0.75% to 0.49% over seeds 1 to 8, and the pre-driver's PMOS is 6.8 µm. Every sizing tried moved ss_hot 1.2 to 1.4 times as far as tt, so no sizing centres both corners (design note 'Duty cycle at tt and ss_hot cannot both be centred by sizing'), and the tt row stays missed after its third recorded attempt. In the CI run at commit bd7f25f, before these changes, one tt sample stopped in its band search, on a false DC solution of the kit's xhigh poly model in the ring's band taps (design note 'Ring gave no edge on a low band in some mismatch samples'). The taps are now high poly, and no sample stopped.
 
 The band trials end earlier since commit 2a93812, and the decks are otherwise unchanged. The first five samples at tt, run by hand at that commit (`python3 bench/buffer.py --corner tt --seed S`), give every printed figure of the CI run at commit 63393f3. Their worse outputs are:
 
